@@ -1,0 +1,56 @@
+# khatile: layouts, netlists, own checks and sign-off. Everything built lands in build/.
+
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds sky130A)
+endif
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+PRIMITIVES := guardring_sm guardring_ota guardring_lg diffpair_sm diffpair_ota diffpair_lg
+RINGS := $(filter guardring_%,$(PRIMITIVES))
+GDS := $(PRIMITIVES:%=build/gds/%.gds)
+NETLISTS := $(PRIMITIVES:%=build/netlist/%.spice)
+LAYOUT_SOURCES := layout/build.tcl $(wildcard layout/primitives/*.tcl)
+
+.PHONY: all gds netlists rings ringnets test check signoff signoff-primitives signoff-mdac clean
+.DELETE_ON_ERROR:
+
+all: gds netlists signoff
+
+gds: $(GDS)
+
+build/gds/%.gds: $(LAYOUT_SOURCES)
+	@mkdir -p build/logs build/gds build/mag
+	CELL=$* $(MAGIC) layout/build.tcl > build/logs/$*.magic.log 2>&1 || { cat build/logs/$*.magic.log; exit 1; }
+	@grep '^build:' build/logs/$*.magic.log
+
+netlists: $(NETLISTS)
+
+$(NETLISTS) &: netlist/primitives.tcl layout/primitives/sizes.tcl
+	tclsh netlist/primitives.tcl build/netlist
+
+# own guard-ring check on every primitive
+rings: $(GDS)
+	$(PYTHON) checks/guardring.py $(GDS)
+
+# stands in for LVS on the bare rings, which signoff's lvs refuses
+ringnets: $(RINGS:%=build/gds/%.gds)
+	RING_GDS="$^" $(MAGIC) checks/ringnet.tcl
+
+test: netlists
+	tclsh tests/all.tcl
+
+check: test rings ringnets signoff
+
+signoff: signoff-primitives signoff-mdac
+
+signoff-primitives: $(GDS)
+	signoff run signoff/primitives.toml
+
+signoff-mdac:
+	signoff run signoff/mdac.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,44 @@
+# khatile
+
+khatile is a library of SKY130 analog layout primitives drawn in Magic Tcl, and, built from them, the x2 residue stage (MDAC) of a 1.5-bit pipelined ADC with its sub-ADC comparators. The same converter front end is placed on several chips, so every cell is held to a written specification over seven corners, is clean in DRC and LVS, and is measured again on its extracted netlist.
+
+The primitives built so far are the guard ring (p+ substrate ring and n+ n-well ring) and the common-centroid differential pair, each at three sizes. The OTA, the MDAC and the comparator are not built yet; signoff/pending lists every row, cell and fault still open, with its reason.
+
+## On a fresh machine
+
+    make          # every layout, netlist and both sign-off runs
+    make check    # the tests, the own layout checks and both sign-off runs
+
+Everything built lands in build/. `make` needs PDK_ROOT set to the folder that holds sky130A.
+
+## Sign-off
+
+`signoff` is the project's sign-off. It runs DRC, LVS, extraction and the benches of signoff/primitives.toml and signoff/mdac.toml against the locked limits, which are byte-equal copies of the specification (`signoff lock` compares them). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which is not a sign-off.
+
+## Tools
+
+| tool | used for | on this machine |
+|---|---|---|
+| Magic 8.3 | layout generators, DRC during the build, ring extraction | 8.3.629 |
+| netgen | LVS inside `signoff` | 1.5.321 |
+| xschem 3.4 | schematics and testbenches | 3.4.7 |
+| ngspice 45 | benches and studies | 45 |
+| KLayout (Python module) | the own guard-ring check, via $PYTHON_EXE | 0.30.8 |
+| tclsh with tcllib | netlist script, tests (tcltest) | Tcl 8.6.16, tcllib 2.0 |
+| signoff | the project's sign-off | 1.6c |
+| make, patch | build, planted faults | GNU Make 4.4.1 |
+
+Every package named here is served on this machine, so no nearest substitute is used.
+
+## Layout
+
+| path | contents |
+|---|---|
+| layout/primitives/ | one Magic Tcl proc a primitive, sizes.tcl holds the size table |
+| layout/build.tcl | draws one cell (CELL=name) into build/gds and build/mag |
+| netlist/ | primitives.tcl and the netlists it typed out |
+| benches/ | ngspice benches run by signoff |
+| checks/ | own layout checks (guard rings, bare-ring connectivity) |
+| signoff/ | sign-off configurations, locked limits copies, pending |
+| tests/ | tcltest suites, cases/, fixtures/, faults/ |
+| doc/ | design description, review table, studies |
