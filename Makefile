@@ -8,7 +8,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-PRIMITIVES := guardring_sm guardring_ota guardring_lg diffpair_sm diffpair_ota diffpair_lg
+# every cell of the size table
+PRIMITIVES := $(shell echo 'namespace eval prim {}; source layout/primitives/sizes.tcl; puts [dict keys $$prim::sizes]' | tclsh)
 RINGS := $(filter guardring_%,$(PRIMITIVES))
 GDS := $(PRIMITIVES:%=build/gds/%.gds)
 NETLISTS := $(PRIMITIVES:%=build/netlist/%.spice)
@@ -28,12 +29,13 @@ build/gds/%.gds: $(LAYOUT_SOURCES)
 
 netlists: $(NETLISTS)
 
-$(NETLISTS) &: netlist/primitives.tcl layout/primitives/sizes.tcl
+$(NETLISTS) &: $(wildcard netlist/*.tcl) layout/primitives/sizes.tcl
 	tclsh netlist/primitives.tcl build/netlist
 
 # own guard-ring check on every primitive
+# MiM arrays hold no transistor and no ring, so the check has nothing to judge there
 rings: $(GDS)
-	$(PYTHON) checks/guardring.py $(GDS)
+	$(PYTHON) checks/guardring.py $(filter-out build/gds/caparray_%,$(GDS))
 
 # stands in for LVS on the bare rings, which signoff's lvs refuses
 ringnets: $(RINGS:%=build/gds/%.gds)

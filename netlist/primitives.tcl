@@ -42,6 +42,11 @@ proc diffpair_netlist {cell params} {
     return $text
 }
 
+# the other primitives keep their netlist procs beside this script
+foreach file [lsort [glob [file join $root netlist *.tcl]]] {
+    if {[file tail $file] ne "primitives.tcl"} {source $file}
+}
+
 set folder [expr {$argc ? [lindex $argv 0] : [file join $root netlist]}]
 file mkdir $folder
 dict for {cell entry} $prim::sizes {
