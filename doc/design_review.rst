@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan of the x2 residue stage went through one design review before any design work, with findings R1 to R11. The first table gives each finding as the project now handles it. A finding is covered once the named bench or fault exists and runs in ``make check``. Where the part it needs is not built yet, the row says which issue brings it, and the pending list of the sign-off holds the matching rows.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 30 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - blocking
+     - With the top plates reset to a fixed level the output carries the pair offset divided by the feedback factor, about 4.3 mV sigma or 1.08% of a 400 mV output. The x2 Monte Carlo at a = +/-100 mV can then not pass with 30 samples, and no pair size rescues it.
+     - Offset storage in phi1. Each output drives the opposite summing node through an NMOS source follower and a phi1e switch, and the vcmi pin and the output short are removed.
+     - x2_mc bench at tt on the extracted mdac, 30 samples, row x2_error_mc, plus a study copy without the follower path that must fail it. Pending: the MDAC issue.
+   * - R2
+     - blocking
+     - At ss -40 C with a = +/-200 mV the low output is 0.5 V, below what an nfet CMFB sense device needs, so that device is off and the output common mode sits 50 to 100 mV from 0.9 V.
+     - Each CMFB pair senses its output through a 3:1 MiM divider refreshed to about 0.95 V, in two banks that swap between the phases.
+     - x2 bench at ss_cold for a = +/-200 and +/-250 mV, row cm_error, and the CMFB control-current slope at +/-0.4 V per side. Pending: the MDAC issue and the OTA issue.
+   * - R3
+     - blocking
+     - With the tail at twice W, all core current still leaves through the sinks. With 20 to 30 uA of CMFB range per side the supply reads 340 to 392 uA and passes the 400 uA row while the outputs rail. The plain tail mirror also gave 116 uA instead of 140 uA.
+     - At least 75 uA of each sink under CMFB control with twice that range, and a cascoded tail mirror.
+     - Fault tail_twice_w on the ota_dc bench, row supply_current (at least 430 uA with the outputs near 0.9 V, the clean design at most 400 uA). Pending: the OTA issue.
+   * - R4
+     - major
+     - At ss 125 C a 7.6 ns time constant leaves 0.77% settling error at the end of phi2, and 55 dB of gain adds 0.40%, which is 1.17% before any mismatch.
+     - Error budget split into settling <= 0.15% (tau <= 5.7 ns, gm >= 650 uS at ss 125 C) and finite gain <= 0.25% (>= 63 dB at ff 125 C).
+     - x2 bench at the ss corners, printing the settling and finite-gain errors apart, with a sum within 0.4%. Pending: the MDAC issue.
+   * - R5
+     - major
+     - At ss -40 C with the OTA input at 0.35 V, a 20/1 pair at 70 uA leaves 40 mV for the tail, and 40/0.5 leaves 0.21 V before the 60 mV step of phi2.
+     - OTA input common mode near 0.2 V, set by the R1 followers, pair length 0.5 um and tail VDSAT <= 0.15 V at ss -40 C.
+     - ota_dc bench at ss_cold, tail VSD - VDSAT >= 50 mV balanced and fully steered. Pending: the OTA issue. The pair itself exists as diffpair_ota (pfet 8 x 5/0.5 per side, n-well at the source), held to its systematic offset by the pair bench (row pair_offset).
+   * - R6
+     - major
+     - A transmission gate of nfet 4/0.15 and pfet 8/0.15 is 6.4 kohm at 0.9 V and 35.8 kohm at 1.0 V at ss -40 C. As the C1 feedback switch it puts a pole at 16 to 94 MHz near the 21 to 44 MHz crossover and costs 22 to over 50 degrees. A static loop bench at 0.9 V and constant inputs hide it.
+     - Ron limits over each switch's range (1.2 kohm in the loop, 2.5 kohm elsewhere), bootstrapped NMOS or large gates, and the code gated into phi2 so only one switch is in series with C2.
+     - tgate bench, resistance against voltage at every corner (pending: the primitives issue). loop bench at outputs of 0.9 V and 0.8/1.0 V, and x2 bench with the input sign alternating from cycle to cycle (pending: the MDAC issue).
+   * - R7
+     - major
+     - The feedback inductors of ota_ac tie the pair's gates to the 0.9 V output common mode. At tt the tail falls from 116 to 4.6 uA and gm from 1.37 to 0.08 mS, so the gain row measures a starved amplifier.
+     - A series source of (input CM - 0.9 V) in each inductor path.
+     - ota_ac bench prints the input common mode within 5 mV of its target, the tail current within 2% of ota_dc and the 1 Hz gain within 2 dB of gm Rout, at every corner. Pending: the OTA issue.
+   * - R8
+     - major
+     - In the static phi2 loop bench the summing nodes have no DC path and rshunt outweighs the off switch, so they sit near 0 V instead of their phi1 level.
+     - mdac_lb brings the summing nodes out as pins, and the loop bench ties them to their phi1 level through 10 Gohm.
+     - loop bench, which fails when a summing node is more than 10 mV from its phi1 level. Pending: the MDAC issue.
+   * - R9
+     - major
+     - With 120 uA sinks under a 140 uA tail, a fully steered pair (any step with a >= 100 mV) asks one cascode for -20 uA, so it cuts off and the folding node jumps.
+     - Output branches carry at least 0.6 of the tail (85 uA each, sinks 155 uA).
+     - step and x2 benches print the minimum cascode current over the transient, above zero at every corner. Pending: the MDAC issue.
+   * - R10
+     - minor
+     - A MiM spacing fault cut all the way to zero merges the units, which the DRC deck allows, so the planted fault could pass.
+     - The planted cut brings the spacing to 0.5 um.
+     - Fault mim_spacing_cut, which must fail drc. Pending: the primitives issue.
+   * - R11
+     - minor
+     - No bench measured the CMFB loop's own stability, although the capacitive dividers and 75 uA of controlled sink current make it less certain.
+     - A CMFB loop-gain bench in both phases, as a project row (the locked limits hold no such row).
+     - cmfb bench, cmfb.pm_deg at every corner. Pending: the OTA issue.
+
+None of the findings concerns the guard rings or the systematic offset of the pairs, which are the parts built so far. The rings are covered by the fault guard_ring_deleted (own check ``make rings``, checks/guardring.py) and by lvs through guard_ring_deleted_lvs. The pairs' offset is covered by the pair bench (row pair_offset) at all three sizes.
+
+Second review of the plan
+-------------------------
+
+A second review of the plan raised four cases that the benches of the plan would not catch. None of the affected parts is built, so each case is resolved as a rule in the design description (the design description, Rules for the parts not built yet) and stays open in the pending list until the named bench exists. The study notes (Studies, under phi1_kick and dc_state) give the full tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - Case
+     - What the study or hand calculation showed
+     - Resolution
+   * - Case 1, phi1 kick. After a cycle at Vin = -0.9 V with dn, sampling vinp = 1.35 V pushes about 0.95 pC into the p summing node, and an NMOS follower can only remove it through its sink.
+     - Study phi1_kick (``tclsh doc/studies/run.tcl phi1_kick tt`` and ``... phi1_kick ss_cold``). The p node rises 814 mV at tt (818 mV at ss_cold) from its 0.24 V level. At the end of phi1 it is still 633 mV high with 5 uA followers (634 mV at ss_cold) and the p side of the pair carries no current. With 15 uA it is 230 mV high and with 20 uA 55 mV (51 mV at ss_cold). The x2 bench's worst kick (0.42 pC) leaves only 0.96 mV at 15 uA, so that bench would pass a design that fails the case. Shorting the summing nodes for 4 ns before the followers connect brings the excursion down to about 100 mV and the error at the end of phi1 to 0.013 mV with 5 uA followers. The case holds.
+     - Not built yet: rule in the design description, pending row planned:mdac:case:phi1_kick.
+   * - Case 2, switched load. Benches keep the 1 pF load in phi1, while the real load is switched in phi2 and arrives with old charge.
+     - Hand calculation on the second review's estimates. Without CL the phi1 load is about 0.2 pF, so the OTA's unity-gain frequency in the offset-storage loop rises from about 86 MHz to 500 MHz while the follower pole stays near 16 MHz, which no bench with CL connected can show. At phi2 rise CL can hold up to 0.5 V away from 0.9 V, so 1 pF x 0.5 V = 0.5 pC has to be slewed, and 0.5 pC at 70 uA takes about 7 ns of phi2. No simulation was run.
+     - Not built yet: rule in the design description, pending row planned:mdac:case:switched_load.
+   * - Case 3, full range. No binding bench applies inputs over most of the stage's +/-1.0 V range (x2 reaches +/-0.4 V, residue 0 and about +/-0.25 V).
+     - Hand calculation. At Vin = +0.9 V with dp the input pins sit at vinp = 1.35 V and vinn = 0.45 V and the residue of +0.8 V puts the outputs at 1.3 and 0.5 V. Input switches, bottom plates and the output stage then work within 50 to 100 mV of the ends of their 0.4 to 1.4 V ranges, which no binding case reaches. No simulation was run.
+     - Not built yet: rule in the design description, pending row planned:mdac:case:full_range.
+   * - Case 4, DC state. A DC solution opens every capacitor, so CMFB sense gates and boosted gates are set by leakage and rshunt, and the supply row and loop bench read a state the stage never has.
+     - Study dc_state (``tclsh doc/studies/run.tcl dc_state tt``). With the outputs at 0.9 V, op puts the sense gate at 0.372 V and the sink at 0.014 uA, against 0.950 V and 95.8 uA when clocked. Rerunning op with rshunt at 1e10 and 1e14 moves the sense gate to 0.010 and 0.887 V (sink 69 uA), so rshunt and leakage set it. The bootstrapped switch's gate is 0.0009 V in op (2.2 Gohm) against 2.64 V clocked (86 ohm), so a loop through it is open. The case holds.
+     - Not built yet: rule in the design description, pending row planned:mdac:case:dc_state.

@@ -1,0 +1,77 @@
+# khatile design
+
+khatile is the x2 residue stage (MDAC) of a 1.5-bit pipelined ADC in SKY130, together with the Magic Tcl generators for the analog primitives it is drawn from. The stage samples a differential input, subtracts the DAC level picked by two comparators, and hands twice the remainder to the next stage. It follows the thesis "Design of multiply-by-two amplifier for 1.5 bit pipelined analogue-to-digital converter application" (sections 2.5 and 2.6) and the plan of the stage, with the changes of the design review.
+
+## Operating point
+
+| quantity | value |
+|---|---|
+| supply | 1.8 V |
+| input and output common mode | 0.9 V |
+| OTA input common mode | about 0.2 V, set in phi1 |
+| references | refp 1.4 V, refn 0.4 V (Vref = 1.0 V differential) |
+| full scale | +/-1.0 V differential, 0.4 to 1.4 V per pin |
+| comparator thresholds | +/-250 mV differential |
+| C1 = C2 | four 8 x 8 um cap_mim_m3_1 units each, about 0.53 pF |
+| load | CL = 1 pF per output, the next stage's sampling capacitor |
+| clock | 10 MHz, phi1 and phi2 about 47 ns each |
+| bias | 10 uA into ibias |
+
+## The stage
+
+The stage is a fully differential flip-around amplifier. In phi1 the bottom plates of C1 and C2 follow the input while the OTA stores its own offset on the top plates, which face the summing nodes. For that, each output drives a summing node through a small NMOS source follower and a switch on phi1e, so the OTA sits in unity-gain feedback with its inputs one follower drop (about 0.2 V) below the common mode. phi1e falls just ahead of phi1, so the summing nodes are isolated before the bottom plates let go and the injected charge does not depend on the input.
+
+In phi2, C1 flips around the OTA and C2 goes to the DAC level: refp and refn for dp, the same crossed for dn, and vcm on both sides for dz. With equal capacitors the output is 2 Vin - D Vref and the stored offset cancels. The code is gated into phi2 locally, so only one switch sits in series with C2. The sub-ADC code follows the thesis' Table 2.1, with the lowest row read as Vin < -Vref/4:
+
+| Vin (differential) | code | residue |
+|---|---|---|
+| above +Vref/4 | dp | 2 Vin - Vref |
+| from -Vref/4 to +Vref/4 | dz | 2 Vin |
+| below -Vref/4 | dn | 2 Vin + Vref |
+
+For example, Vin = +0.6 V gives dp and a residue of +0.2 V, so the outputs settle at 1.0 and 0.8 V.
+
+Switches that carry the signal are held to a resistance limit over the voltage they pass at every corner: 1.2 kohm for the C1 switch inside the loop and 2.5 kohm for the sampling, DAC and follower switches. A plain transmission gate has a dead zone near 1.0 V at ss -40 C, so the input and feedback switches are expected to be bootstrapped NMOS devices.
+
+## OTA
+
+The OTA is a folded cascode with a PMOS input pair (40/0.5 per side or larger, n-well tied to its common source) on a 140 uA cascoded tail. The pair sits near 0.2 V because a PMOS pair with its gates at 0.9 V would need its source above the supply when cold. The folding sinks carry 155 uA a side, of which at least 75 uA is under CMFB control with twice that range. The output branches carry 85 uA, at least 0.6 of the tail, so a fully steered pair still leaves every cascode conducting. The budget is about 360 uA at tt against the 400 uA limit, and the gm of the pair must reach 650 uS at ss 125 C for the settling budget.
+
+## CMFB
+
+Two NMOS differential pairs compare the outputs with vcm. They cannot take the outputs directly, because a low output at 0.5 V is below what an NMOS sense device needs when cold. Each output is therefore seen through a 3:1 MiM divider whose gate end is refreshed to about 0.95 V, which maps outputs of 0.4 to 1.4 V onto 0.78 to 1.12 V at the gates. Two banks of dividers swap between phi1 and phi2, so one senses while the other is refreshed.
+
+## Comparators
+
+Each of the two comparators is a preamplifier with a second input pair carrying its threshold, followed by a dynamic latch and an SR latch. They decide at the end of phi1 and their outputs are valid before phi2 rises.
+
+## Primitives
+
+Each primitive is a Tcl generator that draws its own devices with Magic paint commands and places its own guard ring, which is also its only well or substrate tie. Each comes in three sizes: the smallest, the one the stage uses, and the largest.
+
+## What exists
+
+Only the guard rings and the differential pair are built, each at three sizes, with their netlists, the own guard-ring check and the pair bench.
+
+| cell | contents |
+|---|---|
+| guardring_sm | p+ ring, 2 x 2 um inside, one contact row |
+| guardring_ota | n+ ring, 18 x 8.5 um inside, one contact row |
+| guardring_lg | p+ ring, 40 x 20 um inside, two contact rows |
+| diffpair_sm | nfet, 8 fingers of 0.5/0.15 per side |
+| diffpair_ota | pfet, 8 fingers of 5/0.5 per side, n-well on the common source |
+| diffpair_lg | pfet, 16 fingers of 5/1 per side in two rows, n-well on VDD |
+
+The mirror, capacitor array and transmission gate primitives, the OTA, the stage with its loop-gain copy mdac_lb, and the comparator are not built yet. Their rows are listed as pending in the sign-off.
+
+## Rules for the parts not built yet
+
+A second review of the plan found four cases that the planned benches would pass while the stage fails. The rules below close them, and each one ends in a check that the named bench must carry. The studies behind cases 1 and 4 are written up in the study notes (Studies).
+
+1. **phi1 kick.** At phi1 rise the two summing nodes are shorted together before the offset-storage followers connect. Their kicks are equal and opposite, so they cancel in the short. The short is held for a few ns (4 ns in the study) and phi1e rises only after it opens. The followers' remaining settling must then fit within phi1, with the follower current chosen against that budget rather than against slewing. The MDAC's residue bench must include a cycle at Vin = -0.9 V with dn followed directly by a cycle with vinp = 1.35 V (Vin = +0.9 V, dp), and its residue error must meet the residue_error row on the second cycle at every corner.
+
+2. **Switched load.** In every transient bench of the mdac (x2, step, residue and their Monte Carlo forms), CL is connected through a switch closed in phi2 and is precharged in phi1 to the end of the output range farther from the coming output, 0.4 V or 1.4 V. The benches for the phi1 offset-storage loop and for CMFB stability run without CL, with about 0.2 pF per output for wiring and divider load only.
+
+3. **Full range.** The residue bench also applies Vin = +0.6, -0.6, +0.9 and -0.9 V at every corner, with D taken from the code table above and the input sign alternating from cycle to cycle. residue.error_mv covers these inputs as well as those on both sides of the thresholds.
+
+4. **DC state.** The supply current ota_dc.idd_ua is averaged over whole clocked cycles once the stage has settled, not read from an operating point. The CMFB sense gates and every boosted switch gate are pins of ota and mdac_lb. DC and AC benches (ota_dc, ota_ac and the loop bench) hold them at their clocked levels: boosted gates at their input plus 1.8 V, and sense gates following the outputs by the divider ratio, 0.95 V + (Vout - 0.9 V)/3.

@@ -1,0 +1,67 @@
+# Studies
+
+Two short ngspice decks back cases 1 and 4 of the second review of the plan. Neither is a signed-off block. They use ideal sources where the case does not depend on the devices, and kit devices where it does. Every figure below was printed by the command given with it, run from the project root with PDK_ROOT set. Outputs land in build/studies/DECK.CORNER/ (the filled-in deck and run.log).
+
+```
+tclsh doc/studies/run.tcl DECK CORNER
+```
+
+The runner copies the deck, points its `.lib` line at the kit's sky130.lib.spice with the process section of the corner, sets `.temp`, and runs ngspice in batch mode with one thread. It exits non-zero with a message on a missing deck, an unknown corner, a missing PDK_ROOT or any ngspice error. Note that the kit's ss section carries nominal passives, so ss_cold here is slow transistors at -40 C with nominal MiM capacitance, not the high-capacitance corner of the specification. The high corner makes each capacitor about 14% larger (0.61 pF against 0.53 pF), which makes the kick slightly larger.
+
+## phi1_kick: summing-node kick at phi1 rise
+
+The deck holds one half-circuit pair of the switched-capacitor network: C1 and C2 on each side as four cap_mim_m3_1 units of 8 x 8 um, the pfet_01v8 input pair at 40/0.5 per side with its n-well on the common source and a 140 uA tail, and two nfet_01v8 followers (10/1) with ideal sinks, connected through phi1e switches. The bottom plates are driven by ideal sources with 1 ns edges. Cycle 1 is Vin = -0.9 V with dn, so on the p side C1 ends phi2 at 0.5 V and C2 at 0.4 V. Cycle 2 samples vinp = 1.35 V, which pushes 0.531 pF x (0.85 + 0.95) V = 0.96 pC into the p summing node and pulls the same out of the n node.
+
+The follower gates are held at 0.9 V. In the stage the OTA would pull the p-side gate down during the kick, which makes no difference there because that follower is already off and only its sink removes charge.
+
+The error is the p summing node at the end of phi1 (0.1 ns before phi1e falls) against its settled level at the end of the first phi1. The differential error is the same for v(sump) - v(sumn). Pair share is the p-side drain current over the tail current at the same instant (0.5 when balanced, 0 when the p side is off).
+
+| run | followers | rise (mV) | error (mV) | diff. error (mV) | pair share |
+|---|---|---|---|---|---|
+| case 1, tt | 5 uA | 814 | 633 | 634 | 0.000 |
+| case 1, tt | 15 uA | 797 | 230 | 231 | 0.045 |
+| case 1, tt | 20 uA | 793 | 55.0 | 56.4 | 0.35 |
+| x2 worst kick, tt | 5 uA | 350 | 169 | 171 | 0.11 |
+| x2 worst kick, tt | 15 uA | 342 | 0.96 | 1.13 | 0.497 |
+| case 1 shorted first, tt | 5 uA | 100 | 0.013 | 0 | 0.500 |
+| case 1, ss_cold | 5 uA | 818 | 634 | 634 | 0.000 |
+| case 1, ss_cold | 15 uA | 800 | 230 | 230 | 0.021 |
+| case 1, ss_cold | 20 uA | 796 | 51.2 | 52.5 | 0.34 |
+| x2 worst kick, ss_cold | 5 uA | 350 | 168 | 169 | 0.074 |
+| x2 worst kick, ss_cold | 15 uA | 342 | 0.48 | 0.58 | 0.498 |
+| case 1 shorted first, ss_cold | 5 uA | 97 | 0.007 | 0 | 0.500 |
+
+The table was printed by `tclsh doc/studies/run.tcl phi1_kick tt` and `tclsh doc/studies/run.tcl phi1_kick ss_cold`. The settled summing-node level is 0.237 V at tt and 0.188 V at ss_cold. The n node falls by 660 mV (tt) and 623 mV (ss_cold) in the 5 uA case runs, to about -0.4 V.
+
+The case holds. With 5 uA followers the p node is still about 0.87 V when phi1e falls, and the p side of the pair carries no current at either corner. At 15 uA the x2 bench's worst kick (a = -200 mV then +200 mV with dz, 0.42 pC) settles to within 1 mV, while the case still leaves 230 mV, so an x2 bench alone would pass a design that fails here. 20 uA finishes slewing but leaves about 50 mV.
+
+The short-first run closes a transmission gate (nfet 10/0.15 and pfet 20/0.15) between the summing nodes for 4 ns from phi1 rise and connects the followers 0.5 ns after it opens. The equal and opposite kicks cancel in the short, the excursion drops to about 100 mV, and the 5 uA followers then settle to within 0.02 mV. The deck is exactly symmetric, so the zero differential error says nothing about mismatch between the two sides or the short's own charge injection into unequal nodes. Those belong to the MDAC's residue bench.
+
+The study leaves out the OTA and its loop, the sampling switches' resistance, the switches' junction areas (no ad/as given) and the corners other than tt and ss_cold.
+
+## dc_state: capacitive CMFB divider and bootstrapped gate in op
+
+The deck has one CMFB divider bank with both outputs held at 0.9 V: one MiM unit from each output to the sense gate and four units from the sense gate to ground (the 1/3 ratio). A transmission gate refreshes the sense gate to 0.95 V in phi1, and the sense gate drives an nfet_01v8 sink (10/2) into a folding node held at 0.5 V. Beside it, a bootstrapped nfet_01v8 switch (10/0.15) with a 0.5 pF boost capacitor and ideal booster switches is closed in phi2, with 1 mV across it. The deck starts in phi2, so `op` sees the static amplify phase that a DC bench would. The transient then runs four clock cycles from the same state, and the clocked figures are taken at the end of the fourth phi2 (the sink average over the third cycle).
+
+| figure | op (static phi2) | clocked |
+|---|---|---|
+| sense gate (V) | 0.372 | 0.950 |
+| sink current (uA) | 0.014 | 95.8 (average 95.8) |
+| boosted gate (V) | 0.0009 | 2.64 |
+| switch resistance | 2.2 Gohm | 86 ohm |
+
+The table was printed by `tclsh doc/studies/run.tcl dc_state tt`.
+
+To show what sets the op level, the filled-in deck was rerun with rshunt changed, from the project root:
+
+```
+cd build/studies/dc_state.tt && for r in 1e10 1e14; do sed "s/rshunt=1e12/rshunt=$r/" dc_state.sp > rshunt$r.sp && ngspice -b rshunt$r.sp | grep '^op_'; done
+```
+
+| rshunt (ohm) | sense gate (V) | sink current (uA) |
+|---|---|---|
+| 1e10 | 0.010 | 0.0001 |
+| 1e12 | 0.372 | 0.014 |
+| 1e14 | 0.887 | 69.4 |
+
+The case holds. In op the sense gate sits where the refresh gate's off-state leakage and rshunt divide, not where the outputs put it, and the sink current follows from that, anywhere from nothing to 69 uA here against 95.8 uA when clocked. The boosted gate has no charge in op, so the switch is open and a loop through it is broken. Changing `.options rshunt` from inside the control block did not move the op level, so the rerun edits the deck copy.
