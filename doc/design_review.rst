@@ -44,7 +44,7 @@ Findings of the design review
      - major
      - A transmission gate of nfet 4/0.15 and pfet 8/0.15 is 6.4 kohm at 0.9 V and 35.8 kohm at 1.0 V at ss -40 C. As the C1 feedback switch it puts a pole at 16 to 94 MHz near the 21 to 44 MHz crossover and costs 22 to over 50 degrees. A static loop bench at 0.9 V and constant inputs hide it.
      - Ron limits over each switch's range (1.2 kohm in the loop, 2.5 kohm elsewhere), bootstrapped NMOS or large gates, and the code gated into phi2 so only one switch is in series with C2.
-     - tgate bench, resistance against voltage at every corner (pending: the primitives issue). loop bench at outputs of 0.9 V and 0.8/1.0 V, and x2 bench with the input sign alternating from cycle to cycle (pending: the MDAC issue).
+     - tgate bench, resistance against voltage at every corner, with stretch rows for tgate_lg (1.2 kohm, met) and tgate_dac (2.5 kohm at its references, met); the dead zone shows at ss_cold. loop bench at outputs of 0.9 V and 0.8/1.0 V, and x2 bench with the input sign alternating from cycle to cycle (pending: the MDAC issue).
    * - R7
      - major
      - The feedback inductors of ota_ac tie the pair's gates to the 0.9 V output common mode. At tt the tail falls from 116 to 4.6 uA and gm from 1.37 to 0.08 mS, so the gain row measures a starved amplifier.
@@ -64,7 +64,7 @@ Findings of the design review
      - minor
      - A MiM spacing fault cut all the way to zero merges the units, which the DRC deck allows, so the planted fault could pass.
      - The planted cut brings the spacing to 0.5 um.
-     - Fault mim_spacing_cut, which must fail drc. Pending: the primitives issue.
+     - Fault mim_spacing_cut on caparray_stage, which fails drc (capm.2a).
    * - R11
      - minor
      - No bench measured the CMFB loop's own stability, although the capacitive dividers and 75 uA of controlled sink current make it less certain.

@@ -2,9 +2,11 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {common guardring diffpair sizes} {
-    source [file join $root layout primitives $file.tcl]
+source [file join $root layout primitives common.tcl]
+foreach file [lsort [glob [file join $root layout primitives *.tcl]]] {
+    if {[file tail $file] ni {common.tcl sizes.tcl}} {source $file}
 }
+source [file join $root layout primitives sizes.tcl]
 
 # Magic's drawing commands, recorded instead of drawn
 set painted {}

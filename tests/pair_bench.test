@@ -70,4 +70,40 @@ test pair_bench-sign {the shift and its negative read the same magnitude} -body 
     near $plus $minus 0.5
 } -result 1
 
+# The mismatch bench keeps the sign: a pair that needs gb above ga reads positive
+proc mc_deck {pin shift} {
+    global root work
+    set bench [read_file [file join $root benches pair_mc.sp]]
+    set instance "xota da db ga gb s diffpair_ota"
+    if {[string first $instance $bench] < 0} {error "no instance xota in the mismatch bench"}
+    set moved [string map [list " $pin " " ${pin}_dut "] $instance]
+    set bench [string map [list $instance $moved] $bench]
+
+    set deck "* pair_mc bench, schematic, $pin moved by $shift V\n"
+    append deck ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt\n"
+    append deck ".include [file join $root netlist diffpair_ota.spice]\n"
+    append deck ".param vdd=1.8\n.option rshunt=1e12\n.temp 27\n"
+    append deck "Vshift ${pin}_dut $pin dc $shift\n"
+    append deck [join [lrange [split $bench \n] 1 end] \n]
+    set path [file join $work mc_$pin.sp]
+    set channel [open $path w]
+    puts $channel $deck
+    close $channel
+    return $path
+}
+
+proc run_mc {deck} {
+    set output [exec ngspice -b $deck 2>@1]
+    if {![regexp -line {^offset_mv = (\S+)} $output -> value]} {error "no offset_mv in:\n$output"}
+    return $value
+}
+
+test pair_bench-mc-gb {100 uV more on gb reads +0.1 mV} -body {
+    near [run_mc [mc_deck gb 100e-6]] 0.1 0.001
+} -result 1
+
+test pair_bench-mc-ga {100 uV more on ga reads -0.1 mV} -body {
+    near [run_mc [mc_deck ga 100e-6]] -0.1 0.001
+} -result 1
+
 cleanupTests

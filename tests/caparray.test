@@ -1,0 +1,154 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach file {common caparray sizes} {
+    source [file join $root layout primitives $file.tcl]
+}
+
+# Magic's drawing commands, recorded instead of drawn
+set painted {}
+set labels {}
+proc box {args} {set ::box [lrange $args 1 end]}
+proc paint {layer} {lappend ::painted [list $layer {*}[lmap v $::box {string map {um {}} $v}]]}
+proc label {name args} {lappend ::labels $name}
+proc port {args} {}
+
+proc caps {args} {
+    set ::painted {}
+    set ::labels {}
+    prim::caparray [dict merge {w 8 l 8 rows 2 columns 2 map {{c1 c2} {c2 c1}}} $args]
+}
+
+test caparray-1.1 {a 2 x 2 core draws its 16 units and labels every port} -body {
+    caps
+    list [llength [lsearch -all -index 0 $painted mimcap]] [lsort $labels]
+} -result {16 {c1_bot c1_top c2_bot c2_top dummy}}
+
+test caparray-1.2 {a unit side at the least draws} -body {
+    caps w 2 l 2
+    expr {[llength $painted] > 0}
+} -result 1
+
+test caparray-1.3 {w just below the least unit stops} -body {
+    caps w 1.995
+} -returnCodes error -result {caparray: parameter 'w' = 1.995 um is below the least unit side of 2.0 um}
+
+test caparray-1.4 {l just below the least unit stops} -body {
+    caps l 1.995
+} -returnCodes error -result {caparray: parameter 'l' = 1.995 um is below the least unit side of 2.0 um}
+
+test caparray-1.5 {a missing map stops} -body {
+    set ::painted {}
+    prim::caparray {w 8 l 8 rows 2 columns 2}
+} -returnCodes error -result {caparray: parameter 'map' is missing}
+
+test caparray-1.6 {an empty unit length stops} -body {
+    caps l {}
+} -returnCodes error -result {caparray: parameter 'l' has no value}
+
+test caparray-1.7 {a unit width that is not a number stops} -body {
+    caps w 8u
+} -returnCodes error -result {caparray: parameter 'w' = '8u' is not a number}
+
+test caparray-1.8 {a unit off the 5 nm grid stops} -body {
+    caps w 8.002
+} -returnCodes error -result {caparray: parameter 'w' = 8.002 um is off the 5 nm grid}
+
+test caparray-1.9 {an odd column count stops} -body {
+    caps columns 3 map {{c1 c2 c1} {c2 c1 c2}}
+} -returnCodes error -match glob -result {caparray: parameter 'columns' = 3 is odd*}
+
+test caparray-2.1 {a map with a row too few stops} -body {
+    caps rows 3
+} -returnCodes error -result {caparray: parameter 'map' has 2 rows, not rows = 3}
+
+test caparray-2.2 {a map with a row too many stops} -body {
+    caps map {{c1 c2} {c2 c1} {c1 c2}}
+} -returnCodes error -result {caparray: parameter 'map' has 3 rows, not rows = 2}
+
+test caparray-2.3 {a map row with a unit too many stops} -body {
+    caps map {{c1 c2} {c2 c1 c2}}
+} -returnCodes error -result {caparray: parameter 'map' row 2 has 3 units, not columns = 2}
+
+test caparray-2.4 {a map row with a unit too few stops} -body {
+    caps map {{c1} {c2 c1}}
+} -returnCodes error -result {caparray: parameter 'map' row 1 has 1 units, not columns = 2}
+
+test caparray-2.5 {a capacitor named dummy stops} -body {
+    caps map {{c1 dummy} {dummy c1}}
+} -returnCodes error -match glob -result {caparray: parameter 'map' names 'dummy'*}
+
+test caparray-3.1 {unequal unit counts stop, C1 the larger} -body {
+    caps map {{c1 c2} {c1 c1}}
+} -returnCodes error -result {caparray: parameter 'map' is unbalanced: c1 has 3 units and c2 has 1}
+
+test caparray-3.2 {unequal unit counts stop, C2 the larger} -body {
+    caps map {{c2 c2} {c1 c2}}
+} -returnCodes error -result {caparray: parameter 'map' is unbalanced: c1 has 1 units and c2 has 3}
+
+test caparray-3.3 {centroids apart by a row stop, C1 on top} -body {
+    caps map {{c1 c1} {c2 c2}}
+} -returnCodes error -result {caparray: parameter 'map' has no common centroid: c1 at row 0 column 0.5, c2 at row 1 column 0.5}
+
+test caparray-3.4 {centroids apart by a row stop, C2 on top} -body {
+    caps map {{c2 c2} {c1 c1}}
+} -returnCodes error -result {caparray: parameter 'map' has no common centroid: c1 at row 1 column 0.5, c2 at row 0 column 0.5}
+
+test caparray-3.5 {centroids apart by a column stop} -body {
+    caps rows 4 map {{c1 c2} {c1 c2} {c1 c2} {c2 c1}}
+} -returnCodes error -match glob -result {caparray: parameter 'map' has no common centroid: c1 at row 1.5 column 0.25, c2 at row 1.5 column 0.75}
+
+test caparray-3.6 {a capacitor that faces itself across the middle stops} -body {
+    caps columns 4 map {{c1 c2 c2 c1} {c2 c1 c1 c2}}
+} -returnCodes error -result {caparray: parameter 'map' is not mirror-symmetric: c1 faces itself across the middle}
+
+test caparray-3.7 {a common-centroid map that is not mirror-symmetric stops} -body {
+    caps rows 4 columns 4 map {{c a b d} {d b c a} {d a c b} {b a c d}}
+} -returnCodes error -match glob -result {caparray: parameter 'map' is not mirror-symmetric: * faces both * and * across the middle}
+
+test caparray-3.8 {a map with one capacitor stops} -body {
+    caps map {{c1 c1} {c1 c1}}
+} -returnCodes error -match glob -result {caparray: parameter 'map' holds only 'c1'*}
+
+# Inside the dummy ring the drawing is its own mirror image; only the collectors
+# outside it, one a capacitor, are not
+proc inside {rects y1 y2} {
+    set kept {}
+    foreach rect $rects {
+        lassign $rect layer a b c d
+        set b [expr {max($b, $y1)}]
+        set d [expr {min($d, $y2)}]
+        if {$d > $b} {lappend kept [list $layer [format %.3f $a] [format %.3f $b] [format %.3f $c] [format %.3f $d]]}
+    }
+    return [lsort -unique $kept]
+}
+
+test caparray-4.1 {every size in the table draws} -body {
+    set failed {}
+    dict for {cell entry} $prim::sizes {
+        lassign $entry generator params
+        if {$generator ne "caparray"} continue
+        if {[catch {caps {*}$params} message]} {lappend failed "$cell: $message"}
+    }
+    set failed
+} -result {}
+
+test caparray-4.2 {the stage's array is mirror-symmetric inside its ring} -body {
+    lassign [dict get $prim::sizes caparray_stage] generator params
+    lassign [dict get [caps {*}$params] ring] x1 y1 x2 y2
+    set kept [inside $painted $y1 $y2]
+    set mirrored [lsort -unique [lmap rect $kept {
+        lassign $rect layer a b c d
+        list $layer [format %.3f [expr {$x1 + $x2 - $c}]] $b [format %.3f [expr {$x1 + $x2 - $a}]] $d
+    }]]
+    list [expr {[llength $kept] > 100}] [expr {$kept eq $mirrored}]
+} -result {1 1}
+
+test caparray-4.3 {the stage's capacitors share one centroid} -body {
+    lassign [dict get $prim::sizes caparray_stage] generator params
+    set check [prim::caparray_check $params]
+    dict get $check names
+} -result {c1n c1p c2n c2p}
+
+cleanupTests

@@ -2,7 +2,7 @@
 
 khatile is a library of SKY130 analog layout primitives drawn in Magic Tcl, and, built from them, the x2 residue stage (MDAC) of a 1.5-bit pipelined ADC with its sub-ADC comparators. The same converter front end is placed on several chips, so every cell is held to a written specification over seven corners, is clean in DRC and LVS, and is measured again on its extracted netlist.
 
-The primitives built so far are the guard ring (p+ substrate ring and n+ n-well ring) and the common-centroid differential pair, each at three sizes. The OTA, the MDAC and the comparator are not built yet; signoff/pending lists every row, cell and fault still open, with its reason.
+The primitives are built, each at three sizes: the guard ring (p+ substrate ring and n+ n-well ring), the common-centroid differential pair, the cascode current mirror, the MiM unit capacitor array and the transmission gate. The OTA, the MDAC and the comparator are not built yet; signoff/pending lists every row, cell and fault still open, with its reason.
 
 ## On a fresh machine
 

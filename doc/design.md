@@ -51,18 +51,7 @@ Each primitive is a Tcl generator that draws its own devices with Magic paint co
 
 ## What exists
 
-Only the guard rings and the differential pair are built, each at three sizes, with their netlists, the own guard-ring check and the pair bench.
-
-| cell | contents |
-|---|---|
-| guardring_sm | p+ ring, 2 x 2 um inside, one contact row |
-| guardring_ota | n+ ring, 18 x 8.5 um inside, one contact row |
-| guardring_lg | p+ ring, 40 x 20 um inside, two contact rows |
-| diffpair_sm | nfet, 8 fingers of 0.5/0.15 per side |
-| diffpair_ota | pfet, 8 fingers of 5/0.5 per side, n-well on the common source |
-| diffpair_lg | pfet, 16 fingers of 5/1 per side in two rows, n-well on VDD |
-
-The mirror, capacitor array and transmission gate primitives, the OTA, the stage with its loop-gain copy mdac_lb, and the comparator are not built yet. Their rows are listed as pending in the sign-off.
+The five primitives are built, each at three sizes, with their netlists, benches and the own guard-ring check: guardring, diffpair, mirror, caparray and tgate. The primitives description gives their parameters, sizes and measured figures. The OTA, the stage with its loop-gain copy mdac_lb, and the comparator are not built yet, and their rows are listed as pending in the sign-off.
 
 ## Rules for the parts not built yet
 

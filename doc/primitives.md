@@ -1,0 +1,202 @@
+# Primitives
+
+Every primitive is a Tcl proc in layout/primitives/ that draws its own devices with Magic paint commands and takes its parameters as a dict. Each transistor primitive sits in its own guard ring, which is also its only body tie, so a missing ring leaves the body open and fails LVS as well as the own ring check (`make rings`). The sizes of every primitive live in one table, layout/primitives/sizes.tcl, and every row there is a cell of the sign-off configuration signoff/primitives.toml. netlist/primitives.tcl types the schematic netlists from the same table, apart from the layout code, and the typed netlists are committed in netlist/.
+
+A generator stops with a message naming the parameter when it gets a value it cannot draw (tests/generators.test and one suite per primitive show each case).
+
+The figures below come from `signoff run signoff/primitives.toml -j 6` on the extracted netlists, run on 2026-12-24 (1 min 45 s wall), unless a line says otherwise. The pictures are rendered from the built GDS with `$PYTHON_EXE doc/render.py build/gds/CELL.gds doc/img/CELL.png`.
+
+## guardring
+
+A closed ring of tap under its implant, with one or more rows of contacts and li and met1 over the whole ring. The n ring also lays the n-well under itself and its whole interior. The ring's only port is its tie label on met1.
+
+| parameter | meaning |
+|---|---|
+| kind | p (p+ substrate ring) or n (n+ ring in an n-well) |
+| width, height | inner size in um, at least 0.84 |
+| rows | contact rows across the ring |
+
+| cell | kind | inner size (um) | rows | area (um^2) |
+|---|---|---|---|---|
+| guardring_sm | p | 2 x 2 | 1 | 9.42 |
+| guardring_ota | n | 18 x 8.5 | 1 | 185.7 |
+| guardring_lg | p | 40 x 20 | 2 | 908.1 |
+
+![guardring_ota](img/guardring_ota.png)
+
+signoff's LVS refuses a cell whose schematic holds no device, and a bare ring has none, so LVS of the three rings stays open on the pending list with a reason starting "tool:". `make ringnets` (checks/ringnet.tcl) stands in: Magic extracts each ring and the check passes only when it finds one net on one port named tie and no device. All three rings pass it.
+
+## diffpair
+
+A common-centroid pair in one row. Fingers come in units of two that share a drain (S A D A S), and the units run ABBA BAAB along the row, so one A and one B finger sit beside the dummies at each end. With plain ABBA both row ends were A fingers sharing their source with an idle dummy, and the extracted contact resistance gave 363 uV of systematic offset on the smallest pair. Dummy gates are tied to the ring. The pfet pair can tie its n-well to the common source (well s), which is how the OTA uses it.
+
+| parameter | meaning |
+|---|---|
+| device | nfet or pfet (nfet_01v8, pfet_01v8) |
+| w, l | finger width and length in um (at least 0.42 and 0.15) |
+| fingers | fingers per side, a multiple of 8 |
+| dummies | dummy fingers at each row end, at least 1 |
+| well | pfet only: b (own pin) or s (the common source) |
+| rows | contact rows of the ring |
+
+| pin | meaning |
+|---|---|
+| da, db | drains of sides A and B |
+| ga, gb | gates |
+| s | common source |
+| b | ring tie (absent with well s, where the ring is on s) |
+
+| cell | device | per side | dummies | well | area (um^2) |
+|---|---|---|---|---|---|
+| diffpair_sm | nfet | 8 x 0.5/0.15 | 1 | p ring on b | 61.7 |
+| diffpair_ota | pfet | 8 x 5/0.5 | 1 | s | 180.1 |
+| diffpair_lg | pfet | 16 x 5/1 | 2 | b, two ring rows | 545.6 |
+
+![diffpair_ota](img/diffpair_ota.png)
+
+The pair bench (benches/pair.sp) sweeps the differential gate voltage at the tail current of each size and reads the offset where both drain currents are equal, with the drains held by sources. Limit pair_offset is 100 uV.
+
+| corner | diffpair_sm | diffpair_ota | diffpair_lg |
+|---|---|---|---|
+| tt | 15.6 | 29.4 | 2.35 |
+| tt_cold | 15.7 | 29.1 | 2.35 |
+| tt_hot | 15.6 | 29.8 | 2.36 |
+| ss_cold | 16.0 | 29.1 | 2.35 |
+| ss_hot | 15.8 | 29.8 | 2.36 |
+| ff_cold | 15.6 | 29.1 | 2.34 |
+| ff_hot | 15.5 | 29.8 | 2.35 |
+
+Offsets are in uV. tests/pair_bench.test checks the bench against the schematic netlists, where the pairs carry no wiring and so no systematic offset: a 100 uV source in series with one gate reads 100 uV within 0.5 uV for each size, and the other two sizes stay below 0.5 uV.
+
+The pair_mc bench reads the signed offset of diffpair_ota over 30 mismatch samples at tt. It gives 5.96 mV at 3 sigma against the stretch limit of 2 mV, so that row is missed. Larger pairs were tried on the schematic netlist with the same bench (`signoff sim CONFIG pair_mc --corner tt --samples 30 --schematic` on a private configuration holding the trial pair):
+
+| pair per side | 3 sigma (mV) |
+|---|---|
+| 8 x 5/0.5 (diffpair_ota) | 5.88 |
+| 8 x 5/1 | 4.22 |
+| 16 x 5/1 | 2.95 |
+| 16 x 10/1 | 2.09 |
+| 16 x 10/2 | 1.49 |
+
+Only the last one meets 2 mV, and its gate capacitance, about 1.8 pF a side, is larger than C1 and C2 together, which would ruin the feedback factor of the stage. The stage stores the OTA offset on the summing nodes in phi1 instead (design review, R1), and the pair size is settled in the sizing work.
+
+## mirror
+
+The mirror is a low-voltage cascode current mirror drawn in one row. Each mirror finger shares an uncontacted diffusion with its own cascode finger, and the input and output units alternate in a palindromic order (B B A B B for mirror_ota), with dummy gates tied to the ring at both ends. The input is diode-connected through its cascode, and both cascodes take their gate from bias at the same current density, so the two mirror devices see the same drain voltage. The guard ring is the only body tie: a p ring for nfet, an n ring with its n-well for pfet.
+
+| parameter | meaning |
+|---|---|
+| device | nfet or pfet |
+| w, l | finger width and mirror length in um |
+| lc | cascode length in um, l when left out |
+| fingers | input fingers, even |
+| ratio | output fingers = ratio x fingers, a whole even number |
+| cascode | on or off, where off drops the bias pin |
+| dummies, rows | dummy gates at each end (1), ring contact rows (1) |
+
+| pin | layer | function |
+|---|---|---|
+| in | met2 | reference current in, diode node |
+| out | met2 | output current |
+| bias | met1 | cascode gates |
+| s | met2 | sources |
+| b | met1 | guard ring, the body |
+
+| cell | devices | current | output range | area (um^2) |
+|---|---|---|---|---|
+| mirror_sm | nfet 2:4 x 4/1, cascodes 4/1 | 10 to 20 uA | 0.4 to 1.4 V | 208.5 |
+| mirror_ota | nfet 2:8 x 10/4, cascodes 10/2 | 20 to 80 uA | 0.4 to 1.4 V | 1224.4 |
+| mirror_lg | pfet 4:28 x 10/2, cascodes 10/1 | 20 to 140 uA | 0.9 to 1.4 V | 1953.7 |
+
+mirror_ota supplies the fixed 80 uA of each folding sink, and the CMFB devices add the other 75 uA at the same node. The mirror_lg range is the tail node of a PMOS tail. The benches bias the cascodes with a diode-connected kit device fed with the reference current, at 1/8 (mirror_ota) or 1/16 of the input cascode's W/L, and the OTA's bias branch must give the same.
+
+The mirror bench prints the worst of |Iout/(ratio Iin) - 1| over the output range, in %. Limit mirror_error is 1 %.
+
+| corner | mirror_sm | mirror_ota | mirror_lg |
+|---|---|---|---|
+| tt | 0.203 | 0.136 | 0.094 |
+| tt_cold | 0.230 | 0.138 | 0.024 |
+| tt_hot | 0.188 | 0.377 | 0.311 |
+| ss_cold | 0.221 | 0.124 | 0.025 |
+| ss_hot | 0.266 | 0.388 | 0.320 |
+| ff_cold | 0.241 | 0.154 | 0.024 |
+| ff_hot | 0.198 | 0.367 | 0.303 |
+
+The mirror_mc bench reads the signed error of mirror_ota at 0.9 V over 30 samples at tt: 3 sigma about the mean spans -1.26 to +1.29 %, which meets the stretch limit of 2 %. tests/mirror_bench.test checks the bench on the schematic netlists: with one of eight output fingers of mirror_ota removed it reads 12.62 % for an expected 12.5 %, and an extra finger reads the same size of error with the other sign.
+
+![mirror_ota](img/mirror_ota.png)
+
+## caparray
+
+The MiM array places unit cap_mim_m3_1 capacitors in a common-centroid map inside a ring of dummy units, whose plates are all tied to pin dummy. Each bottom plate (met3) drops through via2 to its own met2 track, which runs down to that capacitor's bottom collector. Each top plate (capm, contacted to met4) takes a met4 stub to its own met4 track, which runs up to the top collector, so top and bottom wiring never cross. The right half of the core is drawn as the mirror image of the left half with the capacitors swapped, so the map must pair every capacitor with a different partner across the middle. Inside the ring C1 and C2 then see the same wiring.
+
+| parameter | meaning |
+|---|---|
+| w, l | unit capm size in um, at least 2 um |
+| rows, columns | core size, with an even column count |
+| map | rows of lower-case capacitor names, top row first, with equal unit counts, one common centroid and mirror symmetry |
+
+The ports are NAME_top and NAME_bot for each capacitor in name order, then dummy.
+
+| cell | units | capacitors | C each, tt (fF) | area (um^2) |
+|---|---|---|---|---|
+| caparray_sm | 4 x 4 um, 2 x 2 core | c1, c2 | 72.1 | 793.8 |
+| caparray_stage | 8 x 8 um, 4 x 4 core | c1p, c2p, c1n, c2n | 554.6 | 5428.4 |
+| caparray_lg | 12 x 12 um, 4 x 6 core | c1, c2 | 3696 | 12309 |
+
+The caps bench ramps each bottom plate in turn with the top plates held by sources and compares the charge, so it prints C1/C2 - 1 for each size (both sides of the stage array). Limit cap_ratio is 0.1 %. Every size reads 0 at all seven corners, because the extracted wiring of C1 and C2 is the same to the simulator's precision. tests/caps_bench.test shows that the bench does see a real difference: a C2p unit drawn 35 nm wider reads 0.1072 %, equal to the hand value within 2e-4 %. The same suite compares each capacitance with the kit's formula, 2 fF/um^2 x (w + 0.15)(l + 0.15) per unit, which the schematic netlists meet to all printed digits. The extracted values are about 4.4 % higher, mostly because Magic counts the met4 over met3 overlap of each unit.
+
+The caps_mc bench reads the stage array's C1p/C2p - 1 over 30 samples at tt: 3 sigma about the mean spans -0.110 to +0.106 %, which misses the stretch limit of 0.1 %. The kit's MiM mismatch alone predicts 0.12 % for four 8 x 8 um units, so about 1.5 times the area a capacitor would be needed. That changes the stage's capacitors, so it is left to the sizing work. Note that ngspice drops MiM mismatch after alter or alterparam with reset, so neither mismatch bench uses them.
+
+The planted fault mim_spacing_cut brings two units of caparray_stage to 0.5 um apart (not to zero, because touching MiM shapes merge legally), and drc fails on capm.2a.
+
+![caparray_stage](img/caparray_stage.png)
+
+## tgate
+
+The transmission gate is an nfet row in a p+ ring (VSS) below a pfet row in an n+ ring with its n-well (VDD). The rings are the only body ties. Fingers alternate a and b diffusions, and one shorted dummy sits at each row end. The a and b tracks run on met2, leave the rings on opposite sides and join the two rows outside them.
+
+| parameter | meaning |
+|---|---|
+| wn, wp | width of one nfet and one pfet finger in um, at least 0.42 |
+| l | length of both in um, at least 0.15 |
+| nfingers, pfingers | fingers of each device |
+| dummies | dummies at each row end, 1 when left out |
+
+| pin | layer | function |
+|---|---|---|
+| a, b | met2 | switch terminals |
+| en, enb | met1 | nfet and pfet gates |
+| VDD, VSS | met1 | n+ ring and p+ ring |
+
+| cell | nfet | pfet | use | area (um^2) |
+|---|---|---|---|---|
+| tgate_sm | 1 x 4/0.15 | 1 x 8/0.15 | smallest, the gate of design review R6 | 136.7 |
+| tgate_dac | 4 x 4/0.15 | 4 x 8/0.15 | DAC switch (refn, vcm, refp) | 167.8 |
+| tgate_lg | 32 x 5/0.15 | 32 x 10/0.15 | switch in the loop | 526.2 |
+
+The tgate bench holds the switch ends 0.5 mV either side of a swept level and prints the resistance from 0.2 to 1.6 V in 0.05 V steps as a table in each corner's run log, and the worst over 0.4 to 1.4 V on a 10 mV grid. There is no locked row for the gate, so the project adds stretch rows against the switch limits of the stage: 1.2 kohm for tgate_lg over 0.4 to 1.4 V, 2.5 kohm for tgate_dac at its three reference levels, and 2.5 kohm for tgate_sm over 0.4 to 1.4 V.
+
+Near 1.0 V both devices are barely on, and at ss -40 C the resistance peaks there. Resistance at 1.0 V in ohm:
+
+| corner | tgate_sm | tgate_dac | tgate_lg |
+|---|---|---|---|
+| tt | 2873 | 729 | 78.3 |
+| tt_cold | 13538 | 3393 | 334 |
+| tt_hot | 1268 | 328 | 38.1 |
+| ss_cold | 35882 | 8980 | 915 |
+| ss_hot | 1817 | 466 | 52.0 |
+| ff_cold | 4876 | 1227 | 130 |
+| ff_hot | 924 | 241 | 30.4 |
+
+At ss_cold tgate_sm reads 6350, 35882 and 7848 ohm at 0.9, 1.0 and 1.1 V, close to the 6.4, 35.8 and 7.7 kohm of design review R6.
+
+| row | worst | where | status |
+|---|---|---|---|
+| tgate_lg, 1.2 kohm over 0.4 to 1.4 V | 915 ohm | ss_cold, 1.00 V | met at every corner |
+| tgate_dac, 2.5 kohm at refn, vcm and refp | 1601 ohm | ss_cold, vcm | met at every corner |
+| tgate_sm, 2.5 kohm over 0.4 to 1.4 V | 35882 ohm | ss_cold, 1.00 V | missed at tt, tt_cold, ss_cold and ff_cold |
+
+tgate_dac over the whole 0.4 to 1.4 V range would miss 2.5 kohm at tt_cold and ss_cold, so it must only pass reference levels. tgate_sm is no stage switch. tests/tgate_bench.test compares the table with a separate operating point that forces a known current through the schematic gate (within 1 %, for example 8950 against 8963 ohm for tgate_dac at ss -40 C and 1.0 V) and with the two devices simulated alone and put in parallel.
+
+![tgate_dac](img/tgate_dac.png)
