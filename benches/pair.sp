@@ -15,7 +15,7 @@ Vd_sm vd_sm 0 dc 1.2
 Itail_sm s_sm 0 dc 20u
 xsm da_sm db_sm ga_sm gb_sm s_sm 0 diffpair_sm
 
-* diffpair_ota: pfet 8 x 5/0.5 per side, well at the source, 140 uA tail, gates at 0.2 V, drains at 0.4 V
+* diffpair_ota: pfet 16 x 5/0.5 per side, well at the source, 140 uA tail, gates at 0.2 V, drains at 0.4 V
 Vcm_ota cm_ota 0 dc 0.2
 Ega_ota ga_ota cm_ota x 0 1
 Vgb_ota gb_ota cm_ota dc 0

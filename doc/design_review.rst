@@ -39,7 +39,7 @@ Findings of the design review
      - major
      - At ss -40 C with the OTA input at 0.35 V, a 20/1 pair at 70 uA leaves 40 mV for the tail, and 40/0.5 leaves 0.21 V before the 60 mV step of phi2.
      - OTA input common mode near 0.2 V, set by the R1 followers, pair length 0.5 um and tail VDSAT <= 0.15 V at ss -40 C.
-     - ota_dc bench at ss_cold, tail VSD - VDSAT >= 50 mV balanced and fully steered. Pending: the OTA issue. The pair itself exists as diffpair_ota (pfet 8 x 5/0.5 per side, n-well at the source), held to its systematic offset by the pair bench (row pair_offset).
+     - ota_dc bench at ss_cold, tail VSD - VDSAT >= 50 mV balanced and fully steered. Pending: the OTA issue. The pair itself exists as diffpair_ota (pfet 16 x 5/0.5 per side as sized for the OTA, n-well at the source), held to its systematic offset by the pair bench (row pair_offset).
    * - R6
      - major
      - A transmission gate of nfet 4/0.15 and pfet 8/0.15 is 6.4 kohm at 0.9 V and 35.8 kohm at 1.0 V at ss -40 C. As the C1 feedback switch it puts a pole at 16 to 94 MHz near the 21 to 44 MHz crossover and costs 22 to over 50 degrees. A static loop bench at 0.9 V and constant inputs hide it.

@@ -11,5 +11,6 @@ proc tcltest::cleanupTestsHook {} {
     variable numTests
     if {$numTests(Failed) > 0} {set ::khatile::failed 1}
 }
-tcltest::runAllTests
-exit $::khatile::failed
+# a suite that stops while loading counts as failed too
+set broken [tcltest::runAllTests]
+exit [expr {$broken || $::khatile::failed}]

@@ -63,3 +63,11 @@ proc prim::pin {name layer x1 y1 x2 y2 index} {
     label $name c $layer
     port make $index
 }
+
+# diffusion, its contact and the ring kind around it
+proc prim::device_layers {device} {
+    if {$device eq "nfet"} {
+        return {ndiff ndiffc p}
+    }
+    return {pdiff pdiffc n}
+}

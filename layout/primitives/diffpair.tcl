@@ -104,15 +104,7 @@ proc prim::diffpair {params} {
     set length [expr {$count * $pitch + $sd}]
     set head [expr {max(double($l), 0.27)}]
 
-    if {$device eq "nfet"} {
-        set diff ndiff
-        set contact ndiffc
-        set kind p
-    } else {
-        set diff pdiff
-        set contact pdiffc
-        set kind n
-    }
+    lassign [device_layers $device] diff contact kind
 
     # y bands: gate heads above and below the row, m2 tracks over the top heads
     set top1 [expr {$w + 0.22}]

@@ -153,15 +153,7 @@ proc prim::mirror {params} {
         set length [expr {$length + [lindex $element 2]}]
     }
 
-    if {$device eq "nfet"} {
-        set diff ndiff
-        set contact ndiffc
-        set kind p
-    } else {
-        set diff pdiff
-        set contact pdiffc
-        set kind n
-    }
+    lassign [device_layers $device] diff contact kind
 
     # y bands: mirror gate heads below the row, cascode and left dummy heads above,
     # then the m2 tracks s (wide), in and out

@@ -7,7 +7,7 @@ set prim::sizes {
     guardring_ota {guardring {kind n width 18 height 8.5 rows 1}}
     guardring_lg  {guardring {kind p width 40 height 20 rows 2}}
     diffpair_sm   {diffpair {device nfet w 0.5 l 0.15 fingers 8 dummies 1}}
-    diffpair_ota  {diffpair {device pfet w 5 l 0.5 fingers 8 dummies 1 well s}}
+    diffpair_ota  {diffpair {device pfet w 5 l 0.5 fingers 16 dummies 1 well s}}
     diffpair_lg   {diffpair {device pfet w 5 l 1 fingers 16 dummies 2 rows 2}}
     tgate_sm      {tgate {wn 4 wp 8 l 0.15 nfingers 1 pfingers 1 dummies 1}}
     tgate_dac     {tgate {wn 4 wp 8 l 0.15 nfingers 4 pfingers 4 dummies 1}}

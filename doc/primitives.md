@@ -4,7 +4,7 @@ Every primitive is a Tcl proc in layout/primitives/ that draws its own devices w
 
 A generator stops with a message naming the parameter when it gets a value it cannot draw (tests/generators.test and one suite per primitive show each case).
 
-The figures below come from `signoff run signoff/primitives.toml -j 6` on the extracted netlists, run on 2026-12-24 (1 min 45 s wall), unless a line says otherwise. The pictures are rendered from the built GDS with `$PYTHON_EXE doc/render.py build/gds/CELL.gds doc/img/CELL.png`.
+The figures below come from `signoff run signoff/primitives.toml -j 6` on the extracted netlists, run on 2026-12-24 (2 min 48 s wall), unless a line says otherwise. The pictures are rendered from the built GDS with `$PYTHON_EXE doc/render.py build/gds/CELL.gds doc/img/CELL.png`.
 
 ## guardring
 
@@ -49,7 +49,7 @@ A common-centroid pair in one row. Fingers come in units of two that share a dra
 | cell | device | per side | dummies | well | area (um^2) |
 |---|---|---|---|---|---|
 | diffpair_sm | nfet | 8 x 0.5/0.15 | 1 | p ring on b | 61.7 |
-| diffpair_ota | pfet | 8 x 5/0.5 | 1 | s | 180.1 |
+| diffpair_ota | pfet | 16 x 5/0.5 | 1 | s | 312.9 |
 | diffpair_lg | pfet | 16 x 5/1 | 2 | b, two ring rows | 545.6 |
 
 ![diffpair_ota](img/diffpair_ota.png)
@@ -58,21 +58,23 @@ The pair bench (benches/pair.sp) sweeps the differential gate voltage at the tai
 
 | corner | diffpair_sm | diffpair_ota | diffpair_lg |
 |---|---|---|---|
-| tt | 15.6 | 29.4 | 2.35 |
-| tt_cold | 15.7 | 29.1 | 2.35 |
-| tt_hot | 15.6 | 29.8 | 2.36 |
-| ss_cold | 16.0 | 29.1 | 2.35 |
-| ss_hot | 15.8 | 29.8 | 2.36 |
-| ff_cold | 15.6 | 29.1 | 2.34 |
-| ff_hot | 15.5 | 29.8 | 2.35 |
+| tt | 15.6 | 7.32 | 2.35 |
+| tt_cold | 15.7 | 7.25 | 2.35 |
+| tt_hot | 15.6 | 7.42 | 2.36 |
+| ss_cold | 16.0 | 7.25 | 2.35 |
+| ss_hot | 15.8 | 7.42 | 2.36 |
+| ff_cold | 15.6 | 7.24 | 2.34 |
+| ff_hot | 15.5 | 7.42 | 2.35 |
 
 Offsets are in uV. tests/pair_bench.test checks the bench against the schematic netlists, where the pairs carry no wiring and so no systematic offset: a 100 uV source in series with one gate reads 100 uV within 0.5 uV for each size, and the other two sizes stay below 0.5 uV.
 
-The pair_mc bench reads the signed offset of diffpair_ota over 30 mismatch samples at tt. It gives 5.96 mV at 3 sigma against the stretch limit of 2 mV, so that row is missed. Larger pairs were tried on the schematic netlist with the same bench (`signoff sim CONFIG pair_mc --corner tt --samples 30 --schematic` on a private configuration holding the trial pair):
+The OTA sizing asks for 80/0.5 a side (the sizing description), so diffpair_ota has 16 fingers a side. With the first 8 fingers its offset was 29.4 uV at tt.
+
+The pair_mc bench reads the signed offset of diffpair_ota over 30 mismatch samples at tt. It gives 3.97 mV at 3 sigma against the stretch limit of 2 mV, so that row is missed (5.96 mV with 8 fingers a side). Other pairs were tried on the schematic netlist with the same bench (`signoff sim CONFIG pair_mc --corner tt --samples 30 --schematic` on a private configuration holding the trial pair):
 
 | pair per side | 3 sigma (mV) |
 |---|---|
-| 8 x 5/0.5 (diffpair_ota) | 5.88 |
+| 8 x 5/0.5 | 5.88 |
 | 8 x 5/1 | 4.22 |
 | 16 x 5/1 | 2.95 |
 | 16 x 10/1 | 2.09 |
