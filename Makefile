@@ -15,7 +15,7 @@ GDS := $(PRIMITIVES:%=build/gds/%.gds)
 NETLISTS := $(PRIMITIVES:%=build/netlist/%.spice)
 LAYOUT_SOURCES := layout/build.tcl $(wildcard layout/primitives/*.tcl)
 
-.PHONY: all gds netlists rings ringnets test check signoff signoff-primitives signoff-mdac clean
+.PHONY: all gds netlists rings ringnets sizing test check signoff signoff-primitives signoff-mdac clean
 .DELETE_ON_ERROR:
 
 all: gds netlists signoff
@@ -41,10 +41,17 @@ rings: $(GDS)
 ringnets: $(RINGS:%=build/gds/%.gds)
 	RING_GDS="$^" $(MAGIC) checks/ringnet.tcl
 
+# OTA sizing; the committed size file must be what the script writes
+sizing:
+	@mkdir -p build/sizing
+	tclsh sizing/sizing.tcl -out build/sizing/ota_sizes.tcl > build/sizing/report.txt 2>&1; \
+	status=$$?; cat build/sizing/report.txt; exit $$status
+	cmp build/sizing/ota_sizes.tcl sizing/ota_sizes.tcl
+
 test: netlists
 	tclsh tests/all.tcl
 
-check: test rings ringnets signoff
+check: test rings ringnets sizing signoff
 
 signoff: signoff-primitives signoff-mdac
 
