@@ -148,7 +148,15 @@ The ports are NAME_top and NAME_bot for each capacitor in name order, then dummy
 
 The caps bench ramps each bottom plate in turn with the top plates held by sources and compares the charge, so it prints C1/C2 - 1 for each size (both sides of the stage array). Limit cap_ratio is 0.1 %. Every size reads 0 at all seven corners, because the extracted wiring of C1 and C2 is the same to the simulator's precision. tests/caps_bench.test shows that the bench does see a real difference: a C2p unit drawn 35 nm wider reads 0.1072 %, equal to the hand value within 2e-4 %. The same suite compares each capacitance with the kit's formula, 2 fF/um^2 x (w + 0.15)(l + 0.15) per unit, which the schematic netlists meet to all printed digits. The extracted values are about 4.4 % higher, mostly because Magic counts the met4 over met3 overlap of each unit.
 
-The caps_mc bench reads the stage array's C1p/C2p - 1 over 30 samples at tt: 3 sigma about the mean spans -0.110 to +0.106 %, which misses the stretch limit of 0.1 %. The kit's MiM mismatch alone predicts 0.12 % for four 8 x 8 um units, so about 1.5 times the area a capacitor would be needed. That changes the stage's capacitors, so it is left to the sizing work. Note that ngspice drops MiM mismatch after alter or alterparam with reset, so neither mismatch bench uses them.
+The caps_mc bench reads the stage array's C1p/C2p - 1 over 30 samples at tt: 3 sigma about the mean spans -0.110 to +0.106 %, which misses the stretch limit of 0.1 %. The kit's MiM mismatch alone predicts 0.12 % for four 8 x 8 um units. Larger units were tried on the schematic netlist with the same bench (`signoff sim CONFIG caps_mc --corner tt --samples 30 --schematic` on a private configuration holding the trial array):
+
+| unit | C each (fF) | 3 sigma (%) |
+|---|---|---|
+| 8 x 8 um | 531 | 0.148 |
+| 10 x 10 um | 824 | 0.119 |
+| 12 x 12 um | 1181 | 0.099 |
+
+Only 12 x 12 um units meet 0.1 %, and they more than double C1 and C2. C1 + C2 is the sampling load that the previous stage drives, which the plan holds at about 1 pF, so the row is out of reach at the planned capacitor size and stays on the pending list. Note that ngspice drops MiM mismatch after alter or alterparam with reset, so neither mismatch bench uses them.
 
 The planted fault mim_spacing_cut brings two units of caparray_stage to 0.5 um apart (not to zero, because touching MiM shapes merge legally), and drc fails on capm.2a.
 
