@@ -55,11 +55,14 @@ check: test rings ringnets sizing signoff
 
 signoff: signoff-primitives signoff-mdac
 
+# each run prints its own wall time for the records
 signoff-primitives: $(GDS)
-	signoff run signoff/primitives.toml
+	@start=$$(date +%s); signoff run signoff/primitives.toml; status=$$?; \
+	echo "signoff primitives: $$(( $$(date +%s) - start )) s wall"; exit $$status
 
 signoff-mdac:
-	signoff run signoff/mdac.toml
+	@start=$$(date +%s); signoff run signoff/mdac.toml; status=$$?; \
+	echo "signoff mdac: $$(( $$(date +%s) - start )) s wall"; exit $$status
 
 clean:
 	rm -rf build
