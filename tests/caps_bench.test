@@ -131,4 +131,43 @@ test caps_bench-3.2 {a deck without one of its cells fails} -body {
     run_bench [deck no_lg {} {caparray_sm caparray_stage}]
 } -returnCodes error -match glob -result {ngspice*}
 
+# The mismatch bench keeps its sign: C2p larger reads below zero, C1p larger above
+proc mc_deck {name old new} {
+    global root work
+    set netlist [read_file [file join $root netlist caparray_stage.spice]]
+    set edited [string map [list $old $new] $netlist]
+    if {$edited eq $netlist} {error "the change to caparray_stage matched nothing"}
+    write_file [file join $work mc_$name.spice] $edited
+    set text "* caps_mc bench, schematic, $name\n"
+    append text ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt\n"
+    append text ".include [file join $work mc_$name.spice]\n"
+    append text ".param vdd=1.8\n.option rshunt=1e12\n.temp 27\n"
+    append text [join [lrange [split [read_file [file join $root benches caps_mc.sp]] \n] 1 end] \n]
+    set path [file join $work mc_$name.sp]
+    write_file $path $text
+    return $path
+}
+
+proc run_mc {path} {
+    if {[catch {exec ngspice -b $path 2>@1} output]} {error "ngspice failed on $path:\n$output"}
+    if {![regexp -line {^ratio_error_pct = (\S+)} $output -> value]} {error "no ratio_error_pct in:\n$output"}
+    return $value
+}
+
+test caps_bench-4.1 {caps_mc: C2p one unit 35 nm wider reads -0.107 %} -body {
+    set value [run_mc [mc_deck c2p \
+        {XCc2p_1 c2p_top c2p_bot sky130_fd_pr__cap_mim_m3_1 w=8 l=8} \
+        {XCc2p_1 c2p_top c2p_bot sky130_fd_pr__cap_mim_m3_1 w=8.035 l=8}]]
+    set hand [expr {(1.0 / (1 + 0.035 * 8.15 / (4 * 8.15 * 8.15)) - 1) * 100}]
+    list [format %.4f $hand] [near $value $hand 2e-4]
+} -result {-0.1072 1}
+
+test caps_bench-4.2 {caps_mc: C1p one unit 35 nm wider reads +0.107 %} -body {
+    set value [run_mc [mc_deck c1p \
+        {XCc1p_1 c1p_top c1p_bot sky130_fd_pr__cap_mim_m3_1 w=8 l=8} \
+        {XCc1p_1 c1p_top c1p_bot sky130_fd_pr__cap_mim_m3_1 w=8.035 l=8}]]
+    set hand [expr {0.035 * 8.15 / (4 * 8.15 * 8.15) * 100}]
+    list [format %.4f $hand] [near $value $hand 2e-4]
+} -result {0.1074 1}
+
 cleanupTests
