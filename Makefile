@@ -10,6 +10,9 @@ PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 # every cell of the size table
 PRIMITIVES := $(shell echo 'namespace eval prim {}; source layout/primitives/sizes.tcl; puts [dict keys $$prim::sizes]' | tclsh)
+ifeq ($(strip $(PRIMITIVES)),)
+$(error no cell read from layout/primitives/sizes.tcl)
+endif
 RINGS := $(filter guardring_%,$(PRIMITIVES))
 GDS := $(PRIMITIVES:%=build/gds/%.gds)
 NETLISTS := $(PRIMITIVES:%=build/netlist/%.spice)

@@ -1,12 +1,8 @@
 # One primitive cell to .mag and GDS (CELL=name, run from the project root)
 
 set here [file dirname [file normalize [info script]]]
-# every generator, then the size table
 source [file join $here primitives common.tcl]
-foreach file [lsort [glob [file join $here primitives *.tcl]]] {
-    if {[file tail $file] ni {common.tcl sizes.tcl}} {source $file}
-}
-source [file join $here primitives sizes.tcl]
+prim::load_all
 
 proc build_cell {cell gds_dir mag_dir} {
     if {![dict exists $prim::sizes $cell]} {

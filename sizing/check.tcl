@@ -95,8 +95,7 @@ proc check::parse {text} {
         if {[string match "value *" $line]} {
             if {[llength $line] != 4} {error "sizing check: can't read line '$line'"}
             lassign $line - name quantity value
-            if {![string is double -strict $value] || [string match -nocase *nan* $value]
-                || [string match -nocase *inf* $value]} {
+            if {![devices::finite $value]} {
                 error "sizing check: $name $quantity is '$value', not a number"
             }
             dict set values $name $quantity [expr {abs($value)}]
@@ -110,20 +109,10 @@ proc check::parse {text} {
 }
 
 proc check::run {design corner folder {mode op}} {
-    if {[auto_execok ngspice] eq ""} {error "sizing check: ngspice not found"}
-    file mkdir $folder
-    set deck [file join $folder ota_core_${mode}_$corner.sp]
-    set out [open $deck w]
-    puts -nonewline $out [netlist $design $corner $mode]
-    close $out
-    if {[catch {exec ngspice -b $deck 2>@1} output]} {
-        error "sizing check: ngspice failed at $corner:\n$output"
-    }
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*error|singular matrix|timestep too small} $line]} {
-            error "sizing check: ngspice at $corner: $line"
-        }
-    }
+    # ahead of writing the deck, so a missing simulator is named rather than a bad design
+    if {[devices::find_ngspice] eq ""} {error "devices: ngspice not found in PATH"}
+    set output [devices::simulate [file join $folder ${mode}_$corner] [netlist $design $corner $mode] \
+        "the OTA core ($mode) at $corner"]
     return [parse $output]
 }
 

@@ -153,13 +153,12 @@ proc devices::find_ngspice {} {
     return ""
 }
 
-proc devices::run {device l corner {folder ""}} {
-    variable root
-    set text [deck $device $l $corner]
+# Runs one deck in its own folder and returns what ngspice printed. Any error line fails,
+# because ngspice exits with 0 even when its control block stops.
+proc devices::simulate {folder text label} {
     set ngspice [find_ngspice]
     if {$ngspice eq ""} {error "devices: ngspice not found in PATH"}
 
-    if {$folder eq ""} {set folder [file join $root build sizing ${device}_${l}_$corner]}
     set folder [file normalize $folder]
     file mkdir $folder
     set channel [open [file join $folder deck.sp] w]
@@ -181,18 +180,26 @@ proc devices::run {device l corner {folder ""}} {
     close $channel
 
     # the progress line has no newline, so an error can start mid-line
-    set errors [regexp -all -inline -line -nocase {^.*error.*$} $output]
+    set errors [regexp -all -inline -line -nocase {^.*(?:error|singular matrix|timestep too small).*$} $output]
     set first [expr {[llength $errors] ? ": [string trim [lindex $errors 0]]" : ""}]
     if {$status} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {
-            error "devices: ngspice exited with [lindex $code 2] on $device $l $corner$first (see $log)"
+            error "devices: ngspice exited with [lindex $code 2] on $label$first (see $log)"
         }
-        error "devices: ngspice failed on $device $l $corner: [dict get $options -errorinfo] (see $log)"
+        error "devices: ngspice failed on $label: [dict get $options -errorinfo] (see $log)"
     }
     if {[llength $errors]} {
-        error "devices: ngspice reported an error on $device $l $corner$first (see $log)"
+        error "devices: ngspice reported an error on $label$first (see $log)"
     }
+    return $output
+}
+
+proc devices::run {device l corner {folder ""}} {
+    variable root
+    set text [deck $device $l $corner]
+    if {$folder eq ""} {set folder [file join $root build sizing ${device}_${l}_$corner]}
+    set output [simulate $folder $text "$device $l $corner"]
 
     set table [parse $output]
     foreach {key value} [list device $device corner $corner] {

@@ -99,23 +99,3 @@ proc flow::worst {figures sense} {
     }
     return $pick
 }
-
-# linear interpolation of ykey against a monotonic xkey over a list of point dicts
-proc flow::interpolate {points xkey x ykey} {
-    set x [value $xkey $x 0]
-    set previous {}
-    foreach point $points {
-        if {$previous ne ""} {
-            set x0 [dict get $previous $xkey]
-            set x1 [dict get $point $xkey]
-            if {($x0 - $x) * ($x1 - $x) <= 0 && $x0 != $x1} {
-                set t [expr {($x - $x0) / ($x1 - $x0)}]
-                set y0 [dict get $previous $ykey]
-                set y1 [dict get $point $ykey]
-                return [expr {$y0 + $t * ($y1 - $y0)}]
-            }
-        }
-        set previous $point
-    }
-    error "sizing: $xkey = $x lies outside the swept range"
-}

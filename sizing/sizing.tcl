@@ -58,14 +58,10 @@ proc sizing::worked_example {} {
 # operating point of one device (width in um) at a current, from its sweep at one corner
 proc sizing::device_at {device l corner id width} {
     set table [devices::cache $device $l $corner]
-    set points [dict get $table points]
-    set density [expr {$id / $width}]
+    set point [devices::lookup [devices::points_of $table] id [expr {$id / $width}] "current density"]
     set result [dict create id $id width $width]
-    foreach key {vgs gm gds vdsat vth} {
-        set value [flow::interpolate $points id $density $key]
-        if {$key in {gm gds}} {set value [expr {$value * $width}]}
-        dict set result $key $value
-    }
+    foreach key {vgs vdsat vth} {dict set result $key [dict get $point $key]}
+    foreach key {gm gds} {dict set result $key [expr {[dict get $point $key] * $width}]}
     dict set result gmid [expr {[dict get $result gm] / $id}]
     dict set result ro [expr {1.0 / [dict get $result gds]}]
     return $result
@@ -73,26 +69,9 @@ proc sizing::device_at {device l corner id width} {
 
 # width that gives a target gm/ID at a current, rounded up to whole fingers
 proc sizing::width_for {device l corner id gmid finger} {
-    set table [devices::cache $device $l $corner]
-    set points {}
-    foreach point [dict get $table points] {
-        if {[dict get $point id] > 0} {
-            lappend points [dict merge $point [dict create gmid [expr {[dict get $point gm] / [dict get $point id]}]]]
-        }
-    }
-    # gm/ID falls with VGS only above the subthreshold plateau
-    set peak 0
-    set start 0
-    for {set i 0} {$i < [llength $points]} {incr i} {
-        set value [dict get [lindex $points $i] gmid]
-        if {$value > $peak} {set peak $value; set start $i}
-    }
-    if {$gmid > $peak} {
-        error "sizing: gm/ID of $gmid /V is beyond the peak of $peak /V for $device L = $l at $corner"
-    }
-    set density [flow::interpolate [lrange $points $start end] gmid $gmid id]
-    set fingers [expr {int(ceil($id / $density / $finger - 1e-9))}]
-    return [list [expr {max($fingers, 1)}] [expr {max($fingers, 1) * $finger}]]
+    set point [devices::at_gmid [devices::cache $device $l $corner] $gmid]
+    set fingers [expr {max(int(ceil($id / [dict get $point id_per_um] / $finger - 1e-9)), 1)}]
+    return [list $fingers [expr {$fingers * $finger}]]
 }
 
 # the design: devices, widths, and figures at every corner of interest

@@ -3,7 +3,7 @@ namespace import tcltest::*
 
 # The caps bench on the schematic netlists at tt, against the kit's MiM formula
 # C = 2 fF/um^2 x (w + 0.15) (l + 0.15) per unit, and with one unit resized by a
-# known amount so that the printed ratio error has a value worked out by hand.
+# known amount so that the printed ratio error can be worked out from that formula.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build tests caps_bench]

@@ -3,10 +3,7 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout primitives common.tcl]
-foreach file [lsort [glob [file join $root layout primitives *.tcl]]] {
-    if {[file tail $file] ni {common.tcl sizes.tcl}} {source $file}
-}
-source [file join $root layout primitives sizes.tcl]
+prim::load_all
 
 # Magic's drawing commands, recorded instead of drawn
 set painted {}

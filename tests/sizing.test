@@ -103,15 +103,6 @@ test sizing-4.3 {nan is not taken as a number} -body {
     flow::transconductance nan 3183
 } -returnCodes error -match glob -result {*'gain' = 'nan' is not a number}
 
-test sizing-4.4 {interpolation outside the sweep fails} -body {
-    flow::interpolate {{id 1 vgs 0.5} {id 2 vgs 0.6}} id 3 vgs
-} -returnCodes error -match glob -result {*outside the swept range}
-
-test sizing-4.5 {interpolation inside the sweep, rising and falling keys} -body {
-    list [flow::interpolate {{id 1 vgs 0.5} {id 2 vgs 0.6}} id 1.5 vgs] \
-        [flow::interpolate {{g 20 vgs 0.3} {g 10 vgs 0.5}} g 15 vgs]
-} -result {0.55 0.4}
-
 # the ngspice check
 test sizing-5.1 {op output parses} -body {
     set values [check::parse "value pair id -7.0e-05\nvalue pair gm 1.1e-3\ndone"]
@@ -138,7 +129,7 @@ test sizing-5.5 {a missing ngspice fails} -setup {
     check::run {} tt [file join $root build tests sizing]
 } -cleanup {
     set ::env(PATH) $path
-} -returnCodes error -result {sizing check: ngspice not found}
+} -returnCodes error -result {devices: ngspice not found in PATH}
 
 test sizing-5.6 {difference keeps its sign} -body {
     list [check::difference 100 120] [check::difference 100 80]

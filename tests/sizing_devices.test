@@ -27,7 +27,7 @@ proc fields_match {got expected} {
 
 # Parser
 
-test sizing_devices-parse-good {a hand-written sweep parses to per-um values} -body {
+test sizing_devices-parse-good {a sweep output written for the test parses to per-um values} -body {
     set table [devices::parse [read_text [file join $cases sizing_sweep_good.txt]]]
     set points [dict get $table points]
     list [dict get $table device] [dict get $table l] [dict get $table corner] [llength $points] \

@@ -2,6 +2,16 @@
 
 namespace eval prim {
     variable grid 0.005
+    variable folder [file dirname [file normalize [info script]]]
+}
+
+# every other generator, then the size table
+proc prim::load_all {} {
+    variable folder
+    foreach file [lsort [glob [file join $folder *.tcl]]] {
+        if {[file tail $file] ni {common.tcl sizes.tcl}} {uplevel #0 [list source $file]}
+    }
+    uplevel #0 [list source [file join $folder sizes.tcl]]
 }
 
 # Parameters arrive as a dict; each generator names what it needs
