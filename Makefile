@@ -14,14 +14,15 @@ ifeq ($(strip $(PRIMITIVES)),)
 $(error no cell read from layout/primitives/sizes.tcl)
 endif
 RINGS := $(filter guardring_%,$(PRIMITIVES))
+CENTROIDS := $(filter diffpair_% caparray_%,$(PRIMITIVES))
 GDS := $(PRIMITIVES:%=build/gds/%.gds)
 NETLISTS := $(PRIMITIVES:%=build/netlist/%.spice)
 LAYOUT_SOURCES := layout/build.tcl $(wildcard layout/primitives/*.tcl)
 
-.PHONY: all gds netlists rings ringnets sizing test check signoff signoff-primitives signoff-mdac clean
+.PHONY: all gds netlists rings ringnets centroids sizing test check signoff signoff-primitives signoff-mdac clean
 .DELETE_ON_ERROR:
 
-all: gds netlists signoff
+all: gds netlists centroids signoff
 
 gds: $(GDS)
 
@@ -44,6 +45,10 @@ rings: $(GDS)
 ringnets: $(RINGS:%=build/gds/%.gds)
 	RING_GDS="$^" $(MAGIC) checks/ringnet.tcl
 
+# common centroid and dummies of every pair and MiM array, from the drawn shapes
+centroids: $(CENTROIDS:%=build/gds/%.gds)
+	$(PYTHON) checks/centroid.py $^
+
 # OTA sizing; the committed size file must be what the script writes
 sizing:
 	@mkdir -p build/sizing
@@ -51,10 +56,10 @@ sizing:
 	status=$$?; cat build/sizing/report.txt; exit $$status
 	cmp build/sizing/ota_sizes.tcl sizing/ota_sizes.tcl
 
-test: netlists
+test: netlists gds
 	tclsh tests/all.tcl
 
-check: test rings ringnets sizing signoff
+check: test rings ringnets centroids sizing signoff
 
 signoff: signoff-primitives signoff-mdac
 

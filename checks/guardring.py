@@ -3,47 +3,17 @@
 Usage: $PYTHON_EXE checks/guardring.py a.gds [b.gds ...]; exit 0 pass, 1 fail, 2 can't run.
 """
 
-import os
 import sys
 
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-NSDM = (93, 44)
-PSDM = (94, 20)
+from gdsread import CannotRun, layer_map, load
 
-# the HEADER record that opens every GDS stream
-GDS_HEADER = b"\x00\x06\x00\x02"
-
-
-class CannotRun(Exception):
-    """The check can't run on this file."""
-
-
-def load(path, db):
-    """Reads a GDS file and returns (layout, top cell), or raises CannotRun."""
-    if not os.path.exists(path):
-        raise CannotRun("no such file")
-    try:
-        with open(path, "rb") as stream:
-            head = stream.read(4)
-    except OSError as error:
-        raise CannotRun("can't be read: %s" % error.strerror)
-    if head != GDS_HEADER:
-        raise CannotRun("not a GDS stream file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CannotRun("can't be read: %s" % str(error).splitlines()[0])
-    tops = layout.top_cells()
-    if not tops:
-        raise CannotRun("holds no top cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        raise CannotRun("%d top cells (%s), not one" % (len(tops), names))
-    return layout, tops[0]
+SKY130 = layer_map("sky130")
+NWELL = SKY130["nwell"]
+DIFF = SKY130["diff"]
+TAP = SKY130["tap"]
+POLY = SKY130["poly"]
+NSDM = SKY130["nsdm"]
+PSDM = SKY130["psdm"]
 
 
 def closed_holes(rings, db):

@@ -1,0 +1,416 @@
+"""Common-centroid and dummy check of the drawn diffpair and caparray cells.
+
+Usage: $PYTHON_EXE checks/centroid.py [--kit sky130] [--sizes FILE] a.gds [b.gds ...]
+Exit 0 pass, 1 a cell fails, 2 the check can't run.
+"""
+
+import math
+import os
+import subprocess
+import sys
+
+from gdsread import CannotRun, layer_map, load
+
+# Centroids of the two sides of a pair, or of every capacitor of an array, may differ
+# by at most this much in x and in y. The generators put every edge on the 5 nm grid,
+# so a cell that is common-centroid by its order reads 0 up to rounding, which stays
+# under one grid step. The least break of the order, one unit of a side swapped with
+# its neighbour, moves the two centroids 0.43 um apart on diffpair_ota (0.51 and 0.68 um
+# on the other pairs), and one MiM unit moved by one position moves its capacitor by
+# 1.13 um or more (caparray_lg, in y). 10 nm, two grid steps, sits a factor of 40 or
+# more below both.
+TOLERANCE_NM = 10.0
+
+SIZES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout", "primitives", "sizes.tcl")
+
+# tclsh reading stdin goes on after an error, so the table is read inside a catch
+READ_SIZES = r"""
+namespace eval prim {}
+if {[catch {
+    source $env(CENTROID_SIZES)
+    dict for {cell entry} $prim::sizes {
+        lassign $entry generator params
+        set dummies -
+        if {[dict exists $params dummies]} {set dummies [dict get $params dummies]}
+        puts [list $cell $generator $dummies]
+    }
+} message]} {
+    puts stderr $message
+    exit 1
+}
+exit 0
+"""
+
+# drain pin of each side of a pair
+SIDES = (("A", "da", "ga"), ("B", "db", "gb"))
+
+
+def read_sizes(path):
+    """Returns {cell: (generator, dummies or None)} from the size table, or raises CannotRun."""
+    if not os.path.exists(path):
+        raise CannotRun("size table %s: no such file" % path)
+    try:
+        run = subprocess.run(["tclsh"], input=READ_SIZES, capture_output=True, text=True,
+                             env=dict(os.environ, CENTROID_SIZES=path), timeout=60)
+    except (OSError, subprocess.SubprocessError) as error:
+        raise CannotRun("size table %s: tclsh did not run: %s" % (path, error))
+    if run.returncode != 0:
+        reason = (run.stderr.strip().splitlines() or ["tclsh exited with %d" % run.returncode])[0]
+        raise CannotRun("size table %s can't be read: %s" % (path, reason))
+    sizes = {}
+    for line in run.stdout.splitlines():
+        words = line.split()
+        if len(words) != 3 or not (words[2].isdigit() or words[2] == "-"):
+            raise CannotRun("size table %s: can't read the line '%s'" % (path, line))
+        sizes[words[0]] = (words[1], None if words[2] == "-" else int(words[2]))
+    if not sizes:
+        raise CannotRun("size table %s names no cell" % path)
+    return sizes
+
+
+def area_centroid(polygons):
+    """Area and area-weighted centre (x, y) of a list of db.Polygon, in dbu."""
+    total = 0.0
+    sum_x = 0.0
+    sum_y = 0.0
+    for polygon in polygons:
+        contours = [list(polygon.each_point_hull())]
+        contours += [list(polygon.each_point_hole(index)) for index in range(polygon.holes())]
+        for points in contours:
+            # shoelace, with holes running the other way round
+            for first, second in zip(points, points[1:] + points[:1]):
+                cross = first.x * second.y - second.x * first.y
+                total += cross
+                sum_x += (first.x + second.x) * cross
+                sum_y += (first.y + second.y) * cross
+    area = total / 2.0
+    if area == 0:
+        return 0.0, (0.0, 0.0)
+    return abs(area), (sum_x / (6.0 * area), sum_y / (6.0 * area))
+
+
+def inside_point(polygon, db):
+    """A point inside a polygon, for probing its net."""
+    for part in polygon.decompose_convex():
+        points = list(part.each_point())
+        x = sum(point.x for point in points) / len(points)
+        y = sum(point.y for point in points) / len(points)
+        return db.Point(int(round(x)), int(round(y)))
+    raise CannotRun("an empty polygon has no inside")
+
+
+class Cell:
+    """Flat drawn layers of one cell, with its nets extracted from the labels."""
+
+    def __init__(self, layout, top, layers, db):
+        self.layout = layout
+        self.top = top
+        self.db = db
+        self.dbu = layout.dbu
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        self.drawn = {}
+        self.flat = {}
+        for name in layers:
+            index = layout.find_layer(*layers[name])
+            if name.endswith("_label"):
+                if index is None:
+                    self.drawn[name] = self.l2n.make_text_layer(name)
+                else:
+                    self.drawn[name] = self.l2n.make_text_layer(index, name)
+                continue
+            if index is None:
+                self.drawn[name] = self.l2n.make_polygon_layer(name)
+                self.flat[name] = db.Region()
+            else:
+                self.drawn[name] = self.l2n.make_polygon_layer(index, name)
+                self.flat[name] = db.Region(top.begin_shapes_rec(index))
+
+        d = self.drawn
+        # source and drain diffusion is cut by the gates; a via3 on capm reaches the top plate
+        self.sd = d["diff"] - d["poly"]
+        self.l2n.register(self.sd, "sd")
+        via3_top = d["via3"] & d["capm"]
+        via3_other = d["via3"] - d["capm"]
+        self.l2n.register(via3_top, "via3_top")
+        self.l2n.register(via3_other, "via3_other")
+
+        stack = [(self.sd, d["licon"]), (d["tap"], d["licon"]), (d["poly"], d["licon"]),
+                 (d["licon"], d["li"]), (d["li"], d["mcon"]), (d["mcon"], d["met1"]),
+                 (d["met1"], d["via"]), (d["via"], d["met2"]), (d["met2"], d["via2"]),
+                 (d["via2"], d["met3"]), (d["met3"], via3_other), (via3_other, d["met4"]),
+                 (d["capm"], via3_top), (via3_top, d["met4"])]
+        for conductor in (self.sd, d["tap"], d["poly"], d["licon"], d["li"], d["mcon"], d["met1"],
+                          d["via"], d["met2"], d["via2"], d["met3"], via3_other, d["met4"],
+                          d["capm"], via3_top):
+            self.l2n.connect(conductor)
+        for lower, upper in stack:
+            self.l2n.connect(lower, upper)
+        for metal in ("li", "met1", "met2", "met3", "met4"):
+            self.l2n.connect(d[metal], d[metal + "_label"])
+        self.l2n.extract_netlist()
+        self.sd_flat = self.flat["diff"] - self.flat["poly"]
+
+    def net_at(self, layer, point):
+        """Name of the net of a layer at a point (dbu), "" for an unnamed net, None for none."""
+        net = self.l2n.probe_net(layer, point)
+        if net is None:
+            return None
+        return net.name or ""
+
+    def labels(self):
+        names = set()
+        for name, region in self.drawn.items():
+            if name.endswith("_label"):
+                for text in region.each():
+                    names.add(text.string)
+        return names
+
+    def um(self, value):
+        return value * self.dbu
+
+
+def judge_pair(cell, dummies):
+    """Returns (faults, summary) for a diffpair cell."""
+    db = cell.db
+    faults = []
+    gates = (cell.flat["poly"] & cell.flat["diff"]).merged()
+    rows = cell.flat["diff"].merged()
+    if gates.is_empty():
+        return ["no gate: no poly crosses diffusion"], ""
+
+    role = {}
+    for gate in gates.each():
+        centre = inside_point(gate, db)
+        drains = set()
+        for piece in cell.sd_flat.interacting(db.Region(gate)).each():
+            drains.add(cell.net_at(cell.sd, inside_point(piece, db)))
+        gate_net = cell.net_at(cell.drawn["poly"], centre)
+        sides = [side for side, drain, _ in SIDES if drain in drains]
+        where = "(%.3f, %.3f) um" % (cell.um(centre.x), cell.um(centre.y))
+        if len(sides) > 1:
+            faults.append("gate at %s lies between both drains" % where)
+            continue
+        if sides:
+            side = sides[0]
+            wanted = dict((s, g) for s, _, g in SIDES)[side]
+            if gate_net != wanted:
+                faults.append("side %s gate at %s is on net %s, not %s" % (side, where, gate_net or "unnamed", wanted))
+            role[gate.bbox()] = (side, gate)
+        elif gate_net in ("ga", "gb"):
+            faults.append("gate at %s is on %s but reaches neither drain" % (where, gate_net))
+            role[gate.bbox()] = ("?", gate)
+        else:
+            role[gate.bbox()] = ("dummy", gate)
+
+    # centroid of each side's gate area
+    centres = {}
+    counts = {}
+    for side, drain, _ in SIDES:
+        polygons = [gate for kind, gate in role.values() if kind == side]
+        counts[side] = len(polygons)
+        if not polygons:
+            faults.append("side %s (drain %s) has no gate" % (side, drain))
+            continue
+        centres[side] = area_centroid(polygons)[1]
+    offsets = None
+    if len(centres) == 2:
+        offsets = [abs(cell.um(centres["A"][axis] - centres["B"][axis])) * 1000 for axis in (0, 1)]
+        for axis, offset in zip("xy", offsets):
+            if offset > TOLERANCE_NM:
+                faults.append("side centroids %.1f nm apart in %s (tolerance %.0f nm)" % (offset, axis, TOLERANCE_NM))
+
+    # dummies at both ends of every row, counted from the ends to the first active gate
+    ends = []
+    for row in rows.each():
+        box = row.bbox()
+        along = 0 if box.width() >= box.height() else 1
+        members = [(kind, gate) for kind, gate in role.values()
+                   if not db.Region(gate).inside(db.Region(row)).is_empty()]
+        members.sort(key=lambda item: (item[1].bbox().center().x, item[1].bbox().center().y)[along])
+        kinds = [kind for kind, _ in members]
+        if not any(kind in ("A", "B") for kind in kinds):
+            continue
+        first = next(index for index, kind in enumerate(kinds) if kind != "dummy")
+        last = next(index for index, kind in enumerate(reversed(kinds)) if kind != "dummy")
+        ends.append((first, last))
+        if first < dummies or last < dummies:
+            where = "(%.3f, %.3f) um" % (cell.um(box.left), cell.um(box.bottom))
+            faults.append("row at %s has %d and %d dummy gates at its ends, %d asked"
+                          % (where, first, last, dummies))
+    if not ends:
+        faults.append("no row holds a gate of either side")
+
+    summary = "A %d gates, B %d gates" % (counts["A"], counts["B"])
+    if offsets is not None:
+        summary += ", centroids %.1f nm apart in x and %.1f nm in y (tolerance %.0f nm)" % (
+            offsets[0], offsets[1], TOLERANCE_NM)
+    if ends:
+        summary += "; dummy gates at the row ends: %s (%d asked)" % (
+            ", ".join("%d and %d" % end for end in ends), dummies)
+    return faults, summary
+
+
+def clusters(values, gap):
+    """Index of the cluster of each value, clusters split where sorted values jump by more than gap."""
+    order = sorted(set(values))
+    index = {}
+    current = 0
+    for position, value in enumerate(order):
+        if position and value - order[position - 1] > gap:
+            current += 1
+        index[value] = current
+    return [index[value] for value in values], current + 1
+
+
+def judge_array(cell):
+    """Returns (faults, summary) for a caparray cell."""
+    db = cell.db
+    faults = []
+    units = []
+    for polygon in cell.flat["capm"].merged().each():
+        net = cell.net_at(cell.drawn["capm"], inside_point(polygon, db))
+        box = polygon.bbox()
+        where = "(%.3f, %.3f) um" % (cell.um(box.center().x), cell.um(box.center().y))
+        if net == "dummy":
+            name = "dummy"
+        elif net and net.endswith("_top"):
+            name = net[:-len("_top")]
+        else:
+            faults.append("MiM unit at %s has its top plate on %s, no capacitor's top pin"
+                          % (where, "net " + net if net else "no named net"))
+            name = "?"
+        units.append((name, polygon))
+    if not units:
+        return ["no MiM unit"], ""
+
+    # every capacitor named by a top pin must hold MiM area
+    names = sorted(label[:-len("_top")] for label in cell.labels() if label.endswith("_top"))
+    centres = {}
+    for name in names:
+        polygons = [polygon for unit, polygon in units if unit == name]
+        if not polygons:
+            faults.append("capacitor %s has no MiM unit" % name)
+            continue
+        centres[name] = (len(polygons), area_centroid(polygons)[1])
+    if len(names) < 2:
+        faults.append("%d capacitors found, an array matches two or more" % len(names))
+
+    # worst pair in each axis; names are sorted, so a tie goes to the first pair
+    worst = [(0.0, None), (0.0, None)]
+    found = sorted(centres)
+    for first_index, first in enumerate(found):
+        for second in found[first_index + 1:]:
+            for axis in (0, 1):
+                offset = abs(cell.um(centres[first][1][axis] - centres[second][1][axis])) * 1000
+                if offset > worst[axis][0] or worst[axis][1] is None:
+                    worst[axis] = (offset, (first, second))
+    for axis, (offset, pair) in zip("xy", worst):
+        if pair is not None and offset > TOLERANCE_NM:
+            faults.append("centroids of %s and %s %.1f nm apart in %s (tolerance %.0f nm)"
+                          % (pair[0], pair[1], offset, axis, TOLERANCE_NM))
+
+    # the units must fill a grid whose outer ring is all dummies
+    least = min(min(polygon.bbox().width(), polygon.bbox().height()) for _, polygon in units)
+    columns, column_count = clusters([polygon.bbox().center().x for _, polygon in units], least / 2)
+    rows, row_count = clusters([polygon.bbox().center().y for _, polygon in units], least / 2)
+    grid = {}
+    for (name, _), column, row in zip(units, columns, rows):
+        grid.setdefault((row, column), []).append(name)
+    ring = 0
+    for row in range(row_count):
+        for column in range(column_count):
+            outer = row in (0, row_count - 1) or column in (0, column_count - 1)
+            here = grid.get((row, column), [])
+            place = "row %d column %d of the %d x %d grid" % (row, column, row_count, column_count)
+            if not here:
+                faults.append("no MiM unit at %s" % place)
+            elif len(here) > 1:
+                faults.append("%d MiM units at %s" % (len(here), place))
+            elif outer and here[0] != "dummy":
+                faults.append("ring unit at %s belongs to %s, not to the dummies" % (place, here[0]))
+            elif outer:
+                ring += 1
+    if row_count < 3 or column_count < 3:
+        faults.append("a %d x %d grid leaves no core inside a dummy ring" % (row_count, column_count))
+
+    summary = "%d capacitors of %s units" % (len(centres), "/".join(str(centres[name][0]) for name in found))
+    if worst[0][1] is not None:
+        summary += ", worst centroid offsets %.1f nm in x (%s, %s) and %.1f nm in y (%s, %s) (tolerance %.0f nm)" % (
+            worst[0][0], worst[0][1][0], worst[0][1][1], worst[1][0], worst[1][1][0], worst[1][1][1], TOLERANCE_NM)
+    summary += "; %d dummy units ring a %d x %d core" % (ring, row_count - 2, column_count - 2)
+    return faults, summary
+
+
+def main(argv):
+    kit = "sky130"
+    sizes_path = SIZES
+    paths = []
+    arguments = list(argv)
+    while arguments:
+        argument = arguments.pop(0)
+        if argument in ("--kit", "--sizes"):
+            if not arguments:
+                sys.stderr.write("centroid: %s needs a value\n" % argument)
+                return 2
+            value = arguments.pop(0)
+            if argument == "--kit":
+                kit = value
+            else:
+                sizes_path = value
+        elif argument.startswith("-"):
+            sys.stderr.write("centroid: unknown option %s\n" % argument)
+            return 2
+        else:
+            paths.append(argument)
+
+    try:
+        import klayout.db as db
+    except ImportError as error:
+        sys.stderr.write("centroid: can't load KLayout's Python module: %s\n" % error)
+        return 2
+    if not paths:
+        sys.stderr.write("centroid: no GDS given\n")
+        return 2
+    try:
+        layers = layer_map(kit)
+        sizes = read_sizes(sizes_path)
+    except CannotRun as error:
+        sys.stderr.write("centroid: %s\n" % error)
+        return 2
+
+    status = 0
+    for path in paths:
+        try:
+            layout, top = load(path, db)
+            if top.name not in sizes:
+                raise CannotRun("cell %s is not in the size table" % top.name)
+            generator, dummies = sizes[top.name]
+            cell = Cell(layout, top, layers, db)
+            if generator == "diffpair":
+                if dummies is None:
+                    raise CannotRun("the size table gives no dummies for %s" % top.name)
+                faults, summary = judge_pair(cell, dummies)
+            elif generator == "caparray":
+                faults, summary = judge_array(cell)
+            else:
+                raise CannotRun("cell %s is a %s; the check knows diffpair and caparray cells"
+                                % (top.name, generator))
+        except CannotRun as error:
+            sys.stderr.write("centroid: %s: %s\n" % (path, error))
+            status = 2
+            continue
+        except Exception as error:
+            sys.stderr.write("centroid: %s: the check stopped: %s: %s\n" % (path, type(error).__name__, error))
+            status = 2
+            continue
+        if faults:
+            print("centroid: %s: FAIL: %s" % (top.name, "; ".join(faults)))
+            status = max(status, 1)
+        else:
+            print("centroid: %s: pass (%s)" % (top.name, summary))
+    sys.stdout.flush()
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,27 @@
+# Size table of the centroid test cells; the check reads only each generator and its dummies
+
+set prim::sizes {
+    pair_clean          {diffpair {device nfet w 0.5 l 0.15 fingers 4 dummies 1}}
+    pair_two_dummies    {diffpair {device nfet w 0.5 l 0.15 fingers 4 dummies 2}}
+    pair_two_asked      {diffpair {device nfet w 0.5 l 0.15 fingers 4 dummies 2}}
+    pair_x_past         {diffpair {device nfet w 0.5 l 0.15 fingers 4 dummies 1}}
+    pair_x_inside       {diffpair {device nfet w 0.5 l 0.15 fingers 4 dummies 1}}
+    pair_x_past_swapped {diffpair {device nfet w 0.5 l 0.15 fingers 4 dummies 1}}
+    pair_y_past         {diffpair {device nfet w 0.5 l 0.15 fingers 4 dummies 1}}
+    pair_y_inside       {diffpair {device nfet w 0.5 l 0.15 fingers 4 dummies 1}}
+    pair_one_side       {diffpair {device nfet w 0.5 l 0.15 fingers 4 dummies 1}}
+    pair_no_left_dummy  {diffpair {device nfet w 0.5 l 0.15 fingers 4 dummies 1}}
+    pair_crossed_gate   {diffpair {device nfet w 0.5 l 0.15 fingers 4 dummies 1}}
+    pair_no_dummies     {diffpair {device nfet w 0.5 l 0.15 fingers 4}}
+    array_clean          {caparray {w 2 l 2 rows 2 columns 2}}
+    array_x_past         {caparray {w 2 l 2 rows 2 columns 2}}
+    array_x_inside       {caparray {w 2 l 2 rows 2 columns 2}}
+    array_x_past_swapped {caparray {w 2 l 2 rows 2 columns 2}}
+    array_y_past         {caparray {w 2 l 2 rows 2 columns 2}}
+    array_y_inside       {caparray {w 2 l 2 rows 2 columns 2}}
+    array_ring_gap       {caparray {w 2 l 2 rows 2 columns 2}}
+    array_one_cap        {caparray {w 2 l 2 rows 2 columns 2}}
+    array_worst_first    {caparray {w 2 l 2 rows 2 columns 3}}
+    array_worst_last     {caparray {w 2 l 2 rows 2 columns 3}}
+    ring_only            {guardring {kind p width 2 height 2 rows 1}}
+}

@@ -1,0 +1,230 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root build tests centroid]
+set sizes [file join $root tests cases centroid_sizes.tcl]
+if {[info exists ::env(PYTHON_EXE)]} {set python $::env(PYTHON_EXE)} else {set python python3}
+
+# exit code and the check's lines, stdout and stderr together
+proc centroid {args} {
+    global root python
+    set code [catch {exec $python [file join $root checks centroid.py] {*}$args 2>@1} output options]
+    set status 0
+    if {$code} {
+        set status [lindex [dict get $options -errorcode] 2]
+        if {$status eq ""} {set status 1}
+    }
+    set lines [lsearch -all -inline -regexp [split $output \n] {^centroid: }]
+    return [list $status [join $lines \n]]
+}
+
+proc case {name} {
+    global cases
+    return [file join $cases $name.gds]
+}
+
+proc check_case {args} {
+    global sizes
+    set names [lmap name $args {case $name}]
+    return [centroid --sizes $sizes {*}$names]
+}
+
+exec $python [file join $root tests cases centroid_cases.py] $cases
+
+# the built cells
+test centroid-1.1 {every built diffpair and caparray passes} -body {
+    set built [lsort [glob -nocomplain [file join $root build gds diffpair_*.gds] [file join $root build gds caparray_*.gds]]]
+    list [llength $built] {*}[centroid {*}$built]
+} -match glob -result {6 0 {centroid: caparray_lg: pass*
+centroid: caparray_sm: pass*
+centroid: caparray_stage: pass (4 capacitors of 4/4/4/4 units, worst centroid offsets 0.0 nm in x *; 20 dummy units ring a 4 x 4 core)
+centroid: diffpair_lg: pass (A 16 gates, B 16 gates, centroids 0.0 nm apart in x and 0.0 nm in y *2 and 2 (2 asked))
+centroid: diffpair_ota: pass (A 16 gates, B 16 gates, * 1 and 1 (1 asked))
+centroid: diffpair_sm: pass (A 8 gates, B 8 gates, * 1 and 1 (1 asked))}}
+
+# pair centroids around the 10 nm tolerance
+test centroid-2.1 {a common-centroid row passes} -body {
+    check_case pair_clean
+} -match glob -result {0 {*pair_clean: pass (A 4 gates, B 4 gates, centroids 0.0 nm apart in x and 0.0 nm in y*}}
+
+test centroid-2.2 {sides 11 nm apart in x fail} -body {
+    check_case pair_x_past
+} -result {1 {centroid: pair_x_past: FAIL: side centroids 11.0 nm apart in x (tolerance 10 nm)}}
+
+test centroid-2.3 {sides 9 nm apart in x pass} -body {
+    check_case pair_x_inside
+} -match glob -result {0 {*pair_x_inside: pass (*centroids 9.0 nm apart in x and 0.0 nm in y*}}
+
+test centroid-2.4 {sides 11 nm apart in y fail} -body {
+    check_case pair_y_past
+} -result {1 {centroid: pair_y_past: FAIL: side centroids 11.0 nm apart in y (tolerance 10 nm)}}
+
+test centroid-2.5 {sides 9 nm apart in y pass} -body {
+    check_case pair_y_inside
+} -match glob -result {0 {*pair_y_inside: pass (*0.0 nm apart in x and 9.0 nm in y*}}
+
+test centroid-2.6 {the same row with the sides named the other way reads the same} -body {
+    check_case pair_x_past_swapped
+} -result {1 {centroid: pair_x_past_swapped: FAIL: side centroids 11.0 nm apart in x (tolerance 10 nm)}}
+
+test centroid-2.7 {a row with no gate on db fails} -body {
+    check_case pair_one_side
+} -result {1 {centroid: pair_one_side: FAIL: side B (drain db) has no gate}}
+
+test centroid-2.8 {a side gate on the other side's gate net fails} -body {
+    check_case pair_crossed_gate
+} -match glob -result {1 {*pair_crossed_gate: FAIL: side A gate at (0.945, 0.250) um is on net gb, not ga;*}}
+
+# dummies at the row ends
+test centroid-3.1 {two dummies at each end where two are asked pass} -body {
+    check_case pair_two_dummies
+} -match glob -result {0 {*pair_two_dummies: pass (*2 and 2 (2 asked))}}
+
+test centroid-3.2 {one dummy at each end where two are asked fails} -body {
+    check_case pair_two_asked
+} -result {1 {centroid: pair_two_asked: FAIL: row at (0.000, 0.000) um has 1 and 1 dummy gates at its ends, 2 asked}}
+
+test centroid-3.3 {no dummy at the left end fails} -body {
+    check_case pair_no_left_dummy
+} -result {1 {centroid: pair_no_left_dummy: FAIL: row at (0.000, 0.000) um has 0 and 1 dummy gates at its ends, 1 asked}}
+
+# MiM arrays
+test centroid-4.1 {a common-centroid array in a full dummy ring passes} -body {
+    check_case array_clean
+} -match glob -result {0 {*array_clean: pass (2 capacitors of 2/2 units, *; 12 dummy units ring a 2 x 2 core)}}
+
+test centroid-4.2 {capacitors 11 nm apart in x fail} -body {
+    check_case array_x_past
+} -result {1 {centroid: array_x_past: FAIL: centroids of c1 and c2 11.0 nm apart in x (tolerance 10 nm)}}
+
+test centroid-4.3 {capacitors 9 nm apart in x pass} -body {
+    check_case array_x_inside
+} -match glob -result {0 {*array_x_inside: pass (*offsets 9.0 nm in x (c1, c2) and 0.0 nm in y*}}
+
+test centroid-4.4 {capacitors 11 nm apart in y fail} -body {
+    check_case array_y_past
+} -result {1 {centroid: array_y_past: FAIL: centroids of c1 and c2 11.0 nm apart in y (tolerance 10 nm)}}
+
+test centroid-4.5 {capacitors 9 nm apart in y pass} -body {
+    check_case array_y_inside
+} -match glob -result {0 {*array_y_inside: pass (*0.0 nm in x (c1, c2) and 9.0 nm in y*}}
+
+test centroid-4.6 {the same array with the capacitors named the other way reads the same} -body {
+    check_case array_x_past_swapped
+} -result {1 {centroid: array_x_past_swapped: FAIL: centroids of c1 and c2 11.0 nm apart in x (tolerance 10 nm)}}
+
+test centroid-4.7 {the worst pair is found whichever capacitor is off most} -body {
+    list [check_case array_worst_first] [check_case array_worst_last]
+} -result {{1 {centroid: array_worst_first: FAIL: centroids of c1 and c2 20.0 nm apart in x (tolerance 10 nm)}} {1 {centroid: array_worst_last: FAIL: centroids of c2 and c3 20.0 nm apart in x (tolerance 10 nm)}}}
+
+test centroid-4.8 {a gap in the dummy ring fails} -body {
+    check_case array_ring_gap
+} -result {1 {centroid: array_ring_gap: FAIL: no MiM unit at row 0 column 2 of the 4 x 4 grid}}
+
+test centroid-4.9 {a capacitor with a top pin and no unit fails} -body {
+    check_case array_one_cap
+} -result {1 {centroid: array_one_cap: FAIL: capacitor c2 has no MiM unit}}
+
+# inputs the check can't use
+test centroid-5.1 {a missing GDS can't be checked} -body {
+    check_case absent
+} -match glob -result {2 {centroid: */absent.gds: no such file}}
+
+test centroid-5.2 {a garbled GDS can't be checked} -body {
+    check_case garbled
+} -match glob -result {2 {centroid: */garbled.gds: can't be read: *}}
+
+test centroid-5.3 {a GDS with two top cells can't be checked} -body {
+    check_case two_tops
+} -match glob -result {2 {centroid: */two_tops.gds: 2 top cells (array_clean, pair_clean), not one}}
+
+test centroid-5.4 {an unknown layer map can't be used} -body {
+    centroid --kit nokit --sizes $sizes [case pair_clean]
+} -result {2 {centroid: no layer map for kit 'nokit' (known: sky130)}}
+
+test centroid-5.5 {a cell missing from the size table can't be checked} -body {
+    check_case stranger
+} -match glob -result {2 {centroid: */stranger.gds: cell stranger is not in the size table}}
+
+test centroid-5.6 {a pair without dummies in the size table can't be checked} -body {
+    check_case pair_no_dummies
+} -match glob -result {2 {centroid: */pair_no_dummies.gds: the size table gives no dummies for pair_no_dummies}}
+
+test centroid-5.7 {a cell of another generator can't be checked} -body {
+    check_case ring_only
+} -match glob -result {2 {*ring_only is a guardring; the check knows diffpair and caparray cells}}
+
+test centroid-5.8 {a garbled size table can't be read} -setup {
+    set bad [file join $cases bad_sizes.tcl]
+    set channel [open $bad w]
+    puts $channel "set prim::sizes \{pair_clean \{diffpair"
+    close $channel
+} -body {
+    centroid --sizes $bad [case pair_clean]
+} -match glob -result {2 {centroid: size table */bad_sizes.tcl can't be read: *}}
+
+test centroid-5.9 {a missing size table can't be read} -body {
+    centroid --sizes [file join $cases absent.tcl] [case pair_clean]
+} -match glob -result {2 {centroid: size table */absent.tcl: no such file}}
+
+test centroid-5.10 {no GDS given fails} -body {
+    centroid
+} -result {2 {centroid: no GDS given}}
+
+# several files: the worst verdict wins in either order
+test centroid-6.1 {pass then fail exits 1, fail then pass exits 1} -body {
+    list [lindex [check_case pair_clean pair_x_past] 0] [lindex [check_case pair_x_past pair_clean] 0]
+} -result {1 1}
+
+test centroid-6.2 {a file that can't be read outranks a failing one, in either order} -body {
+    list [lindex [check_case garbled pair_x_past] 0] [lindex [check_case pair_x_past garbled] 0]
+} -result {2 2}
+
+# the planted faults on real cells, against the offsets their geometry gives
+proc patched {patch cells} {
+    global root python
+    set copy [file join $root build tests centroid_copy]
+    file delete -force $copy
+    file mkdir [file join $copy build gds] [file join $copy build mag]
+    file copy [file join $root layout] [file join $copy layout]
+    exec patch -p1 -s -d $copy -i [file join $root tests faults $patch.patch]
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set here [pwd]
+    cd $copy
+    foreach cell $cells {
+        set ::env(CELL) $cell
+        exec magic -dnull -noconsole -rcfile $rc layout/build.tcl >& [file join $copy build $cell.log]
+        unset ::env(CELL)
+    }
+    cd $here
+    return $copy
+}
+
+test centroid-7.1 {AABB BAAB puts diffpair_ota's sides one unit, 2 (l + 0.36) um, apart} -body {
+    set copy [patched pair_not_centroid diffpair_ota]
+    set expected [format %.1f [expr {2 * (0.5 + 0.36) * 1000}]]
+    set result [centroid [file join $copy build gds diffpair_ota.gds]]
+    list $expected $result
+} -cleanup {
+    file delete -force [file join $root build tests centroid_copy]
+} -result {1720.0 {1 {centroid: diffpair_ota: FAIL: side centroids 1720.0 nm apart in x (tolerance 10 nm)}}}
+
+test centroid-7.2 {two caparray_stage units swapped put c1n and c1p half a column pitch apart} -body {
+    set copy [patched caps_not_centroid caparray_stage]
+    # column pitch: unit 8 um, bottom tracks 2.5 um, space 1.0 um, top tracks 2.9 um
+    set expected [format %.1f [expr {(8 + 2.5 + 1.0 + 2.9) / 2 * 1000}]]
+    set result [centroid [file join $copy build gds caparray_stage.gds]]
+    list $expected $result
+} -cleanup {
+    file delete -force [file join $root build tests centroid_copy]
+} -result {7200.0 {1 {centroid: caparray_stage: FAIL: centroids of c1n and c1p 7200.0 nm apart in x (tolerance 10 nm)}}}
+
+test centroid-7.3 {diffpair_ota drawn without dummies fails on both row ends} -body {
+    set copy [patched pair_dummies_removed diffpair_ota]
+    centroid [file join $copy build gds diffpair_ota.gds]
+} -cleanup {
+    file delete -force [file join $root build tests centroid_copy]
+} -result {1 {centroid: diffpair_ota: FAIL: row at (0.000, 0.000) um has 0 and 0 dummy gates at its ends, 1 asked}}
+
+cleanupTests

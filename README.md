@@ -23,7 +23,7 @@ Everything built lands in build/. `make` needs PDK_ROOT set to the folder that h
 | netgen | LVS inside `signoff` | 1.5.321 |
 | xschem 3.4 | schematics and testbenches | 3.4.7 |
 | ngspice 45 | benches and studies | 45 |
-| KLayout (Python module) | the own guard-ring check, via $PYTHON_EXE | 0.30.8 |
+| KLayout (Python module) | the own guard-ring and centroid checks, via $PYTHON_EXE | 0.30.8 |
 | tclsh with tcllib | netlist script, tests (tcltest) | Tcl 8.6.16, tcllib 2.0 |
 | signoff | the project's sign-off | 1.6c |
 | make, patch | build, planted faults | GNU Make 4.4.1 |
@@ -39,7 +39,7 @@ Every package named here is served on this machine, so no nearest substitute is 
 | netlist/ | primitives.tcl and the netlists it typed out |
 | benches/ | ngspice benches run by signoff |
 | sizing/ | OTA sizing script (`make sizing`) and the sizes it writes |
-| checks/ | own layout checks (guard rings, bare-ring connectivity) |
+| checks/ | own layout checks (guard rings, bare-ring connectivity, common centroid and dummies) |
 | signoff/ | sign-off configurations, locked limits copies, pending |
 | tests/ | tcltest suites, cases/, fixtures/, faults/ |
 | doc/ | design description, review table, studies |

@@ -68,6 +68,8 @@ The pair bench (benches/pair.sp) sweeps the differential gate voltage at the tai
 
 Offsets are in uV. tests/pair_bench.test checks the bench against the schematic netlists, where the pairs carry no wiring and so no systematic offset: a 100 uV source in series with one gate reads 100 uV within 0.5 uV for each size, and the other two sizes stay below 0.5 uV.
 
+`make centroids` (checks/centroid.py) reads each pair from its GDS. It takes every gate as poly over diffusion, gives it to side A or B through the drain net (da or db) that its diffusion reaches, and compares the area-weighted centroids of the two sides in x and y against a tolerance of 10 nm. It also counts the dummy gates from each row end to the first gate of a side, which must be at least the size table's dummies. On the built cells (`make centroids`, 2026-12-25) all three pairs read 0.0 nm in x and in y, with 1, 1 and 2 dummies at each end as asked. The order AABB BAAB, a planted fault (pair_not_centroid), reads 1020, 1720 and 2720 nm in x, one unit pitch, and diffpair_ota drawn without dummies (pair_dummies_removed) fails on both ends. LVS alone does not see the dummies of diffpair_ota, because every terminal of them is on s and netgen drops them as shorted devices.
+
 The OTA sizing asks for 80/0.5 a side (the sizing description), so diffpair_ota has 16 fingers a side. With the first 8 fingers its offset was 29.4 uV at tt.
 
 The pair_mc bench reads the signed offset of diffpair_ota over 30 mismatch samples at tt. It gives 3.97 mV at 3 sigma against the stretch limit of 2 mV, so that row is missed (5.96 mV with 8 fingers a side). Other pairs were tried on the schematic netlist with the same bench (`signoff sim CONFIG pair_mc --corner tt --samples 30 --schematic` on a private configuration holding the trial pair):
@@ -157,6 +159,8 @@ The caps_mc bench reads the stage array's C1p/C2p - 1 over 30 samples at tt: 3 s
 | 12 x 12 um | 1181 | 0.099 |
 
 Only 12 x 12 um units meet 0.1 %, and they more than double C1 and C2. C1 + C2 is the sampling load that the previous stage drives, which the plan holds at about 1 pF, so the row is out of reach at the planned capacitor size and stays on the pending list. Note that ngspice drops MiM mismatch after alter or alterparam with reset, so neither mismatch bench uses them.
+
+The same `make centroids` reads each array from its GDS. It gives every capm unit to the capacitor whose NAME_top pin its top plate reaches, compares the area-weighted centroids of every pair of capacitors in x and y against 10 nm, and checks that the units fill a grid whose outer ring is all on pin dummy. On the built cells (`make centroids`, 2026-12-25) every array reads 0.0 nm in both axes, with complete rings of 12, 20 and 24 dummy units. The planted fault caps_not_centroid draws two neighbouring units of caparray_stage in each other's place while the map and its check stay unchanged, and c1n and c1p then read 7200 nm apart in x, half a column pitch.
 
 The planted fault mim_spacing_cut brings two units of caparray_stage to 0.5 um apart (not to zero, because touching MiM shapes merge legally), and drc fails on capm.2a.
 
