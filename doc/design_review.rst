@@ -71,7 +71,7 @@ Findings of the design review
      - A CMFB loop-gain bench in both phases, as a project row (the locked limits hold no such row).
      - cmfb bench, cmfb.pm_deg at every corner. Pending: the OTA issue.
 
-None of the findings concerns the guard rings or the systematic offset of the pairs, which are the parts built so far. The rings are covered by the fault guard_ring_deleted (own check ``make rings``, checks/guardring.py) and by lvs through guard_ring_deleted_lvs. The pairs' offset is covered by the pair bench (row pair_offset) at all three sizes.
+None of the findings concerns the guard rings or the systematic offset of the pairs, which are the parts built so far. The rings are covered by the fault guard_ring_deleted (own check ``make rings``, checks/guardring.py) and by lvs through guard_ring_deleted_lvs. The pairs' offset is covered by the pair bench (row pair_offset) at all three sizes. Their common-centroid order and dummies, and the common centroid and dummy ring of the MiM arrays, are checked on the drawn shapes by ``make centroids`` (checks/centroid.py), which catches the faults pair_not_centroid, caps_not_centroid and pair_dummies_removed in the sign-off run of the primitives.
 
 Second review of the plan
 -------------------------

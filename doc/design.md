@@ -51,7 +51,7 @@ Each primitive is a Tcl generator that draws its own devices with Magic paint co
 
 ## What exists
 
-The five primitives are built, each at three sizes, with their netlists, benches and the own guard-ring check: guardring, diffpair, mirror, caparray and tgate. The primitives description gives their parameters, sizes and measured figures. The OTA has a first sizing from sizing/sizing.tcl (the sizing description), which the OTA schematic starts from. The OTA, the stage with its loop-gain copy mdac_lb, and the comparator are not built yet, and their rows are listed as pending in the sign-off.
+The five primitives are built, each at three sizes, with their netlists, benches, the own guard-ring check and the own centroid and dummy check of the pairs and MiM arrays: guardring, diffpair, mirror, caparray and tgate. The primitives description gives their parameters, sizes and measured figures. The OTA has a first sizing from sizing/sizing.tcl (the sizing description), which the OTA schematic starts from. The OTA, the stage with its loop-gain copy mdac_lb, and the comparator are not built yet, and their rows are listed as pending in the sign-off.
 
 ## Rules for the parts not built yet
 
