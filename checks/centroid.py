@@ -4,12 +4,11 @@ Usage: $PYTHON_EXE checks/centroid.py [--kit sky130] [--sizes FILE] a.gds [b.gds
 Exit 0 pass, 1 a cell fails, 2 the check can't run.
 """
 
-import math
 import os
 import subprocess
 import sys
 
-from gdsread import CannotRun, layer_map, load
+from gdsread import CannotRun, check_each, klayout_db, layer_map
 
 # Centroids of the two sides of a pair, or of every capacitor of an array, may differ
 # by at most this much in x and in y. The generators put every edge on the 5 nm grid,
@@ -363,10 +362,8 @@ def main(argv):
         else:
             paths.append(argument)
 
-    try:
-        import klayout.db as db
-    except ImportError as error:
-        sys.stderr.write("centroid: can't load KLayout's Python module: %s\n" % error)
+    db = klayout_db("centroid")
+    if db is None:
         return 2
     if not paths:
         sys.stderr.write("centroid: no GDS given\n")
@@ -378,38 +375,19 @@ def main(argv):
         sys.stderr.write("centroid: %s\n" % error)
         return 2
 
-    status = 0
-    for path in paths:
-        try:
-            layout, top = load(path, db)
-            if top.name not in sizes:
-                raise CannotRun("cell %s is not in the size table" % top.name)
-            generator, dummies = sizes[top.name]
-            cell = Cell(layout, top, layers, db)
-            if generator == "diffpair":
-                if dummies is None:
-                    raise CannotRun("the size table gives no dummies for %s" % top.name)
-                faults, summary = judge_pair(cell, dummies)
-            elif generator == "caparray":
-                faults, summary = judge_array(cell)
-            else:
-                raise CannotRun("cell %s is a %s; the check knows diffpair and caparray cells"
-                                % (top.name, generator))
-        except CannotRun as error:
-            sys.stderr.write("centroid: %s: %s\n" % (path, error))
-            status = 2
-            continue
-        except Exception as error:
-            sys.stderr.write("centroid: %s: the check stopped: %s: %s\n" % (path, type(error).__name__, error))
-            status = 2
-            continue
-        if faults:
-            print("centroid: %s: FAIL: %s" % (top.name, "; ".join(faults)))
-            status = max(status, 1)
-        else:
-            print("centroid: %s: pass (%s)" % (top.name, summary))
-    sys.stdout.flush()
-    return status
+    def judge(layout, top):
+        if top.name not in sizes:
+            raise CannotRun("cell %s is not in the size table" % top.name)
+        generator, dummies = sizes[top.name]
+        if generator == "diffpair":
+            if dummies is None:
+                raise CannotRun("the size table gives no dummies for %s" % top.name)
+            return judge_pair(Cell(layout, top, layers, db), dummies)
+        if generator == "caparray":
+            return judge_array(Cell(layout, top, layers, db))
+        raise CannotRun("cell %s is a %s; the check knows diffpair and caparray cells" % (top.name, generator))
+
+    return check_each("centroid", paths, judge, db)
 
 
 if __name__ == "__main__":

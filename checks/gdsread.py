@@ -1,6 +1,7 @@
 """GDS loading and layer maps shared by the own layout checks."""
 
 import os
+import sys
 
 # (layer, datatype) of each drawing layer; label layers hold the port texts
 LAYERS = {
@@ -68,3 +69,39 @@ def load(path, db):
         names = ", ".join(sorted(cell.name for cell in tops))
         raise CannotRun("%d top cells (%s), not one" % (len(tops), names))
     return layout, tops[0]
+
+
+def klayout_db(tool):
+    """KLayout's db module, or None after saying why it can't be loaded."""
+    try:
+        import klayout.db as db
+    except ImportError as error:
+        sys.stderr.write("%s: can't load KLayout's Python module: %s\n" % (tool, error))
+        return None
+    return db
+
+
+def check_each(tool, paths, judge, db):
+    """Runs judge(layout, top) -> (faults, summary) on every file and prints a line each.
+
+    Returns 0 when every cell passes, 1 when one fails and 2 when one can't be checked."""
+    status = 0
+    for path in paths:
+        try:
+            layout, top = load(path, db)
+            faults, summary = judge(layout, top)
+        except CannotRun as error:
+            sys.stderr.write("%s: %s: %s\n" % (tool, path, error))
+            status = 2
+            continue
+        except Exception as error:
+            sys.stderr.write("%s: %s: the check stopped: %s: %s\n" % (tool, path, type(error).__name__, error))
+            status = 2
+            continue
+        if faults:
+            print("%s: %s: FAIL: %s" % (tool, top.name, "; ".join(faults)))
+            status = max(status, 1)
+        else:
+            print("%s: %s: pass (%s)" % (tool, top.name, summary))
+    sys.stdout.flush()
+    return status

@@ -5,7 +5,7 @@ Usage: $PYTHON_EXE checks/guardring.py a.gds [b.gds ...]; exit 0 pass, 1 fail, 2
 
 import sys
 
-from gdsread import CannotRun, layer_map, load
+from gdsread import check_each, klayout_db, layer_map
 
 SKY130 = layer_map("sky130")
 NWELL = SKY130["nwell"]
@@ -91,37 +91,18 @@ def judge(layout, top, db):
 
 
 def main(paths):
-    try:
-        import klayout.db as db
-    except ImportError as error:
-        sys.stderr.write("guardring: can't load KLayout's Python module: %s\n" % error)
+    db = klayout_db("guardring")
+    if db is None:
         return 2
     if not paths:
         sys.stderr.write("guardring: no GDS given\n")
         return 2
 
-    status = 0
-    for path in paths:
-        try:
-            layout, top = load(path, db)
-            faults, counts = judge(layout, top, db)
-        except CannotRun as error:
-            sys.stderr.write("guardring: %s: %s\n" % (path, error))
-            status = 2
-            continue
-        except Exception as error:
-            sys.stderr.write("guardring: %s: the check stopped: %s: %s\n"
-                             % (path, type(error).__name__, error))
-            status = 2
-            continue
-        if faults:
-            print("guardring: %s: FAIL: %s" % (top.name, "; ".join(faults)))
-            status = max(status, 1)
-        else:
-            print("guardring: %s: pass (%d nmos gates in p+ rings, %d n-wells with n+ rings, "
-                  "%d pmos gates in n+ rings)" % ((top.name,) + counts))
-    sys.stdout.flush()
-    return status
+    def summary(layout, top):
+        faults, counts = judge(layout, top, db)
+        return faults, ("%d nmos gates in p+ rings, %d n-wells with n+ rings, %d pmos gates in n+ rings" % counts)
+
+    return check_each("guardring", paths, summary, db)
 
 
 if __name__ == "__main__":
