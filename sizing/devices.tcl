@@ -323,3 +323,151 @@ proc devices::at_vov {table vov} {
     set result [lookup $points vov $vov "VGS - VTH"]
     return [dict merge [operating_point $result] [dict create vov [dict get $result vov]]]
 }
+
+# Operating points at a chosen bias. Each entry is a dict: name device l w id, and either
+# mode hold with the magnitudes vds and vsb, or mode diode (gate on drain, source and body
+# on the rail). A held device has its drain and source on voltage sources. One sweep of
+# |VGS| finds the gate level that gives each its current, and the operating point is then
+# taken there. A servo on the gate had found a second solution hundreds of volts beyond the
+# supply, and a bounded servo would not converge, so the gate is not solved for.
+proc devices::bias_deck {corner entries} {
+    variable corners
+    variable supply
+    if {![dict exists $corners $corner]} {
+        error "devices: corner '$corner' is not one of [dict keys $corners]"
+    }
+    if {![llength $entries]} {error "devices: no device to bias"}
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "devices: PDK_ROOT is not set, so the sky130A models can't be found"
+    }
+    lassign [dict get $corners $corner] process temp
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+
+    set text "* device operating points at $corner ($process, $temp C)\n"
+    append text ".lib $library $process\n.temp $temp\n.options rshunt=1e12 seed=1\n\n"
+    append text "Vdd vdd 0 dc $supply\nVsweep vsweep 0 dc 0\n"
+    set names {}
+    set probes {}
+    set held {}
+    foreach entry $entries {
+        foreach key {name device l w id mode} {
+            if {![dict exists $entry $key]} {error "devices: bias entry '$entry' has no $key"}
+        }
+        dict with entry {}
+        check_request $device $l $corner
+        if {![regexp {^[A-Za-z0-9_]+$} $name] || $name in $names} {
+            error "devices: bias name '$name' is not a plain, unique word"
+        }
+        lappend names $name
+        number width $w
+        if {[number current $id] <= 0 || $w <= 0} {error "devices: $name needs a width and current above zero"}
+        set model sky130_fd_pr__${device}_01v8
+        set size "w=$w l=$l"
+        set id [format %.6g $id]
+        switch -- $mode {
+            diode {
+                if {$device eq "nfet"} {
+                    append text "I_$name vdd d_$name dc $id\nx_$name d_$name d_$name 0 0 $model $size\n"
+                } else {
+                    append text "I_$name d_$name 0 dc $id\nx_$name d_$name d_$name vdd vdd $model $size\n"
+                }
+            }
+            hold {
+                foreach key {vds vsb} {
+                    if {![dict exists $entry $key]} {error "devices: held device $name has no $key"}
+                    if {[number $key [set $key]] < 0} {error "devices: $name $key [set $key] is below zero"}
+                }
+                if {$vds + $vsb > $supply} {error "devices: $name needs VDS + VSB within the supply"}
+                # VGS is the common sweep plus the device's own Vg, which is set after the sweep
+                if {$device eq "nfet"} {
+                    append text "Vs_$name s_$name 0 dc $vsb\nVd_$name d_$name s_$name dc $vds\n"
+                    append text "E_$name x_$name s_$name vsweep 0 1\nVg_$name g_$name x_$name dc 0\n"
+                    append text "x_$name d_$name g_$name s_$name 0 $model $size\n"
+                } else {
+                    append text "Vs_$name vdd s_$name dc $vsb\nVd_$name s_$name d_$name dc $vds\n"
+                    append text "E_$name s_$name x_$name vsweep 0 1\nVg_$name x_$name g_$name dc 0\n"
+                    append text "x_$name d_$name g_$name s_$name vdd $model $size\n"
+                }
+                lappend held $name $id
+            }
+            default {error "devices: bias mode '$mode' of $name must be hold or diode"}
+        }
+        lappend probes $name "@m.x_$name.m$model"
+    }
+
+    append text "\n.control\nset num_threads=1\n"
+
+    # the drain current returns through Vd, so i(Vd) is -ID for either type
+    if {[llength $held]} {
+        append text "dc Vsweep 0.2 $supply 0.001\n"
+        foreach {name id} $held {
+            append text "meas dc vg_$name find v(vsweep) when i(Vd_$name)=-$id\n"
+        }
+        append text "alter Vsweep dc = 0\n"
+        foreach {name id} $held {
+            append text "alter Vg_$name dc = \$&vg_$name\n"
+        }
+    }
+    append text "op\n"
+    foreach {name inner} $probes {
+        set fields {}
+        foreach parameter {id gm gds gmbs vgs vds vdsat vth} {
+            append text "let b_$parameter = abs($inner\[$parameter\])\n"
+            append fields " \$&b_$parameter"
+        }
+        append text "echo \"bias $name$fields\"\n"
+    }
+    append text "echo \"end [llength $names]\"\n.endc\n.end\n"
+    return $text
+}
+
+# bias lines of the op run: dict name -> id gm gds gmbs vgs vds vdsat vth
+proc devices::parse_bias {text names} {
+    set result {}
+    set count ""
+    foreach line [split [string map {\r {}} $text] \n] {
+        if {[string match "bias *" $line]} {
+            set fields [regexp -inline -all {\S+} $line]
+            if {[llength $fields] != 10} {error "devices: bias line '$line' does not parse"}
+            set name [lindex $fields 1]
+            if {$name ni $names} {error "devices: bias line for '$name', which was not asked for"}
+            set point {}
+            foreach key {id gm gds gmbs vgs vds vdsat vth} value [lrange $fields 2 end] {
+                if {![finite $value]} {error "devices: $name $key '$value' is not a finite number"}
+                dict set point $key [expr {double($value)}]
+            }
+            dict set result $name $point
+        } elseif {[regexp {^end (\S*)$} $line -> count]} {
+            break
+        }
+    }
+    if {$count eq ""} {error "devices: the operating point run has no end line"}
+    foreach name $names {
+        if {![dict exists $result $name]} {error "devices: no bias line for $name"}
+    }
+    if {$count != [llength $names]} {error "devices: end says $count devices but [llength $names] were asked for"}
+    return $result
+}
+
+# Runs the bias deck and checks that every held device sits where it was asked to
+proc devices::bias {corner entries folder} {
+    variable supply
+    set text [bias_deck $corner $entries]
+    set names [lmap entry $entries {dict get $entry name}]
+    set points [parse_bias [simulate $folder $text "the device operating points at $corner"] $names]
+    foreach entry $entries {
+        set name [dict get $entry name]
+        set point [dict get $points $name]
+        set id [dict get $entry id]
+        if {abs([dict get $point id] - $id) > 1e-3 * $id} {
+            error "devices: $name carries [dict get $point id] A, not $id A"
+        }
+        if {[dict get $entry mode] eq "hold" && abs([dict get $point vds] - [dict get $entry vds]) > 2e-3} {
+            error "devices: $name sits at VDS [dict get $point vds] V, not [dict get $entry vds] V"
+        }
+        if {[dict get $point vgs] > $supply} {
+            error "devices: $name needs VGS [dict get $point vgs] V, beyond the supply"
+        }
+    }
+    return $points
+}

@@ -99,3 +99,40 @@ proc flow::worst {figures sense} {
     }
     return $pick
 }
+
+proc flow::loop_magnitude {f unity zeros poles} {
+    set m [expr {$unity / $f}]
+    foreach z $zeros {set m [expr {$m * hypot(1.0, $f / $z)}]}
+    foreach p $poles {set m [expr {$m / hypot(1.0, $f / $p)}]}
+    return $m
+}
+
+# Crossover and phase margin of a loop that integrates to unity at the given frequency,
+# with real zeros and poles in Hz. Returns {crossover pm_deg}; the highest crossing counts.
+proc flow::crossover {unity zeros poles} {
+    variable pi
+    set unity [value unity $unity]
+    foreach frequency [concat $zeros $poles] {value "pole or zero" $frequency}
+
+    # scan down from far above unity for the first point still above one, then bisect
+    set step [expr {pow(10, 1.0 / 50)}]
+    set high [expr {$unity * 1e3}]
+    set low $high
+    for {set i 0} {$i < 300} {incr i} {
+        set low [expr {$low / $step}]
+        if {[loop_magnitude $low $unity $zeros $poles] >= 1} break
+        set high $low
+    }
+    if {[loop_magnitude $low $unity $zeros $poles] < 1} {
+        error "sizing: the loop gain stays below one down to $low Hz"
+    }
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[loop_magnitude $middle $unity $zeros $poles] >= 1} {set low $middle} else {set high $middle}
+    }
+    set f [expr {sqrt($low * $high)}]
+    set phase 90.0
+    foreach z $zeros {set phase [expr {$phase + atan($f / $z) * 180 / $pi}]}
+    foreach p $poles {set phase [expr {$phase - atan($f / $p) * 180 / $pi}]}
+    return [list $f $phase]
+}

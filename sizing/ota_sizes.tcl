@@ -4,9 +4,14 @@ set ota_sizes {
     pair       {device pfet w 80.00 l 0.50 fingers 16 finger 5.00 id 7e-05}
     tail       {device pfet w 125.00 l 1.00 fingers 25 finger 5.00 id 0.00014}
     tail_casc  {device pfet w 105.00 l 0.50 fingers 21 finger 5.00 id 0.00014}
-    sink       {device nfet w 50.00 l 2.00 fingers 10 finger 5.00 id 8e-05}
-    sink_cmfb  {device nfet w 50.00 l 2.00 fingers 10 finger 5.00 id 7.5e-05}
-    ncasc      {device nfet w 30.00 l 1.00 fingers 6 finger 5.00 id 8.5e-05}
-    pload      {device pfet w 150.00 l 2.00 fingers 30 finger 5.00 id 8.5e-05}
-    pcasc      {device pfet w 150.00 l 2.00 fingers 30 finger 5.00 id 8.5e-05}
+    sink       {device nfet w 75.00 l 2.00 fingers 15 finger 5.00 id 8e-05}
+    sink_cmfb  {device nfet w 30.00 l 0.75 fingers 6 finger 5.00 id 7.5e-05}
+    ncasc      {device nfet w 65.00 l 1.00 fingers 13 finger 5.00 id 8.5e-05}
+    pload      {device pfet w 325.00 l 2.00 fingers 65 finger 5.00 id 8.5e-05}
+    pcasc      {device pfet w 325.00 l 2.00 fingers 65 finger 5.00 id 8.5e-05}
+    follower   {device nfet w 10.00 l 1.00 fingers 1 finger 10.00 id 5e-06}
+    cmfb_sense {device nfet w 2.00 l 1.00 fingers 1 finger 2.00 id 5e-06}
+    cmfb_diode {device nfet w 4.00 l 0.75 fingers 1 finger 4.00 id 1e-05}
 }
+# CMFB mirror ratio and the divider of each bank (sense fraction 1/divider)
+set ota_cmfb {ratio 7.50 divider_phi1 16 divider_phi2 3}
