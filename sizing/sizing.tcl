@@ -393,6 +393,18 @@ proc sizing::phi1_loop {gm cff cx load gm_follower fold_pole} {
     return [dict create beta $beta load $total crossover $crossover pm $pm follower_pole $pole follower_zero $zero]
 }
 
+# Lowest output and room under VDD for the highest: each cascode leaves saturation one
+# VDSAT beyond its source, which sits a VDSAT and the bias margin off the rail
+proc sizing::swing {core vdd} {
+    foreach key {{nodes fold} {nodes load} {ops ncasc vdsat} {ops pcasc vdsat}} {
+        if {![dict exists $core {*}$key]} {error "sizing: the core operating point lacks $key"}
+    }
+    set fold [flow::value fold [dict get $core nodes fold]]
+    set load [flow::value load [dict get $core nodes load]]
+    return [list [expr {$fold + [dict get $core ops ncasc vdsat]}] \
+                [expr {$vdd - $load + [dict get $core ops pcasc vdsat]}]]
+}
+
 # budget findings: R3, R4, R5, R9, S1, S2, swing and supply
 proc sizing::budgets {design} {
     variable stage
@@ -435,14 +447,12 @@ proc sizing::budgets {design} {
     lassign [flow::judge $least min $headroom_min] pass margin
     dict set findings R5 [list $pass $least $headroom_min "tail headroom at ss_cold, V ($case)" $margin]
 
-    # swing: the cascode leaves saturation one VDSAT beyond its source, which sits a
-    # VDSAT and the bias margin off the rail
     set low {}
     set high {}
     foreach corner $corners {
-        set core [dict get $design core $corner]
-        dict set low $corner [expr {[dict get $core nodes fold] + [dict get $core ops ncasc vdsat]}]
-        dict set high $corner [expr {$vdd - [dict get $core nodes load] + [dict get $core ops pcasc vdsat]}]
+        lassign [swing [dict get $design core $corner] $vdd] need_low need_high
+        dict set low $corner $need_low
+        dict set high $corner $need_high
     }
     lassign [flow::worst $low max] corner need
     lassign [flow::judge $need max $swing_low] pass margin

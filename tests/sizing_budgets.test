@@ -195,6 +195,23 @@ test sizing_budgets-gain-compare-bad {a gain that is not a number fails} -body {
     check::gain_difference 1000 nan
 } -returnCodes error -result {sizing check: simulated gain 'nan' must be a number above zero}
 
+# Swing with the bias margin: a sink VDSAT of 0.165 V plus 80 mV under a cascode VDSAT
+# of 0.133 V, and the same on the PMOS side
+
+test sizing_budgets-swing {the lowest output and the room for the highest add the margin to both VDSATs} -body {
+    set core {nodes {fold 0.245 load 1.555} ops {ncasc {vdsat 0.133} pcasc {vdsat 0.141}}}
+    lassign [sizing::swing $core 1.8] low high
+    list [format %.3f $low] [format %.3f $high]
+} -result {0.378 0.386}
+
+test sizing_budgets-swing-limit {a lowest output of 0.401 V fails, 0.399 V passes} -body {
+    list [lindex [flow::judge 0.401 max 0.4] 0] [lindex [flow::judge 0.399 max 0.4] 0]
+} -result {0 1}
+
+test sizing_budgets-swing-missing {a core without its folding node fails} -body {
+    sizing::swing {nodes {load 1.555} ops {ncasc {vdsat 0.133} pcasc {vdsat 0.141}}} 1.8
+} -returnCodes error -result {sizing: the core operating point lacks nodes fold}
+
 # phi1 offset-storage loop (design review, S1)
 
 test sizing_budgets-s1-beta {0.5 pF of Cff against 1.42 pF on the summing node gives beta 0.26} -body {

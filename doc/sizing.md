@@ -156,4 +156,4 @@ The script types out the sized core (sizing/check.tcl): tail with its cascode, t
 
 ## Tests
 
-tests/sizing.test holds the worked example, a case just past each budget limit, the worst-corner pick with unequal values in both orders, and bad inputs. tests/sizing_budgets.test covers the formulas of the new budgets without a simulator: the crossover against its closed form, the review's CMFB case, the CM shift and phi1 loop against calculations written in the test, the gain of a made-up half circuit, the 3 dB comparison (a factor of 2 either way is a miss) and the pair loop with the output wiring. tests/sizing_bias.test covers the bias runs: the reader, the deck, a held device against the sweep, the sink's gds at 0.2 V against 0.9 V, the body effect, and the committed sizes at tt, where the model's gain must lie within 3 dB of the AC run and its imbalance and folding node within 10 % of the op run. tests/sizing_devices.test covers the sweep reader, interpolation and a real sweep compared with a separate operating point.
+tests/sizing.test holds the worked example, a case just past each budget limit, the worst-corner pick with unequal values in both orders, and bad inputs. tests/sizing_budgets.test covers the formulas of the new budgets without a simulator: the crossover against its closed form, the review's CMFB case, the CM shift and phi1 loop against calculations written in the test, the gain of a made-up half circuit, the swing with the bias margin, the 3 dB comparison (a factor of 2 either way is a miss) and the pair loop with the output wiring. tests/sizing_bias.test covers the bias runs: the reader, the deck, a held device against the sweep, the sink's gds at 0.2 V against 0.9 V, the body effect, and the committed sizes at tt, where the model's gain must lie within 3 dB of the AC run and its imbalance and folding node within 10 % of the op run. tests/sizing_devices.test covers the sweep reader, interpolation and a real sweep compared with a separate operating point.
