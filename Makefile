@@ -17,6 +17,8 @@ RINGS := $(filter guardring_%,$(PRIMITIVES))
 CENTROIDS := $(filter diffpair_% caparray_%,$(PRIMITIVES))
 GDS := $(PRIMITIVES:%=build/gds/%.gds)
 NETLISTS := $(PRIMITIVES:%=build/netlist/%.spice)
+BLOCKS := ota
+BLOCK_GDS := $(BLOCKS:%=build/gds/%.gds)
 LAYOUT_SOURCES := layout/build.tcl $(wildcard layout/primitives/*.tcl)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATIC_NETLISTS := build/netlist/ota.spice
@@ -28,9 +30,15 @@ XSCHEM_FILES := ota.sch ota.sym diffpair_ota.sym tgate_sm.sym
 
 all: gds netlists centroids signoff
 
-gds: $(GDS)
+gds: $(GDS) $(BLOCK_GDS)
 
-build/gds/%.gds: $(LAYOUT_SOURCES)
+# blocks drawn from the primitives, with the cell table of their schematic
+$(BLOCK_GDS): build/gds/%.gds: layout/%.tcl schematic/%.tcl $(LAYOUT_SOURCES) $(GDS)
+	@mkdir -p build/logs build/gds build/mag
+	CELL=$* $(MAGIC) layout/build.tcl > build/logs/$*.magic.log 2>&1 || { cat build/logs/$*.magic.log; exit 1; }
+	@grep '^build:' build/logs/$*.magic.log
+
+$(GDS): build/gds/%.gds: $(LAYOUT_SOURCES)
 	@mkdir -p build/logs build/gds build/mag
 	CELL=$* $(MAGIC) layout/build.tcl > build/logs/$*.magic.log 2>&1 || { cat build/logs/$*.magic.log; exit 1; }
 	@grep '^build:' build/logs/$*.magic.log
@@ -97,7 +105,7 @@ signoff-primitives: $(GDS)
 	@start=$$(date +%s); signoff run signoff/primitives.toml; status=$$?; \
 	echo "signoff primitives: $$(( $$(date +%s) - start )) s wall"; exit $$status
 
-signoff-mdac:
+signoff-mdac: $(BLOCK_GDS) $(SCHEMATIC_NETLISTS)
 	@start=$$(date +%s); signoff run signoff/mdac.toml; status=$$?; \
 	echo "signoff mdac: $$(( $$(date +%s) - start )) s wall"; exit $$status
 

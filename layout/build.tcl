@@ -1,14 +1,14 @@
-# One primitive cell to .mag and GDS (CELL=name, run from the project root)
+# One cell to .mag and GDS (CELL=name, run from the project root)
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here primitives common.tcl]
 prim::load_all
 
 proc build_cell {cell gds_dir mag_dir} {
-    if {![dict exists $prim::sizes $cell]} {
-        error "build: no size named '$cell' in layout/primitives/sizes.tcl"
+    set block [file join $::here $cell.tcl]
+    if {![dict exists $prim::sizes $cell] && ![file exists $block]} {
+        error "build: no size named '$cell' in layout/primitives/sizes.tcl and no layout/$cell.tcl"
     }
-    lassign [dict get $prim::sizes $cell] generator params
 
     drc off
     snap internal
@@ -19,10 +19,18 @@ proc build_cell {cell gds_dir mag_dir} {
     if {[box values] ne {0 0 1 1}} {
         error "build: cell $cell is not empty when loaded"
     }
-    if {$generator eq "guardring"} {
-        set params [dict merge {x 0 y 0 pin tie index 1} $params]
+    if {[dict exists $prim::sizes $cell]} {
+        lassign [dict get $prim::sizes $cell] generator params
+        if {$generator eq "guardring"} {
+            set params [dict merge {x 0 y 0 pin tie index 1} $params]
+        }
+        prim::$generator $params
+    } else {
+        # a block of primitives: its subcells come from the built .mag files
+        addpath $mag_dir
+        uplevel #0 [list source $block]
+        ${cell}::draw
     }
-    prim::$generator $params
 
     select top cell
     file mkdir $gds_dir $mag_dir

@@ -1,0 +1,657 @@
+# OTA layout. Devices come from the cell table of schematic/ota.tcl; rows of the
+# left half are listed here, and the right half is their mirror image about x = 0
+# (every p-side name has an n-side twin). Each row has a routing channel above it:
+# terminals rise on met3 stubs to one met4 track per net, and nets that reach more
+# than one channel join on met3 spines at the sides (p nets and shared nets on the
+# left, their mirror images on the right).
+
+namespace eval ota {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # routing
+    variable slot_pitch 0.8
+    variable wire 0.4
+    variable track_pitch 0.8
+    variable channel_margin 1.0
+    variable row_gap 1.0
+    variable spine_pitch 0.8
+
+    # transform of what is drawn: X = ox + mx * x, Y = oy + y
+    variable ox 0.0
+    variable oy 0.0
+    variable mx 1
+
+    # twins of the differential path
+    variable twins {
+        vip vin foldp foldn vop von fop fon loadp loadn csp csn cbp cbn
+        ctp ctn atp atn agp agn btp btn bgp bgn
+    }
+}
+
+source [file join $ota::root layout primitives common.tcl]
+source [file join $ota::root schematic ota.tcl]
+
+# Rows from the bottom. Items of the left half, outside in, then the middle items.
+# NAME:FINGERS is a piece of a device drawn with that many of its fingers.
+set ota::rows {
+    {kind caps left {bank_a bank_b} middle {vr_cap}}
+    {kind tgates left {xsaop xsacp xsagp xsarp xsbop xsbcp xsbgp xsbrp} middle {}}
+    {kind nfet left {Mdanp Mdbnp Mfolps Mfolp Mncp:13} middle {Mi1n Mi2n Mcmd Mcmdc Mvr Rvr}}
+    {kind nfet left {Msinkp:16 Mctrlp:6 Mctp:2 Mcsp Mcrp} middle {Mnref:2 Mnrefc Mtsink Mtsinkc Mlsink Mlsinkc Mgn Mgpsink Mgtsink}}
+    {kind pair left {} middle {xpair}}
+    {kind pfet left {Mdapp Mdbpp Mpcp:34} middle {Mi1p Mi2p Mgp Mgt Mtref Mtrefc Mcms:8 Mcmsrcc:4}}
+    {kind pfet left {Mpcp:34} middle {Mpref:4 Mprefc:4 Mgnsrc:4 Mvrsrc:4}}
+    {kind pfet left {Mloadp:34} middle {Mcmsrc:16}}
+    {kind pfet left {Mloadp:34} middle {Mtailc:40}}
+    {kind pfet left {} middle {Mtail:28}}
+}
+
+# ---------------------------------------------------------------- drawing
+
+proc ota::paint {layer x1 y1 x2 y2} {
+    variable ox
+    variable oy
+    variable mx
+    set a [expr {$ox + $mx * $x1}]
+    set b [expr {$ox + $mx * $x2}]
+    prim::rect $layer [expr {min($a, $b)}] [expr {$oy + $y1}] [expr {max($a, $b)}] [expr {$oy + $y2}]
+}
+
+proc ota::at {x y mirror} {
+    variable ox
+    variable oy
+    variable mx
+    set ox $x
+    set oy $y
+    set mx [expr {$mirror ? -1 : 1}]
+}
+
+# global x of a local one
+proc ota::gx {x} {
+    variable ox
+    variable mx
+    return [expr {$ox + $mx * $x}]
+}
+
+proc ota::via1 {x y} {paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]}
+proc ota::via2 {x y} {paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]}
+proc ota::via3 {x y} {paint via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]}
+
+# ---------------------------------------------------------------- devices
+
+proc ota::device {name} {
+    foreach entry $::ota::devices {
+        if {[lindex $entry 0] eq $name} {return $entry}
+    }
+    error "ota: no device '$name' in the cell table"
+}
+
+proc ota::twin {name} {
+    if {![regexp {^(.*)p([0-9]*|s)$} $name -> stem number]} {
+        error "ota: '$name' has no twin name"
+    }
+    return ${stem}n$number
+}
+
+proc ota::twin_net {net} {
+    variable twins
+    set index [lsearch -exact $twins $net]
+    if {$index < 0} {return $net}
+    return [lindex $twins [expr {$index ^ 1}]]
+}
+
+# Width of a piece and its terminal slots, without drawing
+proc ota::fet_size {w l fingers} {
+    set length [expr {($fingers + 1) * 0.36 + $fingers * $l}]
+    return [list $length [expr {max($length, 4 * $::ota::slot_pitch)}] [expr {$w + 1.32}]]
+}
+
+# One piece of a transistor: a diffusion strip of fingers with alternate sources
+# and drains, a poly bar joining the gates below it, and a tap strip under that.
+# Straps on met2: tap and gate below, source and drain above. Local origin at the
+# lower left of the diffusion. Returns the slots {terminal x y} of the straps.
+proc ota::fet {type w l fingers} {
+    variable slot_pitch
+    lassign [fet_size $w $l $fingers] length span
+    if {$type eq "nfet"} {
+        lassign {ndiff ndiffc psd psc} diff contact tap tapc
+    } else {
+        lassign {pdiff pdiffc nsd nsc} diff contact tap tapc
+    }
+
+    paint $diff 0 0 $length $w
+
+    # gates and their bar
+    set x 0.36
+    set gates {}
+    for {set i 0} {$i < $fingers} {incr i} {
+        paint poly $x -0.55 [expr {$x + $l}] [expr {$w + 0.13}]
+        lappend gates [expr {$x + $l / 2.0}]
+        set x [expr {$x + $l + 0.36}]
+    }
+    paint poly [expr {0.36 - 0.1}] -0.55 [expr {$length - 0.26}] -0.22
+    foreach xc $gates {
+        paint pc [expr {$xc - 0.085}] -0.47 [expr {$xc + 0.085}] -0.30
+    }
+    paint li 0.18 -0.55 [expr {$length - 0.18}] -0.22
+    paint viali 0.3 -0.47 [expr {$length - 0.3}] -0.30
+    paint metal1 0.2 -0.55 [expr {$length - 0.2}] -0.22
+
+    # tap strip
+    paint $tap -0.2 -1.41 [expr {$length + 0.2}] -1.0
+    paint $tapc -0.08 -1.29 [expr {$length + 0.08}] -1.12
+    paint li -0.2 -1.41 [expr {$length + 0.2}] -1.0
+    paint viali -0.08 -1.29 [expr {$length + 0.08}] -1.12
+    paint metal1 -0.2 -1.41 [expr {$length + 0.2}] -1.0
+
+    # sources and drains
+    set x 0.0
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set xc [expr {$x + 0.18}]
+        paint $contact [expr {$xc - 0.085}] 0.06 [expr {$xc + 0.085}] [expr {$w - 0.06}]
+        paint li [expr {$xc - 0.085}] -0.02 [expr {$xc + 0.085}] [expr {$w + 0.02}]
+        paint viali [expr {$xc - 0.085}] 0.06 [expr {$xc + 0.085}] [expr {$w - 0.06}]
+        if {$i % 2 == 0} {
+            paint metal1 [expr {$xc - 0.13}] 0 [expr {$xc + 0.13}] [expr {$w + 0.72}]
+            via1 $xc [expr {$w + 0.56}]
+        } else {
+            paint metal1 [expr {$xc - 0.13}] 0 [expr {$xc + 0.13}] [expr {$w + 1.32}]
+            via1 $xc [expr {$w + 1.16}]
+        }
+        set x [expr {$x + 0.36 + $l}]
+    }
+
+    # straps, with via1 down to the gate bar and the tap strip
+    set x1 -0.1
+    set x2 [expr {$span + 0.1}]
+    paint metal2 $x1 -1.36 $x2 -1.04
+    paint metal2 $x1 -0.55 $x2 -0.22
+    paint metal2 $x1 [expr {$w + 0.4}] $x2 [expr {$w + 0.72}]
+    if {$fingers > 0} {
+        paint metal2 $x1 [expr {$w + 1.0}] $x2 [expr {$w + 1.32}]
+    }
+    for {set x 0.3} {$x + 0.26 <= $length - 0.3} {set x [expr {$x + 2.0}]} {
+        via1 [expr {$x + 0.13}] -1.2
+        via1 [expr {$x + 0.13}] -0.385
+    }
+
+    set slots {}
+    foreach terminal {G S D B} y [list -0.385 [expr {$w + 0.56}] [expr {$w + 1.16}] -1.2] index {0 1 2 3} {
+        lappend slots [list $terminal [expr {$slot_pitch / 2.0 + $index * $slot_pitch}] $y]
+    }
+    return $slots
+}
+
+# ---------------------------------------------------------------- MiM banks
+
+# Units of one top plate in a line or a grid; groups {plate count} share a met3
+# bottom plate each, and a group's plate keeps 2 um of capm clear of the next.
+# The top plates join in one met4 sheet, which comes down to met3 beyond the left end.
+proc ota::bank_size {unit groups columns} {
+    set x 2.6
+    foreach group $groups {
+        lassign $group plate count
+        set across [expr {min($count, $columns)}]
+        set x [expr {$x + $across * $unit + ($across - 1) * 1.0 + 2.0}]
+    }
+    set lines [expr {int(ceil([lindex $groups 0 1] / double($columns)))}]
+    return [list [expr {$x - 2.0 + 0.6}] [expr {$lines * $unit + ($lines - 1) * 1.0 + 0.6}]]
+}
+
+proc ota::bank {unit groups columns} {
+    lassign [bank_size $unit $groups $columns] width height
+    set slots {}
+
+    # groups left to right, units from the bottom line
+    set x 2.6
+    foreach group $groups {
+        lassign $group plate count
+        set across [expr {min($count, $columns)}]
+        set lines [expr {int(ceil($count / double($across)))}]
+        set x0 $x
+        for {set i 0} {$i < $count} {incr i} {
+            set column [expr {$i % $across}]
+            set line [expr {$i / $across}]
+            set xl [expr {$x0 + $column * ($unit + 1.0)}]
+            set yb [expr {0.3 + $line * ($unit + 1.0)}]
+            paint mimcap $xl $yb [expr {$xl + $unit}] [expr {$yb + $unit}]
+            paint mimcc [expr {$xl + 0.08}] [expr {$yb + 0.08}] [expr {$xl + $unit - 0.08}] [expr {$yb + $unit - 0.08}]
+        }
+        set x2 [expr {$x0 + $across * $unit + ($across - 1) * 1.0}]
+        set y2 [expr {0.3 + $lines * $unit + ($lines - 1) * 1.0}]
+        paint metal3 [expr {$x0 - 0.14}] 0.16 [expr {$x2 + 0.14}] [expr {$y2 + 0.14}]
+
+        # bottom plate up to the channel
+        set tab [expr {$x0 + 0.6}]
+        paint metal3 [expr {$tab - 0.2}] $y2 [expr {$tab + 0.2}] $height
+        lappend slots [list $plate $tab $height metal3]
+        set x [expr {$x2 + 2.0}]
+    }
+
+    # top plates: one sheet, out to the left and down to met3
+    set top [expr {$height - 0.3 - 0.06}]
+    paint metal4 0.3 0.36 [expr {$x - 2.0 - 0.06}] $top
+    paint metal3 0.3 0.36 0.9 $height
+    via3 0.6 0.7
+    lappend slots [list top 0.6 $height metal3]
+    return $slots
+}
+
+# ---------------------------------------------------------------- resistor
+
+# xhigh_po body of 0.35 um between two poly contact heads, with a tap strip below
+proc ota::resistor_size {length} {
+    return [expr {$length + 4.4 + 1.2}]
+}
+
+proc ota::resistor {length} {
+    set x0 0.6
+    set x1 [expr {$x0 + 2.2}]
+    set x2 [expr {$x1 + $length}]
+    set x3 [expr {$x2 + 2.2}]
+    paint xpc $x0 0 $x1 0.35
+    paint uhrpoly $x1 0 $x2 0.35
+    paint xpc $x2 0 $x3 0.35
+    set slots {}
+    foreach terminal {P M} a [list $x0 $x2] b [list $x1 $x3] {
+        paint li $a 0 $b 0.35
+        paint viali [expr {$a + 0.3}] 0.09 [expr {$b - 0.3}] 0.26
+        paint metal1 [expr {$a + 0.1}] 0.03 [expr {$b - 0.1}] 0.32
+        set xc [expr {($a + $b) / 2.0}]
+        via1 $xc 0.175
+        paint metal2 [expr {$xc - 0.6}] 0.015 [expr {$xc + 0.6}] 0.335
+        lappend slots [list $terminal $xc 0.175 metal2]
+    }
+
+    # tap strip
+    paint psd 0 -1.41 [expr {$x3 + 0.6}] -1.0
+    paint psc 0.12 -1.29 [expr {$x3 + 0.48}] -1.12
+    paint li 0 -1.41 [expr {$x3 + 0.6}] -1.0
+    paint viali 0.12 -1.29 [expr {$x3 + 0.48}] -1.12
+    paint metal1 0 -1.41 [expr {$x3 + 0.6}] -1.0
+    set xc [expr {($x1 + $x2) / 2.0}]
+    via1 $xc -1.205
+    paint metal2 [expr {$xc - 0.5}] -1.365 [expr {$xc + 0.5}] -1.045
+    lappend slots [list B $xc -1.205 metal2]
+    return $slots
+}
+
+# ---------------------------------------------------------------- items
+
+# An item is one thing placed in a row: a piece of a transistor, a primitive,
+# a bank or the resistor. Its record: name kind width {x1 x2 y1 y2} and the nets
+# of its terminals.
+proc ota::item {spec} {
+    variable bbox
+    lassign [split $spec :] name fingers
+    if {$name in {bank_a bank_b vr_cap}} {
+        # bank a senses in phi1 (1/16), bank b in phi2; vr holds its level on Cvr
+        switch $name {
+            bank_a {set args {4 {{VSS 15} {atp 1}} 8 agp}}
+            bank_b {set args {8 {{VSS 2} {btp 1}} 2 bgp}}
+            vr_cap {set args {32 {{VSS 1}} 1 vr}}
+        }
+        lassign $args unit groups columns top
+        lassign [bank_size $unit $groups $columns] width height
+        set nets [dict create top $top]
+        foreach group $groups {dict set nets [lindex $group 0] [lindex $group 0]}
+        return [dict create name $name kind bank width $width box [list 0 $width 0 $height] \
+                    nets $nets draw [list bank $unit $groups $columns]]
+    }
+    if {[string match x* $name]} {
+        set entry [device $name]
+        set cell [lindex $entry 1]
+        lassign [dict get $bbox $cell] x1 y1 x2 y2
+        return [dict create name $name kind cell cell $cell width [expr {$x2 - $x1}] \
+                    box [list $x1 $x2 $y1 $y2] nets [lindex $entry 2]]
+    }
+    set entry [device $name]
+    lassign $entry name model pins params
+    if {$model eq "res_xhigh_po_0p35"} {
+        set length [expr {[dict get $params L] - 0.16}]
+        set width [resistor_size $length]
+        return [dict create name $name kind res width $width box [list 0 $width -1.6 0.6] \
+                    nets $pins draw [list resistor $length]]
+    }
+    set type [string range $model 0 3]
+    set total [dict get $params nf]
+    if {$fingers eq ""} {set fingers $total}
+    set w [expr {[dict get $params W] / double($total)}]
+    set l [dict get $params L]
+    lassign [fet_size $w $l $fingers] length span top
+    return [dict create name $name kind fet width [expr {$span + 0.8}] \
+                box [list -0.4 [expr {$span + 0.4}] -1.6 $top] nets $pins fingers $fingers \
+                draw [list fet $type $w $l $fingers] w $w type $type]
+}
+
+# Slots of the primitives, in their own coordinates: {pin x y layer}. Pins on met1
+# get a via stack; the tgate's en pad jogs left on met2 so that its stub clears enb's.
+set ota::cell_slots {
+    tgate_sm {
+        {a -2.16 6.77 metal2} {b 4.05 6.77 metal2}
+        {en -0.355 -0.385 jog -1.3} {enb -0.355 17.925 metal1}
+        {VSS 1.0 -1.055 metal1} {VDD 2.2 7.315 metal1}
+    }
+    diffpair_ota {
+        {ga -0.355 5.385 metal1} {gb 29.955 -0.385 metal1}
+        {db 10.8 7.16 metal2} {da 18.8 6.56 metal2} {s 14.8 5.96 metal2}
+    }
+}
+
+# Draws an item with its local x = 0 at global x, diffusion or base at y, and returns
+# its terminals {net x y}: where its met3 stub starts, in global coordinates
+proc ota::draw_item {item x y mirror} {
+    variable cell_slots
+    set kind [dict get $item kind]
+    lassign [dict get $item box] x1 x2 y1 y2
+    set nets [dict get $item nets]
+
+    if {$kind eq "cell"} {
+        set cell [dict get $item cell]
+        # plain, the cell's box starts at x + x1; mirrored it spans x - x2 .. x - x1
+        set bx [expr {$mirror ? $x - $x2 : $x + $x1}]
+        set by [expr {$y + $y1}]
+        box values [prim::snap $bx]um [prim::snap $by]um [prim::snap $bx]um [prim::snap $by]um
+        if {$mirror} {getcell $cell h} else {getcell $cell}
+        identify [dict get $item name]
+        at $x $y $mirror
+        set slots [dict get $cell_slots $cell]
+    } else {
+        at $x $y $mirror
+        set slots {}
+        foreach slot [{*}[dict get $item draw]] {
+            lassign $slot terminal sx sy layer
+            if {$layer eq ""} {set layer metal2}
+            lappend slots [list $terminal $sx $sy $layer]
+        }
+    }
+
+    set terminals {}
+    foreach slot $slots {
+        lassign $slot terminal sx sy layer extra
+        set stub [land $sx $sy $layer $extra]
+        lappend terminals [list [dict get $nets $terminal] [gx $stub] [expr {$y + $sy}]]
+    }
+    return $terminals
+}
+
+# Via stack from a slot up to met3; returns the local x of the stub
+proc ota::land {x y layer extra} {
+    switch $layer {
+        metal1 {
+            paint metal1 [expr {$x - 0.13}] [expr {$y - 0.22}] [expr {$x + 0.13}] [expr {$y + 0.22}]
+            via1 $x $y
+            paint metal2 [expr {$x - 0.14}] [expr {$y - 0.23}] [expr {$x + 0.14}] [expr {$y + 0.23}]
+            via2 $x $y
+        }
+        jog {
+            paint metal1 [expr {$x - 0.13}] [expr {$y - 0.22}] [expr {$x + 0.13}] [expr {$y + 0.22}]
+            via1 $x $y
+            paint metal2 [expr {min($x, $extra) - 0.2}] [expr {$y - 0.23}] [expr {max($x, $extra) + 0.2}] [expr {$y + 0.23}]
+            set x $extra
+            via2 $x $y
+        }
+        metal2 {
+            via2 $x $y
+        }
+        metal3 {
+            return $x
+        }
+    }
+    paint metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    return $x
+}
+
+# ---------------------------------------------------------------- rows
+
+proc ota::twin_item {item} {
+    set name [dict get $item name]
+    if {$name in {bank_a bank_b}} {
+        set nets {}
+        dict for {key net} [dict get $item nets] {dict set nets $key [twin_net $net]}
+        dict set item nets $nets
+        return $item
+    }
+    set spec [twin $name]
+    if {[dict exists $item fingers]} {append spec :[dict get $item fingers]}
+    return [item $spec]
+}
+
+# Places every row from the bottom; returns the channels {y terminals} in order
+proc ota::place_rows {} {
+    variable rows
+    variable row_gap
+    variable channel_margin
+    variable track_pitch
+    variable layout_half
+
+    # widths first: the layout is as wide as its widest row
+    set placed {}
+    set half 0.0
+    foreach row $rows {
+        set left {}
+        foreach spec [dict get $row left] {lappend left [item $spec]}
+        set middle {}
+        foreach spec [dict get $row middle] {lappend middle [item $spec]}
+        set middle_width 0.0
+        foreach item $middle {set middle_width [expr {$middle_width + [dict get $item width] + $row_gap}]}
+        set middle_width [expr {max(0.0, $middle_width - $row_gap)}]
+        set x [expr {$middle_width / 2.0 + $row_gap}]
+        foreach item $left {set x [expr {$x + [dict get $item width] + $row_gap}]}
+        set half [expr {max($half, $x)}]
+        lappend placed [list [dict get $row kind] $left $middle $middle_width]
+    }
+    set layout_half $half
+
+    set channels {}
+    set y 0.0
+    foreach entry $placed {
+        lassign $entry kind left middle middle_width
+        set all [concat $left $middle]
+        set low 0.0
+        set high 0.0
+        set wmax 0.0
+        foreach item $all {
+            lassign [dict get $item box] x1 x2 y1 y2
+            set low [expr {min($low, $y1)}]
+            set high [expr {max($high, $y2)}]
+            if {[dict exists $item w]} {set wmax [expr {max($wmax, [dict get $item w])}]}
+        }
+        set base [expr {$y - $low}]
+        set terminals {}
+
+        # middle items left to right, then the left half outside in and its mirror image
+        set x [expr {-$middle_width / 2.0}]
+        foreach item $middle {
+            lassign [dict get $item box] x1 x2
+            lappend terminals {*}[draw_item $item [expr {$x - $x1}] $base 0]
+            set x [expr {$x + [dict get $item width] + $row_gap}]
+        }
+        set x [expr {-$middle_width / 2.0 - $row_gap}]
+        foreach item [lreverse $left] {
+            lassign [dict get $item box] x1 x2
+            set x [expr {$x - [dict get $item width]}]
+            lappend terminals {*}[draw_item $item [expr {$x - $x1}] $base 0]
+            lappend terminals {*}[draw_item [twin_item $item] [expr {-($x - $x1)}] $base 1]
+            set x [expr {$x - $row_gap}]
+        }
+        set edge [expr {$x + $row_gap}]
+
+        if {$kind eq "pfet"} {
+            prim::rect nwell [expr {$edge - 0.2}] [expr {$base - 1.6}] [expr {-$edge + 0.2}] [expr {$base + $wmax + 0.4}]
+        }
+        set top [expr {$base + $high}]
+        set nets [lsort -unique [lmap terminal $terminals {lindex $terminal 0}]]
+        set tracks [track_order $nets]
+        set channel [expr {$top + $channel_margin}]
+        lappend channels [list $channel $tracks $terminals]
+        set y [expr {$channel + [llength $tracks] * $track_pitch + $channel_margin}]
+    }
+    return $channels
+}
+
+# Track order in a channel: shared nets, then twin pairs on one track each
+proc ota::track_order {nets} {
+    variable twins
+    set order {}
+    foreach net $nets {
+        if {$net ni $twins} {lappend order [list $net]}
+    }
+    foreach {p n} $twins {
+        set pair {}
+        if {$p in $nets} {lappend pair $p}
+        if {$n in $nets} {lappend pair $n}
+        if {[llength $pair]} {lappend order $pair}
+    }
+    return $order
+}
+
+# ---------------------------------------------------------------- routing
+
+proc ota::side {net} {
+    variable twins
+    set index [lsearch -exact $twins $net]
+    if {$index < 0} {return both}
+    return [expr {$index % 2 ? "right" : "left"}]
+}
+
+proc ota::route {channels} {
+    variable track_pitch
+    variable spine_pitch
+    variable layout_half
+    variable wire
+
+    # channels of each net
+    set seen [dict create]
+    set index 0
+    foreach channel $channels {
+        foreach group [lindex $channel 1] {
+            foreach net $group {dict lappend seen $net $index}
+        }
+        incr index
+    }
+
+    # spines: one slot for each shared net and each twin pair, outward from the rows
+    set spine [dict create]
+    set slot 0
+    foreach group [track_order [dict keys $seen]] {
+        set many 0
+        foreach net $group {
+            if {[llength [lsort -unique [dict get $seen $net]]] > 1} {set many 1}
+        }
+        if {!$many} continue
+        set x [expr {$layout_half + 1.5 + $slot * $spine_pitch}]
+        foreach net $group {
+            switch [side $net] {
+                left {dict set spine $net [list [expr {-$x}]]}
+                right {dict set spine $net [list $x]}
+                both {dict set spine $net [list [expr {-$x}] $x]}
+            }
+        }
+        incr slot
+    }
+
+    # tracks and stubs
+    set labels [dict create]
+    set reach [dict create]
+    set index 0
+    foreach channel $channels {
+        lassign $channel base groups terminals
+        set row 0
+        foreach group $groups {
+            set ty [expr {$base + $row * $track_pitch + $wire / 2.0}]
+            set spans {}
+            foreach net $group {
+                set xs {}
+                foreach terminal $terminals {
+                    lassign $terminal tnet x y
+                    if {$tnet ne $net} continue
+                    lappend xs $x
+                    prim::rect metal3 [expr {$x - $wire / 2.0}] [expr {$y - $wire / 2.0}] \
+                        [expr {$x + $wire / 2.0}] [expr {$ty + $wire / 2.0}]
+                    prim::rect via3 [expr {$x - 0.16}] [expr {$ty - 0.16}] [expr {$x + 0.16}] [expr {$ty + 0.16}]
+                }
+                if {[dict exists $spine $net]} {
+                    foreach sx [dict get $spine $net] {
+                        lappend xs $sx
+                        prim::rect via3 [expr {$sx - 0.16}] [expr {$ty - 0.16}] [expr {$sx + 0.16}] [expr {$ty + 0.16}]
+                        dict lappend reach $net $ty
+                    }
+                }
+                # met4 needs 0.24 um2
+                set x1 [expr {[tcl::mathfunc::min {*}$xs] - $wire / 2.0}]
+                set x2 [expr {max([tcl::mathfunc::max {*}$xs] + $wire / 2.0, $x1 + 0.8)}]
+                prim::rect metal4 $x1 [expr {$ty - $wire / 2.0}] $x2 [expr {$ty + $wire / 2.0}]
+                lappend spans [list $net $x1 $x2]
+                if {![dict exists $labels $net]} {
+                    dict set labels $net [list metal4 $x1 [expr {$ty - $wire / 2.0}] $x2 [expr {$ty + $wire / 2.0}]]
+                }
+            }
+            if {[llength $spans] == 2 && [lindex $spans 0 2] + 0.3 > [lindex $spans 1 1]} {
+                error "ota: tracks of [lindex $spans 0 0] and [lindex $spans 1 0] overlap in channel $index"
+            }
+            incr row
+        }
+        check_stubs $terminals $index
+        incr index
+    }
+
+    # spines
+    dict for {net xs} $spine {
+        set ys [dict get $reach $net]
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $wire / 2.0}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + $wire / 2.0}]
+        foreach x $xs {
+            prim::rect metal3 [expr {$x - $wire / 2.0}] $y1 [expr {$x + $wire / 2.0}] $y2
+        }
+        set x [lindex $xs 0]
+        dict set labels $net [list metal3 [expr {$x - $wire / 2.0}] $y1 [expr {$x + $wire / 2.0}] $y2]
+    }
+    return $labels
+}
+
+# Stubs of different nets in one channel must keep met3 spacing
+proc ota::check_stubs {terminals index} {
+    set sorted [lsort -real -index 1 $terminals]
+    for {set i 1} {$i < [llength $sorted]} {incr i} {
+        lassign [lindex $sorted [expr {$i - 1}]] net1 x1
+        lassign [lindex $sorted $i] net2 x2
+        if {$net1 ne $net2 && $x2 - $x1 < 0.7 - 1e-6} {
+            error "ota: stubs of $net1 and $net2 at x $x1 and $x2 in row $index are too close"
+        }
+    }
+}
+
+# ---------------------------------------------------------------- cell
+
+proc ota::draw {} {
+    variable bbox
+    variable ports
+
+    # boxes of the primitives, in their own coordinates
+    set bbox [dict create]
+    foreach cell $::ota::primitives {
+        load $cell -silent
+        select top cell
+        set box [box values]
+        dict set bbox $cell [lmap value $box {expr {$value * 0.005}}]
+    }
+    load ota -silent
+    select top cell
+
+    set labels [route [place_rows]]
+
+    # ports in the order of the schematic, then every other net by name
+    set index 1
+    foreach {name direction} $ports {
+        if {![dict exists $labels $name]} {error "ota: port $name has no wire"}
+        prim::pin $name {*}[dict get $labels $name] $index
+        incr index
+        dict unset labels $name
+    }
+    dict for {name where} $labels {
+        lassign $where layer x1 y1 x2 y2
+        box values [prim::snap $x1]um [prim::snap $y1]um [prim::snap $x2]um [prim::snap $y2]um
+        label $name c $layer
+    }
+}
