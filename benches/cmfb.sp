@@ -68,6 +68,14 @@ Vcon con 0 dc 0.9
 Vcsp csp 0 dc 1.1
 Vcsn csn 0 dc 1.1
 
+* replicas of the slope copy's controlled sinks: kit devices on copies of its node voltages.
+* The extracted OTA renumbers its devices, so the slope lines probe these instead of xc's.
+Efoldp foldp_copy 0 xc.foldp 0 1
+Efoldn foldn_copy 0 xc.foldn 0 1
+Evcmc vcmc_copy 0 xc.vcmc 0 1
+XMctrlp foldp_copy vcmc_copy 0 0 sky130_fd_pr__nfet_01v8 L=0.75 W=4.975 nf=1 m=6
+XMctrln foldn_copy vcmc_copy 0 0 sky130_fd_pr__nfet_01v8 L=0.75 W=4.975 nf=1 m=6
+
 .nodeset v(aop)=0.9 v(aon)=0.9 v(bop)=0.9 v(bon)=0.9 v(aip)=0.24 v(ain)=0.24 v(bip)=0.24 v(bin)=0.24
 .nodeset v(xa.vr)=1.17 v(xb.vr)=1.17 v(xc.vr)=1.17 v(aysp)=1.17 v(aysn)=1.17 v(bysp)=1.17 v(bysn)=1.17
 
@@ -166,12 +174,12 @@ set down_n = "$&down_n"
 alter vcsp dc = $up
 alter vcsn dc = $up
 op
-let ctrl = @m.xc.xmctrlp.msky130_fd_pr__nfet_01v8[id] + @m.xc.xmctrln.msky130_fd_pr__nfet_01v8[id]
+let ctrl = @m.xmctrlp.msky130_fd_pr__nfet_01v8[id] + @m.xmctrln.msky130_fd_pr__nfet_01v8[id]
 set ctrl_up = "$&ctrl"
 alter vcsp dc = $down
 alter vcsn dc = $down
 op
-let ctrl = @m.xc.xmctrlp.msky130_fd_pr__nfet_01v8[id] + @m.xc.xmctrln.msky130_fd_pr__nfet_01v8[id]
+let ctrl = @m.xmctrlp.msky130_fd_pr__nfet_01v8[id] + @m.xmctrln.msky130_fd_pr__nfet_01v8[id]
 let slope_zero = ($ctrl_up - ctrl) / 0.01
 set slope_zero = "$&slope_zero"
 alter vcop dc = 1.3
@@ -179,12 +187,12 @@ alter vcon dc = 0.5
 alter vcsp dc = $up_p
 alter vcsn dc = $up_n
 op
-let ctrl = @m.xc.xmctrlp.msky130_fd_pr__nfet_01v8[id] + @m.xc.xmctrln.msky130_fd_pr__nfet_01v8[id]
+let ctrl = @m.xmctrlp.msky130_fd_pr__nfet_01v8[id] + @m.xmctrln.msky130_fd_pr__nfet_01v8[id]
 set ctrl_up = "$&ctrl"
 alter vcsp dc = $down_p
 alter vcsn dc = $down_n
 op
-let ctrl = @m.xc.xmctrlp.msky130_fd_pr__nfet_01v8[id] + @m.xc.xmctrln.msky130_fd_pr__nfet_01v8[id]
+let ctrl = @m.xmctrlp.msky130_fd_pr__nfet_01v8[id] + @m.xmctrln.msky130_fd_pr__nfet_01v8[id]
 let slope_signal = ($ctrl_up - ctrl) / 0.01
 let slope_ratio = slope_signal / $slope_zero
 let slope_zero_us = $slope_zero * 1e6

@@ -33,6 +33,23 @@ xcaps sumn von sump vop sumn vcm sump vcm 0 caparray_stage
 Cgp sump 0 0.24p
 Cgn sumn 0 0.24p
 
+* replicas for the operating-point readouts: kit devices on copies of the DUT's node voltages.
+* The extracted OTA renumbers its devices, so the readouts probe these instead of the DUT's.
+Evdd vdd_copy 0 vdd 0 1
+Eibias ibias_copy 0 ibias 0 1
+Evip vip_copy 0 vip 0 1
+Etail tail_copy 0 xdut.tail 0 1
+Efoldn foldn_copy 0 xdut.foldn 0 1
+Evcmc vcmc_copy 0 xdut.vcmc 0 1
+Evbpl vbpl_copy 0 xdut.vbpl 0 1
+Eloadn loadn_copy 0 xdut.loadn 0 1
+XMsinkn foldn_copy ibias_copy 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 m=16
+XMctrln foldn_copy vcmc_copy 0 0 sky130_fd_pr__nfet_01v8 L=0.75 W=4.975 nf=1 m=6
+XMloadn loadn_copy vbpl_copy vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=2 W=5 nf=1 m=68
+
+* the pair's side on foldn, its 16 fingers in one device
+XMpairn foldn_copy vip_copy tail_copy tail_copy sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 m=16
+
 * the simulation temperature, for the thermal estimate
 Bcelsius celsius 0 v = temper
 
@@ -47,14 +64,9 @@ alter vsn dc = $&shift
 
 * thermal sum of the pair, the fixed and controlled sinks and the PMOS loads, both halves
 op
-let gm1 = 0
-let finger = 1
-while finger <= 16
-  let gm1 = gm1 + @m.xdut.xpair.xa{$&finger}.msky130_fd_pr__pfet_01v8[gm]
-  let finger = finger + 1
-end
-let gmn = @m.xdut.xmsinkn.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xmctrln.msky130_fd_pr__nfet_01v8[gm]
-let gmp = @m.xdut.xmloadn.msky130_fd_pr__pfet_01v8[gm]
+let gm1 = @m.xmpairn.msky130_fd_pr__pfet_01v8[gm]
+let gmn = @m.xmsinkn.msky130_fd_pr__nfet_01v8[gm] + @m.xmctrln.msky130_fd_pr__nfet_01v8[gm]
+let gmp = @m.xmloadn.msky130_fd_pr__pfet_01v8[gm]
 let thermal = 2 * 4 * 1.380649e-23 * (273.15 + v(celsius)) * (2 / 3) / gm1 * (1 + (gmn + gmp) / gm1)
 let thermal_nv = sqrt(thermal) * 1e9
 echo "thermal_nv = $&thermal_nv"

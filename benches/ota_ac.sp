@@ -35,6 +35,31 @@ xcaps sumn von sump vop sumn vcm sump vcm 0 caparray_stage
 Cgp sump 0 0.24p
 Cgn sumn 0 0.24p
 
+* replicas for the operating-point readouts: kit devices on copies of the DUT's node voltages.
+* The extracted OTA renumbers its devices, so the readouts probe these instead of the DUT's.
+Evdd vdd_copy 0 vdd 0 1
+Eibias ibias_copy 0 ibias 0 1
+Evip vip_copy 0 vip 0 1
+Evon von_copy 0 von 0 1
+Etail tail_copy 0 xdut.tail 0 1
+Etailm tailm_copy 0 xdut.tailm 0 1
+Etailg tailg_copy 0 xdut.tailg 0 1
+Efoldn foldn_copy 0 xdut.foldn 0 1
+Evcmc vcmc_copy 0 xdut.vcmc 0 1
+Evbnc vbnc_copy 0 xdut.vbnc 0 1
+Evbpc vbpc_copy 0 xdut.vbpc 0 1
+Evbpl vbpl_copy 0 xdut.vbpl 0 1
+Eloadn loadn_copy 0 xdut.loadn 0 1
+XMtail tailm_copy tailg_copy vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 m=28
+XMsinkn foldn_copy ibias_copy 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 m=16
+XMctrln foldn_copy vcmc_copy 0 0 sky130_fd_pr__nfet_01v8 L=0.75 W=4.975 nf=1 m=6
+XMncn von_copy vbnc_copy foldn_copy 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 m=13
+XMpcn von_copy vbpc_copy loadn_copy vdd_copy sky130_fd_pr__pfet_01v8 L=2 W=5 nf=1 m=68
+XMloadn loadn_copy vbpl_copy vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=2 W=5 nf=1 m=68
+
+* the pair's side on foldn, its 16 fingers in one device
+XMpairn foldn_copy vip_copy tail_copy tail_copy sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 m=16
+
 .control
 set num_threads=1
 
@@ -49,29 +74,19 @@ op
 let target = (v(fop) + v(fon)) / 2
 let incm = (v(vip) + v(vin)) / 2
 let incm_error_mv = abs(incm - target) * 1000
-let tail_ua = @m.xdut.xmtail.msky130_fd_pr__pfet_01v8[id] * 1e6
+let tail_ua = @m.xmtail.msky130_fd_pr__pfet_01v8[id] * 1e6
 let idd_ua = -i(vdd) * 1e6
 
 * gm times Rout of one half from the operating point
-let gm1 = 0
-let finger = 1
-while finger <= 16
-  let gm1 = gm1 + @m.xdut.xpair.xa{$&finger}.msky130_fd_pr__pfet_01v8[gm]
-  let finger = finger + 1
-end
-let gds1 = 0
-let finger = 1
-while finger <= 16
-  let gds1 = gds1 + @m.xdut.xpair.xa{$&finger}.msky130_fd_pr__pfet_01v8[gds]
-  let finger = finger + 1
-end
-let rfold = 1 / (@m.xdut.xmsinkn.msky130_fd_pr__nfet_01v8[gds] + @m.xdut.xmctrln.msky130_fd_pr__nfet_01v8[gds] + gds1)
-let gmc = @m.xdut.xmncn.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xmncn.msky130_fd_pr__nfet_01v8[gmbs]
-let rcn = 1 / @m.xdut.xmncn.msky130_fd_pr__nfet_01v8[gds]
+let gm1 = @m.xmpairn.msky130_fd_pr__pfet_01v8[gm]
+let gds1 = @m.xmpairn.msky130_fd_pr__pfet_01v8[gds]
+let rfold = 1 / (@m.xmsinkn.msky130_fd_pr__nfet_01v8[gds] + @m.xmctrln.msky130_fd_pr__nfet_01v8[gds] + gds1)
+let gmc = @m.xmncn.msky130_fd_pr__nfet_01v8[gm] + @m.xmncn.msky130_fd_pr__nfet_01v8[gmbs]
+let rcn = 1 / @m.xmncn.msky130_fd_pr__nfet_01v8[gds]
 let down = gmc * rcn * rfold + rcn + rfold
-let gmp = @m.xdut.xmpcn.msky130_fd_pr__pfet_01v8[gm] + @m.xdut.xmpcn.msky130_fd_pr__pfet_01v8[gmbs]
-let rcp = 1 / @m.xdut.xmpcn.msky130_fd_pr__pfet_01v8[gds]
-let rload = 1 / @m.xdut.xmloadn.msky130_fd_pr__pfet_01v8[gds]
+let gmp = @m.xmpcn.msky130_fd_pr__pfet_01v8[gm] + @m.xmpcn.msky130_fd_pr__pfet_01v8[gmbs]
+let rcp = 1 / @m.xmpcn.msky130_fd_pr__pfet_01v8[gds]
+let rload = 1 / @m.xmloadn.msky130_fd_pr__pfet_01v8[gds]
 let up = gmp * rcp * rload + rcp + rload
 let rout = down * up / (down + up)
 let share = rfold / (rfold + 1 / gmc)

@@ -33,8 +33,40 @@ Vhon hon 0 dc 0.9
 Vhsp hsp 0 dc 1.1
 Vhsn hsn 0 dc 1.1
 
+* replicas for the operating-point readouts: kit devices on copies of the DUT's node voltages.
+* The extracted OTA renumbers its devices, so the readouts probe these instead of the DUT's.
+Evdd vdd_copy 0 vdd 0 1
+Eibias ibias_copy 0 ibias 0 1
+Evop vop_copy 0 vop 0 1
+Evon von_copy 0 von 0 1
+Ecsn csn_copy 0 csn 0 1
+Etail tail_copy 0 xdut.tail 0 1
+Etailm tailm_copy 0 xdut.tailm 0 1
+Etailg tailg_copy 0 xdut.tailg 0 1
+Evbpt vbpt_copy 0 xdut.vbpt 0 1
+Evbnc vbnc_copy 0 xdut.vbnc 0 1
+Efoldp foldp_copy 0 xdut.foldp 0 1
+Efoldn foldn_copy 0 xdut.foldn 0 1
+Ectp ctp_copy 0 xdut.ctp 0 1
+Ectn ctn_copy 0 xdut.ctn 0 1
+Ecms cms_copy 0 xdut.cms 0 1
+XMtail tailm_copy tailg_copy vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 m=28
+XMtailc tail_copy vbpt_copy tailm_copy vdd_copy sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 m=40
+XMncp vop_copy vbnc_copy foldp_copy 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 m=13
+XMncn von_copy vbnc_copy foldn_copy 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 m=13
+XMctp ctp_copy ibias_copy 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 m=2
+XMctn ctn_copy ibias_copy 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 m=2
+XMcsn cms_copy csn_copy ctn_copy 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 m=1
+
 .control
 set num_threads=1
+
+* The replicas are idle through the transient, because their charge would otherwise take part
+* in the time-step control and move the averages a little.
+set copies = ( evdd eibias evop evon ecsn etail etailm etailg evbpt evbnc efoldp efoldn ectp ectn ecms )
+foreach copy $copies
+  alter $copy gain = 0
+end
 tran 0.1n 2.5u
 
 * whole cycles once settled
@@ -88,28 +120,31 @@ alter vhop dc = $outcm
 alter vhon dc = $outcm
 alter vhsp dc = $csp_avg
 alter vhsn dc = $csn_avg
+foreach copy $copies
+  alter $copy gain = 1
+end
 op
-let tail_margin_mv = ((@m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) + (@m.xdut.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]) - abs((@m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) - (@m.xdut.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]))) / 2 * 1000
-let tail_ua = @m.xdut.xmtail.msky130_fd_pr__pfet_01v8[id] * 1e6
+let tail_margin_mv = ((@m.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) + (@m.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]) - abs((@m.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) - (@m.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]))) / 2 * 1000
+let tail_ua = @m.xmtail.msky130_fd_pr__pfet_01v8[id] * 1e6
 echo "tail_margin_mv = $&tail_margin_mv"
 echo "tail_ua = $&tail_ua"
 
 * fully steered each way, the on side at the input common mode
 alter vhin dc = $steered
 op
-let tail_steered = ((@m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) + (@m.xdut.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]) - abs((@m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) - (@m.xdut.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]))) / 2
-let cascode = ((@m.xdut.xmncp.msky130_fd_pr__nfet_01v8[id]) + (@m.xdut.xmncn.msky130_fd_pr__nfet_01v8[id]) - abs((@m.xdut.xmncp.msky130_fd_pr__nfet_01v8[id]) - (@m.xdut.xmncn.msky130_fd_pr__nfet_01v8[id]))) / 2
+let tail_steered = ((@m.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) + (@m.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]) - abs((@m.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) - (@m.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]))) / 2
+let cascode = ((@m.xmncp.msky130_fd_pr__nfet_01v8[id]) + (@m.xmncn.msky130_fd_pr__nfet_01v8[id]) - abs((@m.xmncp.msky130_fd_pr__nfet_01v8[id]) - (@m.xmncn.msky130_fd_pr__nfet_01v8[id]))) / 2
 set tail_steered = "$&tail_steered"
 set cascode = "$&cascode"
 alter vhin dc = $incm
 alter vhip dc = $steered
 op
-let tail_steered = (($tail_steered) + (((@m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) + (@m.xdut.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]) - abs((@m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) - (@m.xdut.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]))) / 2) - abs(($tail_steered) - (((@m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) + (@m.xdut.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]) - abs((@m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) - (@m.xdut.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]))) / 2))) / 2
-let cascode = (($cascode) + (((@m.xdut.xmncp.msky130_fd_pr__nfet_01v8[id]) + (@m.xdut.xmncn.msky130_fd_pr__nfet_01v8[id]) - abs((@m.xdut.xmncp.msky130_fd_pr__nfet_01v8[id]) - (@m.xdut.xmncn.msky130_fd_pr__nfet_01v8[id]))) / 2) - abs(($cascode) - (((@m.xdut.xmncp.msky130_fd_pr__nfet_01v8[id]) + (@m.xdut.xmncn.msky130_fd_pr__nfet_01v8[id]) - abs((@m.xdut.xmncp.msky130_fd_pr__nfet_01v8[id]) - (@m.xdut.xmncn.msky130_fd_pr__nfet_01v8[id]))) / 2))) / 2
+let tail_steered = (($tail_steered) + (((@m.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) + (@m.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]) - abs((@m.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) - (@m.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]))) / 2) - abs(($tail_steered) - (((@m.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) + (@m.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]) - abs((@m.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) - (@m.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]))) / 2))) / 2
+let cascode = (($cascode) + (((@m.xmncp.msky130_fd_pr__nfet_01v8[id]) + (@m.xmncn.msky130_fd_pr__nfet_01v8[id]) - abs((@m.xmncp.msky130_fd_pr__nfet_01v8[id]) - (@m.xmncn.msky130_fd_pr__nfet_01v8[id]))) / 2) - abs(($cascode) - (((@m.xmncp.msky130_fd_pr__nfet_01v8[id]) + (@m.xmncn.msky130_fd_pr__nfet_01v8[id]) - abs((@m.xmncp.msky130_fd_pr__nfet_01v8[id]) - (@m.xmncn.msky130_fd_pr__nfet_01v8[id]))) / 2))) / 2
 let tail_margin_steered_mv = tail_steered * 1000
 let cascode_min_ua = cascode * 1e6
-let tail_device_mv = (@m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
-let tail_cascode_mv = (@m.xdut.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
+let tail_device_mv = (@m.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
+let tail_cascode_mv = (@m.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
 echo "steered_tail_device_mv = $&tail_device_mv"
 echo "steered_tail_cascode_mv = $&tail_cascode_mv"
 echo "tail_margin_steered_mv = $&tail_margin_steered_mv"
@@ -122,9 +157,9 @@ alter vhon dc = 1.4
 alter vhsp dc = $sense_low
 alter vhsn dc = $sense_high
 op
-let ct_low = @m.xdut.xmctp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmctp.msky130_fd_pr__nfet_01v8[vdsat]
-let ct_high = @m.xdut.xmctn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmctn.msky130_fd_pr__nfet_01v8[vdsat]
-let cs_high = @m.xdut.xmcsn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmcsn.msky130_fd_pr__nfet_01v8[vdsat]
+let ct_low = @m.xmctp.msky130_fd_pr__nfet_01v8[vds] - @m.xmctp.msky130_fd_pr__nfet_01v8[vdsat]
+let ct_high = @m.xmctn.msky130_fd_pr__nfet_01v8[vds] - @m.xmctn.msky130_fd_pr__nfet_01v8[vdsat]
+let cs_high = @m.xmcsn.msky130_fd_pr__nfet_01v8[vds] - @m.xmcsn.msky130_fd_pr__nfet_01v8[vdsat]
 let cmtail_low_mv = ct_low * 1000
 let cmtail_high_mv = ct_high * 1000
 let sense_high_mv = cs_high * 1000

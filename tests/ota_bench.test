@@ -3,7 +3,8 @@ namespace import tcltest::*
 
 # The OTA benches on the schematic netlist at tt, each kind of figure against a hand
 # calculation or a second simulation; the loop-gain lines of fsloop and the slew
-# lines of slew on made-up circuits with a known answer; and the schematic writer.
+# lines of slew on made-up circuits with a known answer; the benches' replicas against
+# the devices they copy; and the schematic writer.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build tests ota_bench]
@@ -179,6 +180,75 @@ test ota-4.1 {tail current of ota_ac within 2 % of ota_dc's at its clocked level
     set figures [run_deck ota_dc [bench ota_dc]]
     expr {abs([ratio [dict get $ac tail_ua] [dict get $figures tail_ua]] - 1) < 0.02}
 } -result 1
+
+# --- the replicas against the devices they copy, which the schematic netlist still names ---
+# Each check names a replica, the device it copies and the figures to compare, and a pair
+# side is summed over its 16 fingers. The deck is the bench's circuit with an operating point.
+proc replica_errors {name checks {setup {}}} {
+    set text [bench $name]
+    set text "[string range $text 0 [string first "\n.control" $text]].control\n${setup}op\n"
+    foreach {replica device kind quantities} $checks {
+        foreach quantity $quantities {
+            set probe "@m.$replica.msky130_fd_pr__${kind}_01v8\[$quantity\]"
+            if {[string match *.xpair $device]} {
+                set fingers {}
+                for {set finger 1} {$finger <= 16} {incr finger} {
+                    lappend fingers "@m.$device.xa$finger.msky130_fd_pr__${kind}_01v8\[$quantity\]"
+                }
+                set original "([join $fingers { + }])"
+            } else {
+                set original "@m.$device.msky130_fd_pr__${kind}_01v8\[$quantity\]"
+            }
+            append text "let error = abs($probe / $original - 1)\necho \"${replica}_$quantity = \$&error\"\n"
+        }
+    }
+    append text ".endc\n.end\n"
+    set figures [run_deck replicas_$name $text]
+    if {[dict size $figures] == 0} {error "no figures from the replicas of $name"}
+    return $figures
+}
+
+proc worst {figures} {
+    set most 0.0
+    dict for {key value} $figures {set most [expr {max($most, $value)}]}
+    return $most
+}
+
+set device_figures {id gm gds gmbs vds vdsat}
+set summed_figures {id gm gds gmbs}
+
+test replica-1.1 {ota_dc's replicas read what the tail, cascodes and CMFB devices read, within 1e-6} -body {
+    set holds ""
+    foreach node {ip in op on sp sn} {append holds "alter rh$node 1\n"}
+    set figures [replica_errors ota_dc [list \
+        xmtail xdut.xmtail pfet $device_figures xmtailc xdut.xmtailc pfet $device_figures \
+        xmncp xdut.xmncp nfet $device_figures xmncn xdut.xmncn nfet $device_figures \
+        xmctp xdut.xmctp nfet $device_figures xmctn xdut.xmctn nfet $device_figures \
+        xmcsn xdut.xmcsn nfet $device_figures] $holds]
+    list [dict size $figures] [expr {[worst $figures] < 1e-6}]
+} -result {42 1}
+
+test replica-1.2 {ota_ac's replicas, the pair side among them, read what the DUT's devices read} -body {
+    set figures [replica_errors ota_ac [list \
+        xmtail xdut.xmtail pfet $device_figures xmpairn xdut.xpair pfet $summed_figures \
+        xmsinkn xdut.xmsinkn nfet $device_figures xmctrln xdut.xmctrln nfet $device_figures \
+        xmncn xdut.xmncn nfet $device_figures xmpcn xdut.xmpcn pfet $device_figures \
+        xmloadn xdut.xmloadn pfet $device_figures]]
+    list [dict size $figures] [expr {[worst $figures] < 1e-6}]
+} -result {40 1}
+
+test replica-1.3 {noise's replicas read what the DUT's devices read} -body {
+    set figures [replica_errors noise [list \
+        xmpairn xdut.xpair pfet $summed_figures xmsinkn xdut.xmsinkn nfet $device_figures \
+        xmctrln xdut.xmctrln nfet $device_figures xmloadn xdut.xmloadn pfet $device_figures]]
+    list [dict size $figures] [expr {[worst $figures] < 1e-6}]
+} -result {22 1}
+
+test replica-1.4 {cmfb's replicas read what the slope copy's controlled sinks read} -body {
+    set figures [replica_errors cmfb [list \
+        xmctrlp xc.xmctrlp nfet $device_figures xmctrln xc.xmctrln nfet $device_figures]]
+    list [dict size $figures] [expr {[worst $figures] < 1e-6}]
+} -result {12 1}
 
 # --- the schematic writer ---
 test draw-1.1 {a device that names a pin its symbol lacks stops} -body {
