@@ -91,7 +91,8 @@ ac dec 20 10k 10g
 let vx = v(axsp) + v(axsn)
 let vy = v(aysp) + v(aysn)
 let tva = -vx / vy
-let mirror = v(xa.vcmc) / v(aysp)
+* both sense gates: the drawn halves differ slightly, so one side alone picks up a differential part
+let mirror = 2 * v(xa.vcmc) / (v(aysp) + v(aysn))
 let vx = v(bxsp) + v(bxsn)
 let vy = v(bysp) + v(bysn)
 let tvb = -vx / vy
@@ -135,6 +136,11 @@ meas ac cross_phi2 when ga=1
 meas ac phase_phi2 find pha when ga=1
 meas ac cross_phi1 when gb=1
 meas ac phase_phi1 find phb when gb=1
+
+* cph can gain a whole turn where the drawn loop passes close to a zero; the phase at
+* crossover is taken in (-360, 0]
+let phase_phi2 = phase_phi2 - 360 * ceil(phase_phi2 / 360)
+let phase_phi1 = phase_phi1 - 360 * ceil(phase_phi1 / 360)
 meas ac mirror_low find mirror at=10k
 let mirror_3db = mirror_low / sqrt(2)
 meas ac mirror_pole when mirror=$&mirror_3db

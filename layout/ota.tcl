@@ -35,11 +35,11 @@ source [file join $ota::root schematic ota.tcl]
 # NAME:FINGERS is a piece of a device drawn with that many of its fingers.
 set ota::rows {
     {kind caps left {bank_a bank_b} middle {vr_cap}}
-    {kind tgates left {xsaop xsacp xsagp xsarp xsbop xsbcp xsbgp xsbrp} middle {}}
-    {kind nfet left {Mdanp Mdbnp Mfolps Mfolp Mncp:13} middle {Mi1n Mi2n Mcmd Mcmdc Mvr Rvr}}
+    {kind tgates left {Mdapp Mdanp Mdbpp Mdbnp xsaop xsacp xsagp xsarp xsbop xsbcp xsbgp xsbrp} middle {}}
+    {kind nfet left {Mfolps Mfolp Mncp:13} middle {Mi1n Mi2n Mcmd Mcmdc Mvr Rvr}}
     {kind nfet left {Msinkp:16 Mctrlp:6 Mctp:2 Mcsp Mcrp} middle {Mnref:2 Mnrefc Mtsink Mtsinkc Mlsink Mlsinkc Mgn Mgpsink Mgtsink}}
     {kind pair left {} middle {xpair}}
-    {kind pfet left {Mdapp Mdbpp Mpcp:34} middle {Mi1p Mi2p Mgp Mgt Mtref Mtrefc Mcms:8 Mcmsrcc:4}}
+    {kind pfet left {Mpcp:34} middle {Mi1p Mi2p Mgp Mgt Mtref Mtrefc Mcms:8 Mcmsrcc:4}}
     {kind pfet left {Mpcp:34} middle {Mpref:4 Mprefc:4 Mgnsrc:4 Mvrsrc:4}}
     {kind pfet left {Mloadp:34} middle {Mcmsrc:16}}
     {kind pfet left {Mloadp:34} middle {Mtailc:40}}
@@ -340,7 +340,7 @@ set ota::cell_slots {
 
 # Draws an item with its local x = 0 at global x, diffusion or base at y, and returns
 # its terminals {net x y}: where its met3 stub starts, in global coordinates
-proc ota::draw_item {item x y mirror} {
+proc ota::draw_item {item x y mirror {well 0}} {
     variable cell_slots
     set kind [dict get $item kind]
     lassign [dict get $item box] x1 x2 y1 y2
@@ -358,6 +358,9 @@ proc ota::draw_item {item x y mirror} {
         set slots [dict get $cell_slots $cell]
     } else {
         at $x $y $mirror
+        if {$kind eq "fet" && [dict get $item type] eq "pfet" && $well} {
+            paint nwell $x1 $y1 $x2 [expr {[dict get $item w] + 0.4}]
+        }
         set slots {}
         foreach slot [{*}[dict get $item draw]] {
             lassign $slot terminal sx sy layer
@@ -464,15 +467,16 @@ proc ota::place_rows {} {
         set x [expr {-$middle_width / 2.0}]
         foreach item $middle {
             lassign [dict get $item box] x1 x2
-            lappend terminals {*}[draw_item $item [expr {$x - $x1}] $base 0]
+            lappend terminals {*}[draw_item $item [expr {$x - $x1}] $base 0 [expr {$kind ne "pfet"}]]
             set x [expr {$x + [dict get $item width] + $row_gap}]
         }
         set x [expr {-$middle_width / 2.0 - $row_gap}]
         foreach item [lreverse $left] {
             lassign [dict get $item box] x1 x2
             set x [expr {$x - [dict get $item width]}]
-            lappend terminals {*}[draw_item $item [expr {$x - $x1}] $base 0]
-            lappend terminals {*}[draw_item [twin_item $item] [expr {-($x - $x1)}] $base 1]
+            set well [expr {$kind ne "pfet"}]
+            lappend terminals {*}[draw_item $item [expr {$x - $x1}] $base 0 $well]
+            lappend terminals {*}[draw_item [twin_item $item] [expr {-($x - $x1)}] $base 1 $well]
             set x [expr {$x - $row_gap}]
         }
         set edge [expr {$x + $row_gap}]
@@ -531,8 +535,10 @@ proc ota::route {channels} {
         incr index
     }
 
-    # spines: one slot for each shared net and each twin pair, outward from the rows
+    # spines: a twin pair runs up beside its own terminals where a column is free,
+    # mirrored; shared nets take one slot each outward from the rows, on both sides
     set spine [dict create]
+    set local {}
     set slot 0
     foreach group [track_order [dict keys $seen]] {
         set many 0
@@ -540,6 +546,17 @@ proc ota::route {channels} {
             if {[llength [lsort -unique [dict get $seen $net]]] > 1} {set many 1}
         }
         if {!$many} continue
+        set single [expr {[side [lindex $group 0]] eq "both"}]
+        set x [local_spine $group $seen $channels $local $single]
+        if {$x ne ""} {
+            foreach net $group {
+                set xs [expr {[side $net] eq "right" ? -$x : $x}]
+                dict set spine $net [list $xs]
+                set channels_of [lsort -integer -unique [dict get $seen $net]]
+                lappend local [list $xs [lindex $channels_of 0] [lindex $channels_of end]]
+            }
+            continue
+        }
         set x [expr {$layout_half + 1.5 + $slot * $spine_pitch}]
         foreach net $group {
             switch [side $net] {
@@ -608,6 +625,64 @@ proc ota::route {channels} {
         dict set labels $net [list metal3 [expr {$x - $wire / 2.0}] $y1 [expr {$x + $wire / 2.0}] $y2]
     }
     return $labels
+}
+
+# A column left of the axis (its mirror for the n net) clear of every other net's
+# stub in the rows that the pair's spines cross, nearest the mean of its terminals
+proc ota::local_spine {group seen channels local single} {
+    variable layout_half
+    set lo 1000000
+    set hi -1
+    set xs {}
+    foreach net $group {
+        set list [dict get $seen $net]
+        set lo [expr {min($lo, [tcl::mathfunc::min {*}$list])}]
+        set hi [expr {max($hi, [tcl::mathfunc::max {*}$list])}]
+    }
+    set blockers {}
+    for {set index $lo} {$index <= $hi} {incr index} {
+        foreach terminal [lindex $channels $index 2] {
+            lassign $terminal net x
+            if {$net in $group} {
+                if {[side $net] eq "left"} {lappend xs $x} else {lappend xs [expr {-$x}]}
+            }
+            lappend blockers [list $x 0.85 $net]
+        }
+    }
+    foreach spine $local {
+        lassign $spine x low high
+        if {$low <= $hi && $high >= $lo} {lappend blockers [list $x 0.85 {}]}
+    }
+
+    # on top of one of its own stubs if that column is free, else the nearest free one
+    set candidates [lsort -real -unique $xs]
+    set sum 0.0
+    foreach x $xs {set sum [expr {$sum + $x}]}
+    set target [expr {min(-1.0, $sum / [llength $xs])}]
+    if {$single} {set target 0.0}
+    for {set step 0} {$step < 4000} {incr step} {
+        lappend candidates [expr {$target - $step * 0.05}] [expr {$target + $step * 0.05}]
+    }
+    if {$single} {set candidates {}}
+    for {set step 0} {$single && $step < 4000} {incr step} {
+        lappend candidates [expr {-$step * 0.05}] [expr {$step * 0.05}]
+    }
+    foreach x $candidates {
+        if {!$single && $x > -1.0 || abs($x) > $layout_half} continue
+        set free 1
+        foreach blocker $blockers {
+            lassign $blocker bx room net
+            foreach side [expr {$single ? 1 : {1 -1}}] {
+                set distance [expr {abs($side * $x - $bx)}]
+                # a stub of the same net may lie exactly under the spine
+                if {$distance < 1e-6 && $net in $group && ($single || [side $net] eq ($side > 0 ? "left" : "right"))} continue
+                if {$distance < $room - 1e-6} {set free 0}
+            }
+            if {!$free} break
+        }
+        if {$free} {return [prim::snap $x]}
+    }
+    return ""
 }
 
 # Stubs of different nets in one channel must keep met3 spacing
