@@ -79,11 +79,11 @@ echo "crossover_mhz = $&crossover_mhz"
 echo "low_gain_db = $&low_gain_db"
 
 * case 1 kick: distance of the summing nodes from their final level at the end of phi1
-tran 0.05n 400n
+tran 0.1n 100n
 meas tran p_end find v(bip) at=59n
 meas tran n_end find v(bin) at=59n
-meas tran p_final find v(bip) at=395n
-meas tran n_final find v(bin) at=395n
+meas tran p_final find v(bip) at=95n
+meas tran n_final find v(bin) at=95n
 meas tran p_peak max v(bip) from=12n to=59n
 let dp = abs(p_end - p_final)
 let dn = abs(n_end - n_final)

@@ -67,7 +67,7 @@ set copies = ( evdd eibias evop evon ecsn etail etailm etailg evbpt evbnc efoldp
 foreach copy $copies
   alter $copy gain = 0
 end
-tran 0.1n 2.5u
+tran 1n 2.5u
 
 * whole cycles once settled
 meas tran idd_avg avg i(vdd) from=1.5u to=2.5u

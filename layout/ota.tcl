@@ -35,11 +35,11 @@ source [file join $ota::root schematic ota.tcl]
 # NAME:FINGERS is a piece of a device drawn with that many of its fingers.
 set ota::rows {
     {kind caps left {bank_a bank_b} middle {vr_cap}}
-    {kind tgates left {Mdapp Mdanp Mdbpp Mdbnp xsaop xsacp xsagp xsarp xsbop xsbcp xsbgp xsbrp} middle {}}
-    {kind nfet left {Mfolps Mfolp Mncp:13} middle {Mi1n Mi2n Mcmd Mcmdc Mvr Rvr}}
+    {kind tgates left {Mdapp Mdanp xsaop xsacp xsagp xsarp xsbop xsbcp xsbgp xsbrp Mdbpp Mdbnp} middle {Mi1n Mi1p Mi2n Mi2p}}
+    {kind nfet left {Mfolps Mfolp Mncp:13} middle {Mcmd Mcmdc Mvr Rvr}}
     {kind nfet left {Msinkp:16 Mctrlp:6 Mctp:2 Mcsp Mcrp} middle {Mnref:2 Mnrefc Mtsink Mtsinkc Mlsink Mlsinkc Mgn Mgpsink Mgtsink}}
     {kind pair left {} middle {xpair}}
-    {kind pfet left {Mpcp:34} middle {Mi1p Mi2p Mgp Mgt Mtref Mtrefc Mcms:8 Mcmsrcc:4}}
+    {kind pfet left {Mpcp:34} middle {Mgp Mgt Mtref Mtrefc Mcms:8 Mcmsrcc:4}}
     {kind pfet left {Mpcp:34} middle {Mpref:4 Mprefc:4 Mgnsrc:4 Mvrsrc:4}}
     {kind pfet left {Mloadp:34} middle {Mcmsrc:16}}
     {kind pfet left {Mloadp:34} middle {Mtailc:40}}
@@ -176,7 +176,8 @@ proc ota::fet {type w l fingers} {
     }
 
     set slots {}
-    foreach terminal {G S D B} y [list -0.385 [expr {$w + 0.56}] [expr {$w + 1.16}] -1.2] index {0 1 2 3} {
+    # the tap's stub runs between the gate's and the source's
+    foreach terminal {G B S D} y [list -0.385 -1.2 [expr {$w + 0.56}] [expr {$w + 1.16}]] index {0 1 2 3} {
         lappend slots [list $terminal [expr {$slot_pitch / 2.0 + $index * $slot_pitch}] $y]
     }
     return $slots
@@ -325,12 +326,12 @@ proc ota::item {spec} {
 }
 
 # Slots of the primitives, in their own coordinates: {pin x y layer}. Pins on met1
-# get a via stack; the tgate's en pad jogs left on met2 so that its stub clears enb's.
+# get a via stack, and a jog moves a stub along met2. The tgate's stubs keep a supply
+# between a and the enables, so that a sees en and enb alike.
 set ota::cell_slots {
     tgate_sm {
-        {a -2.16 6.77 metal2} {b 4.05 6.77 metal2}
-        {en -0.355 -0.385 jog -1.3} {enb -0.355 17.925 metal1}
-        {VSS 1.0 -1.055 metal1} {VDD 2.2 7.315 metal1}
+        {a -2.16 6.77 metal2} {VSS -1.05 -1.055 jog -1.3} {enb -0.355 17.925 metal1}
+        {en -0.355 -0.385 jog 0.5} {VDD 1.4 7.315 metal1} {b 4.05 6.77 metal2}
     }
     diffpair_ota {
         {ga -0.355 5.385 metal1} {gb 29.955 -0.385 metal1}
@@ -466,17 +467,20 @@ proc ota::place_rows {} {
         # middle items left to right, then the left half outside in and its mirror image
         set x [expr {-$middle_width / 2.0}]
         foreach item $middle {
-            lassign [dict get $item box] x1 x2
-            lappend terminals {*}[draw_item $item [expr {$x - $x1}] $base 0 [expr {$kind ne "pfet"}]]
+            lassign [dict get $item box] x1 x2 y1 y2
+            set lift [expr {$kind eq "tgates" && [dict get $item kind] eq "fet" ? $high - $y2 : 0.0}]
+            lappend terminals {*}[draw_item $item [expr {$x - $x1}] [expr {$base + $lift}] 0 [expr {$kind ne "pfet"}]]
             set x [expr {$x + [dict get $item width] + $row_gap}]
         }
         set x [expr {-$middle_width / 2.0 - $row_gap}]
         foreach item [lreverse $left] {
-            lassign [dict get $item box] x1 x2
+            lassign [dict get $item box] x1 x2 y1 y2
             set x [expr {$x - [dict get $item width]}]
             set well [expr {$kind ne "pfet"}]
-            lappend terminals {*}[draw_item $item [expr {$x - $x1}] $base 0 $well]
-            lappend terminals {*}[draw_item [twin_item $item] [expr {-($x - $x1)}] $base 1 $well]
+            # short items among tall ones sit at the top of the row, so their stubs stay short
+            set lift [expr {$kind eq "tgates" && [dict get $item kind] eq "fet" ? $high - $y2 : 0.0}]
+            lappend terminals {*}[draw_item $item [expr {$x - $x1}] [expr {$base + $lift}] 0 $well]
+            lappend terminals {*}[draw_item [twin_item $item] [expr {-($x - $x1)}] [expr {$base + $lift}] 1 $well]
             set x [expr {$x - $row_gap}]
         }
         set edge [expr {$x + $row_gap}]
@@ -550,10 +554,16 @@ proc ota::route {channels} {
         set x [local_spine $group $seen $channels $local $single]
         if {$x ne ""} {
             foreach net $group {
-                set xs [expr {[side $net] eq "right" ? -$x : $x}]
-                dict set spine $net [list $xs]
+                switch [side $net] {
+                    left {set xs [list $x]}
+                    right {set xs [list [expr {-$x}]]}
+                    both {set xs [lsort -unique [list $x [expr {-$x}]]]}
+                }
+                dict set spine $net $xs
                 set channels_of [lsort -integer -unique [dict get $seen $net]]
-                lappend local [list $xs [lindex $channels_of 0] [lindex $channels_of end]]
+                foreach one $xs {
+                    lappend local [list $one [lindex $channels_of 0] [lindex $channels_of end]]
+                }
             }
             continue
         }
@@ -628,7 +638,8 @@ proc ota::route {channels} {
 }
 
 # A column left of the axis (its mirror for the n net) clear of every other net's
-# stub in the rows that the pair's spines cross, nearest the mean of its terminals
+# stub in the rows that the pair's spines cross, nearest the mean of its terminals.
+# A shared net takes the free column nearest the axis and its mirror image.
 proc ota::local_spine {group seen channels local single} {
     variable layout_half
     set lo 1000000
@@ -665,14 +676,14 @@ proc ota::local_spine {group seen channels local single} {
     }
     if {$single} {set candidates {}}
     for {set step 0} {$single && $step < 4000} {incr step} {
-        lappend candidates [expr {-$step * 0.05}] [expr {$step * 0.05}]
+        lappend candidates [expr {-$step * 0.05}]
     }
     foreach x $candidates {
         if {!$single && $x > -1.0 || abs($x) > $layout_half} continue
         set free 1
         foreach blocker $blockers {
             lassign $blocker bx room net
-            foreach side [expr {$single ? 1 : {1 -1}}] {
+            foreach side {1 -1} {
                 set distance [expr {abs($side * $x - $bx)}]
                 # a stub of the same net may lie exactly under the spine
                 if {$distance < 1e-6 && $net in $group && ($single || [side $net] eq ($side > 0 ? "left" : "right"))} continue

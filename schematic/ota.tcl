@@ -46,8 +46,8 @@ namespace eval ota {
     # folding sinks: fixed part from ibias, controlled part from the CMFB
     nfet Msinkp foldp ibias VSS 80 2 16
     nfet Msinkn foldn ibias VSS 80 2 16
-    nfet Mctrlp foldp vcmc VSS 29.85 0.75 6
-    nfet Mctrln foldn vcmc VSS 29.85 0.75 6
+    nfet Mctrlp foldp vcmc VSS 29.58 0.75 6
+    nfet Mctrln foldn vcmc VSS 29.58 0.75 6
 
     # output branches
     nfet Mncp vop vbnc foldp 65 1 13

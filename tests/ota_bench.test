@@ -113,10 +113,10 @@ test loop-1.2 {a second pole at 30 MHz reads the closed-form margin, below 60 de
 # --- the slew lines of slew on a made-up differential output ---
 proc slew_case {name rise fall} {
     set text "* made-up output with known slopes\nVdd vdd 0 1.8\nBv vop 0 v = 0.9 + v(x) / 2\nEvn von 0 vcm 0 1\n"
-    append text "Vcmn vcm 0 dc 0.9\nBx x 0 v = v(y)\nVy y 0 pwl(0 0.45 100n 0.45 [expr {100 + 900 / $fall}]n -0.45 600n -0.45 [expr {600 + 900 / $rise}]n 0.45)\n"
+    append text "Vcmn vcm 0 dc 0.9\nBx x 0 v = v(y)\nVy y 0 pwl(0 0.45 100n 0.45 [expr {100 + 900 / $fall}]n -0.45 200n -0.45 [expr {200 + 900 / $rise}]n 0.45)\n"
     append text "Ri vdd 0 5k\n"
     append text ".control\nop\nlet idd_ua = -i(vdd) * 1e6\nset idd_ua = \"\$&idd_ua\"\n"
-    append text "[bench_lines slew {tran 0.02n 1100n} {.endc}].endc\n.end\n"
+    append text "[bench_lines slew {tran 0.1n 300n} {.endc}].endc\n.end\n"
     # von sits at vcm, so vod = v(x) / 2 + 0.9 - 0.9: the swing is half of x's
     return [run_deck $name $text]
 }

@@ -1,12 +1,12 @@
 # OTA
 
-The OTA is the amplifier of the x2 stage: a folded cascode with a PMOS input pair, a switched-capacitor common-mode feedback with two NMOS sense pairs, the two offset-storage source followers of the stage's phi1 loop, and the bias network that makes every gate level from the 10 uA at ibias. This note describes the schematic (schematic/ota.sch) and what its benches measure on it. The layout follows in the next issue and must keep what is shown here.
+The OTA is the amplifier of the x2 stage: a folded cascode with a PMOS input pair, a switched-capacitor common-mode feedback with two NMOS sense pairs, the two offset-storage source followers of the stage's phi1 loop, and the bias network that makes every gate level from the 10 uA at ibias. This note describes the schematic (schematic/ota.sch), the layout drawn from the same cell table (layout/ota.tcl), and what the benches measure on both.
 
 ## How it works
 
 The input pair (diffpair_ota, 16 fingers of 5/0.5 a side, n-well on the common source) sits near 0.2 V, where the followers put it in phi1, and takes 140 uA from a cascoded tail. Its drains fold into the NMOS sinks. Each sink has a fixed part of 80 uA, mirrored from ibias, and a controlled part of 75 uA nominal whose gate comes from the CMFB. The controlled part can reach twice that, so a side can sink 230 uA. NMOS cascodes (65/1) and PMOS cascode loads (340/2 over 340/2) carry 85 uA to each output, 0.61 of the tail, so a fully steered pair still leaves 15 uA in the cascode of the steered side.
 
-All bias levels come from ibias. The fixed sinks copy ibias through a low-voltage cascode reference, so the reference device sees the same drain voltage as the sinks. The same reference pulls 5 uA out of the PMOS load reference and out of the tail reference, which is the in side of a 28:1 cascoded mirror. Three diode-connected devices at 5 uA set the cascode gates (vbnc, vbpc, vbpt) so that each lower device sits 70 to 100 mV above its saturation voltage at tt. Every current device is one finger repeated by mult, as the layout will draw it, because one wide device with nf fingers simulates 5 % away from a row of separate fingers in this kit.
+All bias levels come from ibias. The fixed sinks copy ibias through a low-voltage cascode reference, so the reference device sees the same drain voltage as the sinks. The same reference pulls 5 uA out of the PMOS load reference and out of the tail reference, which is the in side of a 28:1 cascoded mirror. Three diode-connected devices at 5 uA set the cascode gates (vbnc, vbpc, vbpt) so that each lower device sits 70 to 100 mV above its saturation voltage at tt. Every current device is one finger repeated by mult, as the layout draws it, because one wide device with nf fingers simulates 5 % away from a row of separate fingers in this kit.
 
 The CMFB compares each output with vcm through a MiM divider. A bank of dividers has one divider an output: a top capacitor from the output end to the gate end and a bottom capacitor from the gate end to ground. While a bank is refreshed, its output end sits on vcm and its gate end on vr, the CMFB reference (about 1.1 V at tt, 1.05 to 1.28 V over corners). While it senses, its output end follows the output and its gate end drives the sense-pair gate, which then reads vr plus the divider fraction of the output's excursion. Two banks swap every phase: bank a senses in phi1 with a fraction of 1/18 (one 4 x 4 um unit over 15), and bank b senses in phi2 with 0.29 (one 8 x 8 um unit over two, the 3:1 divider with the gate load). Each sense pair compares one output's gate end with vr. The reference sides of both pairs draw their current out of a node fed with a fixed 20 uA, and what is left flows into the diode of the controlled sinks (7.5:1). A higher output common mode takes current from the reference sides, so the diode and the sinks carry more and pull the outputs down.
 
@@ -42,7 +42,7 @@ The schematic is typed out of the cell table schematic/ota.tcl by schematic/draw
 | tail, cascode | pfet | 28 x 5/1, 40 x 5/0.5 | 140 uA |
 | tail reference | pfet | 5/1, 5/0.5 | 5 uA |
 | fixed sink | nfet | 16 x 5/2 a side | 80 uA |
-| controlled sink | nfet | 6 x 4.975/0.75 a side | 75 uA |
+| controlled sink | nfet | 6 x 4.93/0.75 a side | 75 uA |
 | NMOS cascode | nfet | 13 x 5/1 a side | 85 uA |
 | PMOS load, cascode | pfet | 68 x 5/2 each, a side | 85 uA |
 | sink reference | nfet | 2 x 5/2, 7.65/1 | 10 uA (ibias) |
@@ -60,9 +60,27 @@ The schematic is typed out of the cell table schematic/ota.tcl by schematic/draw
 | bank switches | tgate_sm, plus a half-size dummy of kit devices on each gate end | 4/0.15 and 8/0.15 | |
 | phase inverters | nfet 1/0.15, pfet 2/0.15 | | |
 
+## Layout
+
+layout/ota.tcl draws the OTA from the cell table of schematic/ota.tcl, so the layout and the schematic come from one list of devices and nets. `make build/gds/ota.gds` builds it after the primitives. The input pair (diffpair_ota) and the 16 bank switches (tgate_sm) are placed as subcells. Every other device is drawn by the generator as a row of fingers with alternate sources and drains, a poly bar joining the gates, a tap strip below it and met2 straps for gate, tap, source and drain. The current mirrors are drawn this way and not with the mirror primitive, because that primitive cascodes every finger on its own node and the OTA's folding nodes need the cascode on the folded side. The MiM dividers are drawn by the generator too (one met3 plate for the 15 or 2 bottom units, one for the top unit, and one met4 sheet over all top plates), because the caparray primitive holds two capacitors of equal unit count.
+
+The rows, from the bottom, hold the MiM banks and Cvr; the bank switches with their dummies and the phase inverters; the followers, the NMOS cascodes and the CMFB diode with the vr resistor; the sinks, the CMFB pairs and the bias references; the pair; the PMOS cascodes, loads and references; the tail cascode; and the tail. Only the left half of each row is listed. The right half is its mirror image about x = 0, with the twin of every p-side device, so the two halves of the differential path, with their summing-node, output and CMFB sense wiring, are drawn alike. Devices that both halves share sit in the middle of their row. The layout is 210.6 by 209.2 um (ota.area_um2 = 44049 in the sign-off run below).
+
+Each terminal rises on a met3 stub to a met4 track of its net in the channel above its row. A net that reaches more than one channel joins its tracks on met3 spines. A twin pair takes a column beside its own terminals and the mirror image of that column, and a shared net takes the free column nearest the axis and its mirror image. In the switch row the short devices sit at the top of the row, so that their stubs stay short, and each switch keeps a supply stub between its a pin and its enables. Every net is labelled on its wire in the top cell, and the 16 ports are labels made ports in the schematic's order.
+
+![layout](img/ota_layout.png)
+
+The picture is rendered from the built GDS with `$PYTHON_EXE doc/render.py build/gds/ota.gds doc/img/ota_layout.png`.
+
+Signoff extracts the cell with wiring capacitance and coupling but without wire resistance (`parasitics = "c"` in signoff/mdac.toml). With resistance the netlist held about 19,500 elements, and a single slew run at tt had not finished after 10 minutes, so it was stopped. Without it the netlist holds 625 transistor fingers, the 39 MiM capacitors, the resistor and 458 wiring capacitors. The largest wire current is the tail's 140 uA on 0.4 um met3 and met4, and the effect of wire resistance was not simulated.
+
+The clock nets were the hard part of the layout. The bank gate ends float while a bank senses, so any difference between their coupling to a phase and to its complement is charge that stays on them, and an output error of that charge over the top capacitor (32 fF in bank a, 128 fF in bank b). 0.1 fF of difference in bank a is 5.6 mV at the output. The attempts recorded at the end of this note show how the routing came to its present form.
+
 ## Benches
 
-Every bench runs at the seven corners of the specification. Until the layout exists, signoff holds each row's schematic item to the schematic netlist. The figures below are from `signoff run signoff/mdac.toml` in the working copy on 2026-12-25 (SIGNOFF OPEN, 129 s wall), read from the run logs under build/signoff/mdac/spec.
+Every bench runs at the seven corners of the specification, and signoff runs it on the extracted netlist of the layout. Extraction renumbers the devices, so no bench probes a device of the OTA by name. Where a bench needs an operating point (a current, gm, gds, VDS or VDSAT), it reads a replica: a kit device of the same size in the bench, whose terminals are driven by voltage sources that copy the OTA's node voltages, so it draws nothing from the OTA. The nets that the benches read (vr, vcmc, tail, tailm, tailg, foldp, foldn, vbnc, vbpt, vbpc, vbpl, loadn, ctp, ctn, cms) are labelled in the layout's top cell. tests/ota_bench.test compares each replica with the device it copies on the schematic.
+
+To keep the six benches within 10 minutes of CI on two cores after extraction, three transients were shortened. ota_dc takes time steps of at most 1 ns instead of 0.1 ns, over the same 2.5 us and the same averaging window. slew applies the step at 100 ns and takes it back at 200 ns, ending at 300 ns, with steps of 0.1 ns (it was 600 and 1100 ns with steps of 0.02 ns). fsloop ends at 100 ns and reads its final level at 95 ns, with steps of 0.1 ns (it was 400 and 395 ns with steps of 0.05 ns). The corners were not reduced. In scratch runs of the ota_dc deck on the extracted netlist at ss_cold, the steered tail margin read 51.53 mV with 0.1 ns steps and 51.61 mV with 1 ns steps, and the phi2 CM error 5.78 and 5.46 mV. With `signoff sim` at ss_hot, the shorter slew run moved fom2 by under 0.01 and the shorter fsloop run moved the settling error after the kick from 1.92 to 2.07 mV.
 
 **ota_dc** puts the OTA in its phi1 connection: each follower drives the opposite input through an nfet 2/0.15 switch, with a 0.75 pF feedforward capacitor beside it (tgate_lg and an nfet 2/0.15 as its switches), C1 and C2 of caparray_stage on each summing node and 0.2 pF on each output. The banks are clocked at 10 MHz. The supply current is averaged over the ten whole cycles from 1.5 to 2.5 us, with the reference current excluded. Operating points held at the measured clocked levels then give the tail margins, balanced and with one gate 0.6 V above the other, the least NMOS cascode current fully steered, and the CMFB-tail margins with the outputs held at 0.4 and 1.4 V and the sense gates at vr -/+ 0.5/3.
 
