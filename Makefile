@@ -65,13 +65,14 @@ build/netlist/%.spice: schematic/%.sch $(wildcard schematic/*.sym)
 	@! grep -i 'error' build/netlist/$*.xschem.log || { echo "xschem reported an error for $<"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { cat build/netlist/$*.xschem.log; echo "no .subckt $* in $@"; exit 1; }
 
-# pictures for the OTA description: the schematic, and the Bode plot of the last ota_ac run at tt
-ota-views: schematic/ota.sch
+# pictures for the OTA description: the schematic, the layout, and the Bode plot of the last sign-off run at tt
+ota-views: schematic/ota.sch build/gds/ota.gds
 	@mkdir -p doc/img $(HOME)/.xschem
 	-XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/schematic xschem -n -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory' --svg --plotfile $(CURDIR)/doc/img/ota_schematic.svg $< > build/ota_views.log 2>&1
 	test -s doc/img/ota_schematic.svg
-	cp $$(ls -t build/signoff/*/spec/ota_ac/tt/bode.svg | head -1) doc/img/ota_bode.svg
+	$(PYTHON) doc/render.py build/gds/ota.gds doc/img/ota_layout.png
+	cp build/signoff/mdac/spec/ota_ac/tt/bode.svg doc/img/ota_bode.svg
 
 # own guard-ring check on every primitive
 # MiM arrays hold no transistor and no ring, so the check has nothing to judge there

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the x2 residue stage went through one design review before any design work, with findings R1 to R11. The first table gives each finding as the project now handles it. A finding is covered once the named bench or fault exists and runs in ``make check``. Figures of the OTA benches below come from the sign-off run of 2026-12-25 that the OTA description names (Figures by corner). Where the part it needs is not built yet, the row says which issue brings it, and the pending list of the sign-off holds the matching rows.
+The plan of the x2 residue stage went through one design review before any design work, with findings R1 to R11. The first table gives each finding as the project now handles it. A finding is covered once the named bench or fault exists and runs in ``make check``. Figures of the OTA benches below come from the sign-off run of 2026-12-25 on the extracted OTA that the OTA description names (Figures by corner), with the schematic's figures where they are quoted as such. Where the part it needs is not built yet, the row says which issue brings it, and the pending list of the sign-off holds the matching rows.
 
 Findings of the design review
 -----------------------------
@@ -24,12 +24,12 @@ Findings of the design review
      - blocking
      - At ss -40 C with a = +/-200 mV the low output is 0.5 V, below what an nfet CMFB sense device needs, so that device is off and the output common mode sits 50 to 100 mV from 0.9 V.
      - Each CMFB pair senses its output through a 3:1 MiM divider refreshed to about 0.95 V, in two banks that swap between the phases. The review of the changed plan (S3) raised the refresh level to about 1.1 V.
-     - cmfb bench on the OTA schematic: the control-current slope with the outputs at +/-0.4 V, seen through the measured phi2 divider, is 0.58 to 0.77 of its zero-signal slope at the seven corners. The x2 bench at ss_cold for a = +/-200 and +/-250 mV (row cm_error) is pending on the MDAC issue.
+     - cmfb bench on the extracted OTA: the control-current slope with the outputs at +/-0.4 V, seen through the measured phi2 divider, is 0.69 to 0.84 of its zero-signal slope at the seven corners (0.58 to 0.77 on the schematic). The x2 bench at ss_cold for a = +/-200 and +/-250 mV (row cm_error) is pending on the MDAC issue.
    * - R3
      - blocking
      - With the tail at twice W, all core current still leaves through the sinks. With 20 to 30 uA of CMFB range per side the supply reads 340 to 392 uA and passes the 400 uA row while the outputs rail. The plain tail mirror also gave 116 uA instead of 140 uA.
      - At least 75 uA of each sink under CMFB control with twice that range, and a cascoded tail mirror.
-     - Study on the schematic: the clean OTA reads 383.2 to 383.8 uA in ota_dc (row supply_current met at tt, tt_cold and tt_hot); a copy with the tail device at twice W reads 455.0 uA at tt, with the outputs at 1.26 V instead of near 0.9 V, because the CMFB needs a large excursion to reach the sinks' extra range (OTA description, Tail at twice W). The fault tail_twice_w needs the layout and is pending on the OTA layout issue.
+     - Fault tail_twice_w on the drawn OTA (tail device at twice W in the layout and the schematic alike): lvs matches and supply_current reads 452.3 to 462.3 uA at tt, tt_cold and tt_hot on the extracted netlist, so the row fails. The clean OTA reads 386.1 to 386.7 uA extracted. On the schematic a copy with the tail at twice W read 455.0 uA at tt, with the outputs at 1.26 V instead of near 0.9 V, because the CMFB needs a large excursion to reach the sinks' extra range (OTA description, Tail at twice W).
    * - R4
      - major
      - At ss 125 C a 7.6 ns time constant leaves 0.77% settling error at the end of phi2, and 55 dB of gain adds 0.40%, which is 1.17% before any mismatch.
@@ -39,7 +39,7 @@ Findings of the design review
      - major
      - At ss -40 C with the OTA input at 0.35 V, a 20/1 pair at 70 uA leaves 40 mV for the tail, and 40/0.5 leaves 0.21 V before the 60 mV step of phi2.
      - OTA input common mode near 0.2 V, set by the R1 followers, pair length 0.5 um and tail VDSAT <= 0.15 V at ss -40 C.
-     - ota_dc bench on the OTA schematic, project row tail_headroom: the tail and its cascode keep 54.3 mV over VDSAT at ss_cold fully steered (55.3 mV balanced), and 58 mV or more at the other corners. The pair itself exists as diffpair_ota (pfet 16 x 5/0.5 per side as sized for the OTA, n-well at the source), held to its systematic offset by the pair bench (row pair_offset).
+     - ota_dc bench on the extracted OTA, project row tail_headroom: the tail and its cascode keep 51.5 mV over VDSAT at ss_cold fully steered (55.2 mV balanced), and 57.9 mV or more at the other corners. The pair itself exists as diffpair_ota (pfet 16 x 5/0.5 per side as sized for the OTA, n-well at the source), held to its systematic offset by the pair bench (row pair_offset).
    * - R6
      - major
      - A transmission gate of nfet 4/0.15 and pfet 8/0.15 is 6.4 kohm at 0.9 V and 35.8 kohm at 1.0 V at ss -40 C. As the C1 feedback switch it puts a pole at 16 to 94 MHz near the 21 to 44 MHz crossover and costs 22 to over 50 degrees. A static loop bench at 0.9 V and constant inputs hide it.
@@ -49,7 +49,7 @@ Findings of the design review
      - major
      - The feedback inductors of ota_ac tie the pair's gates to the 0.9 V output common mode. At tt the tail falls from 116 to 4.6 uA and gm from 1.37 to 0.08 mS, so the gain row measures a starved amplifier.
      - A series source of (input CM - 0.9 V) in each inductor path.
-     - ota_ac bench on the OTA schematic: the input common mode lies within 0.03 mV of the followers' level, the tail current within 0.1 % of ota_dc's, and the 1 Hz gain within 0.02 dB of gm Rout from the operating point, at every corner (tests/ota_bench.test repeats the checks at tt).
+     - ota_ac bench on the extracted OTA: the input common mode lies within 0.02 mV of the followers' level, the tail current within 0.1 % of ota_dc's, and the 1 Hz gain within 0.02 dB of gm Rout from the operating point, at every corner (tests/ota_bench.test repeats the checks at tt on the schematic).
    * - R8
      - major
      - In the static phi2 loop bench the summing nodes have no DC path and rshunt outweighs the off switch, so they sit near 0 V instead of their phi1 level.
@@ -59,7 +59,7 @@ Findings of the design review
      - major
      - With 120 uA sinks under a 140 uA tail, a fully steered pair (any step with a >= 100 mV) asks one cascode for -20 uA, so it cuts off and the folding node jumps.
      - Output branches carry at least 0.6 of the tail (85 uA each, sinks 155 uA).
-     - ota_dc bench on the OTA schematic: with the pair fully steered either way, the least NMOS cascode current is 9.7 uA (ss_cold) to 16.8 uA. The step and x2 benches, which print the least cascode current over the transient, are pending on the MDAC issue.
+     - ota_dc bench on the extracted OTA: with the pair fully steered either way, the least NMOS cascode current is 5.2 uA (ss_cold) to 21.9 uA (9.8 to 16.8 uA on the schematic). The step and x2 benches, which print the least cascode current over the transient, are pending on the MDAC issue.
    * - R10
      - minor
      - A MiM spacing fault cut all the way to zero merges the units, which the DRC deck allows, so the planted fault could pass.
@@ -69,7 +69,7 @@ Findings of the design review
      - minor
      - No bench measured the CMFB loop's own stability, although the capacitive dividers and 75 uA of controlled sink current make it less certain.
      - A CMFB loop-gain bench in both phases, as a project row (the locked limits hold no such row).
-     - cmfb bench on the OTA schematic, project row cmfb_pm: 62.8 deg least (phi1, ss_cold), with a Tian probe between each bank bus and its sense gate.
+     - cmfb bench on the extracted OTA, project row cmfb_pm: 65.8 deg least (phi1, ss_cold; 61.8 deg on the schematic), with a Tian probe between each bank bus and its sense gate.
 
 None of the findings concerns the guard rings or the systematic offset of the pairs, which are the parts built so far. The rings are covered by the fault guard_ring_deleted (own check ``make rings``, checks/guardring.py) and by lvs through guard_ring_deleted_lvs. The pairs' offset is covered by the pair bench (row pair_offset) at all three sizes. Their common-centroid order and dummies, and the common centroid and dummy ring of the MiM arrays, are checked on the drawn shapes by ``make centroids`` (checks/centroid.py), which catches the faults pair_not_centroid, caps_not_centroid and pair_dummies_removed in the sign-off run of the primitives.
 
@@ -90,18 +90,18 @@ A second review of the plan raised four cases that the benches of the plan would
      - Not built yet: rule in the design description, pending row planned:mdac:case:phi1_kick.
    * - Case 2, switched load. Benches keep the 1 pF load in phi1, while the real load is switched in phi2 and arrives with old charge.
      - Hand calculation on the second review's estimates. Without CL the phi1 load is about 0.2 pF, so the OTA's unity-gain frequency in the offset-storage loop rises from about 86 MHz to 500 MHz while the follower pole stays near 16 MHz, which no bench with CL connected can show. At phi2 rise CL can hold up to 0.5 V away from 0.9 V, so 1 pF x 0.5 V = 0.5 pC has to be slewed, and 0.5 pC at 70 uA takes about 7 ns of phi2. No simulation was run.
-     - Part built: the phi1 loops run without CL on the OTA schematic (cmfb bench in phi1 with 0.2 pF a side, fsloop bench). CL switched in phi2 with old charge comes with the x2, step and loop benches of the MDAC issue; pending row planned:mdac:case:switched_load.
+     - Part built: the phi1 loops run without CL on the extracted OTA (cmfb bench in phi1 with 0.2 pF a side, fsloop bench). CL switched in phi2 with old charge comes with the x2, step and loop benches of the MDAC issue; pending row planned:mdac:case:switched_load.
    * - Case 3, full range. No binding bench applies inputs over most of the stage's +/-1.0 V range (x2 reaches +/-0.4 V, residue 0 and about +/-0.25 V).
      - Hand calculation. At Vin = +0.9 V with dp the input pins sit at vinp = 1.35 V and vinn = 0.45 V and the residue of +0.8 V puts the outputs at 1.3 and 0.5 V. Input switches, bottom plates and the output stage then work within 50 to 100 mV of the ends of their 0.4 to 1.4 V ranges, which no binding case reaches. No simulation was run.
      - Not built yet: rule in the design description, pending row planned:mdac:case:full_range.
    * - Case 4, DC state. A DC solution opens every capacitor, so CMFB sense gates and boosted gates are set by leakage and rshunt, and the supply row and loop bench read a state the stage never has.
      - Study dc_state (``tclsh doc/studies/run.tcl dc_state tt``). With the outputs at 0.9 V, op puts the sense gate at 0.372 V and the sink at 0.014 uA, against 0.950 V and 95.8 uA when clocked. Rerunning op with rshunt at 1e10 and 1e14 moves the sense gate to 0.010 and 0.887 V (sink 69 uA), so rshunt and leakage set it. The bootstrapped switch's gate is 0.0009 V in op (2.2 Gohm) against 2.64 V clocked (86 ohm), so a loop through it is open. The case holds.
-     - Part built: ota brings the CMFB sense gates (csp, csn) out as pins apart from the bank buses; ota_dc averages the supply over ten clocked cycles and holds its operating points at the clocked levels; ota_ac, noise, slew and cmfb hold the sense gates at vr plus the divider fraction of the outputs. The boosted gates of mdac_lb and the loop bench come with the MDAC issue; pending row planned:mdac:case:dc_state.
+     - Part built: ota brings the CMFB sense gates (csp, csn) out as pins apart from the bank buses; ota_dc averages the supply over ten clocked cycles and holds its operating points at the clocked levels; ota_ac, noise, slew and cmfb hold the sense gates at vr plus the divider fraction of the outputs. All of them run on the extracted netlist of the drawn OTA, which labels the nets they read. The boosted gates of mdac_lb and the loop bench come with the MDAC issue; pending row planned:mdac:case:dc_state.
 
 Review of the changed plan
 --------------------------
 
-A review of the changed plan found five faults, S1 to S5. S1 to S3 concern the OTA and are covered by its benches on the schematic; S4 and S5 concern the stage and are pending on the MDAC issue.
+A review of the changed plan found five faults, S1 to S5. S1 to S3 concern the OTA and are covered by its benches on the extracted layout; S4 and S5 concern the stage and are pending on the MDAC issue.
 
 .. list-table::
    :header-rows: 1
@@ -116,17 +116,17 @@ A review of the changed plan found five faults, S1 to S5. S1 to S3 concern the O
      - blocking
      - The follower alone cannot close the phi1 loop without CL: its pole near 12 MHz sits under an OTA crossover near 86 MHz, with 16 deg of margin.
      - A phi1 feedforward capacitor beside each follower, switched at both ends. With 0.5 pF and tgate_dac at the output end the margin was 49.7 deg at ss_cold, because the switch's resistance near 0.9 V when cold made a pole at the crossover; 0.75 pF with tgate_lg at the output end is kept.
-     - fsloop bench on the OTA schematic, project row phi1_pm: 65.6 deg least (ff_cold). The summing nodes are within 2.8 mV of their final level 47 ns after the case 1 kick.
+     - fsloop bench on the extracted OTA, project row phi1_pm: 63.6 deg least (ff_cold; 65.5 deg on the schematic). The summing nodes are within 2.1 mV of their final level 47 ns after the case 1 kick.
    * - S2
      - blocking
      - The CMFB mirror pole at 17 MHz sat under a 48 MHz CM crossover in phi1 (19 deg).
      - Controlled sinks of 30/0.75 from a cascoded 4/0.75 diode fed by a fixed 20 uA, a phi1 bank of 1/18 and a phi2 bank of 0.29.
-     - cmfb bench on the OTA schematic: mirror pole 59.6 to 78.9 MHz, 4.5 times the CM crossover or more in both phases; cmfb_pm 62.8 deg least. The phi2 output CM error in ota_dc is 12.6 mV worst (ss_cold); row cm_error of the x2 bench is pending on the MDAC issue.
+     - cmfb bench on the extracted OTA: mirror pole 36.9 to 55.9 MHz, 4.68 times the CM crossover or more in both phases; cmfb_pm 65.8 deg least. The phi2 output CM error in ota_dc is 16.8 mV worst extracted (ff_hot) and 16.5 mV on the schematic (ss_cold); row cm_error of the x2 bench is pending on the MDAC issue.
    * - S3
      - major
      - With the refresh level at 0.95 V the CMFB tail was at its edge at ss -40 C.
      - Refresh level and CMFB reference vr made inside the cell: a sense device's VGS over 0.3 V across a poly resistor, about 1.1 V at tt (1.05 to 1.28 V over corners).
-     - ota_dc bench on the OTA schematic: CMFB tail margin 125 to 431 mV with the outputs held at 0.4 and 1.4 V. The sense device of the high side is 4.8 mV into triode at ss_cold (its drain is the sense-load diode, 1.1 V under VDD when cold); this is listed as a miss in the OTA description.
+     - ota_dc bench on the extracted OTA: CMFB tail margin 126 to 426 mV with the outputs held at 0.4 and 1.4 V. The sense device of the high side keeps 3.0 mV at ss_cold extracted, but is 4.8 mV into triode on the schematic (its drain is the sense-load diode, 1.1 V under VDD when cold); this is listed as a miss in the OTA description.
    * - S4
      - major
      - A summing-node short made as phi1 AND NOT phi1e also closes at the end of phi1 and erases the stored offset.

@@ -2,7 +2,7 @@
 
 khatile is a library of SKY130 analog layout primitives drawn in Magic Tcl, and, built from them, the x2 residue stage (MDAC) of a 1.5-bit pipelined ADC with its sub-ADC comparators. The same converter front end is placed on several chips, so every cell is held to a written specification over seven corners, is clean in DRC and LVS, and is measured again on its extracted netlist.
 
-The primitives are built, each at three sizes: the guard ring (p+ substrate ring and n+ n-well ring), the common-centroid differential pair, the cascode current mirror, the MiM unit capacitor array and the transmission gate. The OTA has a sizing from sizing/sizing.tcl and an xschem schematic measured by its benches at every corner (the OTA description), but no layout yet; the MDAC and the comparator are not drawn yet. signoff/pending lists every row, cell and fault still open, with its reason.
+The primitives are built, each at three sizes: the guard ring (p+ substrate ring and n+ n-well ring), the common-centroid differential pair, the cascode current mirror, the MiM unit capacitor array and the transmission gate. The OTA has a sizing from sizing/sizing.tcl, an xschem schematic, and a layout drawn from the primitives by layout/ota.tcl, clean in DRC and LVS and measured by its benches on the extracted netlist at every corner (the OTA description). The MDAC and the comparator are not drawn yet. signoff/pending lists every row, cell and fault still open, with its reason.
 
 ## On a fresh machine
 
@@ -35,6 +35,7 @@ Every package named here is served on this machine, so no nearest substitute is 
 | path | contents |
 |---|---|
 | layout/primitives/ | one Magic Tcl proc a primitive, sizes.tcl holds the size table |
+| layout/ota.tcl | the OTA layout, drawn from the cell table of schematic/ota.tcl with the primitives as subcells |
 | layout/build.tcl | draws one cell (CELL=name) into build/gds and build/mag |
 | netlist/ | primitives.tcl and the netlists it typed out |
 | schematic/ | the OTA's cell table (ota.tcl), draw.tcl that types xschem schematics and symbols out of it, and the files it wrote |

@@ -80,7 +80,7 @@ The clock nets were the hard part of the layout. The bank gate ends float while 
 
 Every bench runs at the seven corners of the specification, and signoff runs it on the extracted netlist of the layout. Extraction renumbers the devices, so no bench probes a device of the OTA by name. Where a bench needs an operating point (a current, gm, gds, VDS or VDSAT), it reads a replica: a kit device of the same size in the bench, whose terminals are driven by voltage sources that copy the OTA's node voltages, so it draws nothing from the OTA. The nets that the benches read (vr, vcmc, tail, tailm, tailg, foldp, foldn, vbnc, vbpt, vbpc, vbpl, loadn, ctp, ctn, cms) are labelled in the layout's top cell. tests/ota_bench.test compares each replica with the device it copies on the schematic.
 
-To keep the six benches within 10 minutes of CI on two cores after extraction, three transients were shortened. ota_dc takes time steps of at most 1 ns instead of 0.1 ns, over the same 2.5 us and the same averaging window. slew applies the step at 100 ns and takes it back at 200 ns, ending at 300 ns, with steps of 0.1 ns (it was 600 and 1100 ns with steps of 0.02 ns). fsloop ends at 100 ns and reads its final level at 95 ns, with steps of 0.1 ns (it was 400 and 395 ns with steps of 0.05 ns). The corners were not reduced. In scratch runs of the ota_dc deck on the extracted netlist at ss_cold, the steered tail margin read 51.53 mV with 0.1 ns steps and 51.61 mV with 1 ns steps, and the phi2 CM error 5.78 and 5.46 mV. With `signoff sim` at ss_hot, the shorter slew run moved fom2 by under 0.01 and the shorter fsloop run moved the settling error after the kick from 1.92 to 2.07 mV.
+To keep the six benches within 10 minutes of CI on two cores after extraction, three transients were shortened. ota_dc takes time steps of at most 1 ns instead of 0.1 ns, over the same 2.5 us and the same averaging window. slew applies the step at 100 ns and takes it back at 200 ns, ending at 300 ns, with steps of 0.1 ns (it was 600 and 1100 ns with steps of 0.02 ns). fsloop ends at 100 ns and reads its final level at 95 ns, with steps of 0.1 ns (it was 400 and 395 ns with steps of 0.05 ns). The corners were not reduced. `signoff run signoff/mdac.toml --only spec` then took 997 s of processor time (969 s user and 29 s system, by /usr/bin/time, 178 s wall with 8 jobs), about 8.3 minutes on two cores. With a first, smaller shortening (0.25 ns steps in ota_dc, slew to 500 ns, fsloop to 200 ns) it took 2140 s. In scratch runs of the ota_dc deck on the extracted netlist at ss_cold, the steered tail margin read 51.53 mV with 0.1 ns steps and 51.61 mV with 1 ns steps, and the phi2 CM error 5.78 and 5.46 mV. With `signoff sim` at ss_hot, the shorter slew run moved fom2 by under 0.01 and the shorter fsloop run moved the settling error after the kick from 1.92 to 2.07 mV.
 
 **ota_dc** puts the OTA in its phi1 connection: each follower drives the opposite input through an nfet 2/0.15 switch, with a 0.75 pF feedforward capacitor beside it (tgate_lg and an nfet 2/0.15 as its switches), C1 and C2 of caparray_stage on each summing node and 0.2 pF on each output. The banks are clocked at 10 MHz. The supply current is averaged over the ten whole cycles from 1.5 to 2.5 us, with the reference current excluded. Operating points held at the measured clocked levels then give the tail margins, balanced and with one gate 0.6 V above the other, the least NMOS cascode current fully steered, and the CMFB-tail margins with the outputs held at 0.4 and 1.4 V and the sense gates at vr -/+ 0.5/3.
 
@@ -96,41 +96,87 @@ The Bode plot of the differential gain at tt (magnitude in dB, phase in degrees,
 
 ## Figures by corner
 
-| figure | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | limit |
-|---|---|---|---|---|---|---|---|---|
-| supply current (uA) | 383.4 | 383.5 | 383.4 | 383.3 | 383.2 | 383.6 | 383.8 | 400 at tt, tt_cold, tt_hot |
-| gain at 1 Hz (dB) | 69.6 | 69.6 | 68.7 | 70.3 | 69.3 | 68.9 | 68.1 | 55 |
-| gm Rout from the operating point (dB) | 69.6 | 69.7 | 68.7 | 70.3 | 69.3 | 68.9 | 68.1 | within 2 dB |
-| unity-gain frequency (MHz) | 90.7 | 108.4 | 75.5 | 98.5 | 67.5 | 121.2 | 84.8 | |
-| phase margin, amplify-phase load (deg) | 78.5 | 77.9 | 79.0 | 79.9 | 80.2 | 75.7 | 77.5 | |
-| CMRR at 1 kHz (dB) | 125.7 | 123.6 | 126.7 | 123.5 | 126.9 | 123.6 | 126.5 | 60, stretch |
-| PSRR at 1 kHz (dB) | 103.7 | 101.5 | 104.0 | 97.6 | 103.3 | 103.0 | 104.3 | 60, stretch |
-| fom1 (MHz pF/mA) | 238 | 284 | 198 | 258 | 177 | 318 | 222 | 447.11, stretch |
-| input noise at 1 MHz (nV/rtHz) | 22.2 | 19.1 | 26.1 | 19.2 | 26.3 | 19.0 | 26.0 | 10, stretch |
-| slew, rising / falling (V/us) | 70.0 / 69.8 | 74.9 / 74.2 | 64.2 / 64.2 | 67.7 / 66.6 | 58.0 / 57.9 | 83.2 / 82.9 | 71.4 / 71.4 | |
-| fom2 (V/us pF/mA) | 183 | 194 | 168 | 175 | 152 | 217 | 187 | 164.44, stretch |
-| CM loop margin, phi2 / phi1 (deg) | 71.0 / 69.0 | 68.1 / 65.7 | 72.9 / 69.0 | 67.9 / 62.8 | 74.6 / 68.6 | 66.7 / 65.8 | 70.9 / 68.8 | 60 (cmfb_pm) |
-| CM crossover, phi2 / phi1 (MHz) | 13.6 / 10.5 | 15.9 / 12.2 | 11.2 / 8.6 | 14.4 / 12.0 | 10.2 / 8.4 | 17.3 / 12.3 | 12.2 / 8.6 | |
-| mirror pole (MHz), over the crossover | 70.6, 5.2 | 78.8, 5.0 | 60.9, 5.5 | 78.2, 5.4 | 59.6, 5.9 | 78.9, 4.6 | 61.5, 5.1 | 3 (S2) |
-| control slope at +/-0.4 V, of zero signal | 0.69 | 0.59 | 0.77 | 0.58 | 0.77 | 0.59 | 0.77 | 0.5 (R2) |
-| phi1 loop margin (deg) | 66.8 | 66.6 | 67.5 | 66.6 | 68.5 | 65.6 | 66.5 | 60 (phi1_pm) |
-| phi1 loop crossover (MHz) | 38.8 | 48.6 | 31.1 | 49.1 | 30.1 | 49.5 | 32.4 | |
-| summing node off its final level after the kick (mV) | 1.7 | 2.4 | 1.4 | 2.8 | 2.7 | 2.2 | 0.5 | |
-| input common mode, clocked (V) | 0.238 | 0.216 | 0.264 | 0.208 | 0.252 | 0.226 | 0.274 | |
-| output CM error at the end of phi2 / phi1 (mV) | 3.3 / 16.2 | 9.1 / 46.1 | 7.8 / 27.0 | 12.6 / 57.3 | 7.1 / 28.8 | 5.9 / 37.1 | 10.9 / 31.2 | 20 in phi2 |
-| tail margin, balanced / steered (mV) | 74.7 / 73.8 | 58.9 / 58.0 | 97.3 / 96.4 | 55.3 / 54.3 | 92.8 / 92.0 | 62.6 / 61.8 | 101.9 / 101.0 | 50 (tail_headroom, R5) |
-| least cascode current, steered (uA) | 14.8 | 14.6 | 14.7 | 9.7 | 10.7 | 16.8 | 16.7 | above 0 (R9) |
-| CMFB tail margin, output 0.4 / 1.4 V (mV) | 220 / 355 | 251 / 384 | 180 / 316 | 306 / 431 | 233 / 365 | 195 / 331 | 126 / 263 | (S3) |
-| sense device margin, output 1.4 V (mV) | 160 | 62 | 307 | -4.8 | 240 | 135 | 381 | (S3) |
-| tail current, ota_dc / ota_ac (uA) | 140.6 / 140.6 | 140.5 / 140.6 | 140.6 / 140.6 | 140.6 / 140.6 | 140.6 / 140.6 | 140.5 / 140.5 | 140.6 / 140.6 | within 2 % (R7) |
+The extracted figures are from `signoff run signoff/mdac.toml` on 2026-12-25 at commit 829ab52 (SIGNOFF OPEN, 200 s wall with 8 jobs, every failing item on signoff/pending), read from the run logs under build/signoff/mdac/spec. The schematic figures are from `signoff sim signoff/mdac.toml BENCH --schematic` for each of the six benches on the same commit and day. Both views have the controlled sinks at 4.93 um a finger and the shortened transients described above.
 
-The input common mode of ota_ac lies within 0.03 mV of its target, the followers' level, at every corner.
+| figure | view | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|---|---|---|
+| supply current (uA) | schematic | 383.6 | 383.6 | 383.5 | 383.5 | 383.3 | 383.7 | 384.0 | 400 at tt, tt_cold, tt_hot (supply_current) |
+|  | extracted | 386.3 | 386.3 | 386.3 | 386.2 | 386.1 | 386.4 | 386.7 |  |
+| gain at 1 Hz (dB) | schematic | 69.6 | 69.6 | 68.7 | 70.3 | 69.3 | 68.9 | 68.1 | 55 (dc_gain) |
+|  | extracted | 69.6 | 69.6 | 68.7 | 70.3 | 69.3 | 68.9 | 68.1 |  |
+| unity-gain frequency (MHz) | schematic | 90.7 | 108.5 | 75.5 | 98.7 | 67.5 | 121.2 | 84.8 |  |
+|  | extracted | 75.5 | 90.5 | 62.4 | 84.4 | 56.4 | 99.5 | 69.4 |  |
+| phase margin, amplify-phase load (deg) | schematic | 78.5 | 77.9 | 79.0 | 80.0 | 80.3 | 75.7 | 77.5 |  |
+|  | extracted | 78.2 | 78.0 | 78.4 | 79.7 | 79.6 | 75.8 | 77.1 |  |
+| CMRR at 1 kHz (dB) | schematic | 125.4 | 123.3 | 126.5 | 123.2 | 126.7 | 123.3 | 126.3 | 60, stretch |
+|  | extracted | 125.4 | 123.3 | 126.5 | 123.2 | 126.7 | 123.3 | 126.3 |  |
+| PSRR at 1 kHz (dB) | schematic | 103.6 | 101.4 | 104.0 | 97.4 | 103.3 | 103.0 | 104.3 | 60, stretch |
+|  | extracted | 103.6 | 101.4 | 104.0 | 97.4 | 103.3 | 103.0 | 104.3 |  |
+| fom1 (MHz pF/mA) | schematic | 238 | 284 | 198 | 259 | 177 | 317 | 222 | 447.11, stretch |
+|  | extracted | 198 | 237 | 164 | 221 | 148 | 260 | 182 |  |
+| input noise at 1 MHz (nV/rtHz) | schematic | 22.2 | 19.1 | 26.2 | 19.3 | 26.3 | 19.0 | 26.0 | 10, stretch |
+|  | extracted | 22.2 | 19.1 | 26.2 | 19.3 | 26.3 | 19.0 | 26.0 |  |
+| falling slew, 20 to 80 % (V/us) | schematic | 69.8 | 74.1 | 64.1 | 66.6 | 57.9 | 82.8 | 71.3 |  |
+|  | extracted | 57.6 | 61.3 | 52.9 | 55.6 | 48.3 | 67.8 | 58.2 |  |
+| fom2 (V/us pF/mA) | schematic | 183 | 194 | 168 | 174 | 152 | 217 | 187 | 164.44, stretch |
+|  | extracted | 151 | 161 | 139 | 146 | 126 | 178 | 152 |  |
+| CM loop margin, phi2 (deg) | schematic | 71.3 | 68.3 | 73.2 | 67.9 | 74.9 | 67.0 | 71.2 | 60 (cmfb_pm) |
+|  | extracted | 71.7 | 68.9 | 73.5 | 67.8 | 74.8 | 68.1 | 71.9 |  |
+| CM loop margin, phi1 (deg) | schematic | 69.7 | 65.7 | 70.4 | 61.8 | 70.3 | 66.2 | 70.0 | 60 (cmfb_pm) |
+|  | extracted | 73.3 | 69.7 | 74.2 | 65.8 | 74.2 | 70.2 | 73.7 |  |
+| CM crossover, phi2 (MHz) | schematic | 13.5 | 15.7 | 11.1 | 14.2 | 10.1 | 17.2 | 12.1 |  |
+|  | extracted | 9.4 | 11.1 | 7.7 | 10.1 | 7.1 | 11.9 | 8.3 |  |
+| CM crossover, phi1 (MHz) | schematic | 10.4 | 12.1 | 8.5 | 11.8 | 8.3 | 12.2 | 8.6 |  |
+|  | extracted | 6.2 | 7.3 | 5.0 | 7.0 | 4.9 | 7.6 | 5.2 |  |
+| divider fraction, phi2 bank | schematic | 0.289 | 0.290 | 0.288 | 0.293 | 0.292 | 0.285 | 0.283 |  |
+|  | extracted | 0.242 | 0.243 | 0.241 | 0.248 | 0.246 | 0.238 | 0.235 |  |
+| mirror pole (MHz) | schematic | 71.6 | 79.9 | 61.8 | 79.2 | 60.5 | 80.0 | 62.3 |  |
+|  | extracted | 46.6 | 54.1 | 39.5 | 51.4 | 36.9 | 55.9 | 41.5 |  |
+| mirror pole over the CM crossover | schematic | 5.32 | 5.08 | 5.58 | 5.58 | 6.02 | 4.66 | 5.16 | 3 (S2) |
+|  | extracted | 4.94 | 4.89 | 5.11 | 5.07 | 5.18 | 4.68 | 4.99 |  |
+| control slope at +/-0.4 V, of zero signal | schematic | 0.69 | 0.59 | 0.77 | 0.58 | 0.77 | 0.59 | 0.77 | 0.5 (R2) |
+|  | extracted | 0.78 | 0.70 | 0.84 | 0.69 | 0.84 | 0.71 | 0.84 |  |
+| phi1 loop margin (deg) | schematic | 66.7 | 66.4 | 67.4 | 66.0 | 68.3 | 65.5 | 66.4 | 60 (phi1_pm) |
+|  | extracted | 64.7 | 64.9 | 65.3 | 64.6 | 66.3 | 63.6 | 64.3 |  |
+| phi1 loop crossover (MHz) | schematic | 38.6 | 48.5 | 31.0 | 49.6 | 29.9 | 49.2 | 32.4 |  |
+|  | extracted | 32.9 | 41.1 | 26.5 | 42.2 | 25.3 | 42.0 | 27.8 |  |
+| summing node off its final level after the kick (mV) | schematic | 0.2 | 0.7 | 0.6 | 1.1 | 1.3 | 0.3 | 0.6 |  |
+|  | extracted | 0.8 | 0.4 | 1.6 | 0.8 | 2.1 | 0.2 | 1.1 |  |
+| input common mode, clocked (V) | schematic | 0.245 | 0.223 | 0.272 | 0.215 | 0.260 | 0.231 | 0.283 |  |
+|  | extracted | 0.246 | 0.222 | 0.270 | 0.215 | 0.254 | 0.230 | 0.282 |  |
+| output CM error at the end of phi2 (mV) | schematic | 7.8 | 12.9 | 2.0 | 16.5 | 1.2 | 9.5 | 5.4 |  |
+|  | extracted | 1.8 | 2.4 | 13.7 | 5.7 | 14.4 | 0.8 | 16.8 |  |
+| output CM error at the end of phi1 (mV) | schematic | 31.9 | 60.5 | 10.1 | 72.3 | 11.4 | 50.9 | 14.5 |  |
+|  | extracted | 32.7 | 59.8 | 8.1 | 70.7 | 13.1 | 50.1 | 10.5 |  |
+| tail margin, steered (mV) | schematic | 73.7 | 57.9 | 96.3 | 51.6 | 91.8 | 61.7 | 100.9 | 50 (tail_headroom, R5) |
+|  | extracted | 73.7 | 57.9 | 96.3 | 51.5 | 91.9 | 61.7 | 100.9 |  |
+| least cascode current, steered (uA) | schematic | 14.8 | 14.6 | 14.7 | 9.8 | 10.7 | 16.8 | 16.7 | above 0 (R9) |
+|  | extracted | 12.6 | 12.1 | 20.0 | 5.2 | 21.9 | 15.8 | 18.6 |  |
+| CMFB tail margin, output 0.4 V (mV) | schematic | 220 | 251 | 180 | 306 | 233 | 195 | 126 | (S3) |
+|  | extracted | 220 | 251 | 182 | 306 | 238 | 195 | 126 |  |
+| CMFB tail margin, output 1.4 V (mV) | schematic | 355 | 384 | 316 | 431 | 365 | 331 | 263 | (S3) |
+|  | extracted | 352 | 381 | 325 | 426 | 384 | 330 | 266 |  |
+| sense device margin, output 1.4 V (mV) | schematic | 160.2 | 62.3 | 307.0 | -4.8 | 239.6 | 135.1 | 380.8 | (S3) |
+|  | extracted | 164.7 | 66.4 | 293.0 | 3.0 | 209.2 | 136.8 | 375.9 |  |
 
-The binding rows of cell ota (dc_gain, supply_current) and the project rows (cmfb_pm, phi1_pm, tail_headroom) are met on the schematic at every corner where they apply. input_noise, fom1 and fom2 (at ss_hot) are missed and stand on signoff/pending as unmet stretch rows. At ss_cold the sense device of the pair whose output is at 1.4 V is 4.8 mV into triode (S3 asks this to be checked): its drain, the sense-load diode, sits 1.1 V below VDD when cold. The CM error at the end of phi1 reaches 57 mV, because the 1/18 bank turns each mV of refresh error into 18 mV. It is not a row, but it moves the input common mode through the followers, and R5 is therefore read at the clocked input level.
+The input common mode of ota_ac lies within 0.02 mV of its target, the followers' level, at every corner on both views. The tail current of ota_ac is within 0.1 % of ota_dc's (140.5 to 140.6 uA) on both. A common-mode input moves the differential output by 2.5e-5 to 2.7e-5 of the input on the extracted netlist at tt, ss_cold and ff_hot (cm_to_dm, 1e-11 on the schematic), against a differential gain near 3000, so the drawn halves add no offset that a bench here can see.
+
+The binding rows of cell ota (dc_gain at every corner, supply_current at tt, tt_cold and tt_hot) and the project rows (cmfb_pm, phi1_pm, tail_headroom) are met on the extracted netlist at every corner where they apply, and on the schematic as well. input_noise, fom1 and fom2 (at six corners) are missed and stand on signoff/pending as unmet stretch rows with their extracted figures.
+
+### Moves after extraction
+
+The gain, the supply current, the tail margins, the noise, CMRR and PSRR move by under 1 %. Every figure that moved by more than 10 % is listed here with its cause.
+
+- Unity-gain frequency and fom1 (down 16 to 18 %), slew and fom2 (down 16 to 18 %), phi1 loop crossover (down 10 to 15 %). Two loads appear on the extracted netlist that the schematic does not have. Each output carries 138 fF of wiring capacitance there (the sum of its capacitors in the netlist), about 10 % of the 1.33 pF load, and each folding node 75 fF. And the extracted transistors have drain and source areas (for example 0.9 um2 for a 5 um finger), while the netlist that xschem writes for the kit devices gives none, so the schematic's transistors have no junction capacitance. The shares of the two were not separated.
+- CM crossovers (down 30 to 41 %) and the CM loop's DC gain in phi2 (down about 15 %). The phi2 bank's fraction falls from 0.29 to 0.24 because its gate end carries 56 fF of wiring, and the mirror pole falls by about a third because vcmc runs across the whole width to the 12 controlled-sink fingers. The phi2 margins stay within 1.1 deg of the schematic's and the phi1 margins rise by 3.6 to 4.0 deg. The pole and the crossovers fell alike, so the ratio of pole to crossover stays between 4.7 and 5.2.
+- Output CM error at the end of phi2. Both views are within 17 mV (0.8 to 16.8 mV extracted, 1.2 to 16.5 mV schematic), but the extracted common mode sits 9.6 to 13.2 mV lower than the schematic's at every corner. The charge that the phase nets couple into the floating gate ends of the banks is the cause (see Layout). The trim of the controlled sinks from 4.975 to 4.93 um a finger was chosen so that both views stay within about 17 mV. At the end of phi1 the views differ by at most 4 mV, which is more than 10 % only at the hot corners, where the error is 8 to 15 mV.
+- Least cascode current, steered (down 47 % at ss_cold to up 105 % at ss_hot). It is the small difference between the sinks (155 uA) and the tail (140 uA). The held operating point takes the sense gates at their clocked level, which differs between the views because of the CM shift above (at ss_cold 1.279 V extracted against 1.288 V), so the controlled sinks carry a few uA more or less. It stays above 5 uA at every corner.
+- Settling error after the kick (0.2 to 2.1 mV extracted, 0.2 to 1.3 mV on the schematic, up to 1.0 mV apart at a corner). The phi1 loop is slower on the extracted netlist.
+- Sense device margin at ss_cold (-4.8 to +3.0 mV), a change of 8 mV near zero.
 
 ## Checks against hand calculations
 
-Each kind of figure was compared once with a hand calculation, a second simulation or the sizing budget, in the table below. tests/ota_bench.test repeats the comparisons of gain, unity-gain frequency, slew, noise, PSRR and tail current at tt on every `make test`, and tries the Tian probe and the slew lines on made-up circuits.
+Each kind of figure was compared once with a hand calculation, a second simulation or the sizing budget, in the table below. The comparisons were made on the schematic of the previous version, with the controlled sinks at 4.975 um a finger (sign-off run of 2026-12-25, 129 s wall); the gain, unity-gain frequency, slew, noise and phi1 margin of that version equal the present schematic's within 0.1 dB, 0.2 MHz, 0.1 V/us, 0.1 nV/rtHz and 0.1 deg. tests/ota_bench.test repeats the comparisons of gain, unity-gain frequency, slew, noise, PSRR and tail current at tt on every `make test`, and tries the Tian probe and the slew lines on made-up circuits.
 
 | figure | bench at tt | comparison | ratio or difference |
 |---|---|---|---|
@@ -147,11 +193,15 @@ Each kind of figure was compared once with a hand calculation, a second simulati
 | Tian probe | | a two-pole loop of known gain: margin within 0.5 deg, crossover within 1 % | |
 | slew lines | | a made-up output with 20 and 40 V/us slopes, both orders | exact |
 
+On the present version the phi2 CM error reaches 16.5 mV on the schematic (ss_cold) and 16.8 mV extracted (ff_hot), 1.4 times the sizing budget, because the trim now centres the two views together (Moves after extraction).
+
 The noise estimate leaves out the excess thermal noise of short devices and the cascodes' share, so it reads low by about 1.6 where flicker noise no longer counts. At 1 MHz flicker noise adds a further 40 % at tt. The unity-gain frequency and the slew see more load than the hand figure has (junctions of the switches, the divider banks, the wiring of the sinks), about 0.3 pF a side.
 
 ## Tail at twice W
 
-The fault "tail device at twice W" needs the layout and comes with the next issue. On the schematic, the tail device (not its cascode) at twice W was run once at tt in ota_dc, on a copy of the run folder (2026-12-25): the supply reads 455.0 uA, the tail 208.7 uA, and the outputs sit at 1.26 V at the end of phi2, 356 mV above 0.9 V. The sinks have the reach (230 uA a side against 224 uA needed), but the CMFB needs a large sense-gate excursion to take the diode to its 20 uA ceiling, so the outputs do not stay near 0.9 V as R3 expected. The supply reads over 430 uA, so the planned fault will fail supply_current.
+The fault tail_twice_w (tests/faults/tail_twice_w.patch) draws the tail device at 56 fingers instead of 28, in the layout and in the schematic alike, so lvs still matches. In the sign-off run named above, supply_current reads 452.3 to 462.3 uA at tt, tt_cold and tt_hot on the extracted netlist of that copy, so the row fails and the fault is caught. R3 expected about 500 uA. Earlier, on the schematic of the previous version, the same change run once at tt in ota_dc read 455.0 uA, with the tail at 208.7 uA and the outputs at 1.26 V at the end of phi2. The sinks have the reach (230 uA a side against 224 uA needed), but the CMFB needs a large sense-gate excursion to take its diode to the 20 uA ceiling, so the outputs do not stay near 0.9 V as R3 expected.
+
+The fault cmfb_gate_open_lvs (tests/faults/cmfb_gate_open_lvs.patch) leaves the stub from the csp track to the gate of Mcsp without its via, so that CMFB sense gate is open. lvs catches it in the same run: the layout has one net more than the schematic, and port csp lacks an nfet gate.
 
 ## Attempts recorded on the way
 
@@ -163,3 +213,10 @@ The figures of the attempts below come from `signoff sim signoff/mdac.toml BENCH
 - phi1 loop: with 0.5 pF feedforward capacitors and tgate_dac at the output end the margin was 60.6 deg at tt and 49.7 deg at ss_cold. The switch's resistance near 0.9 V when cold made a pole next to the crossover. 0.75 pF with tgate_lg gives 65.7 deg or more. The stage has to carry tgate_lg's junction capacitance on each output in phi2 as well, which adds to the settling budget's load.
 - Tail headroom: the tail cascode was 43.8 mV over its saturation voltage fully steered at ss_cold. The tail's cascode gate diode went from 2/2 to 2.2/2, which left 51 and 55 mV, until the trim below took 2 mV of it. The tail cascode then went from 28 to 40 fingers and its gate diode to 2.5/2, for 54 and 54 mV.
 - Common mode: the phi2 output common mode ran from 0.1 mV above 0.9 V (ff_cold) to 17 mV below (ff_hot). The controlled sinks went from 5/0.75 to 4.975/0.75 fingers (0.5 % less current), which centres the spread at 12.6 mV worst.
+
+The layout went through the attempts below. Their figures come from `signoff sim signoff/mdac.toml ota_dc` and `signoff extract` runs on the extracted netlist while drawing, on 2026-12-25, and from copies of those run folders with some wiring capacitors deleted. Those logs were not kept either.
+
+- First draw: every net that reached more than one channel ran on spines at the layout's outer edges, and the bank dummies sat in the row of the followers. The phi2 CM error at tt read 31.9 mV against 3.3 mV on the schematic, and 51.1 mV at ff_hot. Deleting the capacitors between the bank nets and the phase nets from a copy of the extracted netlist brought tt to 9.0 mV, and deleting every wiring capacitor to 5.4 mV. Bank a's top plate and the other plate of its top unit were coupled by 18.6 fF.
+- Spines beside their own terminals, the dummies beside their switches, a supply stub between each switch's a pin and its enables, and the tap stub between a transistor's gate and source stubs: the coupling of the bank nets to the phases halved and became equal on both halves. But the phase inverters sat in the middle of two device rows, so the phase nets ran past the bias network (10.3 fF from ibias to phi1, 8.0 fF from vbnc to phi2b), and the phi1 CM error reached 82 to 87 mV at the hot corners. Deleting every capacitor to a phase net brought tt_hot from 82 to 19 mV.
+- The inverters moved into the switch row, the short devices of that row moved to its top, and bank a's dummies moved beside bank a's switches. The phase nets now stay in the switch row and its channel, and the phi2 CM error ran from 23.9 mV low (ff_hot) to 1.8 mV high (ss_cold).
+- The controlled sinks went from 4.975 to 4.955 and then 4.93 um a finger. The phi2 CM error then ran from 21.0 mV low to 3.8 mV high, and then from 16.8 mV low to 5.7 mV high, with the schematic at 5.4 mV low to 16.5 mV high.
