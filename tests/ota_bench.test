@@ -110,6 +110,26 @@ test loop-1.2 {a second pole at 30 MHz reads the closed-form margin, below 60 de
     list [expr {abs([dict get $figures pm_deg] - $margin) < 0.5}] [expr {[dict get $figures pm_deg] < 60}]
 } -result {1 1}
 
+# --- the phase branch of cmfb's crossover readout ---
+proc wrap_case {name phi2 phi1} {
+    set text "* cmfb's phase lines on given crossover phases\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n"
+    append text "let phase_phi2 = $phi2\nlet phase_phi1 = $phi1\n"
+    append text "[bench_lines cmfb {* cph can gain a whole turn} {meas ac mirror_low}]"
+    append text "let pm2 = 180 + phase_phi2\nlet pm1 = 180 + phase_phi1\necho \"pm2 = \$&pm2\"\necho \"pm1 = \$&pm1\"\n.endc\n.end\n"
+    return [run_deck $name $text]
+}
+
+test wrap-1.1 {a crossover phase a whole turn up reads as the same margin, either side} -body {
+    set a [wrap_case wrap_up 248.4 -111.6]
+    set b [wrap_case wrap_down -111.6 248.4]
+    list [format %.1f [dict get $a pm2]] [format %.1f [dict get $a pm1]] [format %.1f [dict get $b pm2]] [format %.1f [dict get $b pm1]]
+} -result {68.4 68.4 68.4 68.4}
+
+test wrap-1.2 {a phase just past -180 deg stays a negative margin, and just before it a small one} -body {
+    set a [wrap_case wrap_edge -180.5 -179.5]
+    list [format %.1f [dict get $a pm2]] [format %.1f [dict get $a pm1]]
+} -result {-0.5 0.5}
+
 # --- the slew lines of slew on a made-up differential output ---
 proc slew_case {name rise fall} {
     set text "* made-up output with known slopes\nVdd vdd 0 1.8\nBv vop 0 v = 0.9 + v(x) / 2\nEvn von 0 vcm 0 1\n"
