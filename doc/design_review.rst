@@ -136,4 +136,4 @@ A review of the changed plan found five faults, S1 to S5. S1 to S3 concern the O
      - major
      - Booster stress was printed only as VGS and VGD from the x2 bench.
      - Every booster device's largest VGS, VGD, VDS and VBS printed over the x2 and residue benches as a binding project row.
-     - Pending: the MDAC issue (row booster_stress).
+     - Pending: the MDAC issue (row booster_stress). A first booster of kit devices, in the booster study (Studies, booster), keeps every device within 1.84 to 1.89 V over the seven corners with ideal clocks, at 60 to 158 ohm.

@@ -1,6 +1,6 @@
 # Studies
 
-Two short ngspice decks back cases 1 and 4 of the second review of the plan. Neither is a signed-off block. They use ideal sources where the case does not depend on the devices, and kit devices where it does. Every figure below was printed by the command given with it, run from the project root with PDK_ROOT set. Outputs land in build/studies/DECK.CORNER/ (the filled-in deck and run.log).
+Three short ngspice decks back cases 1 and 4 of the second review of the plan and the booster of the MDAC (findings R6 and S5). None is a signed-off block. They use ideal sources where the case does not depend on the devices, and kit devices where it does. Every figure below was printed by the command given with it, run from the project root with PDK_ROOT set. Outputs land in build/studies/DECK.CORNER/ (the filled-in deck and run.log).
 
 ```
 tclsh doc/studies/run.tcl DECK CORNER
@@ -65,3 +65,27 @@ cd build/studies/dc_state.tt && for r in 1e10 1e14; do sed "s/rshunt=1e12/rshunt
 | 1e14 | 0.887 | 69.4 |
 
 The case holds. In op the sense gate sits where the refresh gate's off-state leakage and rshunt divide, not where the outputs put it, and the sink current follows from that, anywhere from nothing to 69 uA here against 95.8 uA when clocked. The boosted gate has no charge in op, so the switch is open and a loop through it is broken. Changing `.options rshunt` from inside the control block did not move the op level, so the rerun edits the deck copy.
+
+## booster: bootstrapped sampling switch
+
+This deck is the first design of the bootstrapped NMOS switch that the MDAC needs for input sampling and for C1's feedback switch (R6), held to the review's stress rule (S5). It is a study for the MDAC issue, and the stage will draw the same devices from kit devices. The switch (nfet 10/0.15) gets its gate from an 8 x 8 um MiM capacitor that is charged to VDD while the switch is open and then sits between the input and the gate. A pfet with its well on the top plate (2/0.15, gate on the boosted gate) charges the top plate, and an nfet (0.42/0.5) holds the bottom plate at ground. A pfet (1/1, well on the top plate) joins the top plate to the gate. Its gate is pulled to the bottom plate by two nfets (clock and boosted gate), and to VDD by a pfet while open. An nfet with its gate on the boosted gate joins the bottom plate to the input, and the gate is discharged through an nfet cascode (4/0.15, gate at VDD) and a 1/0.15 nfet, with a pfet that holds the node between them at VDD while closed. The clocks are ideal, 10 MHz, closed from 2 to 47 ns of each period.
+
+Copy a has 1 mV across the switch at an input level from 0.4 to 1.4 V and reads the on-resistance in the middle of the second closing. Copy b drives 1.06 pF of MiM (C1 and C2 of one side) from an input that steps between 0.45 and 1.35 V while the switch is open, as the residue bench's full-scale cycles do. For each booster device it takes the largest of |VGS|, |VGD|, |VDS| and |VBS|, with the terminals as drawn, over the second and third closings and the phases around them, and prints the largest over the devices as booster_stress_v. The first closing starts from op and is left out. Copy c is the switch alone with its gate held by a source at the input plus the measured boost, as a second simulation of the on-resistance.
+
+| corner | largest on-resistance, at 1.4 V (ohm) | at 0.4 V (ohm) | boost (V) | booster_stress_v (V) | device |
+|---|---|---|---|---|---|
+| tt | 105 | 86 | 1.51 | 1.85 | xf |
+| tt_cold | 82 | 69 | 1.53 | 1.89 | cas |
+| tt_hot | 140 | 104 | 1.43 | 1.84 | xs |
+| ss_cold | 103 | 86 | 1.53 | 1.87 | cas |
+| ss_hot | 158 | 121 | 1.47 | 1.85 | xf |
+| ff_cold | 60 | 53 | 1.52 | 1.85 | xf |
+| ff_hot | 141 | 103 | 1.37 | 1.84 | xs |
+
+The table was printed by `tclsh doc/studies/run.tcl booster CORNER` for each corner. The on-resistance is far under the 1.2 kohm of the feedback switch, and the stress stays under 1.95 V at every corner with 60 mV or more to spare. The boost is the voltage from input to gate at the end of the second closing with the input at 1.35 V.
+
+The boost capacitor sets the stress. With the gate discharged through a cascode whose gate is at VDD, the cascode's drain-source voltage reaches the input plus the boost minus VDD plus its threshold, so a full 1.8 V boost overstresses it at the top of the input range. The deck went from a 15 x 15 um capacitor (cascode at 2.18 V at tt, and the main switch at 2.05 V across gate and drain when it closed onto the old load level) through 20 x 20, 14 x 14, 12 x 12 and 10 x 10 um (cascode at 2.06, 2.01, 1.97 and 1.92 V at tt) to 8 x 8 um. On the way, a slow top-plate pfet (1/1) made the main switch close gently enough for the load to follow, a weak bottom-plate nfet (0.42/0.5) let the gate fall before the bottom plate at opening, and the hold pfet kept the cascode's source at VDD while closed. Those runs were made at tt with the same command while designing and their logs were not kept.
+
+Two checks tie the figures to something independent. The switch alone with its gate held 1.51 V above 1.4 V reads 106.9 ohm at tt against 105.1 ohm in the booster (copy c, 2 % apart). And the bottom-plate nfet reads 1.800 V at every corner, which is VDD from its gate to its drain while the switch is closed, as it must.
+
+The study leaves out the phase generation of the stage (the clocks are ideal and complementary, with no non-overlap), the C1 feedback switch's own range and load, the junction areas of the devices (none given), the kit's MiM corners (the runner's ss and ff sections carry nominal passives) and mismatch. The stage's x2 and residue benches must print booster_stress over every booster device in the stage itself.
