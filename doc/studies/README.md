@@ -1,6 +1,6 @@
 # Studies
 
-Three short ngspice decks back cases 1 and 4 of the second review of the plan and the booster of the MDAC (findings R6 and S5). None is a signed-off block. They use ideal sources where the case does not depend on the devices, and kit devices where it does. Every figure below was printed by the command given with it, run from the project root with PDK_ROOT set. Outputs land in build/studies/DECK.CORNER/ (the filled-in deck and run.log).
+Four short ngspice decks back cases 1 and 4 of the second review of the plan, the booster of the MDAC (findings R6 and S5) and its summing-node short (finding S4). None is a signed-off block. They use ideal sources where the case does not depend on the devices, and kit devices where it does. Every figure below was printed by the command given with it, run from the project root with PDK_ROOT set. Outputs land in build/studies/DECK.CORNER/ (the filled-in deck and run.log).
 
 ```
 tclsh doc/studies/run.tcl DECK CORNER
@@ -89,3 +89,21 @@ The boost capacitor sets the stress. With the gate discharged through a cascode 
 Two checks tie the figures to something independent. The switch alone with its gate held 1.51 V above 1.4 V reads 106.9 ohm at tt against 105.1 ohm in the booster (copy c, 2 % apart). And the bottom-plate nfet reads 1.800 V at every corner, which is VDD from its gate to its drain while the switch is closed, as it must.
 
 The study leaves out the phase generation of the stage (the clocks are ideal and complementary, with no non-overlap), the C1 feedback switch's own range and load, the junction areas of the devices (none given), the kit's MiM corners (the runner's ss and ff sections carry nominal passives) and mismatch. The stage's x2 and residue benches must print booster_stress over every booster device in the stage itself.
+
+## oneshot: summing-node short from the rising edge of phi1
+
+This deck is the first design of the summing-node short of case 1, made from kit devices so that it closes once at the rising edge of phi1, opens before phi1e rises and never closes at the end of phi1 (finding S4). A latch of two NOR gates is armed by phi2 and disarmed by a delayed copy of phi1. The short's enable is phi1 AND armed, so it closes when phi1 rises and opens when the delayed copy disarms the latch. At the end of phi1 the latch is already disarmed, and it stays so until the next phi2. The delay is one slow inverter (nfet 0.42/1, pfet 0.84/1) into a 7.5 x 7.5 um MiM capacitor, then a small inverter. The short itself is a transmission gate (nfet 10/0.15, pfet 20/0.15) between two summing nodes of 0.53 pF each, started 0.6 V apart. The phases are ideal 10 MHz sources with phi1e 5 ns after phi1. In the third period phi1 falls for 3 ns and rises again without a phi2 between, which must not close the short.
+
+| corner | short closed (ns) | delayed copy of phi1 (ns) | opens before phi1e (ns) | least enable when due (V) | most enable otherwise (mV) | summing nodes apart at phi1e (mV) |
+|---|---|---|---|---|---|---|
+| tt | 2.52 | 2.37 | 2.36 | 1.84 | 0.4 | 0.001 |
+| tt_cold | 2.11 | 1.97 | 2.77 | 1.84 | 0.3 | 0.003 |
+| tt_hot | 3.08 | 2.89 | 1.80 | 1.83 | 0.6 | 0.000 |
+| ss_cold | 2.53 | 2.35 | 2.34 | 1.84 | 0.3 | 0.003 |
+| ss_hot | 3.70 | 3.49 | 1.16 | 1.84 | 0.5 | 0.000 |
+| ff_cold | 1.80 | 1.68 | 3.09 | 1.84 | 0.3 | 0.007 |
+| ff_hot | 2.63 | 2.47 | 2.25 | 1.83 | 0.8 | 0.001 |
+
+The table was printed by `tclsh doc/studies/run.tcl oneshot CORNER` for each corner. The enable reaches VDD at each of the three rises of phi1 that follow a phi2 and stays under 1 mV at every end of phi1 and at the second rise of the third period. The short is closed for the delay of the disarming copy plus 0.1 to 0.2 ns of latch and gate delay, and opens at least 1.16 ns before phi1e (ss_hot). A first version with two slow stages and 6 x 6 um capacitors was closed for 7.0 ns at tt, past phi1e, and one slow stage with 6 x 6 um gave 1.3 to 2.6 ns. The 7.5 x 7.5 um capacitor was chosen to keep the shortest closing (ff_cold) near 1.8 ns while the kick of the boosted sampling switches, whose gates rise over about a nanosecond, is still arriving.
+
+The study leaves out the kick itself (the nodes start apart and nothing drives them), the charge that the short injects into unequal nodes, the phase generation of the stage, the MiM corners and mismatch. Whether 1.8 ns covers the whole kick belongs to the residue bench of the stage, with the boosted switches in place.
