@@ -104,6 +104,6 @@ This deck is the first design of the summing-node short of case 1, made from kit
 | ff_cold | 1.80 | 1.68 | 3.09 | 1.84 | 0.3 | 0.007 |
 | ff_hot | 2.63 | 2.47 | 2.25 | 1.83 | 0.8 | 0.001 |
 
-The table was printed by `tclsh doc/studies/run.tcl oneshot CORNER` for each corner. The enable reaches VDD at each of the three rises of phi1 that follow a phi2 and stays under 1 mV at every end of phi1 and at the second rise of the third period. The short is closed for the delay of the disarming copy plus 0.1 to 0.2 ns of latch and gate delay, and opens at least 1.16 ns before phi1e (ss_hot). A first version with two slow stages and 6 x 6 um capacitors was closed for 7.0 ns at tt, past phi1e, and one slow stage with 6 x 6 um gave 1.3 to 2.6 ns. The 7.5 x 7.5 um capacitor was chosen to keep the shortest closing (ff_cold) near 1.8 ns while the kick of the boosted sampling switches, whose gates rise over about a nanosecond, is still arriving.
+The table was printed by `tclsh doc/studies/run.tcl oneshot CORNER` for each corner. The enable reaches VDD at each of the three rises of phi1 that follow a phi2 and stays under 1 mV at every end of phi1 and at the second rise of the third period. The short is closed for the delay of the disarming copy plus 0.1 to 0.2 ns of latch and gate delay, and opens at least 1.16 ns before phi1e (ss_hot). A first version with two slow stages and 6 x 6 um capacitors was closed for 7.0 ns at tt, past phi1e, and one slow stage with 6 x 6 um gave 1.3 to 2.6 ns. The 7.5 x 7.5 um capacitor was chosen to lengthen the shortest closing (ff_cold) to 1.8 ns, because the boosted sampling switches close through a slow pfet (booster study) and their kick may still be arriving; the rise time of their gates was not measured.
 
 The study leaves out the kick itself (the nodes start apart and nothing drives them), the charge that the short injects into unequal nodes, the phase generation of the stage, the MiM corners and mismatch. Whether 1.8 ns covers the whole kick belongs to the residue bench of the stage, with the boosted switches in place.
