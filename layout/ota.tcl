@@ -1,9 +1,5 @@
-# OTA layout. Devices come from the cell table of schematic/ota.tcl; rows of the
-# left half are listed here, and the right half is their mirror image about x = 0
-# (every p-side name has an n-side twin). Each row has a routing channel above it:
-# terminals rise on met3 stubs to one met4 track per net, and nets that reach more
-# than one channel join on met3 spines at the sides (p nets and shared nets on the
-# left, their mirror images on the right).
+# OTA layout from the cell table of schematic/ota.tcl. The rows list the left half;
+# the right half is its mirror image about x = 0.
 
 namespace eval ota {
     variable root [file dirname [file dirname [file normalize [info script]]]]
