@@ -74,7 +74,7 @@ The picture is rendered from the built GDS with `$PYTHON_EXE doc/render.py build
 
 Signoff extracts the cell with wiring capacitance and coupling but without wire resistance (`parasitics = "c"` in signoff/mdac.toml). With resistance the netlist held about 19,500 elements, and a single slew run at tt had not finished after 10 minutes, so it was stopped. Without it the netlist holds 625 transistor fingers, the 39 MiM capacitors, the resistor and 458 wiring capacitors. Wire resistance was simulated once, at tt, with ota_ac and cmfb on a netlist extracted with resistance (`signoff sim` on a scratch copy of signoff/mdac.toml with parasitics = "rc", 205 s and 811 s of processor time). ota_ac read 68.97 dB of gain, 77.3 MHz and 74.4 deg, 372.8 uA of supply and 142.7 uA of tail, against 69.6 dB, 75.5 MHz, 78.2 deg, 381.7 uA and 140.6 uA without it, and a common-mode input moved the differential output by 4.6e-3 of the input instead of 2.7e-5. cmfb read 70.0 deg of CM margin against 71.7 deg. The drops in the wiring shift the mirror ratios by a few percent. One attempt drew VDD and VSS on 1.6 um tracks and spines: with resistance at tt the supply then read 375.7 uA and the CM-to-differential response 6.5e-3, so the supply wiring is only part of it, and the met2 straps of the long device rows (0.32 um over up to 80 um) are the likely rest. The wider supplies also moved the phase-net couplings of bank a out of balance (0.3 fF between phi1 and phi1b), so that attempt was not kept. Wire resistance stays a miss.
 
-The clock nets were the hard part of the layout. The bank gate ends float while a bank senses, so any difference between their coupling to a phase and to its complement is charge that stays on them, and an output error of that charge over the top capacitor (32 fF in bank a, 128 fF in bank b). 0.1 fF of difference in bank a is 5.6 mV at the output. The attempts recorded at the end of this note show how the routing came to its present form.
+The clock nets were the hard part of the layout. The bank gate ends float while a bank senses, so any difference between their coupling to a phase and to its complement is charge that stays on them, and it appears at the output as that charge over the top capacitor (32 fF in bank a, 128 fF in bank b). 0.1 fF of difference in bank a is 5.6 mV at the output. The attempts recorded at the end of this note show how the routing came to its present form.
 
 ## Benches
 
