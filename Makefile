@@ -32,16 +32,18 @@ all: gds netlists centroids signoff
 
 gds: $(GDS) $(BLOCK_GDS)
 
-# blocks drawn from the primitives, with the cell table of their schematic
-$(BLOCK_GDS): build/gds/%.gds: layout/%.tcl schematic/%.tcl $(LAYOUT_SOURCES) $(GDS)
+define draw_cell
 	@mkdir -p build/logs build/gds build/mag
 	CELL=$* $(MAGIC) layout/build.tcl > build/logs/$*.magic.log 2>&1 || { cat build/logs/$*.magic.log; exit 1; }
 	@grep '^build:' build/logs/$*.magic.log
+endef
 
 $(GDS): build/gds/%.gds: $(LAYOUT_SOURCES)
-	@mkdir -p build/logs build/gds build/mag
-	CELL=$* $(MAGIC) layout/build.tcl > build/logs/$*.magic.log 2>&1 || { cat build/logs/$*.magic.log; exit 1; }
-	@grep '^build:' build/logs/$*.magic.log
+	$(draw_cell)
+
+# blocks drawn from the primitives, with the cell table of their schematic
+$(BLOCK_GDS): build/gds/%.gds: layout/%.tcl schematic/%.tcl $(LAYOUT_SOURCES) $(GDS)
+	$(draw_cell)
 
 netlists: $(NETLISTS) $(SCHEMATIC_NETLISTS)
 

@@ -35,7 +35,7 @@ Switches that carry the signal are held to a resistance limit over the voltage t
 
 ## OTA
 
-The OTA is a folded cascode with a PMOS input pair (diffpair_ota, 16 fingers of 5/0.5 a side, n-well tied to its common source) on a 140 uA cascoded tail. The pair sits near 0.2 V because a PMOS pair with its gates at 0.9 V would need its source above the supply when cold. The folding sinks carry 155 uA a side, 80 uA fixed and 75 uA under CMFB control with twice that range. The output branches carry 85 uA, 0.61 of the tail, so a fully steered pair still leaves every cascode conducting. Every bias level is made inside the cell from the 10 uA at ibias. The supply current is 386 uA at tt on the extracted layout against the 400 uA limit. The OTA description gives the schematic, the layout, its pins and devices and what the benches measure on both.
+The OTA is a folded cascode with a PMOS input pair (diffpair_ota, 16 fingers of 5/0.5 a side, n-well tied to its common source) on a 140 uA cascoded tail. The pair sits near 0.2 V because a PMOS pair with its gates at 0.9 V would need its source above the supply when cold. The folding sinks carry 155 uA a side, 80 uA fixed and 75 uA under CMFB control with twice that range. The output branches carry 85 uA, 0.61 of the tail, so a fully steered pair still leaves every cascode conducting. Every bias level is made inside the cell from the 10 uA at ibias. The supply current is 386 uA at tt on the extracted layout against the 400 uA limit (the sign-off run that the OTA description names). The OTA description gives the schematic, the layout, its pins and devices and what the benches measure on both.
 
 ## CMFB
 
