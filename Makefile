@@ -21,11 +21,11 @@ BLOCKS := ota
 BLOCK_GDS := $(BLOCKS:%=build/gds/%.gds)
 LAYOUT_SOURCES := layout/build.tcl $(wildcard layout/primitives/*.tcl)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-SCHEMATIC_NETLISTS := build/netlist/ota.spice
+SCHEMATIC_NETLISTS := build/netlist/ota.spice build/netlist/mdac.spice
 
-XSCHEM_FILES := ota.sch ota.sym diffpair_ota.sym tgate_sm.sym
+XSCHEM_FILES := ota.sch ota.sym diffpair_ota.sym tgate_sm.sym mdac.sch mdac.sym caparray_stage.sym tgate_dac.sym tgate_lg.sym
 
-.PHONY: all gds netlists schematics ota-views rings ringnets centroids sizing test check signoff signoff-primitives signoff-mdac clean
+.PHONY: all gds netlists schematics ota-views mdac-views rings ringnets centroids sizing test check signoff signoff-primitives signoff-mdac clean
 .DELETE_ON_ERROR:
 
 all: gds netlists centroids signoff
@@ -75,6 +75,17 @@ ota-views: schematic/ota.sch build/gds/ota.gds
 	test -s doc/img/ota_schematic.svg
 	$(PYTHON) doc/render.py build/gds/ota.gds doc/img/ota_layout.png
 	cp build/signoff/mdac/spec/ota_ac/tt/bode.svg doc/img/ota_bode.svg
+
+# pictures for the MDAC description: the schematic, and the phases, an x2 cycle and the residue
+# sequence of the last sign-off run at tt
+mdac-views: schematic/mdac.sch
+	@mkdir -p doc/img $(HOME)/.xschem
+	-XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/schematic xschem -n -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory' --svg --plotfile $(CURDIR)/doc/img/mdac_schematic.svg $< > build/mdac_views.log 2>&1
+	test -s doc/img/mdac_schematic.svg
+	cp build/signoff/mdac/spec/x2/tt/timing.svg doc/img/mdac_timing.svg
+	cp build/signoff/mdac/spec/x2/tt/x2_cycle.svg doc/img/mdac_x2_cycle.svg
+	cp build/signoff/mdac/spec/residue/tt/residue.svg doc/img/mdac_residue.svg
 
 # own guard-ring check on every primitive
 # MiM arrays hold no transistor and no ring, so the check has nothing to judge there

@@ -133,21 +133,35 @@ proc draw::write {file text} {
     close $handle
 }
 
+proc draw::port_names {ports} {
+    set names {}
+    foreach {port dir} $ports {lappend names $port}
+    return $names
+}
+
 if {[info script] eq $argv0} {
     set here [file dirname [info script]]
     set root [file dirname $here]
     set out [lindex $argv 0]
     if {$out eq ""} {set out $here}
-    source [file join $here ota.tcl]
 
-    set own_ports {}
-    foreach cell $ota::primitives {
-        set ports [draw::subckt_ports [file join $root netlist $cell.spice] $cell]
-        dict set own_ports $cell $ports
-        draw::write [file join $out $cell.sym] [draw::symbol $ports ".include netlist/$cell.spice"]
+    # a cell of a later table may place an earlier one through its symbol
+    set cells {ota mdac}
+    foreach cell $cells {
+        source [file join $here $cell.tcl]
     }
-    set names {}
-    foreach {port dir} $ota::ports {lappend names $port}
-    draw::write [file join $out ota.sym] [draw::symbol $names]
-    draw::write [file join $out ota.sch] [draw::schematic $ota::ports $ota::devices $own_ports]
+    foreach cell $cells {
+        set own_ports {}
+        foreach part [set ${cell}::primitives] {
+            if {$part in $cells} {
+                dict set own_ports $part [draw::port_names [set ${part}::ports]]
+                continue
+            }
+            set ports [draw::subckt_ports [file join $root netlist $part.spice] $part]
+            dict set own_ports $part $ports
+            draw::write [file join $out $part.sym] [draw::symbol $ports ".include netlist/$part.spice"]
+        }
+        draw::write [file join $out $cell.sym] [draw::symbol [draw::port_names [set ${cell}::ports]]]
+        draw::write [file join $out $cell.sch] [draw::schematic [set ${cell}::ports] [set ${cell}::devices] $own_ports]
+    }
 }

@@ -83,7 +83,7 @@ namespace eval ota {
     nfet Mcsn cms csn ctn 4 2 1
     nfet Mcrn vcmc vr ctn 4 2 1
     nfet Mctn ctn ibias VSS 10 2 2
-    pfet Mcms cms cms VDD 40 0.5 8
+    pfet Mcms cms cms VDD 40 0.35 8
     pfet Mcmsrc cmsrcm vbpl VDD 80 2 16
     pfet Mcmsrcc vcmc vbpc cmsrcm 20 0.5 4
     nfet Mcmd cmdm vcmc VSS 4 0.75 1

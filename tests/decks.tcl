@@ -1,0 +1,81 @@
+# Helpers of the bench suites: files, the kit header, and ngspice runs that return
+# the "name = number" lines of a deck as a dict.
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# kit at tt, the netlists that the cells place, and the schematic netlists of the cells
+# with their own .include lines dropped, so that a deck runs from any folder
+proc kit_header {includes cells} {
+    set text ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt\n"
+    append text ".param vdd=1.8\n.option rshunt=1e12\n.temp 27\n"
+    foreach file $includes {
+        append text ".include $file\n"
+    }
+    foreach netlist $cells {
+        set text_cell [read_file $netlist]
+        regsub -all -line {^\.include .*$} $text_cell {} text_cell
+        append text $text_cell\n
+    }
+    return $text
+}
+
+proc deck_figures {output} {
+    set figures {}
+    # echo lines, and meas lines with their "at=" or "from=" tail
+    foreach {line key value} [regexp -all -inline -line {^(\w+)\s+=\s+(\S+)(?:\s+\w+=.*)?$} $output] {
+        if {[string is double -strict $value]} {dict set figures $key $value}
+    }
+    return $figures
+}
+
+proc deck_failed {output} {
+    return [regexp -line {^(Error|.*failed!|.*not available)} $output]
+}
+
+# runs a deck in work and returns its figures; any ngspice error stops
+proc run_deck {work name text} {
+    set path [file join $work $name.sp]
+    write_file $path $text
+    if {[catch {exec sh -c "cd '$work' && ngspice -b '$path'" 2>@1} output]} {error "ngspice failed on $name:\n$output"}
+    if {[regexp -line {^(Error|.*failed!|.*not available).*$} $output line]} {error "ngspice reported '$line' on $name"}
+    write_file [file join $work $name.log] $output
+    return [deck_figures $output]
+}
+
+# runs several decks at once (name text ...) and returns name -> figures; the log of each
+# run is kept beside its deck
+proc run_decks {work decks} {
+    set commands {}
+    foreach {name text} $decks {
+        write_file [file join $work $name.sp] $text
+        lappend commands "ngspice -b '$name.sp' > '$name.log' 2>&1 &"
+    }
+    catch {exec sh -c "cd '$work' || exit 1; [join $commands { }] wait"}
+    set results {}
+    foreach {name text} $decks {
+        set output [read_file [file join $work $name.log]]
+        if {[regexp -line {^(Error|.*failed!|.*not available).*$} $output line]} {error "ngspice reported '$line' on $name"}
+        dict set results $name [deck_figures $output]
+    }
+    return $results
+}
+
+# the lines of a deck file between two lines that start with the given text
+proc bench_lines {file from to} {
+    set text [read_file $file]
+    set start [string first $from $text]
+    set end [string first $to $text $start]
+    if {$start < 0 || $end < 0} {error "the lines of $file between '$from' and '$to' are gone"}
+    return [string range $text $start [expr {$end - 1}]]
+}

@@ -2,7 +2,7 @@
 
 khatile is a library of SKY130 analog layout primitives drawn in Magic Tcl, and, built from them, the x2 residue stage (MDAC) of a 1.5-bit pipelined ADC with its sub-ADC comparators. The same converter front end is placed on several chips, so every cell is held to a written specification over seven corners, is clean in DRC and LVS, and is measured again on its extracted netlist.
 
-The primitives are built, each at three sizes: the guard ring (p+ substrate ring and n+ n-well ring), the common-centroid differential pair, the cascode current mirror, the MiM unit capacitor array and the transmission gate. The OTA has a sizing from sizing/sizing.tcl, an xschem schematic, and a layout drawn from the primitives by layout/ota.tcl, clean in DRC and LVS and measured by its benches on the extracted netlist at every corner (the OTA description). The MDAC and the comparator are not drawn yet. signoff/pending lists every row, cell and fault still open, with its reason.
+The primitives are built, each at three sizes: the guard ring (p+ substrate ring and n+ n-well ring), the common-centroid differential pair, the cascode current mirror, the MiM unit capacitor array and the transmission gate. The OTA has a sizing from sizing/sizing.tcl, an xschem schematic, and a layout drawn from the primitives by layout/ota.tcl, clean in DRC and LVS and measured by its benches on the extracted netlist at every corner (the OTA description). The MDAC has a schematic typed out of its cell table, schematic/mdac.tcl, with bootstrapped input and feedback switches, offset storage, the summing-node one-shot and the code gating, and its x2, step and residue benches meet the binding rows on it at every corner (the MDAC description). Its layout and the comparator are not drawn yet. signoff/pending lists every row, cell and fault still open, with its reason.
 
 ## On a fresh machine
 
@@ -38,7 +38,7 @@ Every package named here is served on this machine, so no nearest substitute is 
 | layout/ota.tcl | the OTA layout, drawn from the cell table of schematic/ota.tcl with the primitives as subcells |
 | layout/build.tcl | draws one cell (CELL=name) into build/gds and build/mag |
 | netlist/ | primitives.tcl and the netlists it typed out |
-| schematic/ | the OTA's cell table (ota.tcl), draw.tcl that types xschem schematics and symbols out of it, and the files it wrote |
+| schematic/ | the cell tables of the OTA and the MDAC (ota.tcl, mdac.tcl), draw.tcl that types xschem schematics and symbols out of them, and the files it wrote |
 | benches/ | ngspice benches run by signoff |
 | sizing/ | OTA sizing script (`make sizing`) and the sizes it writes |
 | checks/ | own layout checks (guard rings, bare-ring connectivity, common centroid and dummies) |

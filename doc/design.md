@@ -31,7 +31,7 @@ In phi2, C1 flips around the OTA and C2 goes to the DAC level: refp and refn for
 
 For example, Vin = +0.6 V gives dp and a residue of +0.2 V, so the outputs settle at 1.0 and 0.8 V.
 
-Switches that carry the signal are held to a resistance limit over the voltage they pass at every corner: 1.2 kohm for the C1 switch inside the loop and 2.5 kohm for the sampling, DAC and follower switches. A plain transmission gate has a dead zone near 1.0 V at ss -40 C, so the input and feedback switches are expected to be bootstrapped NMOS devices.
+Switches that carry the signal are held to a resistance limit over the voltage they pass at every corner: 1.2 kohm for the C1 switch inside the loop and 2.5 kohm for the sampling, DAC and follower switches. A plain transmission gate has a dead zone near 1.0 V at ss -40 C, so the input and C1 switches are bootstrapped NMOS devices (the MDAC description).
 
 ## OTA
 
@@ -51,11 +51,11 @@ Each primitive is a Tcl generator that draws its own devices with Magic paint co
 
 ## What exists
 
-The five primitives are built, each at three sizes, with their netlists, benches, the own guard-ring check and the own centroid and dummy check of the pairs and MiM arrays: guardring, diffpair, mirror, caparray and tgate. The primitives description gives their parameters, sizes and measured figures. The OTA has a first sizing from sizing/sizing.tcl (the sizing description) and a schematic, measured at all seven corners by six benches (the OTA description). Its layout, the stage with its loop-gain copy mdac_lb, and the comparator are not built yet, and their rows are listed as pending in the sign-off.
+The five primitives are built, each at three sizes, with their netlists, benches, the own guard-ring check and the own centroid and dummy check of the pairs and MiM arrays: guardring, diffpair, mirror, caparray and tgate. The primitives description gives their parameters, sizes and measured figures. The OTA has a first sizing from sizing/sizing.tcl (the sizing description), a schematic and a layout, measured at all seven corners by six benches on its extracted netlist (the OTA description). The stage has a schematic, measured at all seven corners by its x2, step and residue benches (the MDAC description). The stage's layout, its loop-gain copy mdac_lb and the comparator are not built yet, and their rows are listed as pending in the sign-off.
 
-## Rules for the parts not built yet
+## Rules from the second review
 
-A second review of the plan found four cases that the planned benches would pass while the stage fails. The rules below close them, and each one ends in a check that the named bench must carry. The studies behind cases 1 and 4 are written up in the study notes (Studies).
+A second review of the plan found four cases that the planned benches would pass while the stage fails. The rules below close them, and each one ends in a check that the named bench must carry. The studies behind cases 1 and 4 are written up in the study notes (Studies). The stage's residue bench holds cases 1 and 3, and its three benches hold case 2 (the MDAC description); case 4 is held by the OTA's benches, and its boosted gates come with mdac_lb.
 
 1. **phi1 kick.** At phi1 rise the two summing nodes are shorted together before the offset-storage followers connect. Their kicks are equal and opposite, so they cancel in the short. The short is held for a few ns (4 ns in the study) and phi1e rises only after it opens. The followers' remaining settling must then fit within phi1, with the follower current chosen against that budget rather than against slewing. The MDAC's residue bench must include a cycle at Vin = -0.9 V with dn followed directly by a cycle with vinp = 1.35 V (Vin = +0.9 V, dp), and its residue error must meet the residue_error row on the second cycle at every corner.
 
