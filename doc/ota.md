@@ -50,7 +50,7 @@ The schematic is typed out of the cell table schematic/ota.tcl by schematic/draw
 | cascode gate diodes | nfet 1.25/4, pfet 2/2, pfet 2.5/2 | | 5 uA each |
 | CMFB sense pairs | nfet | 4/2 each | 5 uA a device |
 | CMFB tails | nfet | 2 x 5/2 each | 10 uA each |
-| CMFB sense load | pfet | 8 x 5/0.5 | 10 uA |
+| CMFB sense load | pfet | 8 x 5/0.35 | 10 uA |
 | CMFB fixed feed | pfet | 16 x 5/2 with 4 x 5/0.5 cascode | 20 uA |
 | controlled-sink diode | nfet | 4/0.75 with 7.65/1 cascode | 10 uA |
 | vr generator | pfet 4 x 5/2, nfet 4/2, res_xhigh_po_0p35 L = 10.5, MiM 32 x 32 | | 5 uA |
@@ -96,68 +96,68 @@ The Bode plot of the differential gain at tt (magnitude in dB, phase in degrees,
 
 ## Figures by corner
 
-The extracted figures are from `signoff run signoff/mdac.toml` on 2026-12-25 at commit 829ab52 (SIGNOFF OPEN, 200 s wall with 8 jobs, every failing item on signoff/pending), read from the run logs under build/signoff/mdac/spec. The schematic figures are from `signoff sim signoff/mdac.toml BENCH --schematic` for each of the six benches on the same commit and day. Both views have the controlled sinks at 4.93 um a finger and the shortened transients described above.
+The extracted figures are from `signoff run signoff/mdac.toml` on 2026-12-25 at commit 2e44afa (SIGNOFF OPEN, 9 min 18 s wall with 8 jobs while other runs shared the machine, every failing item on signoff/pending), read from the run logs under build/signoff/mdac/spec. The schematic figures are from `signoff sim signoff/mdac.toml BENCH --schematic` for each of the six benches on the same day, with the OTA as at that commit. Both views have the controlled sinks at 4.93 um a finger, the CMFB sense load at L = 0.35 um and the shortened transients described above. The previous version of this table (commit 829ab52) had the sense load at L = 0.5 um; against it, the sense device margin at 1.4 V rose by 37 to 67 mV, the phi1 CM error moved by up to 6.3 mV and the phi2 CM error by up to 1.7 mV either way, the summing node's distance from its final level after the kick by up to 0.2 mV, the steered tail margin at ss_cold rose by 2.5 mV, PSRR rose by up to 2.8 dB (ss_cold), and every other figure moved by under 2 %.
 
 | figure | view | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|---|---|---|
-| supply current (uA) | schematic | 383.6 | 383.6 | 383.5 | 383.5 | 383.3 | 383.7 | 384.0 | 400 at tt, tt_cold, tt_hot (supply_current) |
+| supply current (uA) | schematic | 383.6 | 383.6 | 383.5 | 383.4 | 383.3 | 383.7 | 384.0 | 400 at tt, tt_cold, tt_hot (supply_current) |
 |  | extracted | 386.3 | 386.3 | 386.3 | 386.2 | 386.1 | 386.4 | 386.7 |  |
 | gain at 1 Hz (dB) | schematic | 69.6 | 69.6 | 68.7 | 70.3 | 69.3 | 68.9 | 68.1 | 55 (dc_gain) |
 |  | extracted | 69.6 | 69.6 | 68.7 | 70.3 | 69.3 | 68.9 | 68.1 |  |
-| unity-gain frequency (MHz) | schematic | 90.7 | 108.5 | 75.5 | 98.7 | 67.5 | 121.2 | 84.8 |  |
-|  | extracted | 75.5 | 90.5 | 62.4 | 84.4 | 56.4 | 99.5 | 69.4 |  |
-| phase margin, amplify-phase load (deg) | schematic | 78.5 | 77.9 | 79.0 | 80.0 | 80.3 | 75.7 | 77.5 |  |
-|  | extracted | 78.2 | 78.0 | 78.4 | 79.7 | 79.6 | 75.8 | 77.1 |  |
-| CMRR at 1 kHz (dB) | schematic | 125.4 | 123.3 | 126.5 | 123.2 | 126.7 | 123.3 | 126.3 | 60, stretch |
-|  | extracted | 125.4 | 123.3 | 126.5 | 123.2 | 126.7 | 123.3 | 126.3 |  |
-| PSRR at 1 kHz (dB) | schematic | 103.6 | 101.4 | 104.0 | 97.4 | 103.3 | 103.0 | 104.3 | 60, stretch |
-|  | extracted | 103.6 | 101.4 | 104.0 | 97.4 | 103.3 | 103.0 | 104.3 |  |
-| fom1 (MHz pF/mA) | schematic | 238 | 284 | 198 | 259 | 177 | 317 | 222 | 447.11, stretch |
-|  | extracted | 198 | 237 | 164 | 221 | 148 | 260 | 182 |  |
+| unity-gain frequency (MHz) | schematic | 90.7 | 108.4 | 75.5 | 98.6 | 67.5 | 121.2 | 84.8 |  |
+|  | extracted | 75.4 | 90.5 | 62.4 | 84.3 | 56.4 | 99.5 | 69.3 |  |
+| phase margin, amplify-phase load (deg) | schematic | 78.5 | 77.9 | 79.0 | 79.9 | 80.3 | 75.7 | 77.5 |  |
+|  | extracted | 78.1 | 78.0 | 78.4 | 79.7 | 79.6 | 75.8 | 77.1 |  |
+| CMRR at 1 kHz (dB) | schematic | 125.5 | 123.4 | 126.6 | 123.3 | 126.7 | 123.4 | 126.3 | 60, stretch |
+|  | extracted | 125.5 | 123.4 | 126.5 | 123.3 | 126.7 | 123.4 | 126.3 |  |
+| PSRR at 1 kHz (dB) | schematic | 104.4 | 102.8 | 104.6 | 100.2 | 104.0 | 103.8 | 104.7 | 60, stretch |
+|  | extracted | 104.4 | 102.8 | 104.5 | 100.2 | 104.0 | 103.8 | 104.7 |  |
+| fom1 (MHz pF/mA) | schematic | 238 | 284 | 198 | 258 | 177 | 317 | 222 | 447.11, stretch |
+|  | extracted | 198 | 237 | 163 | 221 | 148 | 260 | 182 |  |
 | input noise at 1 MHz (nV/rtHz) | schematic | 22.2 | 19.1 | 26.2 | 19.3 | 26.3 | 19.0 | 26.0 | 10, stretch |
 |  | extracted | 22.2 | 19.1 | 26.2 | 19.3 | 26.3 | 19.0 | 26.0 |  |
 | falling slew, 20 to 80 % (V/us) | schematic | 69.8 | 74.1 | 64.1 | 66.6 | 57.9 | 82.8 | 71.3 |  |
-|  | extracted | 57.6 | 61.3 | 52.9 | 55.6 | 48.3 | 67.8 | 58.2 |  |
+|  | extracted | 57.7 | 61.3 | 52.9 | 55.6 | 48.3 | 67.8 | 58.2 |  |
 | fom2 (V/us pF/mA) | schematic | 183 | 194 | 168 | 174 | 152 | 217 | 187 | 164.44, stretch |
-|  | extracted | 151 | 161 | 139 | 146 | 126 | 178 | 152 |  |
-| CM loop margin, phi2 (deg) | schematic | 71.3 | 68.3 | 73.2 | 67.9 | 74.9 | 67.0 | 71.2 | 60 (cmfb_pm) |
-|  | extracted | 71.7 | 68.9 | 73.5 | 67.8 | 74.8 | 68.1 | 71.9 |  |
-| CM loop margin, phi1 (deg) | schematic | 69.7 | 65.7 | 70.4 | 61.8 | 70.3 | 66.2 | 70.0 | 60 (cmfb_pm) |
-|  | extracted | 73.3 | 69.7 | 74.2 | 65.8 | 74.2 | 70.2 | 73.7 |  |
-| CM crossover, phi2 (MHz) | schematic | 13.5 | 15.7 | 11.1 | 14.2 | 10.1 | 17.2 | 12.1 |  |
-|  | extracted | 9.4 | 11.1 | 7.7 | 10.1 | 7.1 | 11.9 | 8.3 |  |
-| CM crossover, phi1 (MHz) | schematic | 10.4 | 12.1 | 8.5 | 11.8 | 8.3 | 12.2 | 8.6 |  |
-|  | extracted | 6.2 | 7.3 | 5.0 | 7.0 | 4.9 | 7.6 | 5.2 |  |
+|  | extracted | 151 | 161 | 139 | 146 | 127 | 178 | 152 |  |
+| CM loop margin, phi2 (deg) | schematic | 71.3 | 68.3 | 73.2 | 67.8 | 74.9 | 67.0 | 71.2 | 60 (cmfb_pm) |
+|  | extracted | 71.6 | 68.8 | 73.3 | 67.7 | 74.7 | 68.0 | 71.8 |  |
+| CM loop margin, phi1 (deg) | schematic | 69.6 | 65.8 | 70.2 | 62.2 | 70.0 | 66.2 | 69.8 | 60 (cmfb_pm) |
+|  | extracted | 73.2 | 69.7 | 74.0 | 66.1 | 73.9 | 70.0 | 73.5 |  |
+| CM crossover, phi2 (MHz) | schematic | 13.5 | 15.8 | 11.1 | 14.3 | 10.1 | 17.2 | 12.1 |  |
+|  | extracted | 9.4 | 11.1 | 7.7 | 10.2 | 7.1 | 12.0 | 8.3 |  |
+| CM crossover, phi1 (MHz) | schematic | 10.4 | 12.2 | 8.5 | 11.9 | 8.3 | 12.2 | 8.6 |  |
+|  | extracted | 6.2 | 7.4 | 5.1 | 7.1 | 4.9 | 7.6 | 5.3 |  |
 | divider fraction, phi2 bank | schematic | 0.289 | 0.290 | 0.288 | 0.293 | 0.292 | 0.285 | 0.283 |  |
 |  | extracted | 0.242 | 0.243 | 0.241 | 0.248 | 0.246 | 0.238 | 0.235 |  |
-| mirror pole (MHz) | schematic | 71.6 | 79.9 | 61.8 | 79.2 | 60.5 | 80.0 | 62.3 |  |
-|  | extracted | 46.6 | 54.1 | 39.5 | 51.4 | 36.9 | 55.9 | 41.5 |  |
-| mirror pole over the CM crossover | schematic | 5.32 | 5.08 | 5.58 | 5.58 | 6.02 | 4.66 | 5.16 | 3 (S2) |
-|  | extracted | 4.94 | 4.89 | 5.11 | 5.07 | 5.18 | 4.68 | 4.99 |  |
-| control slope at +/-0.4 V, of zero signal | schematic | 0.69 | 0.59 | 0.77 | 0.58 | 0.77 | 0.59 | 0.77 | 0.5 (R2) |
-|  | extracted | 0.78 | 0.70 | 0.84 | 0.69 | 0.84 | 0.71 | 0.84 |  |
-| phi1 loop margin (deg) | schematic | 66.7 | 66.4 | 67.4 | 66.0 | 68.3 | 65.5 | 66.4 | 60 (phi1_pm) |
-|  | extracted | 64.7 | 64.9 | 65.3 | 64.6 | 66.3 | 63.6 | 64.3 |  |
-| phi1 loop crossover (MHz) | schematic | 38.6 | 48.5 | 31.0 | 49.6 | 29.9 | 49.2 | 32.4 |  |
-|  | extracted | 32.9 | 41.1 | 26.5 | 42.2 | 25.3 | 42.0 | 27.8 |  |
-| summing node off its final level after the kick (mV) | schematic | 0.2 | 0.7 | 0.6 | 1.1 | 1.3 | 0.3 | 0.6 |  |
-|  | extracted | 0.8 | 0.4 | 1.6 | 0.8 | 2.1 | 0.2 | 1.1 |  |
-| input common mode, clocked (V) | schematic | 0.245 | 0.223 | 0.272 | 0.215 | 0.260 | 0.231 | 0.283 |  |
-|  | extracted | 0.246 | 0.222 | 0.270 | 0.215 | 0.254 | 0.230 | 0.282 |  |
-| output CM error at the end of phi2 (mV) | schematic | 7.8 | 12.9 | 2.0 | 16.5 | 1.2 | 9.5 | 5.4 |  |
-|  | extracted | 1.8 | 2.4 | 13.7 | 5.7 | 14.4 | 0.8 | 16.8 |  |
-| output CM error at the end of phi1 (mV) | schematic | 31.9 | 60.5 | 10.1 | 72.3 | 11.4 | 50.9 | 14.5 |  |
-|  | extracted | 32.7 | 59.8 | 8.1 | 70.7 | 13.1 | 50.1 | 10.5 |  |
-| tail margin, steered (mV) | schematic | 73.7 | 57.9 | 96.3 | 51.6 | 91.8 | 61.7 | 100.9 | 50 (tail_headroom, R5) |
-|  | extracted | 73.7 | 57.9 | 96.3 | 51.5 | 91.9 | 61.7 | 100.9 |  |
+| mirror pole (MHz) | schematic | 71.6 | 79.8 | 61.8 | 79.1 | 60.5 | 79.9 | 62.3 |  |
+|  | extracted | 46.5 | 54.0 | 39.4 | 51.3 | 36.7 | 55.8 | 41.4 |  |
+| mirror pole over the CM crossover | schematic | 5.31 | 5.06 | 5.58 | 5.52 | 6.01 | 4.65 | 5.16 | 3 (S2) |
+|  | extracted | 4.92 | 4.86 | 5.09 | 5.01 | 5.16 | 4.66 | 4.97 |  |
+| control slope at +/-0.4 V, of zero signal | schematic | 0.69 | 0.59 | 0.77 | 0.59 | 0.77 | 0.59 | 0.77 | 0.5 (R2) |
+|  | extracted | 0.78 | 0.70 | 0.84 | 0.70 | 0.84 | 0.71 | 0.84 |  |
+| phi1 loop margin (deg) | schematic | 66.7 | 66.5 | 67.4 | 66.2 | 68.3 | 65.5 | 66.4 | 60 (phi1_pm) |
+|  | extracted | 64.7 | 64.9 | 65.4 | 64.9 | 66.3 | 63.6 | 64.4 |  |
+| phi1 loop crossover (MHz) | schematic | 38.6 | 48.6 | 31.0 | 49.4 | 29.9 | 49.3 | 32.4 |  |
+|  | extracted | 32.9 | 41.1 | 26.5 | 42.0 | 25.4 | 42.1 | 27.8 |  |
+| summing node off its final level after the kick (mV) | schematic | 0.2 | 0.8 | 0.7 | 1.3 | 1.3 | 0.4 | 0.6 |  |
+|  | extracted | 0.8 | 0.5 | 1.6 | 1.0 | 2.1 | 0.2 | 1.1 |  |
+| input common mode, clocked (V) | schematic | 0.243 | 0.221 | 0.271 | 0.212 | 0.258 | 0.230 | 0.281 |  |
+|  | extracted | 0.244 | 0.220 | 0.268 | 0.212 | 0.252 | 0.228 | 0.280 |  |
+| output CM error at the end of phi2 (mV) | schematic | 6.6 | 11.7 | 3.2 | 15.0 | 2.4 | 8.4 | 6.6 |  |
+|  | extracted | 3.2 | 1.0 | 15.4 | 4.0 | 16.1 | 1.9 | 18.5 |  |
+| output CM error at the end of phi1 (mV) | schematic | 27.9 | 55.9 | 13.8 | 66.0 | 15.1 | 46.7 | 18.3 |  |
+|  | extracted | 29.3 | 55.9 | 11.3 | 65.5 | 16.4 | 46.5 | 13.7 |  |
+| tail margin, steered (mV) | schematic | 73.7 | 57.9 | 96.3 | 54.2 | 91.9 | 61.7 | 101.0 | 50 (tail_headroom, R5) |
+|  | extracted | 73.7 | 58.0 | 96.3 | 54.0 | 92.0 | 61.8 | 101.0 |  |
 | least cascode current, steered (uA) | schematic | 14.8 | 14.6 | 14.7 | 9.8 | 10.7 | 16.8 | 16.7 | above 0 (R9) |
-|  | extracted | 12.6 | 12.1 | 20.0 | 5.2 | 21.9 | 15.8 | 18.6 |  |
+|  | extracted | 12.6 | 12.0 | 20.1 | 5.2 | 21.9 | 15.8 | 18.7 |  |
 | CMFB tail margin, output 0.4 V (mV) | schematic | 220 | 251 | 180 | 306 | 233 | 195 | 126 | (S3) |
 |  | extracted | 220 | 251 | 182 | 306 | 238 | 195 | 126 |  |
-| CMFB tail margin, output 1.4 V (mV) | schematic | 355 | 384 | 316 | 431 | 365 | 331 | 263 | (S3) |
-|  | extracted | 352 | 381 | 325 | 426 | 384 | 330 | 266 |  |
-| sense device margin, output 1.4 V (mV) | schematic | 160.2 | 62.3 | 307.0 | -4.8 | 239.6 | 135.1 | 380.8 | (S3) |
-|  | extracted | 164.7 | 66.4 | 293.0 | 3.0 | 209.2 | 136.8 | 375.9 |  |
+| CMFB tail margin, output 1.4 V (mV) | schematic | 356 | 385 | 316 | 434 | 365 | 332 | 263 | (S3) |
+|  | extracted | 353 | 382 | 325 | 428 | 384 | 330 | 266 |  |
+| sense device margin, output 1.4 V (mV) | schematic | 211.2 | 103.4 | 370.2 | 32.4 | 299.1 | 180.0 | 447.9 | (S3) |
+|  | extracted | 215.6 | 107.5 | 356.2 | 40.2 | 268.8 | 181.6 | 443.0 |  |
 
 The input common mode of ota_ac lies within 0.02 mV of its target, the followers' level, at every corner on both views. The tail current of ota_ac is within 0.1 % of ota_dc's (140.5 to 140.6 uA) on both. A common-mode input moves the differential output by 2.5e-5 to 2.7e-5 of the input on the extracted netlist at tt, ss_cold and ff_hot (cm_to_dm, 1e-11 on the schematic), against a differential gain near 3000, so the drawn halves add no offset that a bench here can see.
 
@@ -169,10 +169,10 @@ The gain, the supply current, the tail margins, the noise, CMRR and PSRR move by
 
 - Unity-gain frequency and fom1 (down 16 to 18 %), slew and fom2 (down 16 to 18 %), phi1 loop crossover (down 10 to 15 %). Two loads appear on the extracted netlist that the schematic does not have. Each output carries 138 fF of wiring capacitance there (the sum of its capacitors in the netlist), about 10 % of the 1.33 pF load, and each folding node 75 fF. And the extracted transistors have drain and source areas (for example 0.9 um2 for a 5 um finger), while the netlist that xschem writes for the kit devices gives none, so the schematic's transistors have no junction capacitance. The shares of the two were not separated.
 - CM crossovers (down 30 to 41 %) and the CM loop's DC gain in phi2 (down about 15 %). The phi2 bank's fraction falls from 0.29 to 0.24 because its gate end carries 56 fF of wiring, and the mirror pole falls by about a third because vcmc runs across the whole width to the 12 controlled-sink fingers. The phi2 margins stay within 1.1 deg of the schematic's and the phi1 margins rise by 3.6 to 4.0 deg. The pole and the crossovers fell alike, so the ratio of pole to crossover stays between 4.7 and 5.2.
-- Output CM error at the end of phi2. Both views are within 17 mV (0.8 to 16.8 mV extracted, 1.2 to 16.5 mV schematic), but the extracted common mode sits 9.6 to 13.2 mV lower than the schematic's at every corner. The charge that the phase nets couple into the floating gate ends of the banks is the cause (see Layout). The trim of the controlled sinks from 4.975 to 4.93 um a finger was chosen so that both views stay within about 17 mV. At the end of phi1 the views differ by at most 4 mV, which is more than 10 % only at the hot corners, where the error is 8 to 15 mV.
+- Output CM error at the end of phi2. Both views are within 18.5 mV (1.0 to 18.5 mV extracted, 2.4 to 15.0 mV schematic; ota_dc prints magnitudes). In the run of commit 829ab52, which printed the signs as well, the extracted common mode sat 9.6 to 13.2 mV lower than the schematic's at every corner. The charge that the phase nets couple into the floating gate ends of the banks is the cause (see Layout). The trim of the controlled sinks from 4.975 to 4.93 um a finger was chosen so that both views stay within about 17 mV. At the end of phi1 the views differ by at most 4.6 mV, which is more than 10 % only at the hot corners, where the error is 11 to 18 mV.
 - Least cascode current, steered (down 47 % at ss_cold to up 105 % at ss_hot). It is the small difference between the sinks (155 uA) and the tail (140 uA). The held operating point takes the sense gates at their clocked level, which differs between the views because of the CM shift above (at ss_cold 1.279 V extracted against 1.288 V), so the controlled sinks carry a few uA more or less. It stays above 5 uA at every corner.
 - Settling error after the kick (0.2 to 2.1 mV extracted, 0.2 to 1.3 mV on the schematic, up to 1.0 mV apart at a corner). The phi1 loop is slower on the extracted netlist.
-- Sense device margin at ss_cold (-4.8 to +3.0 mV), a change of 8 mV near zero.
+- Sense device margin at ss_cold (32.4 to 40.2 mV, up 24 %) and ss_hot (299 to 269 mV, down 10 %). The held operating point takes the sense gates at their clocked level, which differs between the views for the same reason as the cascode current above.
 
 ## Checks against hand calculations
 
@@ -193,7 +193,7 @@ Each kind of figure was compared once with a hand calculation, a second simulati
 | Tian probe | | a two-pole loop of known gain: margin within 0.5 deg, crossover within 1 % | |
 | slew lines | | a made-up output with 20 and 40 V/us slopes, both orders | exact |
 
-On the present version the phi2 CM error reaches 16.5 mV on the schematic (ss_cold) and 16.8 mV extracted (ff_hot), 1.4 times the sizing budget, because the trim now centres the two views together (Moves after extraction).
+On the present version the phi2 CM error reaches 15.0 mV on the schematic (ss_cold) and 18.5 mV extracted (ff_hot), 1.25 and 1.54 times the sizing budget, because the trim centres the two views together (Moves after extraction).
 
 The noise estimate leaves out the excess thermal noise of short devices and the cascodes' share, so it reads low by about 1.6 where flicker noise no longer counts. At 1 MHz flicker noise adds a further 40 % at tt. The unity-gain frequency and the slew see more load than the hand figure has (junctions of the switches, the divider banks, the wiring of the sinks), about 0.3 pF a side.
 
@@ -212,6 +212,7 @@ The figures of the attempts below come from `signoff sim signoff/mdac.toml BENCH
 - Refresh: tgate_dac at bank a's refresh with tgate_sm at bank b moved vr between phases and left the phi2 output 90 mV low; small pfet switches alone cut the error but their resistance cost 20 deg of CM margin; tgate_sm everywhere with dummies, bank b at 8 x 8 um and 2 pF on vr is the version kept.
 - phi1 loop: with 0.5 pF feedforward capacitors and tgate_dac at the output end the margin was 60.6 deg at tt and 49.7 deg at ss_cold. The switch's resistance near 0.9 V when cold made a pole next to the crossover. 0.75 pF with tgate_lg gives 65.7 deg or more. The stage has to carry tgate_lg's junction capacitance on each output in phi2 as well, which adds to the settling budget's load.
 - Tail headroom: the tail cascode was 43.8 mV over its saturation voltage fully steered at ss_cold. The tail's cascode gate diode went from 2/2 to 2.2/2, which left 51 and 55 mV, until the trim below took 2 mV of it. The tail cascode then went from 28 to 40 fingers and its gate diode to 2.5/2, for 54 and 54 mV.
+- CMFB sense load: at 8 x 5/0.5 the high-side sense device was 4.8 mV into triode at ss_cold with an output of 1.4 V on the schematic (3.0 mV in saturation extracted), and the MDAC's x2 bench read 23.2 mV of output CM error at ss_cold for the +/-250 mV inputs. At 5/0.35 the device keeps 32.4 mV (schematic) and 40.2 mV (extracted), and the stage 16.5 mV (the MDAC description, Attempts).
 - Common mode: the phi2 output common mode ran from 0.1 mV above 0.9 V (ff_cold) to 17 mV below (ff_hot). The controlled sinks went from 5/0.75 to 4.975/0.75 fingers (0.5 % less current), which centres the spread at 12.6 mV worst.
 
 The layout went through the attempts below. Their figures come from `signoff sim signoff/mdac.toml ota_dc` and `signoff extract` runs on the extracted netlist while drawing, on 2026-12-25, and from copies of those run folders with some wiring capacitors deleted. Those logs were not kept either.

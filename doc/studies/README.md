@@ -68,7 +68,7 @@ The case holds. In op the sense gate sits where the refresh gate's off-state lea
 
 ## booster: bootstrapped sampling switch
 
-This deck is the first design of the bootstrapped NMOS switch that the MDAC needs for input sampling and for C1's feedback switch (R6), held to the review's stress rule (S5). It is a study for the MDAC issue, and the stage will draw the same devices from kit devices. The switch (nfet 10/0.15) gets its gate from an 8 x 8 um MiM capacitor that is charged to VDD while the switch is open and then sits between the input and the gate. A pfet with its well on the top plate (2/0.15, gate on the boosted gate) charges the top plate, and an nfet (0.42/0.5) holds the bottom plate at ground. A pfet (1/1, well on the top plate) joins the top plate to the gate. Its gate is pulled to the bottom plate by two nfets (clock and boosted gate), and to VDD by a pfet while open. An nfet with its gate on the boosted gate joins the bottom plate to the input, and the gate is discharged through an nfet cascode (4/0.15, gate at VDD) and a 1/0.15 nfet, with a pfet that holds the node between them at VDD while closed. The clocks are ideal, 10 MHz, closed from 2 to 47 ns of each period.
+This deck is the first design of the bootstrapped NMOS switch that the MDAC needs for input sampling and for C1's feedback switch (R6), held to the review's stress rule (S5). The stage draws the same devices from kit devices, with smaller boost capacitors and two input switches on one booster (the MDAC description). The switch (nfet 10/0.15) gets its gate from an 8 x 8 um MiM capacitor that is charged to VDD while the switch is open and then sits between the input and the gate. A pfet with its well on the top plate (2/0.15, gate on the boosted gate) charges the top plate, and an nfet (0.42/0.5) holds the bottom plate at ground. A pfet (1/1, well on the top plate) joins the top plate to the gate. Its gate is pulled to the bottom plate by two nfets (clock and boosted gate), and to VDD by a pfet while open. An nfet with its gate on the boosted gate joins the bottom plate to the input, and the gate is discharged through an nfet cascode (4/0.15, gate at VDD) and a 1/0.15 nfet, with a pfet that holds the node between them at VDD while closed. The clocks are ideal, 10 MHz, closed from 2 to 47 ns of each period.
 
 Copy a has 1 mV across the switch at an input level from 0.4 to 1.4 V and reads the on-resistance in the middle of the second closing. Copy b drives 1.06 pF of MiM (C1 and C2 of one side) from an input that steps between 0.45 and 1.35 V while the switch is open, as the residue bench's full-scale cycles do. For each booster device it takes the largest of |VGS|, |VGD|, |VDS| and |VBS|, with the terminals as drawn, over the second and third closings and the phases around them, and prints the largest over the devices as booster_stress_v. The first closing starts from op and is left out. Copy c is the switch alone with its gate held by a source at the input plus the measured boost, as a second simulation of the on-resistance.
 
@@ -88,7 +88,7 @@ The boost capacitor sets the stress. With the gate discharged through a cascode 
 
 Two checks tie the figures to something independent. The switch alone with its gate held 1.51 V above 1.4 V reads 106.9 ohm at tt against 105.1 ohm in the booster (copy c, 2 % apart). And the bottom-plate nfet reads 1.800 V at every corner, which is VDD from its gate to its drain while the switch is closed, as it must.
 
-The study leaves out the phase generation of the stage (the clocks are ideal and complementary, with no non-overlap), the C1 feedback switch's own range and load, the junction areas of the devices (none given), the kit's MiM corners (the runner's ss and ff sections carry nominal passives) and mismatch. The stage's x2 and residue benches must print booster_stress over every booster device in the stage itself.
+The study leaves out the phase generation of the stage (the clocks are ideal and complementary, with no non-overlap), the C1 feedback switch's own range and load, the junction areas of the devices (none given), the kit's MiM corners (the runner's ss and ff sections carry nominal passives) and mismatch. The stage's x2 and residue benches print booster_stress over every booster device in the stage itself (the MDAC description).
 
 ## oneshot: summing-node short from the rising edge of phi1
 

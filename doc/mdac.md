@@ -1,0 +1,217 @@
+# MDAC
+
+The MDAC is the x2 residue stage of the 1.5-bit pipeline: a fully differential flip-around amplifier around the OTA, with bottom-plate sampling, offset storage in phi1 and a three-level DAC. This note describes the schematic (schematic/mdac.sch, typed out of the cell table schematic/mdac.tcl), how it is clocked, and what its three benches measure on it. The layout comes with a later issue, so every figure here is of the schematic.
+
+## How it works
+
+Each half has two capacitors of four 8 x 8 um MiM units (caparray_stage), C1 and C2, with their top plates on the summing node and their bottom plates switched. The p half's summing node (sump) is the OTA's inverting input, so C1 of the p half closes the loop from voutp.
+
+In phi1 a bootstrapped switch connects both bottom plates of a half to its input. phi1e connects each OTA output, through the OTA's own source follower, to the summing node of its own C1, so the OTA sits in unity gain with its inputs one follower drop below the output common mode, near 0.25 V. The top plates then hold the input plus the OTA's offset. A 0.75 pF feedforward capacitor beside each follower makes the loop stable (design review S1). phi1e falls first and isolates the summing nodes, and the input switches open at the end of phi1, so the charge they inject does not depend on the input.
+
+In phi2 a second bootstrapped switch connects C1's bottom plate to the output, and a transmission gate connects C2's bottom plate to the DAC level. Charge conservation on the top plates gives
+
+    Vout = (1 + C2/C1) Vin - (C2/C1) D Vref = 2 Vin - D Vref
+
+with the stored offset cancelled. The code follows the 1.5-bit table of the design description:
+
+| Vin (differential) | code | C2 of the p half | C2 of the n half | residue |
+|---|---|---|---|---|
+| above +Vref/4 | dp | refp | refn | 2 Vin - Vref |
+| -Vref/4 to +Vref/4 | dz | vcm | vcm | 2 Vin |
+| below -Vref/4 | dn | refn | refp | 2 Vin + Vref |
+
+For example, Vin = +0.6 V gives dp and a residue of +0.2 V, so the outputs settle at 1.0 and 0.8 V. Each code is ANDed with phi2 by a NAND gate and an inverter inside the stage, so only one switch (tgate_dac) sits in series with C2, and a code that changes during phi1 does nothing.
+
+### The two shorts at the start of phi1
+
+When phi1 closes the input switches, each bottom plate jumps from its phi2 level to the new input. After a cycle at -0.9 V with dn, sampling +0.9 V moves the p plates by up to 0.95 V and the n plates by the same amount the other way, about 1 pC into each summing node (second review, case 1). The NMOS followers can pull a summing node up quickly but can only sink their 5 uA, so they would still be recovering at the end of phi1.
+
+The stage therefore shorts the two summing nodes together at the rising edge of phi1, before phi1e closes. The equal and opposite kicks cancel in the short. A one-shot makes the pulse locally: a latch of two NOR gates is armed by phi2 and disarmed by phi1 delayed through a slow inverter into a 7.5 x 7.5 um MiM capacitor, and the short's enable is phi1 AND armed. The pulse is 1.8 to 3.7 ns wide over the corners (the one-shot study) and ends at least 1.1 ns before phi1e rises. Once disarmed, the latch stays so until the next phi2, so the short never closes at the end of phi1, where it would erase the stored offset (review S4). The tests show what a short that also closes at the end of phi1 would do (Checks below).
+
+The same pulse shorts the two outputs together. Without it, the last residue (up to 1.2 V differential after a clipped cycle) reaches the summing nodes through the feedforward capacitors when phi1e closes, and the offset-storage loop still carried 100 to 250 uV of it at the end of phi1. That left 475 uV at the output of a +100 uV case that followed a -300 mV one (x2 runs at tt while designing).
+
+### Switches
+
+The input and C1 switches are bootstrapped nfets. Their gate driver (booster) charges a MiM capacitor to VDD while the switch is open and then puts it between the switch's source and gate, so VGS stays near the boost whatever the signal. A slow top-plate pfet (1/1) lets the gate rise over about 2 ns, so that a switch closing onto a plate at the other end of the range lets the plate follow before the gate is fully boosted. The gate is discharged through an nfet cascode whose gate is at VDD. When the switch opens, that cascode conducts only once its source has fallen a body-raised threshold below VDD, so it sees the boosted gate less VDD plus that threshold. With the 8 x 8 um capacitor of the booster study this reached 2.03 V at tt when a clipped output (1.49 V) opened the C1 switch. The boost is therefore about 1.2 V: the input booster has a 5 x 5 um capacitor and drives both input switches of its half (nfet 5/0.15 each), the C1 booster a 4 x 4 um one for its nfet 10/0.15.
+
+| switch | devices | range | limit (architecture) | worst on-resistance |
+|---|---|---|---|---|
+| input sampling | nfet 5/0.15, two a side, one booster | 0.4 to 1.4 V | 2.5 kohm | 651 ohm (ff_hot) |
+| C1 to output | nfet 10/0.15 a side, own booster | 0.4 to 1.4 V | 1.2 kohm | 431 ohm (ff_hot) |
+| DAC | tgate_dac (4 fingers of 4/8 um), three a side | its reference | 2.5 kohm | primitives row tgate_dac_ron |
+| follower to summing node | nfet 2/0.15 on phi1e | 0.1 to 0.4 V | 2.5 kohm | 838 ohm (ss_hot) |
+| feedforward, output end | tgate_lg on phi1 | 0.4 to 1.4 V | | |
+| feedforward, summing-node end | nfet 2/0.15 on phi1e | 0.1 to 0.4 V | | |
+| summing-node short | nfet 10/0.15 | 0.1 to 0.5 V | | |
+| output short | nfet 20/0.15 and pfet 40/0.15 | 0.4 to 1.4 V | | |
+
+The feedforward capacitor's output end opens with phi1, 1.2 ns after its summing-node end. When both opened on phi1e, the channel charge of the large output switch went through the capacitor into the summing node while its own switch was still opening. With 5 mV in series with one pair gate that left 0.55 mV at the output; with the output end on phi1 it leaves 10 uV.
+
+The summing-node short is one nfet rather than a tgate primitive, because tgate_dac has its dummies on one side and loaded sump by more than sumn, which left 150 to 210 uV of offset at the output. The summing nodes sit near 0.3 V, where an nfet alone conducts well.
+
+## Ports
+
+| pin | direction | function | load it puts on its driver |
+|---|---|---|---|
+| vinp, vinn | in | stage input, common mode 0.9 V | one booster and two input switches a side |
+| voutp, voutn | out | residue, common mode 0.9 V | |
+| refp, refn | in | DAC references, 1.4 and 0.4 V | two tgate_dac each |
+| vcm | in | output common-mode reference and DAC zero, 0.9 V | the OTA's banks and two tgate_dac |
+| ibias | in | 10 uA into the pin | the OTA's reference diode |
+| phi1 | in | sampling phase | the input boosters, the feedforward switches' nfets (2 x 160 um), the phi1 inverter (8/16), the one-shot and the OTA's banks |
+| phi1e | in | offset storage, rises about 5 ns after phi1 and falls at least 1 ns before it | four nfets 2/0.15 |
+| phi2 | in | amplify phase, non-overlapping with phi1 by at least 1 ns | the C1 boosters, the code gates, the one-shot's latch and the OTA's banks |
+| dp, dz, dn | in | one-hot code, valid from phi2 rise to phi2 fall | one NAND gate each |
+| VDD, VSS | supply | 1.8 V and ground | |
+
+## Devices
+
+| part | devices | W/L (um) |
+|---|---|---|
+| amplifier | ota | the OTA description |
+| C1, C2 | caparray_stage | four 8 x 8 um units each, a side |
+| input switches | nfet, two a side | 5/0.15 |
+| C1 switches | nfet, one a side | 10/0.15 |
+| booster, each of four | MiM 5 x 5 um (input) or 4 x 4 um (C1); pfet 2/0.15 charging the top plate, pfet 1/1 from top plate to gate, nfet 0.42/0.5 holding the bottom plate, nfet 2/0.15 from bottom plate to input, nfet 1/0.15 twice and pfet 1/0.15 at the top-plate pfet's gate, nfet 4/0.15 cascode and 1/0.15 discharge, pfet 1/0.15 holding the node between them | |
+| DAC switches | tgate_dac, three a side | 4 x 4/0.15 and 4 x 8/0.15 |
+| code gates | NAND (nfet 2/0.15, pfet 2/0.15) and inverter (2/4), one a code | |
+| follower switches | nfet, one a side | 2/0.15 |
+| feedforward | tgate_lg, MiM 19 x 19 um (0.75 pF), nfet 2/0.15, a side | |
+| summing-node short | nfet | 10/0.15 |
+| output short | nfet and pfet | 20/0.15 and 40/0.15 |
+| one-shot | slow inverter (nfet 0.42/1, pfet 0.84/1) into MiM 7.5 x 7.5 um, inverter 1/2, two NOR gates (nfet 1/0.15, pfet 4/0.15), NAND, inverter 2/4 | |
+| phase inverters | phi1 8/16 (it drives the feedforward switches' pfets), phi2 1/2 | L = 0.15 |
+
+Every device is a kit device or a primitive through its own symbol; the schematic holds no ideal element, no source and no m= on an own subcircuit. The stage has no current branch of its own (the followers and every bias sit in ota), so it places no mirror primitive.
+
+## Schematic
+
+![schematic](img/mdac_schematic.svg)
+
+schematic/draw.tcl types mdac.sch and mdac.sym out of the cell table, as it does for ota, and `make schematics` checks that the committed files are what it writes. `make netlists` netlists it headless with the kit's xschemrc into build/netlist/mdac.spice, with ota as a subcircuit. `make mdac-views` draws the SVG above and copies the plots below from the last sign-off run.
+
+## Timing
+
+The benches clock the stage at 10 MHz with 2 ns of non-overlap. Times are from the start of a cycle, edges 0.2 ns.
+
+| phase | rises | falls |
+|---|---|---|
+| phi1 | 1.0 ns | 48.8 ns |
+| phi1e | 6.0 ns | 47.6 ns |
+| summing-node and output shorts | with phi1 | 1.8 to 3.7 ns later |
+| phi2 | 51.0 ns | 98.8 ns |
+| code | 49.5 ns | 149.5 ns (the next code) |
+
+![timing](img/mdac_timing.svg)
+
+The plot shows, from the top, phi1, phi1e, the short and phi2, each offset by 2.5 V, and below them the boosted gates of the p side's input switch and C1 switch, 3.5 V down, over 290 to 410 ns of the x2 run at tt. The input gate rises over about 2 ns at the start of phi1 and falls at its end, and the C1 gate follows phi2.
+
+## Benches
+
+Three benches run the stage at every corner: x2, step and residue (benches/). Each drives the next stage's sampling capacitor, 1 pF of MiM on each output, through an nfet 10/0.15 whose gate rises over 2 ns to 1.5 V above the output in phi2, as the next stage's bootstrapped switch would. In phi1 an ideal switch precharges the capacitor to 0.4 or 1.4 V, whichever is farther from the output that is coming (second review, case 2). For equal inputs and the +/-100 uV cases, where both ends are equally far, the p side goes to 0.4 V and the n side to 1.4 V when a is positive. The input changes in the middle of phi2, and the code 1.3 ns before phi2 rises.
+
+Every run starts inside the first phi1 with phi2 also high in the operating point, so that both CMFB banks start refreshed. With both phases low at t = 0, the bank that senses in phi1 came out of the operating point 0.8 V off, dumped its charge into vr at the first swap, and the phi1 common mode took over 1 us to recover. The first cycle is a warm-up and is not judged; the booster stress is taken from the end of the warm-up.
+
+**x2** applies the thesis' transient input set (section 3.4, Eq. 1) with dz, one case a cycle and the sign alternating: a warm-up at -200 mV, then +/-100, +/-200, +/-250 and +/-300 mV, +/-100 uV and equal inputs. The gain of each case is (Vo+ - Vo-)/(Vi+ - Vi-) at the end of phi2 (98.7 ns) over the input at the end of phi1 (47 ns). It prints:
+
+| figure | meaning |
+|---|---|
+| gain_error_pct | |gain/2 - 1|, the worst of the +/-100 and +/-200 mV cases (row x2_error) |
+| gain_error_250_pct, gain_error_300_pct, gain_error_100u_pct | the same for those cases (stretch rows) |
+| slope_error_pct | the offset-free slope (Vod(+a) - Vod(-a))/(Vid(+a) - Vid(-a)) against 2, worst of 100 and 200 mV |
+| zero_vod_mv | |Vod| for equal inputs (stretch row zero_output) |
+| vocm_error_mv | |(voutp + voutn)/2 - 0.9 V| at the end of phi2, the worst case but the +/-300 mV ones (row cm_error) |
+| vocm_error_300_mv | the same for the +/-300 mV cases, which drive the outputs past the 0.4 to 1.4 V range and are expected to clip, so they gate nothing |
+| cascode_min_ua, cascode_reverse_ns | least NMOS cascode current over the cases within range, by replicas of the cascodes, and how long either conducts backwards (review R9) |
+| tail_margin_mv, tail_margin_least_mv | least VSD - VDSAT of the tail and its cascode at the end of phi2 of the same cases, and the least over those cycles, by replicas (review R5) |
+| booster_stress_v | largest of |VGS|, |VGD|, |VDS| and |VBS| of any booster device, main switches included (project row booster_stress_x2) |
+| finite_gain_error_pct, settling_error_pct | a second run of the +200 mV case with phi2 held for 200 ns: the settled error is the static part, and the error 47.6 ns into phi2 less the settled one is the settling part (review R4) |
+
+**step** runs a cycle at -100 mV and then a = +100 mV with phi2 held for 250 ns. settle_ns is the time from the middle of the phi2 edge to the last entry of the differential output into 1 % of its value at the end of the long phi2 (row settling).
+
+**residue** applies, after a warm-up at -0.24 V, 0 V, +/-0.26 and +/-0.24 V (both sides of each threshold), +0.6 and -0.6 V, and +0.9, -0.9 and +0.9 V, with D from the table above. The last two are case 1 of the second review (-0.9 V with dn directly followed by +0.9 V with dp). It prints error_mv, the worst |Vod - (2 Vin - D Vref)| over the cases with Vref = v(refp) - v(refn) (row residue_error), case1_error_mv for the last cycle, booster_stress_v (project row booster_stress), and the switch resistances. These are read from replicas: kit devices of the switch's size with 1 mV across, their gate and source on copies of the switch's own at the end of each phase that closes it, and two more at the ends of the 0.4 to 1.4 V range with the gate as far above them as the booster puts it (project rows sampling_ron and feedback_ron). The follower switch is read at 0.1 and 0.4 V with its gate at VDD (project row follower_ron).
+
+![x2 cycle](img/mdac_x2_cycle.svg)
+
+The outputs and inputs over the +200 and -200 mV cycles of the x2 run at tt. In phi2 the precharged load pulls each output towards the wrong end before the loop brings it to 0.9 +/- 0.4 V.
+
+![residue](img/mdac_residue.svg)
+
+Input and residue (differential) over the residue run at tt.
+
+## Figures by corner
+
+The figures are from `signoff run signoff/mdac.toml` on 2026-12-25 at commit 2e44afa (SIGNOFF OPEN, 9 min 18 s wall with 8 jobs while other runs shared the machine, 54.6 min of processor time), read from the run logs under build/signoff/mdac/spec. mdac has no layout yet, so signoff runs its benches on the schematic (each row's ROW/schematic item), and each binding row of the stage stands on signoff/pending until the layout exists.
+
+| figure | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|---|---|
+| x2 gain error, +/-100 and +/-200 mV (%) | 0.133 | 0.108 | 0.250 | 0.138 | 0.541 | 0.113 | 0.260 | 1 (x2_error) |
+| offset-free slope error (%) | 0.133 | 0.107 | 0.249 | 0.138 | 0.400 | 0.113 | 0.259 |  |
+| static part, +200 mV, phi2 held (%) | 0.093 | 0.089 | 0.158 | 0.095 | 0.242 | 0.108 | 0.167 | 0.25 (R4) |
+| settling part, +200 mV (%) | 0.035 | 0.013 | 0.119 | 0.054 | 0.256 | 0.005 | 0.083 | 0.15 (R4) |
+| x2 gain error, +/-250 mV (%) | 0.186 | 0.133 | 0.471 | 0.193 | 0.686 | 0.132 | 0.396 | 1, stretch |
+| x2 gain error, +/-300 mV (%) | 0.53 | 0.29 | 1.41 | 0.45 | 1.80 | 0.24 | 1.19 | 1, stretch |
+| x2 gain error, +/-100 uV (%) | 10.9 | 4.8 | 40.5 | 10.9 | 80.3 | 12.4 | 57.9 | 5, stretch |
+| differential output, equal inputs (mV) | 0.027 | 0.007 | 0.115 | 0.042 | 0.280 | 0.001 | 0.044 | 2, stretch |
+| output CM error, worst case in range (mV) | 3.9 | 10.1 | 14.0 | 16.5 | 13.6 | 6.2 | 16.5 | 20 (cm_error) |
+| output CM error, +/-300 mV (mV) | 5.8 | 9.6 | 16.7 | 15.7 | 16.7 | 5.1 | 18.8 |  |
+| tail margin at the end of phi2 (mV) | 73.9 | 47.9 | 97.2 | 33.7 | 92.7 | 61.3 | 102.0 | (R5) |
+| tail margin, least in the cycle (mV) | -16.4 | -35.4 | 53.8 | -42.1 | 43.5 | -27.5 | 78.4 |  |
+| least NMOS cascode current, x2 (uA) | -8.4 | -14.1 | 4.4 | -6.7 | 0.2 | -22.0 | 4.1 | (R9) |
+| time a cascode conducts backwards, x2 (ns) | 0.64 | 1.87 | 0.00 | 3.11 | 0.00 | 1.03 | 0.00 |  |
+| booster stress, x2 (V) | 1.873 | 1.900 | 1.888 | 1.919 | 1.894 | 1.867 | 1.884 | 1.95 (booster_stress_x2) |
+| settling to 1 % (ns) | 29.8 | 27.2 | 33.6 | 31.6 | 37.3 | 24.0 | 30.3 | 50 (settling) |
+| step error at the end of a normal phi2 (%) | 0.019 | 0.005 | 0.069 | 0.030 | 0.169 | 0.002 | 0.034 |  |
+| least NMOS cascode current, step (uA) | 7.0 | 2.7 | 13.9 | -0.2 | 12.2 | 5.7 | 15.2 | (R9) |
+| residue error, worst case (mV) | 1.02 | 0.88 | 1.81 | 0.86 | 2.47 | 0.99 | 2.11 | 10 (residue_error) |
+| residue error, +0.9 V after -0.9 V (mV) | 1.01 | 0.87 | 1.78 | 0.86 | 2.43 | 0.98 | 2.09 |  |
+| booster stress, residue (V) | 1.873 | 1.880 | 1.889 | 1.919 | 1.902 | 1.865 | 1.885 | 1.95 (booster_stress) |
+| input switch on-resistance (ohm) | 308 | 235 | 463 | 275 | 443 | 227 | 651 | 2500 (sampling_ron) |
+| C1 switch on-resistance (ohm) | 232 | 183 | 330 | 204 | 310 | 155 | 431 | 1200 (feedback_ron) |
+| follower switch on-resistance (ohm) | 574 | 465 | 728 | 535 | 838 | 404 | 631 | 2500 (follower_ron) |
+
+Every binding row of the stage holds on the schematic at every corner: x2_error 0.54 % worst (ss_hot), settling 37.3 ns (ss_hot), cm_error 16.5 mV (ss_cold and ff_hot), residue_error 2.5 mV (ss_hot), and the project rows booster_stress and booster_stress_x2 1.919 V (ss_cold), sampling_ron 651 ohm, feedback_ron 431 ohm (both ff_hot) and follower_ron 838 ohm (ss_hot). Of the stretch rows, x2_error_250 and zero_output are met, x2_error_300 is missed at tt_hot, ss_hot and ff_hot, and x2_error_100u at every corner but tt_cold (Open points below).
+
+The booster stress is set at ss_cold by the node between the C1 booster's discharge cascode and its discharge device: both devices read 1.919 V, the cascode from that node to its gate or body and the discharge device from it to its gate or source. Which edge takes the node there was not read out.
+
+## Checks against hand calculations
+
+Each kind of figure that the benches print was compared once with a hand calculation, on the schematic at tt, by tests/mdac_bench.test, which repeats the comparisons on every `make test`. The figures below are from `tclsh tests/all.tcl -file mdac_bench.test` on 2026-12-25 with the stage as at commit 2e44afa. The OTA's gain (69.56 dB) and pair transconductance (951 uS) come from the ota_ac bench in the same test run.
+
+| figure | bench at tt | comparison | ratio or difference |
+|---|---|---|---|
+| x2 gain, settled | 0.093 % short of 2 | 1/(A beta) with A = 3007 and beta = C1/(C1 + C2 + Cin) = 0.407 (C1 = C2 = 0.531 pF from the kit's MiM formula, Cin = 0.244 pF of pair gate): 0.082 % | 1.14 |
+| settling to 1 % | 29.8 ns | slewing from 1.17 V of error (the precharged load) to the linear range, 0.1 V / beta, at 140 uA over Ceff = 1.63 pF (10.8 ns), then tau ln(0.246 / 0.004) with tau = Ceff / (beta gm) = 4.22 ns (17.4 ns): 28.2 ns | 1.06 |
+| residue, dp at +0.26 V | -0.4795 V | 2 x 0.26 - 1 = -0.48 V | 0.5 mV |
+| residue, dz at +0.24 V | +0.4795 V | 2 x 0.24 = +0.48 V | 0.5 mV |
+| residue, dn at -0.26 V | +0.4795 V | 2 x (-0.26) + 1 = +0.48 V | 0.5 mV |
+
+The settled gain reads about 14 % more error than the small-signal 1/(A beta), because the +200 mV case takes each output 0.4 V from its centre, where the OTA's output resistance is lower. A factor of 2 in either term, a swapped phase or a swapped sign of D would be far outside these bounds, and the test fails at a ratio outside 0.7 to 1.4 (gain), 0.75 to 1.35 (settling) or 5 mV (residue).
+
+The readout lines of the three benches are also run on made-up circuits with a known answer: per-case errors and common modes with the largest first and last, the +/-250, +/-300 and +/-100 uV cases apart, an output offset that moves the single-case gain but not the slope, booster stress pulses on either booster, a top plate 1.97 V over the rest, outputs built with the sign of D swapped, switch resistances at either end of the range, a first-order step of known time constant, and cascode dips on either side. A missing input, node or clock voids each run.
+
+Three copies of the stage check that the benches see what they must. With one C2 unit of the p half removed, x2 reads a gain error of 6.96 %. With a 5 mV source in series with the vip gate of the pair, the stage as designed leaves 10 uV of it at the output for equal inputs and 0.134 % of gain error. The same copy with the summing-node short driven by phi1 AND NOT phi1e, which also closes at the end of phi1, leaves 12.0 mV at the output and 3.10 % of gain error, as review S4 expected (12.8 mV). These are tests of the benches; the fault c2_unit_removed comes with the layout.
+
+## Open points and misses
+
+- **x2_error_100u** (stretch, 5 %) is missed at six corners, from 10.9 % at tt to 80.3 % at ss_hot. The load precharged to the far end kicks the outputs about 1 V apart at phi2 rise, and what is left of it after 47.6 ns is 44 uV at tt and 321 uV at ss_hot against a 400 uV output. It is the settling part of the error below.
+- **x2_error_300** (stretch, expected to clip) is missed at tt_hot (1.41 %), ss_hot (1.80 %) and ff_hot (1.19 %), where the high output cannot reach 1.5 V.
+- **Error budget of R4.** At ss_hot the settled error is 0.242 % (budget 0.25 %) and the settling part 0.256 % (budget 0.15 %), 0.50 % together against the 0.4 % that R4 asks. x2_error holds there at 0.54 %. The settling part comes from the load precharged to the far end, which the budget did not have.
+- **Cascode current (R9).** In x2 an NMOS cascode conducts backwards at four corners, up to 22 uA (ff_cold) and for up to 3.1 ns (ss_cold), and in step at ss_cold by 0.2 uA. It happens when the load precharged to the far end joins at phi2 rise and pulls an output below its folding node, not because the pair is steered, and it is over within a few ns. R9's check that the least current stays above zero is missed as printed.
+- **Tail margin (R5) in the stage.** At the end of phi2 the tail and its cascode keep 33.7 mV at ss_cold and 47.9 mV at tt_cold, under the 50 mV that the OTA's tail_headroom row holds in ota_dc. The stage's summing nodes sit higher than ota_dc's inputs, because the OTA's phi1 common mode is high (its phi1 CM error is 11.3 to 65.5 mV in ota_dc on its extracted netlist) and the followers carry it to the summing nodes. While a kick at phi2 rise steers the pair, the margin goes negative for a few ns at four corners (-42.1 mV least, ss_cold). The OTA's tail headroom is the subject of the OTA design pass.
+- **Common mode after extraction.** cm_error has 3.5 mV to spare on the schematic. On the OTA's extracted netlist the common mode at the end of phi2 sits lower than on the schematic at most corners (ota_dc, the OTA description), so the hot corners, where the stage's error is already negative, may miss cm_error once the stage is extracted. The OTA's CM-error row of the OTA design pass takes this up.
+- **No mirror.** The stage places no mirror primitive, because it has no current branch of its own.
+
+## Attempts recorded on the way
+
+The figures of these attempts come from x2 and residue runs (`signoff sim signoff/mdac.toml BENCH --schematic`) and scratch copies of their run folders on 2026-12-25, while designing. Their logs were not kept.
+
+- Start of the run: with both phases low at t = 0, the phi1 common mode started at 1.58 V and was still 80 mV high after ten cycles at tt, and vr fell from 1.18 to 0.97 V at the first swap. With phi2 also high in the operating point it settles within two cycles.
+- Summing-node short as a tgate_dac: 150 to 210 uV at the output for equal inputs at tt, from its dummies on one side. One nfet leaves 28 uV.
+- No output short: a +100 uV case after a -300 mV one read 475 uV of error at tt, because the summing nodes were still 100 to 250 uV apart at the end of phi1.
+- Load switched by an ideal switch: it joined the precharged capacitor in 50 ps and drove an NMOS cascode to -261 uA at tt. The nfet with a 2 ns gate rise stands for the next stage's bootstrapped switch.
+- Boost capacitors of 8 x 8 um (the booster study): the C1 booster's discharge cascode reached 2.03 V at tt when a clipped output (1.49 V) opened it. A weaker discharge device did not help (2.03 to 2.06 V). 6 x 6 um (input) and 5 x 5 um (C1) left 2.02 V at ss_cold in x2 and 1.94 V in residue; 5 x 5 and 4 x 4 um leave 1.92 V. A low-threshold discharge cascode (nfet_01v8_lvt) with the larger capacitors gave 1.93 V, but no generator here draws that device.
+- Common mode with the OTA's sense load at L = 0.5 um: cm_error read 23.2 mV at ss_cold (the +/-250 mV case, with the high-side sense device in triode, review S3) and 20.4 mV at ff_hot (+/-300 mV). Sixteen fingers of 5/0.5 or eight of 5/0.35 both brought ss_cold to 18.3 to 18.7 mV; L = 0.35 um was kept, because it keeps the device's row. Its figures on the OTA's own benches are in the OTA description.
+- Feedforward capacitor switched at both ends on phi1e: 0.55 mV at the output from 5 mV on one pair gate, and cm_error 6.9 mV at tt. With the output end on phi1: 10 uV and 3.9 mV.
+- Common mode of the +/-300 mV cases: with them in vocm_error_mv, cm_error read 20.8 mV at ff_hot in the version before the feedforward change. They are printed apart as vocm_error_300_mv (18.8 mV worst now), because those outputs lie outside the stage's range.
+
