@@ -42,7 +42,7 @@ $(GDS): build/gds/%.gds: $(LAYOUT_SOURCES)
 	$(draw_cell)
 
 # blocks drawn from the primitives, with the cell table of their schematic
-$(BLOCK_GDS): build/gds/%.gds: layout/%.tcl schematic/%.tcl $(LAYOUT_SOURCES) $(GDS)
+$(BLOCK_GDS): build/gds/%.gds: layout/%.tcl schematic/%.tcl schematic/table.tcl $(LAYOUT_SOURCES) $(GDS)
 	$(draw_cell)
 
 netlists: $(NETLISTS) $(SCHEMATIC_NETLISTS)

@@ -12,22 +12,7 @@ namespace eval mdac {
         dp in dz in dn in
     }
 
-    variable devices {}
-
-    proc fet {name type d g s b w l {nf 1}} {
-        variable devices
-        lappend devices [list $name ${type}_01v8 [list D $d G $g S $s B $b] [list W $w L $l nf $nf]]
-    }
-    proc nfet {name d g s w l {nf 1}} {fet $name nfet $d $g $s VSS $w $l $nf}
-    proc pfet {name d g s w l {nf 1}} {fet $name pfet $d $g $s VDD $w $l $nf}
-    proc cap {name top bottom w l} {
-        variable devices
-        lappend devices [list $name cap_mim_m3_1 [list c0 $top c1 $bottom] [list W $w L $l]]
-    }
-    proc cell {name symbol args} {
-        variable devices
-        lappend devices [list $name $symbol $args {}]
-    }
+    source [file join [file dirname [info script]] table.tcl]
 
     proc inverter {name in out wn wp} {
         nfet M${name}n $out $in VSS $wn 0.15
@@ -47,14 +32,13 @@ namespace eval mdac {
     }
 
     # Gate driver of a bootstrapped nfet switch, closed while clk is high. The capacitor
-    # (side um square) is charged to VDD while open and then sits between the input and the
-    # gate. The capacitors are small on purpose (a boost of 1.1 to 1.3 V): when the switch
-    # opens, the discharge cascode sees the boosted gate less VDD plus its body-raised threshold.
-    # The top-plate pfet is slow on purpose, so that a switch closing onto a plate at the
-    # other end of the range lets it follow before the gate is fully boosted. The gate is
-    # discharged through a cascode whose gate is at VDD, and the node under the cascode is
-    # held at VDD while closed, so that no device sees more than VDD plus the boost minus
-    # a threshold.
+    # (side um square) is charged to VDD while open and then sits between the input and
+    # the gate. The top-plate pfet is slow, so that a switch closing onto a plate at the
+    # other end of the range lets the plate follow before the gate is fully boosted. The
+    # gate is discharged through a cascode whose gate is at VDD, and the node under the
+    # cascode is held at VDD while closed. When the switch opens, that cascode sees the
+    # boosted gate less VDD plus its body-raised threshold, so the capacitors are kept
+    # small (a boost of 1.1 to 1.3 V).
     proc booster {tag in clk clkb side} {
         set g g$tag
         set top t$tag

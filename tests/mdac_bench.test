@@ -323,7 +323,7 @@ proc residue_line {k} {
     return [list $vin $code $residue]
 }
 
-test stage-5.3 {the residue at one input of each code against 2 Vin - D Vref by hand} -body {
+test stage-5.3 {the residue at one input of each code against 2 Vin - D Vref worked out for that input} -body {
     set result {}
     # +0.26 V with dp, +0.24 V with dz, -0.26 V with dn
     foreach {k vin code} {2 0.26 1 4 0.24 0 3 -0.26 -1} {
