@@ -122,6 +122,17 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11
   echo "case $k: vid $&vi vod $&vo cm_error_mv $&cmerr"
 end
 
+* the summing-node short in the stage, at the rise of phi1 in cycle 2: its width, the time from its
+* end to the rise of phi1e, and the most its enable reaches around the end of phi1 and in phi2
+meas tran short_on when v(xdut.short)=0.9 rise=1 from=200n to=230n
+meas tran short_off when v(xdut.short)=0.9 fall=1 from=200n to=230n
+meas tran phi1e_on when v(phi1e)=0.9 rise=1 from=200n to=230n
+let short_ns = (short_off - short_on) * 1e9
+let short_to_phi1e_ns = (phi1e_on - short_off) * 1e9
+meas tran short_late_v max v(xdut.short) from=240n to=300n
+echo "short_ns = $&short_ns"
+echo "short_to_phi1e_ns = $&short_to_phi1e_ns"
+
 * least NMOS cascode current over the cases within the output range (+/-100 to +/-250 mV), and over
 * the whole run, where the clipped +/-300 mV cycles and the phi1 after them take the outputs past it
 let cascode_ua = (i(vcasp) + i(vcasn) - abs(i(vcasp) - i(vcasn))) / 2 * 1e6

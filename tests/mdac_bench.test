@@ -62,7 +62,7 @@ proc x2_case {name errors cms {drop {}}} {
     append text "Vop voutp 0 [pwl $times $vp]\nVon voutn 0 [pwl $times $vn]\n"
     append text ".control\ntran 0.1n 1200n 100n\nlet vod = v(voutp) - v(voutn)\nlet vid = v(vinp) - v(vinn)\n"
     append text "let vocm = (v(voutp) + v(voutn)) / 2\n"
-    append text [bench_lines [file join $::benches x2.sp] {* each case at the end} {* least NMOS cascode}]
+    append text [bench_lines [file join $::benches x2.sp] {* each case at the end} {* the summing-node short in the stage}]
     append text ".endc\n.end\n"
     return [run_deck $::work $name $text]
 }
@@ -98,6 +98,28 @@ test x2_lines-1.4 {an offset moves the single-case gain but not the slope} -body
 
 test x2_lines-1.5 {a missing input voids the run} -body {
     x2_case x2_missing $quiet $flat vinp
+} -returnCodes error -match glob -result {*}
+
+# --- the summing-node short: a pulse on xdut.short from 201.1 to 203.6 ns (crossings), and
+# with late, a second one of the given height around the end of phi1 ---
+proc short_case {name {late 0} {node xdut.short}} {
+    set text "* short lines on a made-up enable\n.param vdd=1.8\n[source_line x2 Vphi1e]\n"
+    append text "Vshort $node 0 pwl(0 0 201n 0 201.2n 1.8 203.5n 1.8 203.7n 0 247n 0 247.2n $late 249n $late 249.2n 0)\n"
+    append text ".control\ntran 0.05n 300n 100n\n"
+    append text [bench_lines [file join $::benches x2.sp] {* the summing-node short in the stage} {* least NMOS cascode}]
+    append text ".endc\n.end\n"
+    return [run_deck $::work $name $text]
+}
+
+test short_lines-1.6 {the short's width, its end against phi1e, and a late pulse} -body {
+    set clean [short_case short_clean]
+    set late [short_case short_late 1.0]
+    list [format %.2f [dict get $clean short_ns]] [format %.2f [dict get $clean short_to_phi1e_ns]] \
+        [format %.2f [dict get $clean short_late_v]] [format %.2f [dict get $late short_late_v]]
+} -result {2.50 2.50 0.00 1.00}
+
+test short_lines-1.7 {a stage without the short's net voids the run} -body {
+    short_case short_missing 0 xdut.other
 } -returnCodes error -match glob -result {*}
 
 # --- booster stress ---

@@ -26,7 +26,7 @@ For example, Vin = +0.6 V gives dp and a residue of +0.2 V, so the outputs settl
 
 When phi1 closes the input switches, each bottom plate jumps from its phi2 level to the new input. After a cycle at -0.9 V with dn, sampling +0.9 V moves the p plates by up to 0.95 V and the n plates by the same amount the other way, about 1 pC into each summing node (second review, case 1). The NMOS followers can pull a summing node up quickly but can only sink their 5 uA, so they would still be recovering at the end of phi1.
 
-The stage therefore shorts the two summing nodes together at the rising edge of phi1, before phi1e closes. The equal and opposite kicks cancel in the short. A one-shot makes the pulse locally: a latch of two NOR gates is armed by phi2 and disarmed by phi1 delayed through a slow inverter into a 7.5 x 7.5 um MiM capacitor, and the short's enable is phi1 AND armed. The pulse is 1.8 to 3.7 ns wide over the corners (the one-shot study) and ends at least 1.1 ns before phi1e rises. Once disarmed, the latch stays so until the next phi2, so the short never closes at the end of phi1, where it would erase the stored offset (review S4). The tests show what a short that also closes at the end of phi1 would do (Checks below).
+The stage therefore shorts the two summing nodes together at the rising edge of phi1, before phi1e closes. The equal and opposite kicks cancel in the short. A one-shot makes the pulse locally: a latch of two NOR gates is armed by phi2 and disarmed by phi1 delayed through a slow inverter into a 7.5 x 7.5 um MiM capacitor, and the short's enable is phi1 AND armed. In the stage the pulse is 1.60 ns (ff_cold) to 4.15 ns (ss_hot) wide and ends 0.84 ns (ss_hot) or more before phi1e rises (x2 bench). Once disarmed, the latch stays so until the next phi2, so the short never closes at the end of phi1, where it would erase the stored offset (review S4). The tests show what a short that also closes at the end of phi1 would do (Checks below).
 
 The same pulse shorts the two outputs together. Without it, the last residue (up to 1.2 V differential after a clipped cycle) reaches the summing nodes through the feedforward capacitors when phi1e closes, and the offset-storage loop still carried 100 to 250 uV of it at the end of phi1. That left 475 uV at the output of a +100 uV case that followed a -300 mV one (x2 runs at tt while designing).
 
@@ -98,7 +98,7 @@ The benches clock the stage at 10 MHz with 2 ns of non-overlap. Times are from t
 |---|---|---|
 | phi1 | 1.0 ns | 48.8 ns |
 | phi1e | 6.0 ns | 47.6 ns |
-| summing-node and output shorts | with phi1 | 1.8 to 3.7 ns later |
+| summing-node and output shorts | with phi1 | 1.60 to 4.15 ns later |
 | phi2 | 51.0 ns | 98.8 ns |
 | code | 49.5 ns | 149.5 ns (the next code) |
 
@@ -125,6 +125,7 @@ Every run starts inside the first phi1 with phi2 also high in the operating poin
 | cascode_min_ua, cascode_reverse_ns | least NMOS cascode current over the cases within range, by replicas of the cascodes, and how long either conducts backwards (review R9) |
 | tail_margin_mv, tail_margin_least_mv | least VSD - VDSAT of the tail and its cascode at the end of phi2 of the same cases, and the least over those cycles, by replicas (review R5) |
 | booster_stress_v | largest of |VGS|, |VGD|, |VDS| and |VBS| of any booster device, main switches included (project row booster_stress_x2) |
+| short_ns, short_to_phi1e_ns, short_late_v | width of the summing-node short at the rise of phi1 in the second cycle, the time from its end to the rise of phi1e, and the most its enable reaches from the end of phi1 to the next phi1 (review S4) |
 | finite_gain_error_pct, settling_error_pct | a second run of the +200 mV case with phi2 held for 200 ns: the settled error is the static part, and the error 47.6 ns into phi2 less the settled one is the settling part (review R4) |
 
 **step** runs a cycle at -100 mV and then a = +100 mV with phi2 held for 250 ns. settle_ns is the time from the middle of the phi2 edge to the last entry of the differential output into 1 % of its value at the end of the long phi2 (row settling).
@@ -141,7 +142,7 @@ Input and residue (differential) over the residue run at tt.
 
 ## Figures by corner
 
-The figures are from `signoff run signoff/mdac.toml` on 2026-12-25 at commit 2e44afa (SIGNOFF OPEN, 9 min 18 s wall with 8 jobs while other runs shared the machine, 54.6 min of processor time), read from the run logs under build/signoff/mdac/spec. mdac has no layout yet, so signoff runs its benches on the schematic (each row's ROW/schematic item), and each binding row of the stage stands on signoff/pending until the layout exists.
+The figures are from `signoff run signoff/mdac.toml` on 2026-12-25 at commit 2e44afa (SIGNOFF OPEN, 9 min 18 s wall with 8 jobs while other runs shared the machine, 54.6 min of processor time), read from the run logs under build/signoff/mdac/spec. mdac has no layout yet, so signoff runs its benches on the schematic (each row's ROW/schematic item), and each binding row of the stage stands on signoff/pending until the layout exists. The three rows of the summing-node short were added to x2 on the next commit and come from `signoff sim signoff/mdac.toml x2 --schematic` on that commit, the same day; its other x2 figures equal the ones below.
 
 | figure | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|---|---|
@@ -160,6 +161,9 @@ The figures are from `signoff run signoff/mdac.toml` on 2026-12-25 at commit 2e4
 | least NMOS cascode current, x2 (uA) | -8.4 | -14.1 | 4.4 | -6.7 | 0.2 | -22.0 | 4.1 | (R9) |
 | time a cascode conducts backwards, x2 (ns) | 0.64 | 1.87 | 0.00 | 3.11 | 0.00 | 1.03 | 0.00 |  |
 | booster stress, x2 (V) | 1.873 | 1.900 | 1.888 | 1.919 | 1.894 | 1.867 | 1.884 | 1.95 (booster_stress_x2) |
+| summing-node short, width (ns) | 2.52 | 2.10 | 3.10 | 2.84 | 4.15 | 1.60 | 2.37 |  |
+| short's end to phi1e rise (ns) | 2.51 | 2.93 | 1.92 | 2.18 | 0.84 | 3.44 | 2.67 | above 0 (S4) |
+| short's enable after phi1 (mV) | 3.1 | 2.8 | 5.6 | 2.6 | 4.2 | 2.5 | 6.6 |  |
 | settling to 1 % (ns) | 29.8 | 27.2 | 33.6 | 31.6 | 37.3 | 24.0 | 30.3 | 50 (settling) |
 | step error at the end of a normal phi2 (%) | 0.019 | 0.005 | 0.069 | 0.030 | 0.169 | 0.002 | 0.034 |  |
 | least NMOS cascode current, step (uA) | 7.0 | 2.7 | 13.9 | -0.2 | 12.2 | 5.7 | 15.2 | (R9) |
