@@ -131,7 +131,7 @@ A review of the changed plan found five faults, S1 to S5. S1 to S3 concern the O
      - major
      - A summing-node short made as phi1 AND NOT phi1e also closes at the end of phi1 and erases the stored offset.
      - A one-shot from the rising edge of phi1, in the stage.
-     - The stage makes the short with a one-shot from the rising edge of phi1, latched off until the next phi2, so it never closes at the end of phi1 (the MDAC description). tests/mdac_bench.test runs the x2 bench at tt on copies with 5 mV in series with one pair gate: the stage as designed leaves 10 uV of it at the output and 0.13 % of x2 error, and a copy whose short is driven by phi1 AND NOT phi1e leaves 12.0 mV and 3.10 %, so x2 fails. The residue bench was not run on these copies.
+     - The stage makes the short with a one-shot from the rising edge of phi1, latched off until the next phi2, so it never closes at the end of phi1 (the MDAC description); the x2 bench reads the pulse at 1.60 to 4.15 ns, ending 0.84 ns or more before phi1e rises, and its enable under 7 mV from the end of phi1 to the next phi1. tests/mdac_bench.test runs the x2 bench at tt on copies with 5 mV in series with one pair gate: the stage as designed leaves 10 uV of it at the output and 0.13 % of x2 error, and a copy whose short is driven by phi1 AND NOT phi1e leaves 12.0 mV and 3.10 %, so x2 fails. The residue bench was not run on these copies.
    * - S5
      - major
      - Booster stress was printed only as VGS and VGD from the x2 bench.
