@@ -140,6 +140,10 @@ The outputs and inputs over the +200 and -200 mV cycles of the x2 run at tt. In 
 
 Input and residue (differential) over the residue run at tt.
 
+## CI time
+
+The three benches are full transients: x2 runs 1.2 us and a second 0.5 us run, residue 1.1 us and step 0.4 us, with 0.1 ns steps. `signoff run signoff/mdac.toml` took 54.6 min of processor time at commit 2e44afa, against 1300 s before the stage's benches were added (the run of commit 829ab52 that the OTA description used to name). On two cores (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of 2e44afa) the whole .ci/run took 55 min 41 s, of which the mdac sign-off run took 1451 s and the primitives' 767 s. The corners and cases were not reduced.
+
 ## Figures by corner
 
 The figures are from `signoff run signoff/mdac.toml` on 2026-12-25 at commit 2e44afa (SIGNOFF OPEN, 9 min 18 s wall with 8 jobs while other runs shared the machine, 54.6 min of processor time), read from the run logs under build/signoff/mdac/spec. mdac has no layout yet, so signoff runs its benches on the schematic (each row's ROW/schematic item), and each binding row of the stage stands on signoff/pending until the layout exists. The three rows of the summing-node short were added to x2 on the next commit and come from `signoff sim signoff/mdac.toml x2 --schematic` on that commit, the same day; its other x2 figures equal the ones below.
