@@ -39,34 +39,36 @@ proc deck_figures {output} {
     return $figures
 }
 
-proc deck_failed {output} {
-    return [regexp -line {^(Error|.*failed!|.*not available)} $output]
+# the figures of a finished run; an ngspice error or a vector it could not find stops
+proc deck_result {name output} {
+    if {[regexp -line {^(Error|.*failed!|.*not available).*$} $output line]} {error "ngspice reported '$line' on $name"}
+    return [deck_figures $output]
 }
 
-# runs a deck in work and returns its figures; any ngspice error stops
+# runs a deck in work and returns its figures
 proc run_deck {work name text} {
     set path [file join $work $name.sp]
     write_file $path $text
     if {[catch {exec sh -c "cd '$work' && ngspice -b '$path'" 2>@1} output]} {error "ngspice failed on $name:\n$output"}
-    if {[regexp -line {^(Error|.*failed!|.*not available).*$} $output line]} {error "ngspice reported '$line' on $name"}
     write_file [file join $work $name.log] $output
-    return [deck_figures $output]
+    return [deck_result $name $output]
 }
 
-# runs several decks at once (name text ...) and returns name -> figures; the log of each
-# run is kept beside its deck
+# runs several decks at once (name text ...) and returns name -> figures; the log and the
+# exit status of each run are kept beside its deck
 proc run_decks {work decks} {
     set commands {}
     foreach {name text} $decks {
         write_file [file join $work $name.sp] $text
-        lappend commands "ngspice -b '$name.sp' > '$name.log' 2>&1 &"
+        file delete [file join $work $name.status]
+        lappend commands "(ngspice -b '$name.sp' > '$name.log' 2>&1; echo \$? > '$name.status') &"
     }
-    catch {exec sh -c "cd '$work' || exit 1; [join $commands { }] wait"}
+    exec sh -c "cd '$work' || exit 1; [join $commands { }] wait"
     set results {}
     foreach {name text} $decks {
-        set output [read_file [file join $work $name.log]]
-        if {[regexp -line {^(Error|.*failed!|.*not available).*$} $output line]} {error "ngspice reported '$line' on $name"}
-        dict set results $name [deck_figures $output]
+        set status [file join $work $name.status]
+        if {![file exists $status] || [string trim [read_file $status]] ne "0"} {error "ngspice failed on $name, see its log in $work"}
+        dict set results $name [deck_result $name [read_file [file join $work $name.log]]]
     }
     return $results
 }

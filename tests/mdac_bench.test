@@ -163,6 +163,11 @@ test stress_lines-2.3 {a booster node that is not there voids the run} -body {
     stress_case stress_missing {xdut.gip 1.3} {xdut.xfn}
 } -returnCodes error -match glob -result {*not available*}
 
+test stress_lines-2.4 {the residue bench reads the booster stress with the same lines as x2} -body {
+    string equal [bench_lines [file join $::benches x2.sp] {* booster stress after} {* pictures for the design}] \
+        [bench_lines [file join $::benches residue.sp] {* booster stress after} {.endc}]
+} -result 1
+
 # --- residue: each case against 2 Vin - D Vref, and the switch resistances ---
 # errors in mV for cycles 1 to 10; sign -1 builds the outputs with the sign of D swapped.
 # The replica sources carry 1 mV into resistors, so each reads its resistor.
