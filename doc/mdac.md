@@ -26,7 +26,7 @@ For example, Vin = +0.6 V gives dp and a residue of +0.2 V, so the outputs settl
 
 When phi1 closes the input switches, each bottom plate jumps from its phi2 level to the new input. After a cycle at -0.9 V with dn, sampling +0.9 V moves the p plates by up to 0.95 V and the n plates by the same amount the other way, about 1 pC into each summing node (second review, case 1). The NMOS followers can pull a summing node up quickly but can only sink their 5 uA, so they would still be recovering at the end of phi1.
 
-The stage therefore shorts the two summing nodes together at the rising edge of phi1, before phi1e closes. The equal and opposite kicks cancel in the short. A one-shot makes the pulse locally: a latch of two NOR gates is armed by phi2 and disarmed by phi1 delayed through a slow inverter into a 7.5 x 7.5 um MiM capacitor, and the short's enable is phi1 AND armed. In the stage the pulse is 1.60 ns (ff_cold) to 4.15 ns (ss_hot) wide and ends 0.84 ns (ss_hot) or more before phi1e rises (x2 bench). Once disarmed, the latch stays so until the next phi2, so the short never closes at the end of phi1, where it would erase the stored offset (review S4). The tests show what a short that also closes at the end of phi1 would do (Checks below).
+The stage therefore shorts the two summing nodes together at the rising edge of phi1, before phi1e closes. The equal and opposite kicks cancel in the short. A one-shot makes the pulse locally: a latch of two NOR gates is armed by phi2 and disarmed by phi1 delayed through a slow inverter into a 7.5 x 7.5 um MiM capacitor, and the short's enable is phi1 AND armed. In the stage the pulse is 1.60 ns (ff_cold) to 4.15 ns (ss_hot) wide and ends 0.84 ns (ss_hot) or more before phi1e rises (x2 bench, the run named under Figures by corner). Once disarmed, the latch stays so until the next phi2, so the short never closes at the end of phi1, where it would erase the stored offset (review S4). The tests show what a short that also closes at the end of phi1 would do (Checks below).
 
 The same pulse shorts the two outputs together. Without it, the last residue (up to 1.2 V differential after a clipped cycle) reaches the summing nodes through the feedforward capacitors when phi1e closes, and the offset-storage loop still carried 100 to 250 uV of it at the end of phi1. That left 475 uV at the output of a +100 uV case that followed a -300 mV one (x2 runs at tt while designing).
 
@@ -34,7 +34,7 @@ The same pulse shorts the two outputs together. Without it, the last residue (up
 
 The input and C1 switches are bootstrapped nfets. Their gate driver (booster) charges a MiM capacitor to VDD while the switch is open and then puts it between the switch's source and gate, so VGS stays near the boost whatever the signal. A slow top-plate pfet (1/1) lets the gate rise over about 2 ns, so that a switch closing onto a plate at the other end of the range lets the plate follow before the gate is fully boosted. The gate is discharged through an nfet cascode whose gate is at VDD. When the switch opens, that cascode conducts only once its source has fallen a body-raised threshold below VDD, so it sees the boosted gate less VDD plus that threshold. With the 8 x 8 um capacitor of the booster study this reached 2.03 V at tt when a clipped output (1.49 V) opened the C1 switch. The boost is therefore about 1.2 V: the input booster has a 5 x 5 um capacitor and drives both input switches of its half (nfet 5/0.15 each), the C1 booster a 4 x 4 um one for its nfet 10/0.15.
 
-| switch | devices | range | limit (architecture) | worst on-resistance |
+| switch | devices | range | limit (architecture) | worst on-resistance (Figures by corner) |
 |---|---|---|---|---|
 | input sampling | nfet 5/0.15, two a side, one booster | 0.4 to 1.4 V | 2.5 kohm | 651 ohm (ff_hot) |
 | C1 to output | nfet 10/0.15 a side, own booster | 0.4 to 1.4 V | 1.2 kohm | 431 ohm (ff_hot) |
@@ -45,9 +45,9 @@ The input and C1 switches are bootstrapped nfets. Their gate driver (booster) ch
 | summing-node short | nfet 10/0.15 | 0.1 to 0.5 V | | |
 | output short | nfet 20/0.15 and pfet 40/0.15 | 0.4 to 1.4 V | | |
 
-The feedforward capacitor's output end opens with phi1, 1.2 ns after its summing-node end. When both opened on phi1e, the channel charge of the large output switch went through the capacitor into the summing node while its own switch was still opening. With 5 mV in series with one pair gate that left 0.55 mV at the output; with the output end on phi1 it leaves 10 uV.
+The feedforward capacitor's output end opens with phi1, 1.2 ns after its summing-node end. When both opened on phi1e, the channel charge of the large output switch went through the capacitor into the summing node while its own switch was still opening. With 5 mV in series with one pair gate that left 0.55 mV at the output (the test's 5 mV copy at tt, run on 2026-12-25 before the change); with the output end on phi1 it leaves 10 uV (the test run named under Checks).
 
-The summing-node short is one nfet rather than a tgate primitive, because tgate_dac has its dummies on one side and loaded sump by more than sumn, which left 150 to 210 uV of offset at the output. The summing nodes sit near 0.3 V, where an nfet alone conducts well.
+The summing-node short is one nfet rather than a tgate primitive, because tgate_dac has its dummies on one side and loaded sump by more than sumn, which left 150 to 210 uV of offset at the output (x2 runs at tt while designing, Attempts). The summing nodes sit near 0.3 V, where an nfet alone conducts well.
 
 ## Ports
 
@@ -110,7 +110,7 @@ The plot shows, from the top, phi1, phi1e, the short and phi2, each offset by 2.
 
 Three benches run the stage at every corner: x2, step and residue (benches/). Each drives the next stage's sampling capacitor, 1 pF of MiM on each output, through an nfet 10/0.15 whose gate rises over 2 ns to 1.5 V above the output in phi2, as the next stage's bootstrapped switch would. In phi1 an ideal switch precharges the capacitor to 0.4 or 1.4 V, whichever is farther from the output that is coming (second review, case 2). For equal inputs and the +/-100 uV cases, where both ends are equally far, the p side goes to 0.4 V and the n side to 1.4 V when a is positive. The input changes in the middle of phi2, and the code 1.3 ns before phi2 rises.
 
-Every run starts inside the first phi1 with phi2 also high in the operating point, so that both CMFB banks start refreshed. With both phases low at t = 0, the bank that senses in phi1 came out of the operating point 0.8 V off, dumped its charge into vr at the first swap, and the phi1 common mode took over 1 us to recover. The first cycle is a warm-up and is not judged; the booster stress is taken from the end of the warm-up.
+Every run starts inside the first phi1 with phi2 also high in the operating point, so that both CMFB banks start refreshed. With both phases low at t = 0, the bank that senses in phi1 came out of the operating point 0.8 V off, dumped its charge into vr at the first swap, and the phi1 common mode took over 1 us to recover (x2 runs at tt while designing, Attempts). The first cycle is a warm-up and is not judged; the booster stress is taken from the end of the warm-up.
 
 **x2** applies the thesis' transient input set (section 3.4, Eq. 1) with dz, one case a cycle and the sign alternating: a warm-up at -200 mV, then +/-100, +/-200, +/-250 and +/-300 mV, +/-100 uV and equal inputs. The gain of each case is (Vo+ - Vo-)/(Vi+ - Vi-) at the end of phi2 (98.7 ns) over the input at the end of phi1 (47 ns). It prints:
 
