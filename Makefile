@@ -25,7 +25,7 @@ SCHEMATIC_NETLISTS := build/netlist/ota.spice build/netlist/mdac.spice
 
 XSCHEM_FILES := ota.sch ota.sym diffpair_ota.sym tgate_sm.sym mdac.sch mdac.sym caparray_stage.sym tgate_dac.sym tgate_lg.sym
 
-.PHONY: all gds netlists schematics ota-views mdac-views rings ringnets centroids sizing test check signoff signoff-primitives signoff-mdac clean
+.PHONY: all gds netlists schematics ota-views mdac-views rings ringnets centroids twins crossing sizing test check signoff signoff-primitives signoff-mdac clean
 .DELETE_ON_ERROR:
 
 all: gds netlists centroids signoff
@@ -100,6 +100,15 @@ ringnets: $(RINGS:%=build/gds/%.gds)
 centroids: $(CENTROIDS:%=build/gds/%.gds)
 	$(PYTHON) checks/centroid.py $^
 
+# every twin pair of the differential path alike in device, W, L and fingers
+twins:
+	tclsh checks/twins.tcl schematic/ota.tcl
+
+# study outside CI: ota at the crossing corners (doc/crossing.md)
+crossing: $(BLOCK_GDS) $(SCHEMATIC_NETLISTS)
+	@start=$$(date +%s); signoff run signoff/crossing.toml; status=$$?; \
+	echo "signoff crossing: $$(( $$(date +%s) - start )) s wall"; exit $$status
+
 # OTA sizing; the committed size file must be what the script writes
 sizing:
 	@mkdir -p build/sizing
@@ -110,7 +119,7 @@ sizing:
 test: netlists gds
 	tclsh tests/all.tcl
 
-check: test schematics rings ringnets centroids sizing signoff
+check: test schematics rings ringnets centroids twins sizing signoff
 
 signoff: signoff-primitives signoff-mdac
 

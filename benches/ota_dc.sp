@@ -50,16 +50,20 @@ Efoldn foldn_copy 0 xdut.foldn 0 1
 Ectp ctp_copy 0 xdut.ctp 0 1
 Ectn ctn_copy 0 xdut.ctn 0 1
 Ecms cms_copy 0 xdut.cms 0 1
-XMtail tailm_copy tailg_copy vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 m=28
-XMtailc tail_copy vbpt_copy tailm_copy vdd_copy sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 m=40
+XMtail tailm_copy tailg_copy vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=0.35 W=5 nf=1 m=56
+XMtailc tail_copy vbpt_copy tailm_copy vdd_copy sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 m=80
 XMncp vop_copy vbnc_copy foldp_copy 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 m=13
 XMncn von_copy vbnc_copy foldn_copy 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 m=13
 XMctp ctp_copy ibias_copy 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 m=2
 XMctn ctn_copy ibias_copy 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 m=2
 XMcsn cms_copy csn_copy ctn_copy 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 m=1
+* a follower with its sink, gate at vcm: the input common mode that a zero phi1 CM error gives
+XMfolp vdd_copy vcm folr 0 sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 m=1
+XMfolps folr ibias_copy 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 m=1
 
 .control
 set num_threads=1
+define min_margin(a, b) (a + b - abs(a - b)) / 2
 
 * The replicas are idle through the transient, because their charge would otherwise take part
 * in the time-step control and move the averages a little.
@@ -88,6 +92,8 @@ let cm_error_phi1_mv = abs(cm_phi1_end - 0.9) * 1000
 let cm_error_phi2_mv = abs(cm_phi2_end - 0.9) * 1000
 echo "output_cm_error_phi1_mv = $&cm_error_phi1_mv"
 echo "output_cm_error_phi2_mv = $&cm_error_phi2_mv"
+let cm_error_worst_mv = (cm_error_phi1_mv + cm_error_phi2_mv + abs(cm_error_phi1_mv - cm_error_phi2_mv)) / 2
+echo "output_cm_error_worst_mv = $&cm_error_worst_mv"
 let incm = (vip_avg + vin_avg) / 2
 let outcm = (vop_avg + von_avg) / 2
 let outcm_error_mv = abs(outcm - 0.9) * 1000
@@ -166,4 +172,28 @@ let sense_high_mv = cs_high * 1000
 echo "cmfb_tail_margin_low_mv = $&cmtail_low_mv"
 echo "cmfb_tail_margin_high_mv = $&cmtail_high_mv"
 echo "cmfb_sense_margin_high_mv = $&sense_high_mv"
+
+* outputs at vcm and the inputs at the followers' own level, steered each way: the cascode's
+* margin with no phi1 CM error, which an input common mode higher by E lowers by E
+alter vhop dc = 0.9
+alter vhon dc = 0.9
+alter vhsp dc = $csp_avg
+alter vhsn dc = $csn_avg
+op
+let follower_level = v(folr)
+echo "follower_level_v = $&follower_level"
+let centred_steered = follower_level + 0.6
+set follower = "$&follower_level"
+set centred_steered = "$&centred_steered"
+alter vhip dc = $follower
+alter vhin dc = $centred_steered
+op
+let cascode_a = @m.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]
+set cascode_a = "$&cascode_a"
+alter vhip dc = $centred_steered
+alter vhin dc = $follower
+op
+let cascode_b = @m.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]
+let tail_cascode_centred_mv = min_margin($cascode_a, cascode_b) * 1000
+echo "tail_cascode_centred_mv = $&tail_cascode_centred_mv"
 .endc

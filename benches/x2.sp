@@ -66,8 +66,8 @@ Etail tail_copy 0 xdut.xota.tail 0 1
 Etailm tailm_copy 0 xdut.xota.tailm 0 1
 Etailg tailg_copy 0 xdut.xota.tailg 0 1
 Evbpt vbpt_copy 0 xdut.xota.vbpt 0 1
-XMtail tailm_copy tailg_copy vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 m=28
-XMtailc tail_copy vbpt_copy tailm_copy vdd_copy sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 m=40
+XMtail tailm_copy tailg_copy vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=0.35 W=5 nf=1 m=56
+XMtailc tail_copy vbpt_copy tailm_copy vdd_copy sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 m=80
 
 .nodeset v(voutp)=0.9 v(voutn)=0.9 v(xdut.sump)=0.24 v(xdut.sumn)=0.24 v(xdut.xota.vr)=1.17
 

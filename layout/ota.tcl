@@ -16,12 +16,6 @@ namespace eval ota {
     variable ox 0.0
     variable oy 0.0
     variable mx 1
-
-    # twins of the differential path
-    variable twins {
-        vip vin foldp foldn vop von fop fon loadp loadn csp csn cbp cbn
-        ctp ctn atp atn agp agn btp btn bgp bgn
-    }
 }
 
 source [file join $ota::root layout primitives common.tcl]
@@ -32,14 +26,14 @@ source [file join $ota::root schematic ota.tcl]
 set ota::rows {
     {kind caps left {bank_a bank_b} middle {vr_cap}}
     {kind tgates left {Mdapp Mdanp xsaop xsacp xsagp xsarp xsbop xsbcp xsbgp xsbrp Mdbpp Mdbnp} middle {Mi1n Mi1p Mi2n Mi2p}}
-    {kind nfet left {Mfolps Mfolp Mncp:13} middle {Mcmd Mcmdc Mvr Rvr}}
+    {kind nfet left {Mfolps Mfolp Mncp:13} middle {Mcmd Mcmdc Mcmr Mvr Rvr}}
     {kind nfet left {Msinkp:16 Mctrlp:6 Mctp:2 Mcsp Mcrp} middle {Mnref:2 Mnrefc Mtsink Mtsinkc Mlsink Mlsinkc Mgn Mgpsink Mgtsink}}
     {kind pair left {} middle {xpair}}
-    {kind pfet left {Mpcp:34} middle {Mgp Mgt Mtref Mtrefc Mcms:8 Mcmsrcc:4}}
+    {kind pfet left {Mpcp:34} middle {Mgp Mgt Mtref Mtrefc Mcmsrcc:4}}
     {kind pfet left {Mpcp:34} middle {Mpref:4 Mprefc:4 Mgnsrc:4 Mvrsrc:4}}
     {kind pfet left {Mloadp:34} middle {Mcmsrc:16}}
-    {kind pfet left {Mloadp:34} middle {Mtailc:40}}
-    {kind pfet left {} middle {Mtail:28}}
+    {kind pfet left {Mloadp:34} middle {Mcmsf:12}}
+    {kind pfet left {} middle {Mtailc:80 Mtail:56}}
 }
 
 # ---------------------------------------------------------------- drawing

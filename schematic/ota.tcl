@@ -11,24 +11,32 @@ namespace eval ota {
         csp in csn in cbp out cbn out
     }
 
+    # nets of the differential path in twin pairs; checks/twins.tcl and the layout's mirror read them
+    variable twins {
+        vip vin foldp foldn vop von fop fon loadp loadn csp csn cbp cbn
+        ctp ctn atp atn agp agn btp btn bgp bgn
+    }
+    # pins of the pair's two sides
+    variable twin_pins {da db ga gb}
+
     source [file join [file dirname [info script]] table.tcl]
 
     # input pair, n-well on its common source
     cell xpair diffpair_ota da foldn db foldp ga vip gb vin s tail
 
     # cascoded tail, 28:1 from a 5 uA reference
-    pfet Mtail tailm tailg VDD 140 1 28
-    pfet Mtailc tail vbpt tailm 200 0.5 40
-    pfet Mtref tailrm tailg VDD 5 1 1
-    pfet Mtrefc tailg vbpt tailrm 5 0.5 1
+    pfet Mtail tailm tailg VDD 280 0.35 56
+    pfet Mtailc tail vbpt tailm 400 0.5 80
+    pfet Mtref tailrm tailg VDD 10 0.35 2
+    pfet Mtrefc tailg vbpt tailrm 10 0.5 2
     nfet Mtsink tailsm ibias VSS 5 2 1
     nfet Mtsinkc tailg vbnc tailsm 3.8 1 1
 
     # folding sinks: fixed part from ibias, controlled part from the CMFB
     nfet Msinkp foldp ibias VSS 80 2 16
     nfet Msinkn foldn ibias VSS 80 2 16
-    nfet Mctrlp foldp vcmc VSS 29.58 0.75 6
-    nfet Mctrln foldn vcmc VSS 29.58 0.75 6
+    nfet Mctrlp foldp vcmc VSS 29.76 0.75 6
+    nfet Mctrln foldn vcmc VSS 29.76 0.75 6
 
     # output branches
     nfet Mncp vop vbnc foldp 65 1 13
@@ -53,7 +61,7 @@ namespace eval ota {
     nfet Mgn vbnc vbnc VSS 1.25 4 1
     pfet Mgp vbpc vbpc VDD 2 2 1
     nfet Mgpsink vbpc ibias VSS 5 2 1
-    pfet Mgt vbpt vbpt VDD 2.5 2 1
+    pfet Mgt vbpt vbpt VDD 8 2 1
     nfet Mgtsink vbpt ibias VSS 5 2 1
 
     # CMFB: two sense pairs against vr; the reference side draws its current from
@@ -64,7 +72,10 @@ namespace eval ota {
     nfet Mcsn cms csn ctn 4 2 1
     nfet Mcrn vcmc vr ctn 4 2 1
     nfet Mctn ctn ibias VSS 10 2 2
-    pfet Mcms cms cms VDD 40 0.35 8
+    # The sense sides dump into a diode near vcmc, so that both devices of a pair see
+    # about the same VDS at balance; a PMOS diode to VDD left 2 to 6 mV of offset here.
+    pfet Mcmsf cms vbpl VDD 60 2 12
+    nfet Mcmr cms cms VSS 0.75 1 1
     pfet Mcmsrc cmsrcm vbpl VDD 80 2 16
     pfet Mcmsrcc vcmc vbpc cmsrcm 20 0.5 4
     nfet Mcmd cmdm vcmc VSS 4 0.75 1

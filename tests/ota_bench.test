@@ -153,6 +153,32 @@ test slew-1.2 {falling slower than rising: the slower edge is kept again} -body 
         [format %.1f [dict get $figures fom2]]
 } -result {40.0 20.0 55.6}
 
+# --- the CM-error lines of ota_dc on made-up outputs ---
+# vop and von move together, so the output common mode is 0.9 V plus phi1_mv at the end of
+# phi1 (2.448 us) and plus phi2_mv at the end of phi2 (2.498 us)
+proc cm_case {name phi1_mv phi2_mv {stop 2.5u}} {
+    set e1 [expr {0.9 + $phi1_mv / 1000.0}]
+    set e2 [expr {0.9 + $phi2_mv / 1000.0}]
+    set text "* made-up output common mode\nVop vop 0 pwl(0 0.9 2.44u 0.9 2.445u $e1 2.452u $e1 2.46u 0.9 2.49u $e2 2.5u $e2)\n"
+    append text "Evn von 0 vop 0 1\nRl vop 0 1k\n.control\ntran 1n $stop\n"
+    append text "[bench_lines ota_dc {* output common mode at the end of each phase} {let incm = }].endc\n.end\n"
+    return [run_deck $name $text]
+}
+
+test cm-1.1 {phi1 off by more than phi2: the worst is phi1's, in magnitude} -body {
+    set figures [cm_case cm_phi1 -42.0 7.0]
+    lmap key {output_cm_error_phi1_mv output_cm_error_phi2_mv output_cm_error_worst_mv} {format %.1f [dict get $figures $key]}
+} -result {42.0 7.0 42.0}
+
+test cm-1.2 {phi2 off by more than phi1: the worst is phi2's} -body {
+    set figures [cm_case cm_phi2 7.0 -42.0]
+    lmap key {output_cm_error_phi1_mv output_cm_error_phi2_mv output_cm_error_worst_mv} {format %.1f [dict get $figures $key]}
+} -result {7.0 42.0 42.0}
+
+test cm-1.3 {a run that ends before the end of phi2 stops instead of reading a level} -body {
+    cm_case cm_short 7.0 42.0 2.47u
+} -returnCodes error -match glob -result {ngspice reported*}
+
 # --- the benches on the OTA at tt, against hand calculations ---
 # kit MiM: 2 fF/um^2 x (w + 0.15)(l + 0.15)
 proc mim {w l} {expr {2e-15 * ($w + 0.15) * ($l + 0.15)}}
