@@ -29,17 +29,17 @@ Findings of the design review
      - blocking
      - With the tail at twice W, all core current still leaves through the sinks. With 20 to 30 uA of CMFB range per side the supply reads 340 to 392 uA and passes the 400 uA row while the outputs rail. The plain tail mirror also gave 116 uA instead of 140 uA.
      - At least 75 uA of each sink under CMFB control with twice that range, and a cascoded tail mirror.
-     - Fault tail_twice_w on the drawn OTA (tail device at twice W in the layout and the schematic alike): lvs matches and supply_current reads 452.3 to 462.3 uA at tt, tt_cold and tt_hot on the extracted netlist, so the row fails. The clean OTA reads 386.1 to 386.7 uA extracted. On the schematic a copy with the tail at twice W read 455.0 uA at tt, with the outputs at 1.26 V instead of near 0.9 V, because the CMFB needs a large excursion to reach the sinks' extra range (OTA description, Tail at twice W).
+     - Fault tail_twice_w on the drawn OTA (tail device at twice W in the layout and the schematic alike): lvs matches and supply_current reads 459.0 to 460.4 uA at tt, tt_cold and tt_hot on the extracted netlist, so the row fails. The clean OTA reads 391.5 to 392.7 uA extracted. Before the OTA design pass a copy of the schematic with the tail at twice W read 455.0 uA at tt, with the outputs at 1.26 V instead of near 0.9 V, because the CMFB needs a large excursion to reach the sinks' extra range (OTA description, Planted faults).
    * - R4
      - major
      - At ss 125 C a 7.6 ns time constant leaves 0.77% settling error at the end of phi2, and 55 dB of gain adds 0.40%, which is 1.17% before any mismatch.
      - Error budget split into settling <= 0.15% (tau <= 5.7 ns, gm >= 650 uS at ss 125 C) and finite gain <= 0.25% (>= 63 dB at ff 125 C).
-     - x2 bench on the stage's schematic, a second run of the +200 mV case with phi2 held for 200 ns, at every corner: the settled error is 0.089 to 0.242 % and the settling part 0.005 to 0.256 %. At ss_hot the settling part misses its 0.15 % and the sum, 0.50 %, misses the 0.4 %, because the load precharged to the far end (second review, case 2) adds to what the budget had; x2_error holds there at 0.54 % (the MDAC description, Open points).
+     - x2 bench on the stage's schematic, a second run of the +200 mV case with phi2 held for 200 ns, at every corner: the settled error is 0.089 to 0.216 % and the settling part 0.006 to 0.259 %. At ss_hot the settling part misses its 0.15 % and the sum, 0.48 %, misses the 0.4 %, because the load precharged to the far end (second review, case 2) adds to what the budget had; x2_error holds there at 0.48 % (the MDAC description, Open points).
    * - R5
      - major
      - At ss -40 C with the OTA input at 0.35 V, a 20/1 pair at 70 uA leaves 40 mV for the tail, and 40/0.5 leaves 0.21 V before the 60 mV step of phi2.
      - OTA input common mode near 0.2 V, set by the R1 followers, pair length 0.5 um and tail VDSAT <= 0.15 V at ss -40 C.
-     - ota_dc bench on the extracted OTA, project row tail_headroom: the tail and its cascode keep 54.0 mV over VDSAT at ss_cold fully steered (55.2 mV balanced), and 58.0 mV or more at the other corners. The pair itself exists as diffpair_ota (pfet 16 x 5/0.5 per side as sized for the OTA, n-well at the source), held to its systematic offset by the pair bench (row pair_offset). In the stage the x2 bench reads the tail margin by replicas: 33.7 mV at the end of phi2 at ss_cold and 47.9 mV at tt_cold, because the stage's summing nodes sit higher than ota_dc's inputs, and below zero for a few ns while a kick at phi2 rise steers the pair (the MDAC description, Open points).
+     - ota_dc bench on the extracted OTA, project row tail_headroom: the tail and its cascode keep 61.0 mV over VDSAT at ss_cold fully steered (61.5 mV balanced), and 66.2 mV or more at the other corners. Both stay saturated at the crossing corners outside the specification, down to a 1.62 V supply (the crossing-corner note). The pair itself exists as diffpair_ota (pfet 16 x 5/0.5 per side as sized for the OTA, n-well at the source), held to its systematic offset by the pair bench (row pair_offset). In the stage the x2 bench reads the tail margin by replicas: 60.1 mV at the end of phi2 at ss_cold and 16.7 mV least in the cycle, while a kick at phi2 rise steers the pair (the MDAC description, Open points).
    * - R6
      - major
      - A transmission gate of nfet 4/0.15 and pfet 8/0.15 is 6.4 kohm at 0.9 V and 35.8 kohm at 1.0 V at ss -40 C. As the C1 feedback switch it puts a pole at 16 to 94 MHz near the 21 to 44 MHz crossover and costs 22 to over 50 degrees. A static loop bench at 0.9 V and constant inputs hide it.
@@ -121,12 +121,12 @@ A review of the changed plan found five faults, S1 to S5. S1 to S3 concern the O
      - blocking
      - The CMFB mirror pole at 17 MHz sat under a 48 MHz CM crossover in phi1 (19 deg).
      - Controlled sinks of 30/0.75 from a cascoded 4/0.75 diode fed by a fixed 20 uA, a phi1 bank of 1/18 and a phi2 bank of 0.29.
-     - cmfb bench on the extracted OTA: mirror pole 36.7 to 55.8 MHz, 4.66 times the CM crossover or more in both phases; cmfb_pm 66.1 deg least. The phi2 output CM error in ota_dc is 18.5 mV worst extracted (ff_hot) and 15.0 mV on the schematic (ss_cold). The x2 bench's row cm_error reads 16.5 mV worst on the stage's schematic; on the extracted stage it is pending on the layout.
+     - cmfb bench on the extracted OTA: mirror pole 36.2 to 54.3 MHz, 4.45 times the CM crossover or more in both phases; cmfb_pm 67.4 deg least. The output CM error in ota_dc is bounded by the project row ota_cm_error (80 mV, derived in the design description): 45.7 mV worst extracted (end of phi1, ss_cold) and 10.5 mV at the end of phi2 (ss_hot). The x2 bench's row cm_error reads 15.0 mV worst on the stage's schematic; on the extracted stage it is pending on the layout.
    * - S3
      - major
      - With the refresh level at 0.95 V the CMFB tail was at its edge at ss -40 C.
      - Refresh level and CMFB reference vr made inside the cell: a sense device's VGS over 0.3 V across a poly resistor, about 1.1 V at tt (1.05 to 1.28 V over corners).
-     - ota_dc bench on the extracted OTA: CMFB tail margin 126 to 426 mV with the outputs held at 0.4 and 1.4 V. The sense device of the high side keeps 40.2 mV at ss_cold extracted and 32.4 mV on the schematic, since the sense-load diode (its drain) is drawn at L = 0.35 um. At L = 0.5 um it was 4.8 mV into triode on the schematic, and the x2 bench read 23.2 mV of output CM error at ss_cold for the +/-250 mV inputs.
+     - ota_dc bench on the extracted OTA: CMFB tail margin 126 to 431 mV with the outputs held at 0.4 and 1.4 V. The sense device of the high side keeps 45.7 mV or more extracted (ss_hot) and 97.0 mV or more on the schematic, since the OTA design pass holds its drain near vcmc with a feed into an nfet diode. With a PMOS sense-load diode at L = 0.5 um it was 4.8 mV into triode at ss_cold on the schematic, and the x2 bench read 23.2 mV of output CM error at ss_cold for the +/-250 mV inputs.
    * - S4
      - major
      - A summing-node short made as phi1 AND NOT phi1e also closes at the end of phi1 and erases the stored offset.

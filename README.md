@@ -7,9 +7,9 @@ The primitives are built, each at three sizes: the guard ring (p+ substrate ring
 ## On a fresh machine
 
     make          # every layout, netlist and both sign-off runs
-    make check    # the tests, the schematic check, the own layout checks, the OTA sizing and both sign-off runs
+    make check    # the tests, the schematic check, the own layout and twin checks, the OTA sizing and both sign-off runs
 
-Everything built lands in build/. `make` needs PDK_ROOT set to the folder that holds sky130A.
+Everything built lands in build/. `make` needs PDK_ROOT set to the folder that holds sky130A. `make crossing` runs the OTA at the crossing corners, a study outside CI (signoff/crossing.toml, the crossing-corner note).
 
 ## Sign-off
 
@@ -41,7 +41,7 @@ Every package named here is served on this machine, so no nearest substitute is 
 | schematic/ | the cell tables of the OTA and the MDAC (ota.tcl, mdac.tcl), draw.tcl that types xschem schematics and symbols out of them, and the files it wrote |
 | benches/ | ngspice benches run by signoff |
 | sizing/ | OTA sizing script (`make sizing`) and the sizes it writes |
-| checks/ | own layout checks (guard rings, bare-ring connectivity, common centroid and dummies) |
+| checks/ | own checks: guard rings, bare-ring connectivity, common centroid and dummies, and the twins of the OTA's cell table |
 | signoff/ | sign-off configurations, locked limits copies, pending |
 | tests/ | tcltest suites, cases/, fixtures/, faults/ |
 | doc/ | design description, review table, studies |

@@ -35,11 +35,18 @@ Switches that carry the signal are held to a resistance limit over the voltage t
 
 ## OTA
 
-The OTA is a folded cascode with a PMOS input pair (diffpair_ota, 16 fingers of 5/0.5 a side, n-well tied to its common source) on a 140 uA cascoded tail. The pair sits near 0.2 V because a PMOS pair with its gates at 0.9 V would need its source above the supply when cold. The folding sinks carry 155 uA a side, 80 uA fixed and 75 uA under CMFB control with twice that range. The output branches carry 85 uA, 0.61 of the tail, so a fully steered pair still leaves every cascode conducting. Every bias level is made inside the cell from the 10 uA at ibias. The supply current is 386 uA at tt on the extracted layout against the 400 uA limit (the sign-off run that the OTA description names). The OTA description gives the schematic, the layout, its pins and devices and what the benches measure on both.
+The OTA is a folded cascode with a PMOS input pair (diffpair_ota, 16 fingers of 5/0.5 a side, n-well tied to its common source) on a 140 uA cascoded tail (56 fingers of 5/0.35 under 80 of 5/0.5, so that both tail devices stay saturated down to a 1.62 V supply). The pair sits near 0.2 V because a PMOS pair with its gates at 0.9 V would need its source above the supply when cold. The folding sinks carry 155 uA a side, 80 uA fixed and 75 uA under CMFB control with twice that range. The output branches carry 85 uA, 0.61 of the tail, so a fully steered pair still leaves every cascode conducting. Every bias level is made inside the cell from the 10 uA at ibias. The supply current is 392 uA at tt on the extracted layout against the 400 uA limit (the sign-off run that the OTA description names). The OTA description gives the schematic, the layout, its pins and devices and what the benches measure on both.
 
 ## CMFB
 
 Two NMOS differential pairs compare the outputs with the CMFB reference vr (about 1.1 V). They cannot take the outputs directly, because a low output at 0.5 V is below what an NMOS sense device needs when cold. Each output is therefore seen through a MiM divider whose gate end is refreshed to vr while its output end sits on vcm. Two banks of dividers swap between phi1 and phi2, so one senses while the other is refreshed. The bank that senses in phi2 passes 0.29 of the output's excursion (a 3:1 divider with the gate load), which maps outputs of 0.4 to 1.4 V onto vr - 0.15 to vr + 0.15 V. The bank that senses in phi1 passes 1/18, which keeps the common-mode loop stable with the light phi1 load.
+
+The small phi1 fraction has a price. The CMFB settles where the sense gates sit a few mV off vr, to make up for the few percent by which its tails, feed and mirror ratio miss their design values at a corner, and bank a turns that offset into 18 times as much at the output. The output common mode at the end of phi1 is what the followers carry to the OTA inputs, so it is bounded by the ota_cm_error row of the OTA, together with the end of phi2. The bound comes from two limits on the input common mode, taken from ota_dc at each of the seven corners with the outputs held at 0.9 V:
+
+- Downward, the follower level must stay at or above 0.1 V, the low end of the range over which the architecture specifies the follower switch's resistance. The follower level is lowest at ss_cold, 0.188 V, which leaves 88 mV.
+- Upward, each volt of input common mode takes a volt from the tail cascode, whose margin must stay at or above the 50 mV of tail_headroom. With the inputs at the follower level and the pair fully steered, the cascode keeps 162.7 mV at ss_cold, the least, which leaves 112 mV.
+
+The followers pass a little less than the whole output change, so taking it whole errs on the safe side. The bound is the smaller of the two, rounded down to 10 mV: the output common mode at the end of phi1 and of phi2 must stay within 80 mV of 0.9 V. In phi2 the followers are off and the summing nodes move by less than the output common mode, so the same bound is looser there; the stage's cm_error row (20 mV) binds the stage's output in phi2. The figures are from the sign-off run that the OTA description names (follower_level_v and tail_cascode_centred_mv of ota_dc).
 
 ## Comparators
 

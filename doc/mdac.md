@@ -146,41 +146,43 @@ The three benches are full transients: x2 runs 1.2 us and a second 0.5 us run, r
 
 ## Figures by corner
 
-The figures are from `signoff run signoff/mdac.toml` on 2026-12-25 at commit 2e44afa (SIGNOFF OPEN, 9 min 18 s wall with 8 jobs while other runs shared the machine, 54.6 min of processor time), read from the run logs under build/signoff/mdac/spec. mdac has no layout yet, so signoff runs its benches on the schematic (each row's ROW/schematic item), and each binding row of the stage stands on signoff/pending until the layout exists. The three rows of the summing-node short were added to x2 on the next commit and come from `signoff sim signoff/mdac.toml x2 --schematic` on that commit, the same day; its other x2 figures equal the ones below.
+The figures are from `signoff run signoff/mdac.toml` on 2026-12-25 with the OTA of the OTA design pass (SIGNOFF OPEN, 8 min 42 s wall with 8 jobs, 44.6 min of processor time), read from the run logs under build/signoff/mdac/spec. The OTA description names the commit. mdac has no layout yet, so signoff runs its benches on the schematic (each row's ROW/schematic item), and each binding row of the stage stands on signoff/pending until the layout exists.
 
 | figure | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|---|---|
-| x2 gain error, +/-100 and +/-200 mV (%) | 0.133 | 0.108 | 0.250 | 0.138 | 0.541 | 0.113 | 0.260 | 1 (x2_error) |
-| offset-free slope error (%) | 0.133 | 0.107 | 0.249 | 0.138 | 0.400 | 0.113 | 0.259 |  |
-| static part, +200 mV, phi2 held (%) | 0.093 | 0.089 | 0.158 | 0.095 | 0.242 | 0.108 | 0.167 | 0.25 (R4) |
-| settling part, +200 mV (%) | 0.035 | 0.013 | 0.119 | 0.054 | 0.256 | 0.005 | 0.083 | 0.15 (R4) |
-| x2 gain error, +/-250 mV (%) | 0.186 | 0.133 | 0.471 | 0.193 | 0.686 | 0.132 | 0.396 | 1, stretch |
-| x2 gain error, +/-300 mV (%) | 0.53 | 0.29 | 1.41 | 0.45 | 1.80 | 0.24 | 1.19 | 1, stretch |
-| x2 gain error, +/-100 uV (%) | 10.9 | 4.8 | 40.5 | 10.9 | 80.3 | 12.4 | 57.9 | 5, stretch |
-| differential output, equal inputs (mV) | 0.027 | 0.007 | 0.115 | 0.042 | 0.280 | 0.001 | 0.044 | 2, stretch |
-| output CM error, worst case in range (mV) | 3.9 | 10.1 | 14.0 | 16.5 | 13.6 | 6.2 | 16.5 | 20 (cm_error) |
-| output CM error, +/-300 mV (mV) | 5.8 | 9.6 | 16.7 | 15.7 | 16.7 | 5.1 | 18.8 |  |
-| tail margin at the end of phi2 (mV) | 73.9 | 47.9 | 97.2 | 33.7 | 92.7 | 61.3 | 102.0 | (R5) |
-| tail margin, least in the cycle (mV) | -16.4 | -35.4 | 53.8 | -42.1 | 43.5 | -27.5 | 78.4 |  |
-| least NMOS cascode current, x2 (uA) | -8.4 | -14.1 | 4.4 | -6.7 | 0.2 | -22.0 | 4.1 | (R9) |
-| time a cascode conducts backwards, x2 (ns) | 0.64 | 1.87 | 0.00 | 3.11 | 0.00 | 1.03 | 0.00 |  |
-| booster stress, x2 (V) | 1.873 | 1.900 | 1.888 | 1.919 | 1.894 | 1.867 | 1.884 | 1.95 (booster_stress_x2) |
-| summing-node short, width (ns) | 2.52 | 2.10 | 3.10 | 2.84 | 4.15 | 1.60 | 2.37 |  |
-| short's end to phi1e rise (ns) | 2.51 | 2.93 | 1.92 | 2.18 | 0.84 | 3.44 | 2.67 | above 0 (S4) |
-| short's enable after phi1 (mV) | 3.1 | 2.8 | 5.6 | 2.6 | 4.2 | 2.5 | 6.6 |  |
-| settling to 1 % (ns) | 29.8 | 27.2 | 33.6 | 31.6 | 37.3 | 24.0 | 30.3 | 50 (settling) |
-| step error at the end of a normal phi2 (%) | 0.019 | 0.005 | 0.069 | 0.030 | 0.169 | 0.002 | 0.034 |  |
-| least NMOS cascode current, step (uA) | 7.0 | 2.7 | 13.9 | -0.2 | 12.2 | 5.7 | 15.2 | (R9) |
-| residue error, worst case (mV) | 1.02 | 0.88 | 1.81 | 0.86 | 2.47 | 0.99 | 2.11 | 10 (residue_error) |
-| residue error, +0.9 V after -0.9 V (mV) | 1.01 | 0.87 | 1.78 | 0.86 | 2.43 | 0.98 | 2.09 |  |
-| booster stress, residue (V) | 1.873 | 1.880 | 1.889 | 1.919 | 1.902 | 1.865 | 1.885 | 1.95 (booster_stress) |
-| input switch on-resistance (ohm) | 308 | 235 | 463 | 275 | 443 | 227 | 651 | 2500 (sampling_ron) |
-| C1 switch on-resistance (ohm) | 232 | 183 | 330 | 204 | 310 | 155 | 431 | 1200 (feedback_ron) |
+| x2 gain error, +/-100 and +/-200 mV (%) | 0.135 | 0.109 | 0.250 | 0.138 | 0.481 | 0.114 | 0.259 | 1 (x2_error) |
+| offset-free slope error (%) | 0.134 | 0.108 | 0.250 | 0.138 | 0.369 | 0.114 | 0.259 |  |
+| static part, +200 mV, phi2 held (%) | 0.093 | 0.089 | 0.145 | 0.095 | 0.216 | 0.108 | 0.163 | 0.25 (R4) |
+| settling part, +200 mV (%) | 0.037 | 0.013 | 0.123 | 0.053 | 0.259 | 0.006 | 0.088 | 0.15 (R4) |
+| x2 gain error, +/-250 mV (%) | 0.194 | 0.136 | 0.483 | 0.190 | 0.696 | 0.136 | 0.408 | 1, stretch |
+| x2 gain error, +/-300 mV (%) | 0.54 | 0.28 | 1.44 | 0.42 | 1.83 | 0.25 | 1.22 | 1, stretch |
+| x2 gain error, +/-100 uV (%) | 9.7 | 3.9 | 38.3 | 10.3 | 77.8 | 11.0 | 57.1 | 5, stretch |
+| differential output, equal inputs (mV) | 0.027 | 0.007 | 0.112 | 0.041 | 0.274 | 0.001 | 0.043 | 2, stretch |
+| output CM error, worst case in range (mV) | 5.4 | 5.6 | 13.4 | 6.8 | 14.0 | 3.9 | 15.0 | 20 (cm_error) |
+| output CM error, +/-300 mV (mV) | 11.1 | 1.4 | 19.1 | 4.8 | 19.4 | 3.0 | 20.8 |  |
+| tail margin at the end of phi2 (mV) | 81.9 | 65.3 | 103.9 | 60.1 | 97.7 | 70.5 | 110.4 | (R5) |
+| tail margin, least in the cycle (mV) | 55.3 | 23.4 | 93.6 | 16.7 | 87.0 | 33.7 | 101.0 |  |
+| least NMOS cascode current, x2 (uA) | -10.1 | -15.3 | 1.6 | -5.8 | -1.5 | -23.6 | 0.7 | (R9) |
+| time a cascode conducts backwards, x2 (ns) | 1.09 | 3.26 | 0.00 | 4.35 | 0.23 | 1.63 | 0.00 |  |
+| booster stress, x2 (V) | 1.872 | 1.899 | 1.886 | 1.921 | 1.906 | 1.867 | 1.883 | 1.95 (booster_stress_x2) |
+| summing-node short, width (ns) | 2.52 | 2.10 | 3.10 | 2.83 | 4.15 | 1.60 | 2.37 |  |
+| short's end to phi1e rise (ns) | 2.51 | 2.93 | 1.92 | 2.18 | 0.84 | 3.45 | 2.67 | above 0 (S4) |
+| short's enable after phi1 (mV) | 3.0 | 2.8 | 6.2 | 2.7 | 4.7 | 2.6 | 7.4 |  |
+| settling to 1 % (ns) | 29.8 | 27.1 | 33.5 | 31.6 | 37.2 | 24.0 | 30.3 | 50 (settling) |
+| step error at the end of a normal phi2 (%) | 0.019 | 0.005 | 0.068 | 0.029 | 0.166 | 0.002 | 0.034 |  |
+| least NMOS cascode current, step (uA) | 5.3 | 1.0 | 12.0 | -2.2 | 10.1 | 4.0 | 13.5 | (R9) |
+| residue error, worst case (mV) | 1.04 | 0.91 | 1.79 | 0.89 | 2.44 | 1.01 | 2.07 | 10 (residue_error) |
+| residue error, +0.9 V after -0.9 V (mV) | 1.04 | 0.90 | 1.77 | 0.89 | 2.42 | 1.00 | 2.06 |  |
+| booster stress, residue (V) | 1.872 | 1.880 | 1.886 | 1.921 | 1.893 | 1.868 | 1.883 | 1.95 (booster_stress) |
+| input switch on-resistance (ohm) | 307 | 235 | 460 | 273 | 440 | 227 | 646 | 2500 (sampling_ron) |
+| C1 switch on-resistance (ohm) | 232 | 182 | 334 | 207 | 312 | 154 | 444 | 1200 (feedback_ron) |
 | follower switch on-resistance (ohm) | 574 | 465 | 728 | 535 | 838 | 404 | 631 | 2500 (follower_ron) |
 
-Every binding row of the stage holds on the schematic at every corner: x2_error 0.54 % worst (ss_hot), settling 37.3 ns (ss_hot), cm_error 16.5 mV (ss_cold and ff_hot), residue_error 2.5 mV (ss_hot), and the project rows booster_stress and booster_stress_x2 1.919 V (ss_cold), sampling_ron 651 ohm, feedback_ron 431 ohm (both ff_hot) and follower_ron 838 ohm (ss_hot). Of the stretch rows, x2_error_250 and zero_output are met, x2_error_300 is missed at tt_hot, ss_hot and ff_hot, and x2_error_100u at every corner but tt_cold (Open points below).
+Every binding row of the stage holds on the schematic at every corner: x2_error 0.48 % worst (ss_hot), settling 37.2 ns (ss_hot), cm_error 15.0 mV (ff_hot), residue_error 2.4 mV (ss_hot), and the project rows booster_stress and booster_stress_x2 1.921 V (ss_cold), sampling_ron 646 ohm, feedback_ron 444 ohm (both ff_hot) and follower_ron 838 ohm (ss_hot). Of the stretch rows, x2_error_250 and zero_output are met, x2_error_300 is missed at tt_hot, ss_hot and ff_hot, and x2_error_100u at every corner but tt_cold (Open points below).
 
-The booster stress is set at ss_cold by the node between the C1 booster's discharge cascode and its discharge device: both devices read 1.919 V, the cascode from that node to its gate or body and the discharge device from it to its gate or source. Which edge takes the node there was not read out.
+The booster stress is set at ss_cold by the node between the C1 booster's discharge cascode and its discharge device: both devices read 1.921 V, the cascode from that node to its gate or body and the discharge device from it to its gate or source. Which edge takes the node there was not read out.
+
+Against the run of commit 2e44afa, before the OTA design pass, the gain errors of the +/-100 to +/-300 mV cases, settling, residue, booster stress and switch resistances moved by under 7 % (at most 0.03 % of gain error, 0.1 ns, 0.04 mV, 0.012 V and 13 ohm), apart from ss_hot, where the static part of the gain error fell from 0.242 to 0.216 % and x2_error from 0.541 to 0.481 %, and from the +/-100 uV case (4.8 to 3.9 % at tt_cold, 80.3 to 77.8 % at ss_hot). The level that the short's enable reaches after phi1 rose by up to 0.8 mV (ff_hot). The common-mode and tail figures moved as the design pass meant them to. On the OTA's extracted netlist its phi1 common mode now ends at most 45.7 mV off 0.9 V instead of 65.5 mV, so the summing nodes sit lower at the cold corners, and the tail stack has more room. The tail margin at the end of phi2 rose from 33.7 to 60.1 mV at ss_cold, and the least in the cycle from -42.1 to 16.7 mV. The output CM error fell at the cold corners (ss_cold from 16.5 to 6.8 mV), at tt_hot (14.0 to 13.4 mV) and at ff_hot (16.5 to 15.0 mV), and rose at ss_hot (13.6 to 14.0 mV). At the hot corners the output common mode sits below 0.9 V and falls further with the signal, by 11 mV at ff_hot from the +/-100 mV case to the +/-250 mV case, and the +/-300 mV case reads up to 20.8 mV (ff_hot; 5.8 to 11.1 mV at tt). The least cascode current fell, in x2 at ss_hot from 0.2 to -1.5 uA and in step at ss_cold from -0.2 to -2.2 uA, and the time a cascode conducts backwards in x2 rose from 3.11 to 4.35 ns at ss_cold. The causes of the static error's fall at ss_hot and of the cascode current's fall were not separated.
 
 ## Checks against hand calculations
 
@@ -202,12 +204,12 @@ Three copies of the stage check that the benches see what they must. With one C2
 
 ## Open points and misses
 
-- **x2_error_100u** (stretch, 5 %) is missed at six corners, from 10.9 % at tt to 80.3 % at ss_hot. The load precharged to the far end kicks the outputs about 1 V apart at phi2 rise, and what is left of it after 47.6 ns is 44 uV at tt and 321 uV at ss_hot against a 400 uV output. It is the settling part of the error below.
-- **x2_error_300** (stretch, expected to clip) is missed at tt_hot (1.41 %), ss_hot (1.80 %) and ff_hot (1.19 %), where the high output cannot reach 1.5 V.
-- **Error budget of R4.** At ss_hot the settled error is 0.242 % (budget 0.25 %) and the settling part 0.256 % (budget 0.15 %), 0.50 % together against the 0.4 % that R4 asks. x2_error holds there at 0.54 %. The settling part comes from the load precharged to the far end, which the budget did not have.
-- **Cascode current (R9).** In x2 an NMOS cascode conducts backwards at four corners, up to 22 uA (ff_cold) and for up to 3.1 ns (ss_cold), and in step at ss_cold by 0.2 uA. It happens when the load precharged to the far end joins at phi2 rise and pulls an output below its folding node, not because the pair is steered, and it is over within a few ns. R9's check that the least current stays above zero is missed as printed.
-- **Tail margin (R5) in the stage.** At the end of phi2 the tail and its cascode keep 33.7 mV at ss_cold and 47.9 mV at tt_cold, under the 50 mV that the OTA's tail_headroom row holds in ota_dc. The stage's summing nodes sit higher than ota_dc's inputs, because the OTA's phi1 common mode is high (its phi1 CM error is 11.3 to 65.5 mV in ota_dc on its extracted netlist) and the followers carry it to the summing nodes. While a kick at phi2 rise steers the pair, the margin goes negative for a few ns at four corners (-42.1 mV least, ss_cold). The OTA's tail headroom is the subject of the OTA design pass.
-- **Common mode after extraction.** cm_error has 3.5 mV to spare on the schematic. On the OTA's extracted netlist the common mode at the end of phi2 sits lower than on the schematic at most corners (ota_dc, the OTA description), so the hot corners, where the stage's error is already negative, may miss cm_error once the stage is extracted. The OTA's CM-error row of the OTA design pass takes this up.
+- **x2_error_100u** (stretch, 5 %) is missed at six corners, from 9.7 % at tt to 77.8 % at ss_hot. The load precharged to the far end kicks the outputs about 1 V apart at phi2 rise, and what was left of it after 47.6 ns in the run of commit 2e44afa was 44 uV at tt and 321 uV at ss_hot against a 400 uV output. It is the settling part of the error below.
+- **x2_error_300** (stretch, expected to clip) is missed at tt_hot (1.44 %), ss_hot (1.83 %) and ff_hot (1.22 %), where the high output cannot reach 1.5 V.
+- **Error budget of R4.** At ss_hot the settled error is 0.216 % (budget 0.25 %) and the settling part 0.259 % (budget 0.15 %), 0.48 % together against the 0.4 % that R4 asks. x2_error holds there at 0.48 %. The settling part comes from the load precharged to the far end, which the budget did not have.
+- **Cascode current (R9).** In x2 an NMOS cascode conducts backwards at five corners, up to 23.6 uA (ff_cold) and for up to 4.4 ns (ss_cold), and in step at ss_cold by 2.2 uA. It happens when the load precharged to the far end joins at phi2 rise and pulls an output below its folding node, not because the pair is steered, and it is over within a few ns. R9's check that the least current stays above zero is missed as printed.
+- **Tail margin (R5) in the stage.** After the OTA design pass the tail and its cascode keep 60.1 mV at the end of phi2 at ss_cold, and stay saturated through the whole cycle at every corner (16.7 mV least, ss_cold, while a kick at phi2 rise steers the pair). Before it, the stage read 33.7 mV at the end of phi2 and -42.1 mV in the cycle.
+- **Common mode after extraction.** cm_error has 5.0 mV to spare on the schematic. At the hot corners the stage's output common mode sits below 0.9 V and falls with the signal (at ff_hot from 4.2 mV low for +/-100 mV to 15.0 mV low for +/-250 mV). On the OTA's extracted netlist the common mode at the end of phi2 in ota_dc sits 9 to 12 mV lower than on the schematic (1.0 to 10.5 mV low against 0.8 mV low to 9.5 mV high, the OTA description), so the hot corners may miss cm_error once the stage is extracted. A trim of the controlled sinks cannot take it back alone, because it moves the phi1 common mode about three times as far, against the 80 mV of ota_cm_error. The OTA's phi2 common mode is bounded by the ota_cm_error row, which allows more than the stage's 20 mV because it is derived from the input common mode; cm_error itself binds the stage.
 - **No mirror.** The stage places no mirror primitive, because it has no current branch of its own.
 
 ## Attempts recorded on the way
@@ -219,7 +221,7 @@ The figures of these attempts come from x2 and residue runs (`signoff sim signof
 - No output short: a +100 uV case after a -300 mV one read 475 uV of error at tt, because the summing nodes were still 100 to 250 uV apart at the end of phi1.
 - Load switched by an ideal switch: it joined the precharged capacitor in 50 ps and drove an NMOS cascode to -261 uA at tt. The nfet with a 2 ns gate rise stands for the next stage's bootstrapped switch.
 - Boost capacitors of 8 x 8 um (the booster study): the C1 booster's discharge cascode reached 2.03 V at tt when a clipped output (1.49 V) opened it. A weaker discharge device did not help (2.03 to 2.06 V). 6 x 6 um (input) and 5 x 5 um (C1) left 2.02 V at ss_cold in x2 and 1.94 V in residue; 5 x 5 and 4 x 4 um leave 1.92 V. A low-threshold discharge cascode (nfet_01v8_lvt) with the larger capacitors gave 1.93 V, but no generator here draws that device.
-- Common mode with the OTA's sense load at L = 0.5 um: cm_error read 23.2 mV at ss_cold (the +/-250 mV case, with the high-side sense device in triode, review S3) and 20.4 mV at ff_hot (+/-300 mV). Sixteen fingers of 5/0.5 or eight of 5/0.35 both brought ss_cold to 18.3 to 18.7 mV; L = 0.35 um was kept, because it keeps the device's row. Its figures on the OTA's own benches are in the OTA description.
+- Common mode with the OTA's sense load at L = 0.5 um: cm_error read 23.2 mV at ss_cold (the +/-250 mV case, with the high-side sense device in triode, review S3) and 20.4 mV at ff_hot (+/-300 mV). Sixteen fingers of 5/0.5 or eight of 5/0.35 both brought ss_cold to 18.3 to 18.7 mV; L = 0.35 um was kept, because it keeps the device's row. Its figures on the OTA's own benches are in the OTA description. The OTA design pass later replaced that PMOS diode by a feed into an nfet diode.
 - Feedforward capacitor switched at both ends on phi1e: 0.55 mV at the output from 5 mV on one pair gate, and cm_error 6.9 mV at tt. With the output end on phi1: 10 uV and 3.9 mV.
 - Common mode of the +/-300 mV cases: with them in vocm_error_mv, cm_error read 20.8 mV at ff_hot in the version before the feedforward change. They are printed apart as vocm_error_300_mv (18.8 mV worst now), because those outputs lie outside the stage's range.
 

@@ -4,11 +4,11 @@ The OTA is the amplifier of the x2 stage: a folded cascode with a PMOS input pai
 
 ## How it works
 
-The input pair (diffpair_ota, 16 fingers of 5/0.5 a side, n-well on the common source) sits near 0.2 V, where the followers put it in phi1, and takes 140 uA from a cascoded tail. Its drains fold into the NMOS sinks. Each sink has a fixed part of 80 uA, mirrored from ibias, and a controlled part of 75 uA nominal whose gate comes from the CMFB. The controlled part can reach twice that, so a side can sink 230 uA. NMOS cascodes (65/1) and PMOS cascode loads (340/2 over 340/2) carry 85 uA to each output, 0.61 of the tail, so a fully steered pair still leaves 15 uA in the cascode of the steered side.
+The input pair (diffpair_ota, 16 fingers of 5/0.5 a side, n-well on the common source) sits near 0.2 V, where the followers put it in phi1, and takes 140 uA from a cascoded tail (56 fingers of 5/0.35 under 80 of 5/0.5). Its drains fold into the NMOS sinks. Each sink has a fixed part of 80 uA, mirrored from ibias, and a controlled part of 75 uA nominal whose gate comes from the CMFB. The controlled part can reach twice that, so a side can sink 230 uA. NMOS cascodes (65/1) and PMOS cascode loads (340/2 over 340/2) carry 85 uA to each output, 0.61 of the tail, so a fully steered pair still leaves 15 uA in the cascode of the steered side.
 
 All bias levels come from ibias. The fixed sinks copy ibias through a low-voltage cascode reference, so the reference device sees the same drain voltage as the sinks. The same reference pulls 5 uA out of the PMOS load reference and out of the tail reference, which is the in side of a 28:1 cascoded mirror. Three diode-connected devices at 5 uA set the cascode gates (vbnc, vbpc, vbpt) so that each lower device sits 70 to 100 mV above its saturation voltage at tt. Every current device is one finger repeated by mult, as the layout draws it, because one wide device with nf fingers simulates 5 % away from a row of separate fingers in this kit.
 
-The CMFB compares each output with vcm through a MiM divider. A bank of dividers has one divider an output: a top capacitor from the output end to the gate end and a bottom capacitor from the gate end to ground. While a bank is refreshed, its output end sits on vcm and its gate end on vr, the CMFB reference (about 1.1 V at tt, 1.05 to 1.28 V over corners). While it senses, its output end follows the output and its gate end drives the sense-pair gate, which then reads vr plus the divider fraction of the output's excursion. Two banks swap every phase: bank a senses in phi1 with a fraction of 1/18 (one 4 x 4 um unit over 15), and bank b senses in phi2 with 0.29 (one 8 x 8 um unit over two, the 3:1 divider with the gate load). Each sense pair compares one output's gate end with vr. The reference sides of both pairs draw their current out of a node fed with a fixed 20 uA, and what is left flows into the diode of the controlled sinks (7.5:1). A higher output common mode takes current from the reference sides, so the diode and the sinks carry more and pull the outputs down.
+The CMFB compares each output with vcm through a MiM divider. A bank of dividers has one divider an output: a top capacitor from the output end to the gate end and a bottom capacitor from the gate end to ground. While a bank is refreshed, its output end sits on vcm and its gate end on vr, the CMFB reference (about 1.1 V at tt, 1.05 to 1.28 V over corners). While it senses, its output end follows the output and its gate end drives the sense-pair gate, which then reads vr plus the divider fraction of the output's excursion. Two banks swap every phase: bank a senses in phi1 with a fraction of 1/18 (one 4 x 4 um unit over 15), and bank b senses in phi2 with 0.29 (one 8 x 8 um unit over two, the 3:1 divider with the gate load). Each sense pair compares one output's gate end with vr. The reference sides of both pairs draw their current out of a node fed with a fixed 20 uA, and what is left flows into the diode of the controlled sinks (7.5:1). A higher output common mode takes current from the reference sides, so the diode and the sinks carry more and pull the outputs down. The sense sides draw their current from a 15 uA feed into a small nfet diode (0.75/1), which holds their drains near vcmc, so that both devices of a pair see about the same VDS at balance (see Design pass).
 
 Three details of the CMFB came out of the transient runs and are not obvious from the plan. vr carries a 2 pF MiM capacitor, because the banks dump a few fC into it at every swap, and with only the 77 kohm of its diode and resistor on that node the level moved by 2 to 3 mV between phases, which the 1/18 bank turns into 30 to 50 mV at the output. Bank b uses 8 x 8 um units, four times the area of the first try, because the channel charge of its refresh switch, near 1.17 V mostly the pfet's, moved its gate end by about 12 mV and left the phi2 output common mode 20 to 60 mV low (runs of ota_dc at tt while designing). And a half-size dummy transmission gate on each gate end, clocked against the refresh switch, takes back part of that charge.
 
@@ -39,18 +39,18 @@ The schematic is typed out of the cell table schematic/ota.tcl by schematic/draw
 | part | devices | W/L (um) | current at tt |
 |---|---|---|---|
 | input pair | diffpair_ota, pfet | 16 x 5/0.5 a side | 70 uA a side |
-| tail, cascode | pfet | 28 x 5/1, 40 x 5/0.5 | 140 uA |
-| tail reference | pfet | 5/1, 5/0.5 | 5 uA |
+| tail, cascode | pfet | 56 x 5/0.35, 80 x 5/0.5 | 140 uA |
+| tail reference | pfet | 2 x 5/0.35, 2 x 5/0.5 | 5 uA |
 | fixed sink | nfet | 16 x 5/2 a side | 80 uA |
-| controlled sink | nfet | 6 x 4.93/0.75 a side | 75 uA |
+| controlled sink | nfet | 6 x 4.96/0.75 a side | 75 uA |
 | NMOS cascode | nfet | 13 x 5/1 a side | 85 uA |
 | PMOS load, cascode | pfet | 68 x 5/2 each, a side | 85 uA |
 | sink reference | nfet | 2 x 5/2, 7.65/1 | 10 uA (ibias) |
 | load reference | pfet | 4 x 5/2 twice | 5 uA |
-| cascode gate diodes | nfet 1.25/4, pfet 2/2, pfet 2.5/2 | | 5 uA each |
+| cascode gate diodes | nfet 1.25/4, pfet 2/2, pfet 8/2 | | 5 uA each |
 | CMFB sense pairs | nfet | 4/2 each | 5 uA a device |
 | CMFB tails | nfet | 2 x 5/2 each | 10 uA each |
-| CMFB sense load | pfet | 8 x 5/0.35 | 10 uA |
+| CMFB sense-side feed, diode | pfet, nfet | 12 x 5/2, 0.75/1 | 15 uA, 5 uA |
 | CMFB fixed feed | pfet | 16 x 5/2 with 4 x 5/0.5 cascode | 20 uA |
 | controlled-sink diode | nfet | 4/0.75 with 7.65/1 cascode | 10 uA |
 | vr generator | pfet 4 x 5/2, nfet 4/2, res_xhigh_po_0p35 L = 10.5, MiM 32 x 32 | | 5 uA |
@@ -64,7 +64,7 @@ The schematic is typed out of the cell table schematic/ota.tcl by schematic/draw
 
 layout/ota.tcl draws the OTA from the cell table of schematic/ota.tcl, so the layout and the schematic come from one list of devices and nets. `make build/gds/ota.gds` builds it after the primitives. The input pair (diffpair_ota) and the 16 bank switches (tgate_sm) are placed as subcells. Every other device is drawn by the generator as a row of fingers with alternate sources and drains, a poly bar joining the gates, a tap strip below it and met2 straps for gate, tap, source and drain. The current mirrors are drawn this way and not with the mirror primitive, because that primitive cascodes every finger on its own node and the OTA's folding nodes need the cascode on the folded side. The MiM dividers are drawn by the generator too (one met3 plate for the 15 or 2 bottom units, one for the top unit, and one met4 sheet over all top plates), because the caparray primitive holds two capacitors of equal unit count.
 
-The rows, from the bottom, hold the MiM banks and Cvr; the bank switches with their dummies and the phase inverters; the followers, the NMOS cascodes and the CMFB diode with the vr resistor; the sinks, the CMFB pairs and the bias references; the pair; the PMOS cascodes, loads and references; the tail cascode; and the tail. Only the left half of each row is listed. The right half is its mirror image about x = 0, with the twin of every p-side device, so the two halves of the differential path, with their summing-node, output and CMFB sense wiring, are drawn alike. Devices that both halves share sit in the middle of their row. The layout is 210.6 by 209.2 um (ota.area_um2 = 44049 in the sign-off run below).
+The rows, from the bottom, hold the MiM banks and Cvr; the bank switches with their dummies and the phase inverters; the followers, the NMOS cascodes and the CMFB diode with the vr resistor; the sinks, the CMFB pairs and the bias references; the pair; the PMOS cascodes, loads and references with the CMFB feeds; and the tail beside its cascode. Only the left half of each row is listed. The right half is its mirror image about x = 0, with the twin of every p-side device, so the two halves of the differential path, with their summing-node, output and CMFB sense wiring, are drawn alike. Devices that both halves share sit in the middle of their row. The layout is 210.6 by 212.2 um (ota.area_um2 = 44681 in the sign-off run below, 44049 before the design pass).
 
 Each terminal rises on a met3 stub to a met4 track of its net in the channel above its row. A net that reaches more than one channel joins its tracks on met3 spines. A twin pair takes a column beside its own terminals and the mirror image of that column, and a shared net takes the free column nearest the axis and its mirror image. In the switch row the short devices sit at the top of the row, so that their stubs stay short, and each switch keeps a supply stub between its a pin and its enables. Every net is labelled on its wire in the top cell, and the 16 ports are labels made ports in the schematic's order.
 
@@ -72,7 +72,7 @@ Each terminal rises on a met3 stub to a met4 track of its net in the channel abo
 
 The picture is rendered from the built GDS with `$PYTHON_EXE doc/render.py build/gds/ota.gds doc/img/ota_layout.png`.
 
-Signoff extracts the cell with wiring capacitance and coupling but without wire resistance (`parasitics = "c"` in signoff/mdac.toml). With resistance the netlist held about 19,500 elements, and a single slew run at tt had not finished after 10 minutes, so it was stopped. Without it the netlist holds 625 transistor fingers, the 39 MiM capacitors, the resistor and 458 wiring capacitors. Wire resistance was simulated once, at tt, with ota_ac and cmfb on a netlist extracted with resistance (`signoff sim` on a scratch copy of signoff/mdac.toml with parasitics = "rc", 205 s and 811 s of processor time). ota_ac read 68.97 dB of gain, 77.3 MHz and 74.4 deg, 372.8 uA of supply and 142.7 uA of tail, against 69.6 dB, 75.5 MHz, 78.2 deg, 381.7 uA and 140.6 uA without it, and a common-mode input moved the differential output by 4.6e-3 of the input instead of 2.7e-5. cmfb read 70.0 deg of CM margin against 71.7 deg. The drops in the wiring shift the mirror ratios by a few percent. One attempt drew VDD and VSS on 1.6 um tracks and spines: with resistance at tt the supply then read 375.7 uA and the CM-to-differential response 6.5e-3, so the supply wiring is only part of it, and the met2 straps of the long device rows (0.32 um over up to 80 um) are the likely rest. The wider supplies also moved the phase-net couplings of bank a out of balance (0.3 fF between phi1 and phi1b), so that attempt was not kept. Wire resistance stays a miss.
+Signoff extracts the cell with wiring capacitance and coupling but without wire resistance (`parasitics = "c"` in signoff/mdac.toml). With resistance the netlist held about 19,500 elements, and a single slew run at tt had not finished after 10 minutes, so it was stopped. Without it the netlist holds 700 transistor fingers, the 39 MiM capacitors, the resistor and 462 wiring capacitors (in the sign-off run of the design pass). Wire resistance was simulated once, at tt, with ota_ac and cmfb on a netlist extracted with resistance (`signoff sim` on a scratch copy of signoff/mdac.toml with parasitics = "rc", 205 s and 811 s of processor time). ota_ac read 68.97 dB of gain, 77.3 MHz and 74.4 deg, 372.8 uA of supply and 142.7 uA of tail, against 69.6 dB, 75.5 MHz, 78.2 deg, 381.7 uA and 140.6 uA without it, and a common-mode input moved the differential output by 4.6e-3 of the input instead of 2.7e-5. cmfb read 70.0 deg of CM margin against 71.7 deg. The drops in the wiring shift the mirror ratios by a few percent. One attempt drew VDD and VSS on 1.6 um tracks and spines: with resistance at tt the supply then read 375.7 uA and the CM-to-differential response 6.5e-3, so the supply wiring is only part of it, and the met2 straps of the long device rows (0.32 um over up to 80 um) are the likely rest. The wider supplies also moved the phase-net couplings of bank a out of balance (0.3 fF between phi1 and phi1b), so that attempt was not kept. Wire resistance stays a miss.
 
 The clock nets were the hard part of the layout. The bank gate ends float while a bank senses, so any difference between their coupling to a phase and to its complement is charge that stays on them, and it appears at the output as that charge over the top capacitor (32 fF in bank a, 128 fF in bank b). 0.1 fF of difference in bank a is 5.6 mV at the output. The attempts recorded at the end of this note show how the routing came to its present form.
 
@@ -82,7 +82,7 @@ Every bench runs at the seven corners of the specification, and signoff runs it 
 
 To keep the six benches within 10 minutes of CI on two cores after extraction, three transients were shortened. ota_dc takes time steps of at most 1 ns instead of 0.1 ns, over the same 2.5 us and the same averaging window. slew applies the step at 100 ns and takes it back at 200 ns, ending at 300 ns, with steps of 0.1 ns (it was 600 and 1100 ns with steps of 0.02 ns). fsloop ends at 100 ns and reads its final level at 95 ns, with steps of 0.1 ns (it was 400 and 395 ns with steps of 0.05 ns). The corners were not reduced. `signoff run signoff/mdac.toml --only spec` then took 997 s of processor time (969 s user and 29 s system, measured with GNU time, 178 s wall with 8 jobs), about 8.3 minutes on two cores. With a first, smaller shortening (0.25 ns steps in ota_dc, slew to 500 ns, fsloop to 200 ns) it took 2140 s. In scratch runs of the ota_dc deck on the extracted netlist at ss_cold, the steered tail margin read 51.53 mV with 0.1 ns steps and 51.61 mV with 1 ns steps, and the phi2 CM error 5.78 and 5.46 mV. With `signoff sim` at ss_hot, the shorter slew run moved fom2 by under 0.01 and the shorter fsloop run moved the settling error after the kick from 1.92 to 2.07 mV.
 
-**ota_dc** puts the OTA in its phi1 connection: each follower drives the opposite input through an nfet 2/0.15 switch, with a 0.75 pF feedforward capacitor beside it (tgate_lg and an nfet 2/0.15 as its switches), C1 and C2 of caparray_stage on each summing node and 0.2 pF on each output. The banks are clocked at 10 MHz. The supply current is averaged over the ten whole cycles from 1.5 to 2.5 us, with the reference current excluded. Operating points held at the measured clocked levels then give the tail margins, balanced and with one gate 0.6 V above the other, the least NMOS cascode current fully steered, and the CMFB-tail margins with the outputs held at 0.4 and 1.4 V and the sense gates at vr -/+ 0.5/3.
+**ota_dc** puts the OTA in its phi1 connection: each follower drives the opposite input through an nfet 2/0.15 switch, with a 0.75 pF feedforward capacitor beside it (tgate_lg and an nfet 2/0.15 as its switches), C1 and C2 of caparray_stage on each summing node and 0.2 pF on each output. The banks are clocked at 10 MHz. The supply current is averaged over the ten whole cycles from 1.5 to 2.5 us, with the reference current excluded. Operating points held at the measured clocked levels then give the tail margins, balanced and with one gate 0.6 V above the other, the least NMOS cascode current fully steered, and the CMFB-tail margins with the outputs held at 0.4 and 1.4 V and the sense gates at vr -/+ 0.5/3. The output common mode at the end of each phase of the last cycle gives output_cm_error_phi1_mv, output_cm_error_phi2_mv and the worse of the two, which the ota_cm_error row bounds. Two more readouts serve the derivation of that bound (the design description, CMFB): the level of a follower replica with its gate at 0.9 V (follower_level_v), and the tail cascode's margin with the outputs at 0.9 V and the inputs at that level, fully steered each way (tail_cascode_centred_mv).
 
 **ota_ac** holds the outputs for DC through 1e9 H inductors to the opposite inputs, in series with a source that puts the inputs at the followers' own level (R7). The sense gates follow the outputs through a third, as rule 4 of the design description gives. The load is 1 pF of MiM a side plus C1 in series with C2 and 0.24 pF of the other OTA's input. It prints the 1 Hz differential gain, gm times Rout worked out from the operating point, the unity-gain frequency and phase margin, CMRR and PSRR at 1 kHz and fom1.
 
@@ -96,87 +96,97 @@ The Bode plot of the differential gain at tt (magnitude in dB, phase in degrees,
 
 ## Figures by corner
 
-The extracted figures are from `signoff run signoff/mdac.toml` on 2026-12-25 at commit 2e44afa (SIGNOFF OPEN, 9 min 18 s wall with 8 jobs while other runs shared the machine, every failing item on signoff/pending), read from the run logs under build/signoff/mdac/spec. The schematic figures are from `signoff sim signoff/mdac.toml BENCH --schematic` for each of the six benches on the same day, with the OTA as at that commit. Both views have the controlled sinks at 4.93 um a finger, the CMFB sense load at L = 0.35 um and the shortened transients described above. The previous version of this table (commit 829ab52) had the sense load at L = 0.5 um; against it, the sense device margin at 1.4 V rose by 37 to 67 mV, the phi1 CM error moved by up to 6.3 mV and the phi2 CM error by up to 1.7 mV either way, the summing node's distance from its final level after the kick by up to 0.2 mV, the steered tail margin at ss_cold rose by 2.5 mV, PSRR rose by up to 2.8 dB (ss_cold), and every other figure moved by under 2 %.
+The extracted figures are from `signoff run signoff/mdac.toml` on 2026-12-25 with the OTA of the design pass below (SIGNOFF OPEN, 9 min 3 s wall with 8 jobs, 48.2 min of processor time, every failing item on signoff/pending; the ota_cm_error row was then bounded at 70 mV, and its figures do not depend on the bound), read from the run logs under build/signoff/mdac/spec. The schematic figures are from `signoff sim signoff/mdac.toml BENCH --schematic` for each of the six benches on the same day and the same sizes. Output common modes are signed here (ota_dc prints the levels and the magnitudes).
 
 | figure | view | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|---|---|---|
-| supply current (uA) | schematic | 383.6 | 383.6 | 383.5 | 383.4 | 383.3 | 383.7 | 384.0 | 400 at tt, tt_cold, tt_hot (supply_current) |
-|  | extracted | 386.3 | 386.3 | 386.3 | 386.2 | 386.1 | 386.4 | 386.7 |  |
-| gain at 1 Hz (dB) | schematic | 69.6 | 69.6 | 68.7 | 70.3 | 69.3 | 68.9 | 68.1 | 55 (dc_gain) |
-|  | extracted | 69.6 | 69.6 | 68.7 | 70.3 | 69.3 | 68.9 | 68.1 |  |
-| unity-gain frequency (MHz) | schematic | 90.7 | 108.4 | 75.5 | 98.6 | 67.5 | 121.2 | 84.8 |  |
-|  | extracted | 75.4 | 90.5 | 62.4 | 84.3 | 56.4 | 99.5 | 69.3 |  |
-| phase margin, amplify-phase load (deg) | schematic | 78.5 | 77.9 | 79.0 | 79.9 | 80.3 | 75.7 | 77.5 |  |
-|  | extracted | 78.1 | 78.0 | 78.4 | 79.7 | 79.6 | 75.8 | 77.1 |  |
-| CMRR at 1 kHz (dB) | schematic | 125.5 | 123.4 | 126.6 | 123.3 | 126.7 | 123.4 | 126.3 | 60, stretch |
-|  | extracted | 125.5 | 123.4 | 126.5 | 123.3 | 126.7 | 123.4 | 126.3 |  |
-| PSRR at 1 kHz (dB) | schematic | 104.4 | 102.8 | 104.6 | 100.2 | 104.0 | 103.8 | 104.7 | 60, stretch |
-|  | extracted | 104.4 | 102.8 | 104.5 | 100.2 | 104.0 | 103.8 | 104.7 |  |
-| fom1 (MHz pF/mA) | schematic | 238 | 284 | 198 | 258 | 177 | 317 | 222 | 447.11, stretch |
-|  | extracted | 198 | 237 | 163 | 221 | 148 | 260 | 182 |  |
-| input noise at 1 MHz (nV/rtHz) | schematic | 22.2 | 19.1 | 26.2 | 19.3 | 26.3 | 19.0 | 26.0 | 10, stretch |
-|  | extracted | 22.2 | 19.1 | 26.2 | 19.3 | 26.3 | 19.0 | 26.0 |  |
-| falling slew, 20 to 80 % (V/us) | schematic | 69.8 | 74.1 | 64.1 | 66.6 | 57.9 | 82.8 | 71.3 |  |
-|  | extracted | 57.7 | 61.3 | 52.9 | 55.6 | 48.3 | 67.8 | 58.2 |  |
-| fom2 (V/us pF/mA) | schematic | 183 | 194 | 168 | 174 | 152 | 217 | 187 | 164.44, stretch |
-|  | extracted | 151 | 161 | 139 | 146 | 127 | 178 | 152 |  |
-| CM loop margin, phi2 (deg) | schematic | 71.3 | 68.3 | 73.2 | 67.8 | 74.9 | 67.0 | 71.2 | 60 (cmfb_pm) |
-|  | extracted | 71.6 | 68.8 | 73.3 | 67.7 | 74.7 | 68.0 | 71.8 |  |
-| CM loop margin, phi1 (deg) | schematic | 69.6 | 65.8 | 70.2 | 62.2 | 70.0 | 66.2 | 69.8 | 60 (cmfb_pm) |
-|  | extracted | 73.2 | 69.7 | 74.0 | 66.1 | 73.9 | 70.0 | 73.5 |  |
-| CM crossover, phi2 (MHz) | schematic | 13.5 | 15.8 | 11.1 | 14.3 | 10.1 | 17.2 | 12.1 |  |
-|  | extracted | 9.4 | 11.1 | 7.7 | 10.2 | 7.1 | 12.0 | 8.3 |  |
-| CM crossover, phi1 (MHz) | schematic | 10.4 | 12.2 | 8.5 | 11.9 | 8.3 | 12.2 | 8.6 |  |
-|  | extracted | 6.2 | 7.4 | 5.1 | 7.1 | 4.9 | 7.6 | 5.3 |  |
+| supply current (uA) | schematic | 389.1 | 388.9 | 389.4 | 388.7 | 389.2 | 389.1 | 390.0 | 400 at tt, tt_cold, tt_hot (supply_current) |
+|  | extracted | 391.8 | 391.6 | 392.2 | 391.5 | 391.9 | 391.9 | 392.7 |  |
+| gain at 1 Hz (dB) | schematic | 69.6 | 69.6 | 68.8 | 70.3 | 69.3 | 68.9 | 68.1 | 55 (dc_gain) |
+|  | extracted | 69.6 | 69.6 | 68.8 | 70.3 | 69.3 | 68.9 | 68.1 |  |
+| unity-gain frequency (MHz) | schematic | 91.0 | 108.6 | 75.7 | 98.5 | 67.8 | 121.4 | 85.1 |  |
+|  | extracted | 75.6 | 90.6 | 62.6 | 84.0 | 56.6 | 99.6 | 69.6 |  |
+| phase margin, amplify-phase load (deg) | schematic | 78.4 | 77.8 | 78.9 | 79.9 | 80.2 | 75.7 | 77.5 |  |
+|  | extracted | 78.1 | 77.9 | 78.4 | 79.7 | 79.6 | 75.8 | 77.1 |  |
+| CMRR at 1 kHz (dB) | schematic | 123.2 | 122.5 | 122.7 | 123.0 | 123.4 | 121.8 | 121.9 | 60, stretch |
+|  | extracted | 123.2 | 122.5 | 122.7 | 123.0 | 123.4 | 121.8 | 121.9 |  |
+| PSRR at 1 kHz (dB) | schematic | 121.6 | 120.1 | 123.3 | 121.2 | 129.9 | 119.0 | 120.9 | 60, stretch |
+|  | extracted | 121.6 | 120.1 | 123.4 | 121.2 | 129.9 | 119.0 | 120.9 |  |
+| fom1 (MHz pF/mA) | schematic | 235 | 281 | 195 | 254 | 175 | 314 | 219 | 447.11, stretch |
+|  | extracted | 195 | 234 | 161 | 217 | 146 | 257 | 179 |  |
+| input noise at 1 MHz (nV/rtHz) | schematic | 22.1 | 19.1 | 26.1 | 19.2 | 26.3 | 19.0 | 25.9 | 10, stretch |
+|  | extracted | 22.1 | 19.1 | 26.1 | 19.2 | 26.3 | 19.0 | 25.9 |  |
+| falling slew, 20 to 80 % (V/us) | schematic | 69.8 | 74.1 | 64.3 | 66.5 | 58.0 | 82.9 | 71.5 |  |
+|  | extracted | 57.6 | 61.2 | 52.9 | 55.5 | 48.3 | 67.8 | 58.2 |  |
+| fom2 (V/us pF/mA) | schematic | 180 | 191 | 166 | 172 | 150 | 214 | 184 | 164.44, stretch |
+|  | extracted | 149 | 158 | 137 | 143 | 125 | 175 | 150 |  |
+| CM loop margin, phi2 (deg) | schematic | 71.7 | 68.3 | 74.0 | 68.5 | 75.9 | 66.4 | 71.6 | 60 (cmfb_pm) |
+|  | extracted | 71.3 | 68.5 | 73.4 | 67.8 | 74.8 | 67.4 | 71.7 |  |
+| CM loop margin, phi1 (deg) | schematic | 69.0 | 64.9 | 70.6 | 63.1 | 70.2 | 64.8 | 70.2 | 60 (cmfb_pm) |
+|  | extracted | 74.2 | 71.1 | 75.6 | 69.2 | 75.4 | 71.3 | 75.3 |  |
+| CM crossover, phi2 (MHz) | schematic | 13.9 | 16.5 | 11.3 | 14.9 | 10.2 | 18.0 | 12.4 |  |
+|  | extracted | 9.6 | 11.3 | 7.7 | 10.5 | 7.1 | 12.2 | 8.4 |  |
+| CM crossover, phi1 (MHz) | schematic | 11.1 | 13.1 | 9.0 | 12.9 | 8.8 | 13.3 | 9.2 |  |
+|  | extracted | 6.2 | 7.5 | 5.0 | 7.2 | 4.9 | 7.7 | 5.2 |  |
 | divider fraction, phi2 bank | schematic | 0.289 | 0.290 | 0.288 | 0.293 | 0.292 | 0.285 | 0.283 |  |
-|  | extracted | 0.242 | 0.243 | 0.241 | 0.248 | 0.246 | 0.238 | 0.235 |  |
-| mirror pole (MHz) | schematic | 71.6 | 79.8 | 61.8 | 79.1 | 60.5 | 79.9 | 62.3 |  |
-|  | extracted | 46.5 | 54.0 | 39.4 | 51.3 | 36.7 | 55.8 | 41.4 |  |
-| mirror pole over the CM crossover | schematic | 5.31 | 5.06 | 5.58 | 5.52 | 6.01 | 4.65 | 5.16 | 3 (S2) |
-|  | extracted | 4.92 | 4.86 | 5.09 | 5.01 | 5.16 | 4.66 | 4.97 |  |
+|  | extracted | 0.242 | 0.243 | 0.240 | 0.248 | 0.246 | 0.238 | 0.235 |  |
+| mirror pole (MHz) | schematic | 71.3 | 79.3 | 61.7 | 78.5 | 60.5 | 79.4 | 62.2 |  |
+|  | extracted | 45.3 | 52.5 | 38.6 | 49.9 | 36.2 | 54.3 | 40.5 |  |
+| mirror pole over the CM crossover | schematic | 5.14 | 4.82 | 5.48 | 5.26 | 5.96 | 4.42 | 5.02 | 3 (S2) |
+|  | extracted | 4.74 | 4.64 | 4.99 | 4.76 | 5.10 | 4.45 | 4.83 |  |
 | control slope at +/-0.4 V, of zero signal | schematic | 0.69 | 0.59 | 0.77 | 0.59 | 0.77 | 0.59 | 0.77 | 0.5 (R2) |
 |  | extracted | 0.78 | 0.70 | 0.84 | 0.70 | 0.84 | 0.71 | 0.84 |  |
-| phi1 loop margin (deg) | schematic | 66.7 | 66.5 | 67.4 | 66.2 | 68.3 | 65.5 | 66.4 | 60 (phi1_pm) |
-|  | extracted | 64.7 | 64.9 | 65.4 | 64.9 | 66.3 | 63.6 | 64.4 |  |
-| phi1 loop crossover (MHz) | schematic | 38.6 | 48.6 | 31.0 | 49.4 | 29.9 | 49.3 | 32.4 |  |
-|  | extracted | 32.9 | 41.1 | 26.5 | 42.0 | 25.4 | 42.1 | 27.8 |  |
-| summing node off its final level after the kick (mV) | schematic | 0.2 | 0.8 | 0.7 | 1.3 | 1.3 | 0.4 | 0.6 |  |
-|  | extracted | 0.8 | 0.5 | 1.6 | 1.0 | 2.1 | 0.2 | 1.1 |  |
-| input common mode, clocked (V) | schematic | 0.243 | 0.221 | 0.271 | 0.212 | 0.258 | 0.230 | 0.281 |  |
-|  | extracted | 0.244 | 0.220 | 0.268 | 0.212 | 0.252 | 0.228 | 0.280 |  |
-| output CM error at the end of phi2 (mV) | schematic | 6.6 | 11.7 | 3.2 | 15.0 | 2.4 | 8.4 | 6.6 |  |
-|  | extracted | 3.2 | 1.0 | 15.4 | 4.0 | 16.1 | 1.9 | 18.5 |  |
-| output CM error at the end of phi1 (mV) | schematic | 27.9 | 55.9 | 13.8 | 66.0 | 15.1 | 46.7 | 18.3 |  |
-|  | extracted | 29.3 | 55.9 | 11.3 | 65.5 | 16.4 | 46.5 | 13.7 |  |
-| tail margin, steered (mV) | schematic | 73.7 | 57.9 | 96.3 | 54.2 | 91.9 | 61.7 | 101.0 | 50 (tail_headroom, R5) |
-|  | extracted | 73.7 | 58.0 | 96.3 | 54.0 | 92.0 | 61.8 | 101.0 |  |
-| least cascode current, steered (uA) | schematic | 14.8 | 14.6 | 14.7 | 9.8 | 10.7 | 16.8 | 16.7 | above 0 (R9) |
-|  | extracted | 12.6 | 12.0 | 20.1 | 5.2 | 21.9 | 15.8 | 18.7 |  |
-| CMFB tail margin, output 0.4 V (mV) | schematic | 220 | 251 | 180 | 306 | 233 | 195 | 126 | (S3) |
+| phi1 loop margin (deg) | schematic | 66.8 | 66.7 | 67.3 | 67.1 | 68.2 | 65.6 | 66.3 | 60 (phi1_pm) |
+|  | extracted | 64.8 | 64.9 | 65.3 | 65.8 | 66.2 | 63.6 | 64.3 |  |
+| phi1 loop crossover (MHz) | schematic | 38.7 | 48.7 | 31.0 | 48.6 | 29.9 | 49.5 | 32.4 |  |
+|  | extracted | 33.0 | 41.1 | 26.6 | 40.9 | 25.4 | 42.2 | 27.9 |  |
+| summing node off its final level after the kick (mV) | schematic | 0.4 | 0.9 | 0.9 | 1.8 | 0.8 | 0.4 | 1.6 |  |
+|  | extracted | 0.5 | 0.0 | 1.6 | 0.8 | 2.1 | 0.5 | 0.9 |  |
+| input common mode, clocked (V) | schematic | 0.243 | 0.214 | 0.278 | 0.202 | 0.264 | 0.225 | 0.290 |  |
+|  | extracted | 0.244 | 0.214 | 0.277 | 0.203 | 0.259 | 0.224 | 0.290 |  |
+| output common mode at the end of phi2, off 0.9 V (mV) | schematic | +6.4 | +7.9 | +1.5 | +9.5 | +1.3 | +6.0 | -0.8 |  |
+|  | extracted | -2.6 | -2.3 | -8.2 | -1.0 | -10.5 | -4.0 | -9.9 |  |
+| output common mode at the end of phi1, off 0.9 V (mV) | schematic | +27.1 | +40.7 | +1.5 | +43.4 | -3.0 | +36.4 | -0.1 |  |
+|  | extracted | +29.0 | +42.6 | +2.6 | +45.7 | -5.3 | +38.0 | +3.0 |  |
+| output CM error, worse phase (mV) | schematic | 27.1 | 40.7 | 1.5 | 43.4 | 3.0 | 36.4 | 0.8 | 80 (ota_cm_error) |
+|  | extracted | 29.0 | 42.6 | 8.2 | 45.7 | 10.5 | 38.0 | 9.9 |  |
+| tail margin, steered (mV) | schematic | 82.7 | 66.2 | 104.1 | 61.1 | 97.8 | 71.3 | 110.6 | 50 (tail_headroom, R5) |
+|  | extracted | 82.6 | 66.2 | 104.1 | 61.0 | 97.8 | 71.3 | 110.6 |  |
+| tail cascode margin, steered (mV) | schematic | 185.7 | 151.6 | 253.3 | 149.6 | 251.7 | 154.1 | 257.4 |  |
+|  | extracted | 184.7 | 151.8 | 255.1 | 148.6 | 257.2 | 155.1 | 257.3 |  |
+| follower level, outputs at 0.9 V (V) | schematic | 0.236 | 0.201 | 0.283 | 0.188 | 0.270 | 0.214 | 0.296 |  |
+|  | extracted | 0.236 | 0.201 | 0.283 | 0.188 | 0.270 | 0.214 | 0.296 |  |
+| tail cascode margin, inputs at the follower level (mV) | schematic | 192.3 | 164.1 | 248.7 | 162.8 | 246.1 | 165.3 | 251.1 |  |
+|  | extracted | 192.3 | 164.1 | 248.8 | 162.7 | 246.5 | 165.3 | 251.2 |  |
+| least cascode current, steered (uA) | schematic | 14.6 | 14.4 | 14.5 | 9.6 | 10.6 | 16.6 | 16.4 | above 0 (R9) |
+|  | extracted | 12.4 | 11.9 | 19.8 | 5.0 | 21.7 | 15.6 | 18.4 |  |
+| CMFB tail margin, output 0.4 V (mV) | schematic | 220 | 251 | 180 | 306 | 233 | 195 | 125 | (S3) |
 |  | extracted | 220 | 251 | 182 | 306 | 238 | 195 | 126 |  |
-| CMFB tail margin, output 1.4 V (mV) | schematic | 356 | 385 | 316 | 434 | 365 | 332 | 263 | (S3) |
-|  | extracted | 353 | 382 | 325 | 428 | 384 | 330 | 266 |  |
-| sense device margin, output 1.4 V (mV) | schematic | 211.2 | 103.4 | 370.2 | 32.4 | 299.1 | 180.0 | 447.9 | (S3) |
-|  | extracted | 215.6 | 107.5 | 356.2 | 40.2 | 268.8 | 181.6 | 443.0 |  |
+| CMFB tail margin, output 1.4 V (mV) | schematic | 355 | 386 | 314 | 437 | 364 | 332 | 261 | (S3) |
+|  | extracted | 352 | 383 | 323 | 431 | 381 | 331 | 264 |  |
+| sense device margin, output 1.4 V (mV) | schematic | 167.0 | 213.3 | 107.0 | 193.5 | 97.0 | 240.9 | 128.4 | (S3) |
+|  | extracted | 173.8 | 218.9 | 83.7 | 204.5 | 45.7 | 243.1 | 120.4 |  |
 
-The input common mode of ota_ac lies within 0.02 mV of its target, the followers' level, at every corner on both views. The tail current of ota_ac is within 0.1 % of ota_dc's (140.5 to 140.6 uA) on both. A common-mode input moves the differential output by 2.5e-5 to 2.7e-5 of the input on the extracted netlist at tt, ss_cold and ff_hot (cm_to_dm, 1e-11 on the schematic), against a differential gain near 3000, so the drawn halves add no offset that a bench here can see.
+The input common mode of ota_ac lies within 0.02 mV of its target, the followers' level, at every corner on both views. The tail current of ota_ac is within 0.1 % of ota_dc's on both. A common-mode input moves the differential output by 2.1e-5 to 3.2e-5 of the input on the extracted netlist (cm_to_dm, under 1e-10 on the schematic), against a differential gain near 3000, so the drawn halves add no offset that a bench here can see.
 
-The binding rows of cell ota (dc_gain at every corner, supply_current at tt, tt_cold and tt_hot) and the project rows (cmfb_pm, phi1_pm, tail_headroom) are met on the extracted netlist at every corner where they apply, and on the schematic as well. input_noise, fom1 and fom2 (at six corners) are missed and stand on signoff/pending as unmet stretch rows with their extracted figures.
+The binding rows of cell ota (dc_gain at every corner, supply_current at tt, tt_cold and tt_hot) and the project rows (cmfb_pm, phi1_pm, tail_headroom, ota_cm_error) are met on the extracted netlist at every corner where they apply, and on the schematic as well. input_noise, fom1 and fom2 (at six corners) are missed and stand on signoff/pending as unmet stretch rows with their extracted figures.
 
 ### Moves after extraction
 
-The gain, the supply current, the tail margins, the noise, CMRR and PSRR move by under 1 %. Every figure that moved by more than 10 % is listed here with its cause.
+The gain, the supply current, the tail margins, the follower level, the noise, CMRR and PSRR move by under 1 %, the tail cascode and CMFB tail margins by under 5 %. Every figure that moved by more than 10 % is listed here with its cause.
 
-- Unity-gain frequency and fom1 (down 16 to 18 %), slew and fom2 (down 16 to 18 %), phi1 loop crossover (down 10 to 15 %). Two loads appear on the extracted netlist that the schematic does not have. Each output carries 138 fF of wiring capacitance there (the sum of its capacitors in the netlist), about 10 % of the 1.33 pF load, and each folding node 75 fF. And the extracted transistors have drain and source areas (for example 0.9 um2 for a 5 um finger), while the netlist that xschem writes for the kit devices gives none, so the schematic's transistors have no junction capacitance. The shares of the two were not separated.
-- CM crossovers (down 30 to 41 %) and the CM loop's DC gain in phi2 (down about 15 %). The phi2 bank's fraction falls from 0.29 to 0.24 because its gate end carries 56 fF of wiring, and the mirror pole falls by about a third because vcmc runs across the whole width to the 12 controlled-sink fingers. The phi2 margins stay within 1.1 deg of the schematic's and the phi1 margins rise by 3.6 to 4.0 deg. The pole and the crossovers fell alike, so the ratio of pole to crossover stays between 4.7 and 5.2.
-- Output CM error at the end of phi2. Both views are within 18.5 mV (1.0 to 18.5 mV extracted, 2.4 to 15.0 mV schematic; ota_dc prints magnitudes). In the run of commit 829ab52, which printed the signs as well, the extracted common mode sat 9.6 to 13.2 mV lower than the schematic's at every corner. The charge that the phase nets couple into the floating gate ends of the banks is the cause (see Layout). The trim of the controlled sinks from 4.975 to 4.93 um a finger was chosen so that both views stay within about 17 mV. At the end of phi1 the views differ by at most 4.6 mV, which is more than 10 % only at the hot corners, where the error is 11 to 18 mV.
-- Least cascode current, steered (down 47 % at ss_cold to up 105 % at ss_hot). It is the small difference between the sinks (155 uA) and the tail (140 uA). The held operating point takes the sense gates at their clocked level, which differs between the views because of the CM shift above (at ss_cold 1.279 V extracted against 1.288 V), so the controlled sinks carry a few uA more or less. It stays above 5 uA at every corner.
-- Settling error after the kick (0.2 to 2.1 mV extracted, 0.2 to 1.3 mV on the schematic, up to 1.0 mV apart at a corner). The phi1 loop is slower on the extracted netlist.
-- Sense device margin at ss_cold (32.4 to 40.2 mV, up 24 %) and ss_hot (299 to 269 mV, down 10 %). The held operating point takes the sense gates at their clocked level, which differs between the views for the same reason as the cascode current above.
+- Unity-gain frequency and fom1 (down 15 to 18 %), slew and fom2 (down 17 to 19 %), phi1 loop crossover (down 14 to 16 %). Two loads appear on the extracted netlist that the schematic does not have. Each output carries 137 fF of wiring capacitance there (the sum of its capacitors in the extracted netlist of the run above), about 10 % of the 1.33 pF load, and each folding node 74 fF. And the extracted transistors have drain and source areas (for example 0.9 um2 for a 5 um finger), while the netlist that xschem writes for the kit devices gives none, so the schematic's transistors have no junction capacitance. The shares of the two were not separated.
+- CM crossovers (down 30 to 44 %), the phi2 bank's fraction (down 15 to 17 %), the mirror pole (down 32 to 40 %) and its ratio to the CM crossover (down up to 14 %), and the phi1 CM margin (up 7 to 10 %). The phi2 bank's gate end carries 56 fF of wiring, and vcmc runs across the whole width to the 12 controlled-sink fingers (104 fF). The phi2 margins stay within 1.5 % of the schematic's and the phi1 margins rise by 5.0 to 6.5 deg, because the crossovers fall further than the pole. The ratio of pole to crossover stays between 4.4 and 5.1.
+- Control slope at +/-0.4 V (up 9 to 20 %). The slope at zero signal falls more than the slope at the ends on the extracted netlist; which of the wiring capacitances does it was not separated. The slope stays above R2's 0.5 of zero signal on both views.
+- Output common mode at the end of phi2. The extracted common mode sits 9.0 to 11.8 mV lower than the schematic's at every corner, as in the runs before the design pass (9.6 to 13.2 mV at commit 829ab52). The charge that the phase nets couple into the floating gate ends of the banks is the cause (see Layout). The extracted view runs from 10.5 mV low (ss_hot) to 1.0 mV low (ss_cold), the schematic from 0.8 mV low to 9.5 mV high.
+- Output common mode at the end of phi1 (up to 3.1 mV apart, which is more than 10 % where it is small, at the hot corners), and the worse phase (up to 9.1 mV apart at the hot corners, where phi2 becomes the worse phase on the extracted netlist).
+- Least cascode current, steered (down 48 % at ss_cold to up 105 % at ss_hot). It is the small difference between the sinks (155 uA) and the tail (140 uA). The held operating point takes the sense gates at their clocked level, which differs between the views because of the CM shift above, so the controlled sinks carry a few uA more or less. It stays above 5 uA at every corner.
+- Settling error after the kick (0.0 to 2.1 mV extracted, 0.4 to 1.8 mV on the schematic, up to 1.3 mV apart at a corner, either way). The phi1 loop is slower on the extracted netlist; why the error falls at some corners was not separated.
+- Sense device margin at 1.4 V at ss_hot (97.0 to 45.7 mV) and tt_hot (107.0 to 83.7 mV). The held operating point takes the sense gates at their clocked level, which is lower on the extracted netlist, for the same reason as the cascode current above.
 
 ## Checks against hand calculations
 
-Each kind of figure was compared once with a hand calculation, a second simulation or the sizing budget, in the table below. The comparisons were made on the schematic of the previous version, with the controlled sinks at 4.975 um a finger (sign-off run of 2026-12-25, 129 s wall); the gain, unity-gain frequency, slew, noise and phi1 margin of that version equal the present schematic's within 0.1 dB, 0.2 MHz, 0.1 V/us, 0.1 nV/rtHz and 0.1 deg. tests/ota_bench.test repeats the comparisons of gain, unity-gain frequency, slew, noise, PSRR and tail current at tt on every `make test`, and tries the Tian probe and the slew lines on made-up circuits.
+Each kind of figure was compared once with a hand calculation, a second simulation or the sizing budget, in the table below. The comparisons were made on the schematic of the previous version, with the controlled sinks at 4.975 um a finger (sign-off run of 2026-12-25, 129 s wall); the gain, unity-gain frequency, slew, noise and phi1 margin of that version equal the present schematic's within 0.1 dB, 0.3 MHz, 0.1 V/us, 0.1 nV/rtHz and 0.1 deg. tests/ota_bench.test repeats the comparisons of gain, unity-gain frequency, slew, noise, PSRR and tail current at tt on every `make test`, and tries the Tian probe and the slew lines on made-up circuits.
 
 | figure | bench at tt | comparison | ratio or difference |
 |---|---|---|---|
@@ -193,15 +203,66 @@ Each kind of figure was compared once with a hand calculation, a second simulati
 | Tian probe | | a two-pole loop of known gain: margin within 0.5 deg, crossover within 1 % | |
 | slew lines | | a made-up output with 20 and 40 V/us slopes, both orders | exact |
 
-On the present version the phi2 CM error reaches 15.0 mV on the schematic (ss_cold) and 18.5 mV extracted (ff_hot), 1.25 and 1.54 times the sizing budget, because the trim centres the two views together (Moves after extraction).
+On the present version the phi2 CM error reaches 9.5 mV on the schematic (ss_cold) and 10.5 mV extracted (ss_hot), 0.79 and 0.88 times the sizing budget. The phi1 CM error, which the sizing left unbudgeted, is bounded by the ota_cm_error row (design description, CMFB).
 
 The noise estimate leaves out the excess thermal noise of short devices and the cascodes' share, so it reads low by about 1.6 where flicker noise no longer counts. At 1 MHz flicker noise adds a further 40 % at tt. The unity-gain frequency and the slew see more load than the hand figure has (junctions of the switches, the divider banks, the wiring of the sinks), about 0.3 pF a side.
 
-## Tail at twice W
+## Design pass: tail headroom and common mode
 
-The fault tail_twice_w (tests/faults/tail_twice_w.patch) draws the tail device at 56 fingers instead of 28, in the layout and in the schematic alike, so lvs still matches. In the sign-off run named above, supply_current reads 452.3 to 462.3 uA at tt, tt_cold and tt_hot on the extracted netlist of that copy, so the row fails and the fault is caught. R3 expected about 500 uA. Earlier, on the schematic of the previous version, the same change run once at tt in ota_dc read 455.0 uA, with the tail at 208.7 uA and the outputs at 1.26 V at the end of phi2. The sinks have the reach (230 uA a side against 224 uA needed), but the CMFB needs a large sense-gate excursion to take its diode to the 20 uA ceiling, so the outputs do not stay near 0.9 V as R3 expected.
+A review run at corners outside the specification (sf and fs at -40 and 125 C, tt and ss at 1.62 V, ff at -40 C at 1.98 V) found every binding row held there, but the tail cascode left saturation at sf -40 C and at the 1.62 V corners. The tail node sits at the input common mode plus the VSG of the steered half of the pair, which does not follow VDD, while vbpt does, so at a low supply the cascode loses all of the drop. At sf -40 C the input common mode was high as well, because the phi1 output common mode sat up to 71 mV above 0.9 V and the followers carry it to the inputs. The pass gave the tail stack more room and lower saturation voltages, moved the split of that room between the two tail devices, and cut the drift of the CMFB's offset that sets the phi1 common mode. The crossing-corner study (signoff/crossing.toml, `make crossing`) has its own note with its table. Both tail devices now stay saturated at every corner of it, with 8.0 mV left on the cascode at tt, 27 C and 1.62 V; at -40 C and 1.62 V, outside its list, the cascode leaves saturation (that note gives the figures).
+
+| part | before | after | why |
+|---|---|---|---|
+| tail, Mtail | 28 x 5/1 | 56 x 5/0.35 | W/L 5.7 times as large, lower VDSAT |
+| tail cascode, Mtailc | 40 x 5/0.5 | 80 x 5/0.5 | the same for the cascode |
+| tail reference, Mtref and Mtrefc | 5/1, 5/0.5 | 2 x 5/0.35, 2 x 5/0.5 | keeps 28:1 at the tail's density |
+| vbpt diode, Mgt | pfet 2.5/2 | pfet 8/2 | vbpt 133 mV higher at tt, which moves room from the tail device to its cascode |
+| CMFB sense-side load | pfet diode 8 x 5/0.35 to VDD | pfet feed 12 x 5/2 (15 uA) into an nfet diode 0.75/1 | drains of the sense devices near vcmc, so both devices of a pair see about the same VDS |
+| controlled sinks | 6 x 4.93/0.75 a side | 6 x 4.96/0.75 a side | centres the extracted phi2 common mode with the new offset |
+
+The bias levels at the held operating point of ota_dc on the schematic moved as follows (before, then after): vbpt 0.453 and 0.586 V at tt, 0.374 and 0.488 V at ss_cold, 0.573 and 0.730 V at ff_hot. The sense devices' drain node cms sat at 0.880, 0.725 and 1.100 V at those corners, against vcmc at 0.712, 0.759 and 0.656 V, and now sits at 0.837, 0.896 and 0.782 V, 0.13 V above vcmc at each. These levels come from copies of the ota_dc run folders of both versions with an echo of the node voltages after the first held operating point, run with the kit's hsa compatibility mode as signoff runs them. The steered tail device now keeps 61.1 to 110.6 mV over its VDSAT (54.2 to 101.0 mV before) and its cascode 149.6 to 257.4 mV (54.4 to 157.6 mV), on the schematic at the seven corners (ota_dc prints both as steered_tail_device_mv and steered_tail_cascode_mv).
+
+The CMFB settles where each sense gate sits a small offset above vr. The controlled sinks must carry what the tail and the loads leave over, their diode must then carry that over the mirror ratio, and the diode takes what the 20 uA feed leaves after the reference sides. The CMFB tails, the feed and the mirror ratio are each a few percent off their design values at some corner, so the sense pairs must be unbalanced to make up the difference, by +4.3 mV at tt_cold, +4.8 mV at ss_cold and -2.1 mV at tt_hot before the pass. The bank a divider passes 1/18 of the output, so that offset reaches the phi1 output common mode 18 times larger. The PMOS diode added a part that changed with temperature: the sense devices' drains sat at VDD - VSG, 0.35 V over their sources cold and 0.69 V hot, against 0.28 to 0.35 V for the reference devices. With the drains held near vcmc the offset reads +3.1 mV at tt_cold and -0.6 mV at tt_hot, a drift of 3.6 mV over temperature instead of 6.3 mV, and the trim of the controlled sinks places it. The offsets come from DC sweeps of the held sense gates with the outputs held at 0.9 V and the inputs at 0.2 V, reading the gate level at which the held outputs draw no current, on copies of the ota_dc run folders at those corners, run with the kit's hsa compatibility mode. Most of the remaining drift is the CMFB tails', which copy ibias at 10.35 uA at tt_cold and 10.19 uA at tt_hot in those sweeps; why they drift was not separated.
+
+A sense-side diode at the controlled-sink diode's density (2/0.75 at half its current) held the drains at vcmc and put the high-side sense device about 50 mV into triode at ss_hot with an output of 1.4 V (review S3). Of the smaller diodes tried, 0.75/1 keeps the device 45.7 mV in saturation there (extracted) with the least added drift (Attempts).
+
+The supply current rose by about the 15 uA feed less the 10 uA that the PMOS diode took, to 392.2 uA worst at the typical corners (tt_hot) against the 400 uA limit. The extracted figures before (sign-off run of commit 2e44afa, the previous version of this note) and after (the sign-off run named in Figures by corner) are:
+
+| figure | version | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| supply current (uA) | before | 386.3 | 386.3 | 386.3 | 386.2 | 386.1 | 386.4 | 386.7 |
+|  | after | 391.8 | 391.6 | 392.2 | 391.5 | 391.9 | 391.9 | 392.7 |
+| tail margin, steered (mV) | before | 73.7 | 58.0 | 96.3 | 54.0 | 92.0 | 61.8 | 101.0 |
+|  | after | 82.6 | 66.2 | 104.1 | 61.0 | 97.8 | 71.3 | 110.6 |
+| input common mode, clocked (V) | before | 0.244 | 0.220 | 0.268 | 0.212 | 0.252 | 0.228 | 0.280 |
+|  | after | 0.244 | 0.214 | 0.277 | 0.203 | 0.259 | 0.224 | 0.290 |
+| output CM error at the end of phi1 (mV) | before | 29.3 | 55.9 | 11.3 | 65.5 | 16.4 | 46.5 | 13.7 |
+|  | after | 29.0 | 42.6 | 2.6 | 45.7 | 5.3 | 38.0 | 3.0 |
+| output CM error at the end of phi2 (mV) | before | 3.2 | 1.0 | 15.4 | 4.0 | 16.1 | 1.9 | 18.5 |
+|  | after | 2.6 | 2.3 | 8.2 | 1.0 | 10.5 | 4.0 | 9.9 |
+| PSRR at 1 kHz (dB) | before | 104.4 | 102.8 | 104.5 | 100.2 | 104.0 | 103.8 | 104.7 |
+|  | after | 121.6 | 120.1 | 123.4 | 121.2 | 129.9 | 119.0 | 120.9 |
+| sense device margin, output 1.4 V (mV) | before | 215.6 | 107.5 | 356.2 | 40.2 | 268.8 | 181.6 | 443.0 |
+|  | after | 173.8 | 218.9 | 83.7 | 204.5 | 45.7 | 243.1 | 120.4 |
+| summing node off its final level after the kick (mV) | before | 0.8 | 0.5 | 1.6 | 1.0 | 2.1 | 0.2 | 1.1 |
+|  | after | 0.5 | 0.0 | 1.6 | 0.8 | 2.1 | 0.5 | 0.9 |
+
+Every other figure of the table in Figures by corner moved by under 10 % on both views: the gain, unity-gain frequency, phase margin, slew and noise by under 0.5 %, CMRR by under 3.5 % (4.4 dB down at ff_hot), fom1 and fom2 by under 2.1 % (the supply current), the CM loop margins by under 5 % (3.1 deg up in phi1 at ss_cold, extracted), the CM crossovers by under 9 %, the divider fraction, mirror pole, phi1 loop and input common mode by under 5 %, and the least cascode current and CMFB tail margins by under 4 %. The causes of the larger moves:
+
+- Tail margin (up 6 to 15 %) and the output CM errors (phi1 from 65.5 to 45.7 mV worst, phi2 from 18.5 to 10.5 mV worst, up where they were small): the purpose of the pass, from the sizes and the sense-side diode above.
+- PSRR (up 15 to 26 dB). The PMOS diode held the sense devices' drains at VDD - VSG, so VDD moved the balance of the sense pairs through their drain conductance. In copies of the ota_ac run folders at tt and ss_hot with the PMOS diode put back and every other size as now, PSRR read 104.7 and 104.3 dB, so the diode accounts for the whole move.
+- Sense device margin at 1.4 V (up at the cold corners, down at the hot ones, 268.8 to 45.7 mV at ss_hot). The drains now sit 0.13 V above vcmc at every corner, where the PMOS diode put them low when cold and high when hot.
+- Settling error after the kick (moved by up to 1.0 mV either way, under 2.1 mV). The cause was not separated. The phi1 common mode, which sets the summing nodes' level, moved by up to 20 mV.
+
+## Planted faults
+
+The fault tail_twice_w (tests/faults/tail_twice_w.patch) draws the tail device at 112 fingers instead of 56, in the layout and in the schematic alike, so lvs still matches. In the sign-off run named in Figures by corner, supply_current reads 459.0 to 460.4 uA at tt, tt_cold and tt_hot on the extracted netlist of that copy, so the row fails and the fault is caught. R3 expected about 500 uA. Before the design pass (28 fingers doubled to 56) the same fault read 452.3 to 462.3 uA. The sinks have the reach (230 uA a side against 224 uA needed), but the CMFB needs a large sense-gate excursion to take its diode to the 20 uA ceiling, so the outputs do not stay near 0.9 V as R3 expected.
 
 The fault cmfb_gate_open_lvs (tests/faults/cmfb_gate_open_lvs.patch) leaves the stub from the csp track to the gate of Mcsp without its via, so that CMFB sense gate is open. lvs catches it in the same run: the layout has one net more than the schematic, and port csp lacks an nfet gate.
+
+The fault bank_phase_swapped (tests/faults/bank_phase_swapped.patch) clocks the n-side gate switch of bank a on phi2 instead of phi1, in the cell table that both views come from, so lvs matches. Bank a's n-side gate end then drives the bus while it is refreshed, and the output common mode ends 139 to 198 mV below 0.9 V at the end of phi1 and 9 to 88 mV below it at the end of phi2, on the extracted netlist in the same run. ota_cm_error fails at every corner, and the fault is caught by the row that reads the quantity it breaks.
+
+The fault sink_twin_short (tests/faults/sink_twin_short.patch) gives the p-side folding sink 15 fingers and keeps its twin at 16, in the table and the layout alike, so lvs matches and the offset it makes is judged by no row. `make twins` runs checks/twins.tcl on the cell table. It maps every net of the differential path to its twin (the twins list of schematic/ota.tcl, with the pair's two sides), groups the devices by their connections, and requires the group of each side-bound connection set to equal its twin's group in device, W, L and fingers, so that the 15 bank units of a side compare as a whole. On the clean table it passes with 26 twin groups alike; on the fault it prints `ota: FAIL: Msinkp (nfet_01v8, w 75, l 2, nf 15) against its twin Msinkn (nfet_01v8, w 80, l 2, nf 16)`, which the fault entry asks for. tests/twins.test tries it on made-up tables, with the short side on either half, a twin of other width, length or device, a missing bank unit, a device without a twin, and tables that cannot be judged.
 
 ## Attempts recorded on the way
 
@@ -212,7 +273,7 @@ The figures of the attempts below come from `signoff sim signoff/mdac.toml BENCH
 - Refresh: tgate_dac at bank a's refresh with tgate_sm at bank b moved vr between phases and left the phi2 output 90 mV low; small pfet switches alone cut the error but their resistance cost 20 deg of CM margin; tgate_sm everywhere with dummies, bank b at 8 x 8 um and 2 pF on vr is the version kept.
 - phi1 loop: with 0.5 pF feedforward capacitors and tgate_dac at the output end the margin was 60.6 deg at tt and 49.7 deg at ss_cold. The switch's resistance near 0.9 V when cold made a pole next to the crossover. 0.75 pF with tgate_lg gives 65.7 deg or more. The stage has to carry tgate_lg's junction capacitance on each output in phi2 as well, which adds to the settling budget's load.
 - Tail headroom: the tail cascode was 43.8 mV over its saturation voltage fully steered at ss_cold. The tail's cascode gate diode went from 2/2 to 2.2/2, which left 51 and 55 mV, until the trim below took 2 mV of it. The tail cascode then went from 28 to 40 fingers and its gate diode to 2.5/2, for 54 and 54 mV.
-- CMFB sense load: at 8 x 5/0.5 the high-side sense device was 4.8 mV into triode at ss_cold with an output of 1.4 V on the schematic (3.0 mV in saturation extracted), and the MDAC's x2 bench read 23.2 mV of output CM error at ss_cold for the +/-250 mV inputs. At 5/0.35 the device keeps 32.4 mV (schematic) and 40.2 mV (extracted), and the stage 16.5 mV (the MDAC description, Attempts).
+- CMFB sense load: at 8 x 5/0.5 the high-side sense device was 4.8 mV into triode at ss_cold with an output of 1.4 V on the schematic (3.0 mV in saturation extracted), and the MDAC's x2 bench read 23.2 mV of output CM error at ss_cold for the +/-250 mV inputs. At 5/0.35 the device keeps 32.4 mV (schematic) and 40.2 mV (extracted), and the stage 16.5 mV (the MDAC description, Attempts). The design pass replaced this load (Design pass).
 - Common mode: the phi2 output common mode ran from 0.1 mV above 0.9 V (ff_cold) to 17 mV below (ff_hot). The controlled sinks went from 5/0.75 to 4.975/0.75 fingers (0.5 % less current), which centres the spread at 12.6 mV worst.
 
 The layout went through the attempts below. Their figures come from `signoff sim signoff/mdac.toml ota_dc` and `signoff extract` runs on the extracted netlist while drawing, on 2026-12-25, and from copies of those run folders with some wiring capacitors deleted. Those logs were not kept either.
@@ -221,3 +282,10 @@ The layout went through the attempts below. Their figures come from `signoff sim
 - Spines beside their own terminals, the dummies beside their switches, a supply stub between each switch's a pin and its enables, and the tap stub between a transistor's gate and source stubs: the coupling of the bank nets to the phases halved and became equal on both halves. But the phase inverters sat in the middle of two device rows, so the phase nets ran past the bias network (10.3 fF from ibias to phi1, 8.0 fF from vbnc to phi2b), and the phi1 CM error reached 82 to 87 mV at the hot corners. Deleting every capacitor to a phase net brought tt_hot from 82 to 19 mV.
 - The inverters moved into the switch row, the short devices of that row moved to its top, and bank a's dummies moved beside bank a's switches. The phase nets now stay in the switch row and its channel, and the phi2 CM error ran from 23.9 mV low (ff_hot) to 1.8 mV high (ss_cold).
 - The controlled sinks went from 4.975 to 4.955 and then 4.93 um a finger. The phi2 CM error then ran from 21.0 mV low to 3.8 mV high, and then from 16.8 mV low to 5.7 mV high, with the schematic at 5.4 mV low to 16.5 mV high.
+
+The design pass went through the attempts below, on copies of the ota_dc run folders with edited netlists, on 2026-12-25; their logs were not kept. The first of them ran ngspice without the kit's hsa compatibility mode that signoff sets, which moved the common-mode figures by up to 4 mV against signoff's own runs; the diode and trim figures marked extracted ran with it.
+
+- Tail and cascode at twice the fingers, vbpt diode unchanged (2.5/2): the sum of the two tail margins rose by 63 to 77 mV at the corners tried, but the tail device took it all (112 to 187 mV) and the cascode stayed 17 to 48 mV in triode at sf_cold and at the two 1.62 V corners. With the vbpt diode at 8/2 the device kept only 23 to 45 mV at the cold corners, and at 16/2 it went into triode everywhere. 5/2 held every corner of the issue's list at 125 C, but at tt 27 C and 1.62 V the cascode was 22 mV in triode with the device 71 mV over its VDSAT, which the vbpt diode could not share out while keeping 50 mV at ss_cold.
+- Tail device length, with the 80 x 5/0.5 cascode: L = 0.5 um raised the sum of the two margins at tt 27 C and 1.62 V from 49 to 76 mV, and L = 0.35 um to 85 mV. A cascode at L = 0.35 um added 5 mV more and was not kept. A follower of 5/2 instead of 10/1 lowered the input common mode by about 45 mV, but took the follower level to about 0.14 V at ss_cold, close to the 0.1 V floor of the CM-error bound, and 10/1.5 gained 4 mV; the follower was left as it was. With the tail at L = 0.35 um, vbpt diodes of 7/2 and 8/2 left the cascode at tt 27 C and 1.62 V at 0 and 9.5 mV and the device at ss_cold at 70.6 and 61.1 mV; 8/2 was kept.
+- Sense-side diode at the controlled-sink diode's density (2/0.75): with the sinks at 4.93 um the phi1 common mode ran from 15 to 67 mV high, and with the sinks at 5.0 um the high-side sense device went 26 to 51 mV into triode at the hot corners with an output of 1.4 V. A 1/2 diode kept it 134 mV or more in saturation, 1.5/1 left it 8 mV into triode at ss_hot, and 1/1 kept 47 mV with the phi1 common mode from 22 mV low to 39 mV high. On the extracted netlist 0.75/1 kept 46 mV (ss_hot), 1/1.3 kept 23 mV, and both moved the common mode by under 3 mV against 1/1. 0.75/1 was kept.
+- Controlled-sink trim, extracted, with the 1/1 diode: at 4.98 um a finger the phi2 common mode ran from 16.7 mV low to 4.4 mV low and phi1 from 15.7 mV low to 34.9 mV high, at 4.97 um from 14.9 to 3.4 mV low and from 12.3 mV low to 37.9 mV high. Each 0.01 um moves phi1 by about 3 mV and phi2 by about 1 mV. Centring phi2 alone would take phi1 to about 65 mV high, because the extracted phi2 offset comes from the phase coupling of bank b, while the trim moves both phases. 4.96 um with the 0.75/1 diode was kept.
