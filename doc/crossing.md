@@ -38,7 +38,7 @@ Both tail devices stay saturated at every corner of the study. At tt_low the cas
 
 ## Figures
 
-The figures are from `make crossing` (`signoff run signoff/crossing.toml`) on 2026-12-25 with the OTA of the design pass, on its netlist extracted with wiring capacitance: SIGNOFF PASS, 4 min 19 s wall with 8 jobs and 27.8 min of processor time, while other runs shared the machine. They are read from the run logs under build/signoff/crossing/spec.
+The figures are from `make crossing` (`signoff run signoff/crossing.toml`) on 2026-12-25 on the sources of commit fb3a8f6, the OTA of the design pass, on its netlist extracted with wiring capacitance: SIGNOFF PASS, 4 min 19 s wall with 8 jobs and 27.8 min of processor time, while other runs shared the machine. They are read from the run logs under build/signoff/crossing/spec.
 
 | figure | sf_cold | sf_hot | fs_cold | fs_hot | tt_low | tt_hot_low | ss_hot_low | ff_cold_high | limit |
 |---|---|---|---|---|---|---|---|---|---|

@@ -146,7 +146,7 @@ The three benches are full transients: x2 runs 1.2 us and a second 0.5 us run, r
 
 ## Figures by corner
 
-The figures are from `signoff run signoff/mdac.toml` on 2026-12-25 with the OTA of the OTA design pass (SIGNOFF OPEN, 8 min 42 s wall with 8 jobs, 44.6 min of processor time), read from the run logs under build/signoff/mdac/spec. The OTA description names the commit. mdac has no layout yet, so signoff runs its benches on the schematic (each row's ROW/schematic item), and each binding row of the stage stands on signoff/pending until the layout exists.
+The figures are from `signoff run signoff/mdac.toml` on 2026-12-25 on the sources of commit fb3a8f6, with the OTA of the OTA design pass (SIGNOFF OPEN, 8 min 42 s wall with 8 jobs, 44.6 min of processor time), read from the run logs under build/signoff/mdac/spec. mdac has no layout yet, so signoff runs its benches on the schematic (each row's ROW/schematic item), and each binding row of the stage stands on signoff/pending until the layout exists.
 
 | figure | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|---|---|

@@ -96,7 +96,7 @@ The Bode plot of the differential gain at tt (magnitude in dB, phase in degrees,
 
 ## Figures by corner
 
-The extracted figures are from `signoff run signoff/mdac.toml` on 2026-12-25 with the OTA of the design pass below (SIGNOFF OPEN, 9 min 3 s wall with 8 jobs, 48.2 min of processor time, every failing item on signoff/pending; the ota_cm_error row was then bounded at 70 mV, and its figures do not depend on the bound), read from the run logs under build/signoff/mdac/spec. The schematic figures are from `signoff sim signoff/mdac.toml BENCH --schematic` for each of the six benches on the same day and the same sizes. Output common modes are signed here (ota_dc prints the levels and the magnitudes).
+The extracted figures are from `signoff run signoff/mdac.toml` on 2026-12-25 on the sources of commit fb3a8f6, the OTA of the design pass below (SIGNOFF OPEN, 9 min 3 s wall with 8 jobs, 48.2 min of processor time, every failing item on signoff/pending; the ota_cm_error row was then bounded at 70 mV, and its figures do not depend on the bound), read from the run logs under build/signoff/mdac/spec. The schematic figures are from `signoff sim signoff/mdac.toml BENCH --schematic` for each of the six benches on the same day and the same sources. Output common modes are signed here (ota_dc prints the levels and the magnitudes).
 
 | figure | view | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|---|---|---|
