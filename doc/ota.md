@@ -222,7 +222,7 @@ A review run at corners outside the specification (sf and fs at -40 and 125 C, t
 
 The bias levels at the held operating point of ota_dc on the schematic moved as follows (before, then after): vbpt 0.453 and 0.586 V at tt, 0.374 and 0.488 V at ss_cold, 0.573 and 0.730 V at ff_hot. The sense devices' drain node cms sat at 0.880, 0.725 and 1.100 V at those corners, against vcmc at 0.712, 0.759 and 0.656 V, and now sits at 0.837, 0.896 and 0.782 V, 0.13 V above vcmc at each. These levels come from copies of the ota_dc run folders of both versions with an echo of the node voltages after the first held operating point, run with the kit's hsa compatibility mode as signoff runs them. The steered tail device now keeps 61.1 to 110.6 mV over its VDSAT (54.2 to 101.0 mV before) and its cascode 149.6 to 257.4 mV (54.4 to 157.6 mV), on the schematic at the seven corners (ota_dc prints both as steered_tail_device_mv and steered_tail_cascode_mv).
 
-The CMFB settles where each sense gate sits a small offset above vr. The controlled sinks must carry what the tail and the loads leave over, their diode must then carry that over the mirror ratio, and the diode takes what the 20 uA feed leaves after the reference sides. The CMFB tails, the feed and the mirror ratio are each a few percent off their design values at some corner, so the sense pairs must be unbalanced to make up the difference, by +4.3 mV at tt_cold, +4.8 mV at ss_cold and -2.1 mV at tt_hot before the pass. The bank a divider passes 1/18 of the output, so that offset reaches the phi1 output common mode 18 times larger. The PMOS diode added a part that changed with temperature: the sense devices' drains sat at VDD - VSG, 0.35 V over their sources cold and 0.69 V hot, against 0.28 to 0.35 V for the reference devices. With the drains held near vcmc the offset reads +3.1 mV at tt_cold and -0.6 mV at tt_hot, a drift of 3.6 mV over temperature instead of 6.3 mV, and the trim of the controlled sinks places it. The offsets come from DC sweeps of the held sense gates with the outputs held at 0.9 V and the inputs at 0.2 V, reading the gate level at which the held outputs draw no current, on copies of the ota_dc run folders at those corners, run with the kit's hsa compatibility mode. Most of the remaining drift is the CMFB tails', which copy ibias at 10.35 uA at tt_cold and 10.19 uA at tt_hot in those sweeps; why they drift was not separated.
+The CMFB settles where each sense gate sits a small offset above vr. The controlled sinks must carry what the tail and the loads leave over, their diode must then carry that over the mirror ratio, and the diode takes what the 20 uA feed leaves after the reference sides. The CMFB tails, the feed and the mirror ratio are each a few percent off their design values at some corner, so the sense pairs must be unbalanced to make up the difference, by +4.3 mV at tt_cold, +4.8 mV at ss_cold and -2.1 mV at tt_hot before the pass. The bank a divider passes 1/18 of the output, so that offset reaches the phi1 output common mode 18 times larger. The PMOS diode added a part that changed with temperature: the sense devices' drains sat at VDD - VSG, 0.35 V over their sources at tt_cold and 0.69 V at tt_hot, against 0.35 and 0.28 V for the reference devices (held operating points of ota_dc, run without the hsa mode). With the drains held near vcmc the offset reads +3.1 mV at tt_cold and -0.6 mV at tt_hot, a drift of 3.6 mV over temperature instead of 6.3 mV, and the trim of the controlled sinks places it. The offsets come from DC sweeps of the held sense gates with the outputs held at 0.9 V and the inputs at 0.2 V, reading the gate level at which the held outputs draw no current, on copies of the ota_dc run folders at those corners, run with the kit's hsa compatibility mode. Most of the remaining drift is the CMFB tails', which copy ibias at 10.35 uA at tt_cold and 10.19 uA at tt_hot in those sweeps; why they drift was not separated.
 
 A sense-side diode at the controlled-sink diode's density (2/0.75 at half its current) held the drains at vcmc and put the high-side sense device about 50 mV into triode at ss_hot with an output of 1.4 V (review S3). Of the smaller diodes tried, 0.75/1 keeps the device 45.7 mV in saturation there (extracted) with the least added drift (Attempts).
 
