@@ -179,6 +179,16 @@ test cm-1.3 {a run that ends before the end of phi2 stops instead of reading a l
     cm_case cm_short 7.0 42.0 2.47u
 } -returnCodes error -match glob -result {ngspice reported*}
 
+# --- ota_dc's least-of-two margin, both orders and a margin below zero ---
+test margin-1.1 {min_margin keeps the lesser margin in either order, a negative one too} -body {
+    set define [bench_lines ota_dc {define min_margin} "\n"]
+    set text "* ota_dc's min_margin\nV1 a 0 1\nR1 a 0 1k\n.control\n$define\nop\n"
+    append text "let m1 = min_margin(0.062, 0.131) * 1000\nlet m2 = min_margin(0.131, 0.062) * 1000\nlet m3 = min_margin(-0.008, 0.075) * 1000\n"
+    append text "echo \"m1 = \$&m1\"\necho \"m2 = \$&m2\"\necho \"m3 = \$&m3\"\n.endc\n.end\n"
+    set figures [run_deck min_margin $text]
+    lmap key {m1 m2 m3} {format %.1f [dict get $figures $key]}
+} -result {62.0 62.0 -8.0}
+
 # --- the benches on the OTA at tt, against hand calculations ---
 # kit MiM: 2 fF/um^2 x (w + 0.15)(l + 0.15)
 proc mim {w l} {expr {2e-15 * ($w + 0.15) * ($l + 0.15)}}
