@@ -142,7 +142,7 @@ Input and residue (differential) over the residue run at tt.
 
 ## CI time
 
-The three benches are full transients: x2 runs 1.2 us and a second 0.5 us run, residue 1.1 us and step 0.4 us, with 0.1 ns steps. `signoff run signoff/mdac.toml` took 54.6 min of processor time at commit 2e44afa, against 1300 s before the stage's benches were added (the run of commit 829ab52 that the OTA description used to name). On two cores (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of 2e44afa) the whole .ci/run took 55 min 41 s, of which the mdac sign-off run took 1451 s and the primitives' 767 s. The corners and cases were not reduced.
+The three benches are full transients: x2 runs 1.2 us and a second 0.5 us run, residue 1.1 us and step 0.4 us, with 0.1 ns steps. `signoff run signoff/mdac.toml` took 54.6 min of processor time at commit 2e44afa, against 1300 s before the stage's benches were added (the run of commit 829ab52 that the OTA description used to name). On two cores (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of 2e44afa) the whole .ci/run took 55 min 41 s, of which the mdac sign-off run took 1451 s and the primitives' 767 s. On a clean clone of 174f9b0, after the OTA design pass, it took 48 min 36 s (84.4 min of processor time, measured with GNU time), of which the mdac sign-off run took 1595 s and the primitives' 575 s. The corners and cases were not reduced.
 
 ## Figures by corner
 
