@@ -73,7 +73,7 @@ namespace eval ota {
     nfet Mcrn vcmc vr ctn 4 2 1
     nfet Mctn ctn ibias VSS 10 2 2
     # The sense sides dump into a diode near vcmc, so that both devices of a pair see
-    # about the same VDS at balance; a PMOS diode to VDD left 2 to 6 mV of offset here.
+    # about the same VDS at balance; a PMOS diode to VDD let their offset follow temperature and VDD.
     pfet Mcmsf cms vbpl VDD 60 2 12
     nfet Mcmr cms cms VSS 0.75 1 1
     pfet Mcmsrc cmsrcm vbpl VDD 80 2 16
