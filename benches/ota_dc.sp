@@ -130,7 +130,7 @@ foreach copy $copies
   alter $copy gain = 1
 end
 op
-let tail_margin_mv = ((@m.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) + (@m.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]) - abs((@m.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) - (@m.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]))) / 2 * 1000
+let tail_margin_mv = min_margin(@m.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xmtail.msky130_fd_pr__pfet_01v8[vdsat], @m.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
 let tail_ua = @m.xmtail.msky130_fd_pr__pfet_01v8[id] * 1e6
 echo "tail_margin_mv = $&tail_margin_mv"
 echo "tail_ua = $&tail_ua"
@@ -138,15 +138,15 @@ echo "tail_ua = $&tail_ua"
 * fully steered each way, the on side at the input common mode
 alter vhin dc = $steered
 op
-let tail_steered = ((@m.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) + (@m.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]) - abs((@m.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) - (@m.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]))) / 2
-let cascode = ((@m.xmncp.msky130_fd_pr__nfet_01v8[id]) + (@m.xmncn.msky130_fd_pr__nfet_01v8[id]) - abs((@m.xmncp.msky130_fd_pr__nfet_01v8[id]) - (@m.xmncn.msky130_fd_pr__nfet_01v8[id]))) / 2
+let tail_steered = min_margin(@m.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xmtail.msky130_fd_pr__pfet_01v8[vdsat], @m.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xmtailc.msky130_fd_pr__pfet_01v8[vdsat])
+let cascode = min_margin(@m.xmncp.msky130_fd_pr__nfet_01v8[id], @m.xmncn.msky130_fd_pr__nfet_01v8[id])
 set tail_steered = "$&tail_steered"
 set cascode = "$&cascode"
 alter vhin dc = $incm
 alter vhip dc = $steered
 op
-let tail_steered = (($tail_steered) + (((@m.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) + (@m.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]) - abs((@m.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) - (@m.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]))) / 2) - abs(($tail_steered) - (((@m.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) + (@m.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]) - abs((@m.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) - (@m.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]))) / 2))) / 2
-let cascode = (($cascode) + (((@m.xmncp.msky130_fd_pr__nfet_01v8[id]) + (@m.xmncn.msky130_fd_pr__nfet_01v8[id]) - abs((@m.xmncp.msky130_fd_pr__nfet_01v8[id]) - (@m.xmncn.msky130_fd_pr__nfet_01v8[id]))) / 2) - abs(($cascode) - (((@m.xmncp.msky130_fd_pr__nfet_01v8[id]) + (@m.xmncn.msky130_fd_pr__nfet_01v8[id]) - abs((@m.xmncp.msky130_fd_pr__nfet_01v8[id]) - (@m.xmncn.msky130_fd_pr__nfet_01v8[id]))) / 2))) / 2
+let tail_steered = min_margin($tail_steered, min_margin(@m.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xmtail.msky130_fd_pr__pfet_01v8[vdsat], @m.xmtailc.msky130_fd_pr__pfet_01v8[vds] - @m.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]))
+let cascode = min_margin($cascode, min_margin(@m.xmncp.msky130_fd_pr__nfet_01v8[id], @m.xmncn.msky130_fd_pr__nfet_01v8[id]))
 let tail_margin_steered_mv = tail_steered * 1000
 let cascode_min_ua = cascode * 1e6
 let tail_device_mv = (@m.xmtail.msky130_fd_pr__pfet_01v8[vds] - @m.xmtail.msky130_fd_pr__pfet_01v8[vdsat]) * 1000

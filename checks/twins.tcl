@@ -51,7 +51,7 @@ proc twins_describe {names sizes} {
     return [join $parts {, }]
 }
 
-# Returns {pairs faults} for one table: devices are grouped by their connections, and the
+# Returns {matched faults} for one table: devices are grouped by their connections, and the
 # group of each side-bound connection set is compared with the group of its twin set, so
 # that units in parallel (the bank capacitors) compare as a whole.
 proc twins_judge {devices pairs {pin_pairs {}}} {
