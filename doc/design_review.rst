@@ -69,7 +69,7 @@ Findings of the design review
      - minor
      - No bench measured the CMFB loop's own stability, although the capacitive dividers and 75 uA of controlled sink current make it less certain.
      - A CMFB loop-gain bench in both phases, as a project row (the locked limits hold no such row).
-     - cmfb bench on the extracted OTA, project row cmfb_pm: 66.1 deg least (phi1, ss_cold; 62.2 deg on the schematic), with a Tian probe between each bank bus and its sense gate.
+     - cmfb bench on the extracted OTA, project row cmfb_pm: 67.4 deg least (phi2, ff_cold; 63.1 deg on the schematic, phi1 at ss_cold), with a Tian probe between each bank bus and its sense gate.
 
 None of the findings concerns the guard rings or the systematic offset of the pairs, which are the parts built so far. The rings are covered by the fault guard_ring_deleted (own check ``make rings``, checks/guardring.py) and by lvs through guard_ring_deleted_lvs. The pairs' offset is covered by the pair bench (row pair_offset) at all three sizes. Their common-centroid order and dummies, and the common centroid and dummy ring of the MiM arrays, are checked on the drawn shapes by ``make centroids`` (checks/centroid.py), which catches the faults pair_not_centroid, caps_not_centroid and pair_dummies_removed in the sign-off run of the primitives.
 
@@ -116,7 +116,7 @@ A review of the changed plan found five faults, S1 to S5. S1 to S3 concern the O
      - blocking
      - The follower alone cannot close the phi1 loop without CL: its pole near 12 MHz sits under an OTA crossover near 86 MHz, with 16 deg of margin.
      - A phi1 feedforward capacitor beside each follower, switched at both ends. With 0.5 pF and tgate_dac at the output end the margin was 49.7 deg at ss_cold, because the switch's resistance near 0.9 V when cold made a pole at the crossover; 0.75 pF with tgate_lg at the output end is kept.
-     - fsloop bench on the extracted OTA, project row phi1_pm: 63.6 deg least (ff_cold; 65.5 deg on the schematic). The summing nodes are within 2.1 mV of their final level 47 ns after the case 1 kick. The stage places the same followers' switches and feedforward capacitors, the capacitor's output end opening with phi1 after its summing-node end, and its x2, step and residue benches run through them at every corner (the MDAC description).
+     - fsloop bench on the extracted OTA, project row phi1_pm: 63.6 deg least (ff_cold; 65.6 deg on the schematic). The summing nodes are within 2.1 mV of their final level 47 ns after the case 1 kick. The stage places the same followers' switches and feedforward capacitors, the capacitor's output end opening with phi1 after its summing-node end, and its x2, step and residue benches run through them at every corner (the MDAC description).
    * - S2
      - blocking
      - The CMFB mirror pole at 17 MHz sat under a 48 MHz CM crossover in phi1 (19 deg).
