@@ -16,6 +16,11 @@ set prim::sizes {
     caparray_stage {caparray {w 8 l 8 rows 4 columns 4 map {{c1p c1n c2n c2p} {c2n c2p c1p c1n} {c1n c1p c2p c2n} {c2p c2n c1n c1p}}}}
     caparray_lg    {caparray {w 12 l 12 rows 4 columns 6 map {{c1 c2 c1 c2 c1 c2} {c2 c1 c2 c1 c2 c1} {c1 c2 c1 c2 c1 c2} {c2 c1 c2 c1 c2 c1}}}}
     mirror_sm     {mirror {device nfet w 4 l 1 fingers 2 ratio 2 cascode on}}
-    mirror_ota    {mirror {device nfet w 10 l 4 lc 2 fingers 2 ratio 4 cascode on}}
+    mirror_ota    {mirror {device nfet w 5 l 2 lc 1 fingers 2 outputs {16 16} cascode on joint on
+                           map {{1 2 2 1 1 2 2 1 A 1 2 2 1 1 2 2 1}}}}
+    mirror_load   {mirror {device pfet w 5 l 2 lc 2 fingers 4 outputs {68 68} cascode on joint on
+                           map {{1 2 1 1 2 1 2 2 1 2 1 1 2 1} {2 1 2 2 1 2 1 1 2 1 2 2 1 2}
+                                {1 2 1 2 1 2 A A 2 1 2 1 2 1}
+                                {2 1 2 2 1 2 1 1 2 1 2 2 1 2} {1 2 1 1 2 1 2 2 1 2 1 1 2 1}}}}
     mirror_lg     {mirror {device pfet w 10 l 2 lc 1 fingers 4 ratio 7 cascode on}}
 }
