@@ -52,8 +52,8 @@ Ectn ctn_copy 0 xdut.ctn 0 1
 Ecms cms_copy 0 xdut.cms 0 1
 XMtail tailm_copy tailg_copy vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=0.35 W=5 nf=1 m=56
 XMtailc tail_copy vbpt_copy tailm_copy vdd_copy sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 m=80
-XMncp vop_copy vbnc_copy foldp_copy 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 m=13
-XMncn von_copy vbnc_copy foldn_copy 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 m=13
+XMncp vop_copy vbnc_copy foldp_copy 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 m=16
+XMncn von_copy vbnc_copy foldn_copy 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 m=16
 XMctp ctp_copy ibias_copy 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 m=2
 XMctn ctn_copy ibias_copy 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 m=2
 XMcsn cms_copy csn_copy ctn_copy 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 m=1

@@ -42,8 +42,8 @@ Efoldp foldp_copy 0 xdut.xota.foldp 0 1
 Efoldn foldn_copy 0 xdut.xota.foldn 0 1
 Vcasp vop_copy casp 0
 Vcasn von_copy casn 0
-XMncp casp vbnc_copy foldp_copy 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 m=13
-XMncn casn vbnc_copy foldn_copy 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 m=13
+XMncp casp vbnc_copy foldp_copy 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 m=16
+XMncn casn vbnc_copy foldn_copy 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 m=16
 
 .nodeset v(voutp)=0.9 v(voutn)=0.9 v(xdut.sump)=0.24 v(xdut.sumn)=0.24 v(xdut.xota.vr)=1.17
 

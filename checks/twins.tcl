@@ -1,5 +1,7 @@
 # Twins of the differential path: every device on one side of a cell table has a twin on the
-# other, of the same device, W, L and fingers. Usage: tclsh checks/twins.tcl TABLE.tcl ...
+# other, of the same device, W, L and fingers, and the twin outputs of a primitive that serves
+# both sides have the same fingers in the size table.
+# Usage: tclsh checks/twins.tcl [--sizes SIZES.tcl] TABLE.tcl ...
 # Exit 0 pass, 1 a cell fails, 2 the check could not run.
 
 proc twins_fail {message} {
@@ -49,6 +51,44 @@ proc twins_describe {names sizes} {
         lappend parts "$name ([join $words {, }])"
     }
     return [join $parts {, }]
+}
+
+# Fingers behind one pin of a primitive that serves both sides, or "" where its generator
+# draws both sides alike by construction. Mirrors with several outputs give each output
+# its own count.
+proc twins_pin_size {sizes symbol pin} {
+    if {![dict exists $sizes $symbol]} {return ""}
+    lassign [dict get $sizes $symbol] generator params
+    if {$generator ne "mirror" || ![regexp {^(?:out|j)([0-9]+)$} $pin -> index]} {return ""}
+    if {![dict exists $params outputs]} {return ""}
+    set outputs [dict get $params outputs]
+    if {$index < 1 || $index > [llength $outputs]} {
+        error "$symbol has no output $index for pin $pin"
+    }
+    return [lindex $outputs [expr {$index - 1}]]
+}
+
+# Returns {matched faults} for the twin pins of the primitives that serve both sides
+proc twins_judge_cells {devices pin_pairs sizes} {
+    set faults {}
+    set matched 0
+    foreach entry $devices {
+        lassign $entry name symbol pins
+        if {![dict exists $sizes $symbol]} continue
+        foreach {a b} $pin_pairs {
+            if {![dict exists $pins $a] || ![dict exists $pins $b]} continue
+            set size_a [twins_pin_size $sizes $symbol $a]
+            set size_b [twins_pin_size $sizes $symbol $b]
+            if {$size_a eq "" && $size_b eq ""} continue
+            if {$size_a ne $size_b} {
+                lappend faults "$name ($symbol) $a on [dict get $pins $a] has $size_a fingers against\
+                    $size_b of its twin $b on [dict get $pins $b]"
+                continue
+            }
+            incr matched
+        }
+    }
+    return [list $matched $faults]
 }
 
 # Returns {matched faults} for one table: devices are grouped by their connections, and the
@@ -109,13 +149,34 @@ proc twins_read {path} {
     return [list $cell [set ${space}::devices] [set ${space}::twins] $pin_pairs]
 }
 
+# The size table of the primitives, as a dict cell -> {generator params}
+proc twins_sizes {path} {
+    if {![file readable $path]} {twins_fail "cannot read the size table $path"}
+    namespace eval ::prim {}
+    if {[catch {uplevel #0 [list source $path]} message]} {
+        twins_fail "the size table $path does not load: $message"
+    }
+    if {![info exists ::prim::sizes]} {twins_fail "the size table $path defines no prim::sizes"}
+    return $::prim::sizes
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set sizes_path [file join [file dirname [file dirname [file normalize [info script]]]] layout primitives sizes.tcl]
+    if {[lindex $argv 0] eq "--sizes"} {
+        if {[llength $argv] < 2} {twins_fail "--sizes needs a file"}
+        set sizes_path [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
     if {[llength $argv] == 0} {twins_fail "no cell table given"}
+    set sizes [twins_sizes $sizes_path]
     set status 0
     foreach path $argv {
         lassign [twins_read $path] cell devices pairs pin_pairs
         if {[catch {twins_judge $devices $pairs $pin_pairs} result]} {twins_fail "$cell: $result"}
+        if {[catch {twins_judge_cells $devices $pin_pairs $sizes} inside]} {twins_fail "$cell: $inside"}
         lassign $result matched faults
+        incr matched [lindex $inside 0]
+        lappend faults {*}[lindex $inside 1]
         if {$matched == 0 && [llength $faults] == 0} {twins_fail "$cell: no device has a side, so nothing was compared"}
         foreach fault $faults {puts "$cell: FAIL: $fault"}
         if {[llength $faults]} {

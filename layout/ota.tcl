@@ -26,13 +26,11 @@ source [file join $ota::root schematic ota.tcl]
 set ota::rows {
     {kind caps left {bank_a bank_b} middle {vr_cap}}
     {kind tgates left {Mdapp Mdanp xsaop xsacp xsagp xsarp xsbop xsbcp xsbgp xsbrp Mdbpp Mdbnp} middle {Mi1n Mi1p Mi2n Mi2p}}
-    {kind nfet left {Mfolps Mfolp Mncp:13} middle {Mcmd Mcmdc Mcmr Mvr Rvr}}
-    {kind nfet left {Msinkp:16 Mctrlp:6 Mctp:2 Mcsp Mcrp} middle {Mnref:2 Mnrefc Mtsink Mtsinkc Mlsink Mlsinkc Mgn Mgpsink Mgtsink}}
+    {kind nfet left {Mfolps Mfolp} middle {Mcmd Mcmdc Mcmr Mvr Rvr Mtsink Mtsinkc Mlsink Mlsinkc Mgn Mgpsink Mgtsink}}
+    {kind nfet left {Mctrlp:6 Mctp:2 Mcsp Mcrp} middle {xsink}}
     {kind pair left {} middle {xpair}}
-    {kind pfet left {Mpcp:34} middle {Mgp Mgt Mtref Mtrefc Mcmsrcc:4}}
-    {kind pfet left {Mpcp:34} middle {Mpref:4 Mprefc:4 Mgnsrc:4 Mvrsrc:4}}
-    {kind pfet left {Mloadp:34} middle {Mcmsrc:16}}
-    {kind pfet left {Mloadp:34} middle {Mcmsf:12}}
+    {kind pfet left {} middle {Mgp Mgt Mtref Mtrefc Mcmsrcc:4 Mgnsrc:4 Mvrsrc:4 Mcmsrc:16 Mcmsf:12}}
+    {kind cells left {} middle {xload}}
     {kind pfet left {} middle {Mtailc:80 Mtail:56}}
 }
 
@@ -329,6 +327,83 @@ set ota::cell_slots {
     }
 }
 
+# Stubs of the mirror cells: x from the cell's middle for each pin, twin outputs mirrored.
+# Their pins are tracks along the cell, so the y comes from the built cell's labels; a
+# pin labelled on several rows (s of a cell of rows) takes a stub on each.
+set ota::cell_stubs {
+    mirror_ota {
+        out1 -6.4 out2 6.4 j1 -8.0 j2 8.0 in -1.6 mg 1.6 cg 0.0
+        s {-16.0 16.0 -32.0 32.0 -48.0 48.0} b {-24.0 24.0}
+    }
+    mirror_load {
+        out1 -6.4 out2 6.4 j1 -8.0 j2 8.0 in -1.6 mg 1.6 cg 0.0
+        s {-16.0 16.0 -32.0 32.0 -48.0 48.0} b {-24.0 24.0}
+    }
+}
+
+# Labels of a built cell: {name layer x1 y1 x2 y2} in um, read from its .mag
+proc ota::cell_labels {cell} {
+    variable root
+    return [read_labels [file join $root build mag $cell.mag]]
+}
+
+proc ota::read_labels {path} {
+    if {![file readable $path]} {error "ota: no built cell $path; build the primitives first"}
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    # Magic writes lengths in lambda (0.01 um here), divided by magscale's ratio if given
+    set unit 0.01
+    set labels {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq "magscale"} {
+            if {[llength $line] != 3 || ![string is integer -strict [lindex $line 1]] ||
+                ![string is integer -strict [lindex $line 2]] || [lindex $line 2] == 0} {
+                error "ota: can't read the line '$line' of $path"
+            }
+            set unit [expr {0.01 * [lindex $line 1] / double([lindex $line 2])}]
+            continue
+        }
+        if {[string match "<< *" $line]} {
+            set inside [expr {$line eq "<< labels >>"}]
+            continue
+        }
+        if {!$inside || [string match "port *" $line] || $line eq ""} continue
+        if {[llength $line] != 8 || [lindex $line 0] ne "rlabel"} {
+            error "ota: can't read the label line '$line' of $path"
+        }
+        lassign $line - layer x1 y1 x2 y2
+        lappend labels [list [lindex $line 7] $layer {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $unit}}]]
+    }
+    return $labels
+}
+
+# Slots of a cell: hand-placed for the small primitives, from the labels for the mirrors
+proc ota::slots {cell} {
+    variable cell_slots
+    variable cell_stubs
+    variable bbox
+    if {[dict exists $cell_slots $cell]} {return [dict get $cell_slots $cell]}
+    if {![dict exists $cell_stubs $cell]} {error "ota: no stubs planned for cell $cell"}
+    lassign [dict get $bbox $cell] x1 y1 x2 y2
+    set middle [expr {($x1 + $x2) / 2.0}]
+    set labels [cell_labels $cell]
+    set slots {}
+    dict for {pin offsets} [dict get $cell_stubs $cell] {
+        set found [lsearch -all -inline -index 0 $labels $pin]
+        if {![llength $found]} {error "ota: cell $cell has no label $pin"}
+        foreach label $found {
+            lassign $label - layer lx1 ly1 lx2 ly2
+            set y [expr {($ly1 + $ly2) / 2.0}]
+            foreach offset $offsets {
+                lappend slots [list $pin [prim::snap [expr {$middle + $offset}]] [prim::snap $y] $layer]
+            }
+        }
+    }
+    return $slots
+}
+
 # Draws an item with its local x = 0 at global x, diffusion or base at y, and returns
 # its terminals {net x y}: where its met3 stub starts, in global coordinates
 proc ota::draw_item {item x y mirror {well 0}} {
@@ -346,7 +421,7 @@ proc ota::draw_item {item x y mirror {well 0}} {
         if {$mirror} {getcell $cell h} else {getcell $cell}
         identify [dict get $item name]
         at $x $y $mirror
-        set slots [dict get $cell_slots $cell]
+        set slots [slots $cell]
     } else {
         at $x $y $mirror
         if {$kind eq "fet" && [dict get $item type] eq "pfet" && $well} {
@@ -481,7 +556,8 @@ proc ota::place_rows {} {
         set top [expr {$base + $high}]
         set nets [lsort -unique [lmap terminal $terminals {lindex $terminal 0}]]
         set tracks [track_order $nets]
-        set channel [expr {$top + $channel_margin}]
+        # m3 of other nets must keep 1.34 um from a MiM plate below the channel
+        set channel [expr {$top + ($kind eq "caps" ? 1.2 : $channel_margin)}]
         lappend channels [list $channel $tracks $terminals]
         set y [expr {$channel + [llength $tracks] * $track_pitch + $channel_margin}]
     }

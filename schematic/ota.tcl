@@ -2,7 +2,7 @@
 # ota.sch and ota.sym out of it. Sizes start from sizing/ota_sizes.tcl.
 
 namespace eval ota {
-    variable primitives {diffpair_ota tgate_sm}
+    variable primitives {diffpair_ota tgate_sm mirror_ota mirror_load}
 
     variable ports {
         VDD inout VSS inout ibias in
@@ -16,8 +16,8 @@ namespace eval ota {
         vip vin foldp foldn vop von fop fon loadp loadn csp csn cbp cbn
         ctp ctn atp atn agp agn btp btn bgp bgn
     }
-    # pins of the pair's two sides
-    variable twin_pins {da db ga gb}
+    # pins of the two sides of a symmetric primitive: the pair, and the mirrors' outputs
+    variable twin_pins {da db ga gb out1 out2 j1 j2}
 
     source [file join [file dirname [info script]] table.tcl]
 
@@ -32,27 +32,14 @@ namespace eval ota {
     nfet Mtsink tailsm ibias VSS 5 2 1
     nfet Mtsinkc tailg vbnc tailsm 3.8 1 1
 
-    # folding sinks: fixed part from ibias, controlled part from the CMFB
-    nfet Msinkp foldp ibias VSS 80 2 16
-    nfet Msinkn foldn ibias VSS 80 2 16
+    # folding sinks with their cascodes, 8:1 from ibias through a low-voltage cascode
+    # copy: 16 fingers of 5/2 under 5/1 a side. The CMFB adds the controlled part.
+    cell xsink mirror_ota in ibias ja refm out1 vop j1 foldp out2 von j2 foldn mg ibias cg vbnc s VSS b VSS
     nfet Mctrlp foldp vcmc VSS 29.76 0.75 6
     nfet Mctrln foldn vcmc VSS 29.76 0.75 6
 
-    # output branches
-    nfet Mncp vop vbnc foldp 65 1 13
-    nfet Mncn von vbnc foldn 65 1 13
-    pfet Mpcp vop vbpc loadp 340 2 68
-    pfet Mpcn von vbpc loadn 340 2 68
-    pfet Mloadp loadp vbpl VDD 340 2 68
-    pfet Mloadn loadn vbpl VDD 340 2 68
-
-    # sink reference: ibias into a low-voltage cascode copy of the sinks
-    nfet Mnref refm ibias VSS 10 2 2
-    nfet Mnrefc ibias vbnc refm 7.65 1 1
-
-    # load reference, 5 uA
-    pfet Mpref prefm vbpl VDD 20 2 4
-    pfet Mprefc vbpl vbpc prefm 20 2 4
+    # PMOS loads with their cascodes, 17:1 from the 5 uA load reference: 68 fingers of 5/2 a side
+    cell xload mirror_load in vbpl ja prefm out1 vop j1 loadp out2 von j2 loadn mg vbpl cg vbpc s VDD b VDD
     nfet Mlsink lsinkm ibias VSS 5 2 1
     nfet Mlsinkc vbpl vbnc lsinkm 3.8 1 1
 

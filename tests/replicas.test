@@ -3,7 +3,8 @@ namespace import tcltest::*
 
 # Every replica in the benches (a kit device named XM<device> on copies of the DUT's nodes)
 # has the size of the device of the OTA's cell table that it copies; XMpairn copies one side
-# of the input pair primitive.
+# of the input pair primitive, and the sinks, loads and their cascodes copy one output of
+# a mirror primitive.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 namespace eval ota {}
@@ -39,10 +40,35 @@ proc pair_side {} {
     return [list Mpairn pfet_01v8 {} [list W [expr {$w * $fingers}] L $l nf $fingers]]
 }
 
+# the sinks and loads are outputs of mirror primitives: one side's mirror (XM) or cascode
+# (XC) fingers from the netlist, as a table entry
+proc mirror_side {cell prefix name type} {
+    global root
+    set channel [open [file join $root netlist $cell.spice]]
+    set fingers 0
+    while {[gets $channel line] >= 0} {
+        if {[regexp "^${prefix}\\d+ .* w=(\\S+) l=(\\S+)\$" $line -> w l]} {incr fingers}
+    }
+    close $channel
+    if {$fingers == 0} {error "no $prefix finger in netlist/$cell.spice"}
+    return [list $name $type {} [list W [expr {$w * $fingers}] L $l nf $fingers]]
+}
+
+proc mirror_sides {} {
+    set sides {}
+    foreach {cell type names} {
+        mirror_ota nfet_01v8 {XM1 Msinkp XM2 Msinkn XC1 Mncp XC2 Mncn}
+        mirror_load pfet_01v8 {XM1 Mloadp XM2 Mloadn XC1 Mpcp XC2 Mpcn}
+    } {
+        foreach {prefix name} $names {lappend sides [mirror_side $cell $prefix $name $type]}
+    }
+    return $sides
+}
+
 # differences between a replica and its device in the table, empty when alike
 proc replica_faults {found} {
     set faults {}
-    set devices [concat $::ota::devices [list [pair_side]]]
+    set devices [concat $::ota::devices [list [pair_side]] [mirror_sides]]
     foreach replica $found {
         lassign $replica where name w l m
         set entry {}
@@ -71,6 +97,10 @@ test replica-size-1.1 {the benches hold replicas, and every one has its device's
 test replica-size-1.2 {a replica with the tail's old finger count, or a wrong length, is reported} -body {
     replica_faults {{x2.sp:69 Mtail 5 0.35 28} {x2.sp:70 Mtailc 5 1 80}}
 } -result {{x2.sp:69: Mtail is W=5 L=0.35 m=28, the table has 56 x 5.0/0.35} {x2.sp:70: Mtailc is W=5 L=1 m=80, the table has 80 x 5.0/0.5}}
+
+test replica-size-1.4 {a sink cascode replica with the old 13 fingers is reported} -body {
+    replica_faults {{ota_dc.sp:55 Mncp 5 1 13}}
+} -result {{ota_dc.sp:55: Mncp is W=5 L=1 m=13, the table has 16 x 5.0/1}}
 
 test replica-size-1.3 {a replica of a device the table lacks is reported} -body {
     replica_faults {{ota_dc.sp:1 Mnothing 5 1 1}}

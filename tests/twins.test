@@ -91,4 +91,47 @@ foreach name {short_p short_n width length kind unit unit_size alone no_twins od
     file delete [file join [tcltest::configure -tmpdir] $name.tcl]
 }
 
+# a size table under tests/cases/twins with its text changed by a string map
+proc sizes {name {changes {}}} {
+    global cases
+    set channel [open [file join $cases sizes.tcl]]
+    set text [string map $changes [read $channel]]
+    close $channel
+    set path [file join [tcltest::configure -tmpdir] $name.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test twins-4.1 {a mirror whose two outputs have equal fingers passes, one group a pin pair} -body {
+    twins --sizes [sizes sizes_good] [file join $cases mirror.tcl]
+} -result {0 {mirror: pass, 2 twin groups alike}}
+
+test twins-4.2 {output 2 of the sink mirror two units short fails} -body {
+    twins --sizes [sizes sizes_short2 {{outputs {16 16}} {outputs {16 12}}}] [file join $cases mirror.tcl]
+} -result {1 {mirror: FAIL: xsink (mirror_two) out1 on vop has 16 fingers against 12 of its twin out2 on von
+mirror: FAIL: xsink (mirror_two) j1 on foldp has 16 fingers against 12 of its twin j2 on foldn}}
+
+test twins-4.3 {output 1 short fails the same way, with the numbers the other way round} -body {
+    twins --sizes [sizes sizes_short1 {{outputs {16 16}} {outputs {12 16}}}] [file join $cases mirror.tcl]
+} -result {1 {mirror: FAIL: xsink (mirror_two) out1 on vop has 12 fingers against 16 of its twin out2 on von
+mirror: FAIL: xsink (mirror_two) j1 on foldp has 12 fingers against 16 of its twin j2 on foldn}}
+
+test twins-4.4 {a size table that can't be read fails to run} -body {
+    twins --sizes [file join $cases no_such_sizes.tcl] [file join $cases mirror.tcl]
+} -match glob -result {2 {twins: cannot read the size table *no_such_sizes.tcl}}
+
+test twins-4.5 {a garbled size table fails to run} -body {
+    twins --sizes [sizes sizes_garbled {"set prim::sizes \{" "set prim::sizes \{\{"}] [file join $cases mirror.tcl]
+} -match glob -result {2 {twins: the size table * does not load: *}}
+
+test twins-4.6 {a mirror pin past its outputs fails to run} -body {
+    twins --sizes [sizes sizes_one {{outputs {16 16}} {outputs {16}}}] [file join $cases mirror.tcl]
+} -result {2 {twins: mirror: mirror_two has no output 2 for pin out2}}
+
+test twins-4.7 {--sizes without a file fails to run} -body {
+    twins --sizes
+} -result {2 {twins: --sizes needs a file}}
+
 cleanupTests

@@ -305,6 +305,8 @@ namespace eval prim {
     variable mirror_column_pitch 0.5
     variable mirror_source_column 1.0
     variable mirror_row_space 1.0
+    # extra space on each side of an output track, against its coupling to the neighbours
+    variable mirror_output_room 0.7
 }
 
 proc prim::mirror_joint_check {params device cascode} {
@@ -457,6 +459,7 @@ proc prim::mirror_joint_ports {outputs} {
 }
 
 proc prim::mirror_joint_draw {p} {
+    variable mirror_output_room
     variable mirror_track_pitch
     variable mirror_track_width
     variable mirror_source_width
@@ -482,13 +485,29 @@ proc prim::mirror_joint_draw {p} {
     set bottom2 -0.22
     set source_y1 [expr {$w + 0.80}]
     set source_y2 [expr {$source_y1 + $mirror_source_width}]
-    set names [lrange [mirror_joint_ports $outputs] 0 end-2]
-    set narrow [concat {in ja mg cg} [lrange $names 2 end-2]]
+    # the first half of the outputs below the shared tracks and the rest above, each
+    # output between its own joint and a quiet bias track, with extra room around it
+    set count [llength $outputs]
+    set lower {}
+    set upper {}
+    for {set k 1} {$k <= $count} {incr k} {
+        if {$k <= ($count + 1) / 2} {
+            lappend lower j$k out$k
+        } else {
+            lappend upper out$k j$k
+        }
+    }
+    set narrow [concat $lower {in ja mg cg} $upper]
     set tracks [dict create s [list $source_y1 $source_y2]]
     set y1 [expr {$source_y2 + $mirror_track_pitch - $mirror_track_width}]
+    set previous s
     foreach name $narrow {
+        if {[string match out* $name] || [string match out* $previous]} {
+            set y1 [expr {$y1 + $mirror_output_room}]
+        }
         dict set tracks $name [list $y1 [expr {$y1 + $mirror_track_width}]]
         set y1 [expr {$y1 + $mirror_track_pitch}]
+        set previous $name
     }
     set ceiling [lindex [dict get $tracks [lindex $narrow end]] 1]
     set pitch [expr {$ceiling - $bottom1 + $mirror_row_space}]
