@@ -79,13 +79,13 @@ test caparray-2.5 {a capacitor named dummy stops} -body {
     caps map {{c1 dummy} {dummy c1}}
 } -returnCodes error -match glob -result {caparray: parameter 'map' names 'dummy'*}
 
-test caparray-3.1 {unequal unit counts stop, C1 the larger} -body {
+test caparray-3.1 {unequal unit counts off the mirror stop, C1 the larger} -body {
     caps map {{c1 c2} {c1 c1}}
-} -returnCodes error -result {caparray: parameter 'map' is unbalanced: c1 has 3 units and c2 has 1}
+} -returnCodes error -result {caparray: parameter 'map' is not mirror-symmetric: c1 faces itself across the middle}
 
-test caparray-3.2 {unequal unit counts stop, C2 the larger} -body {
+test caparray-3.2 {unequal unit counts off the mirror stop, C2 the larger} -body {
     caps map {{c2 c2} {c1 c2}}
-} -returnCodes error -result {caparray: parameter 'map' is unbalanced: c1 has 1 units and c2 has 3}
+} -returnCodes error -result {caparray: parameter 'map' is not mirror-symmetric: c2 faces itself across the middle}
 
 test caparray-3.3 {centroids apart by a row stop, C1 on top} -body {
     caps map {{c1 c1} {c2 c2}}
@@ -110,6 +110,91 @@ test caparray-3.7 {a common-centroid map that is not mirror-symmetric stops} -bo
 test caparray-3.8 {a map with one capacitor stops} -body {
     caps map {{c1 c1} {c1 c1}}
 } -returnCodes error -match glob -result {caparray: parameter 'map' holds only 'c1'*}
+
+# unequal unit counts need no common centroid, only the mirror
+test caparray-3.9 {mirrored capacitors of unequal unit count draw, C1 the larger} -body {
+    caps columns 4 map {{c1 c3 c4 c2} {c1 c1 c2 c2}}
+    llength [lsearch -all -index 0 $painted mimcap]
+} -result 24
+
+test caparray-3.10 {mirrored capacitors of unequal unit count draw, C3 the larger} -body {
+    caps columns 4 map {{c3 c1 c2 c4} {c3 c3 c4 c4}}
+    llength [lsearch -all -index 0 $painted mimcap]
+} -result 24
+
+# dividers: one upper unit over lower units, on the map of caparray_bank_b
+set divided {{pl nl} {pu nu} {pl nl}}
+set pairs {p {upper pu lower pl} n {upper nu lower nl}}
+
+proc divide {dividers args} {
+    caps rows 3 map $::divided dividers $dividers {*}$args
+}
+
+test caparray-5.1 {a divider array labels in, mid and gnd of each divider, p first} -body {
+    divide $pairs
+    set labels
+} -result {p_in p_mid p_gnd n_in n_mid n_gnd dummy}
+
+test caparray-5.3 {the upper unit's bottom plate is in, the lower units' gnd, both tops mid} -body {
+    dict get [prim::caparray_check [list w 8 l 8 rows 3 columns 2 map $divided dividers $pairs]] nets
+} -result {nl {n_mid n_gnd} nu {n_mid n_in} pl {p_mid p_gnd} pu {p_mid p_in}}
+
+test caparray-5.4 {capacitors outside the dividers keep their top and bot pins} -body {
+    caps rows 3 columns 4 map {{a pl nl b} {a pu nu b} {a pl nl b}} dividers $pairs
+    set labels
+} -result {p_in p_mid p_gnd n_in n_mid n_gnd a_top a_bot b_top b_bot dummy}
+
+test caparray-5.5 {an upper of two units, one past the limit, stops} -body {
+    caps rows 3 map {{pu nu} {pu nu} {pl nl}} dividers $pairs
+} -returnCodes error -result {caparray: parameter 'dividers': the upper capacitor pu of divider p has 2 units, not one}
+
+test caparray-5.6 {an empty dividers parameter stops} -body {
+    divide {}
+} -returnCodes error -result {caparray: parameter 'dividers' has no value}
+
+test caparray-5.7 {a divider without its lower capacitor stops} -body {
+    divide {p {upper pu} n {upper nu lower nl}}
+} -returnCodes error -result {caparray: parameter 'dividers' gives divider p as 'upper pu', not {upper NAME lower NAME}}
+
+test caparray-5.8 {a missing mirror divider stops} -body {
+    divide {p {upper pu lower pl}}
+} -returnCodes error -result {caparray: parameter 'dividers': divider p (pu over pl) faces nu over nl across the middle, which is no divider}
+
+test caparray-5.9 {a garbled dividers list stops} -body {
+    divide "p {upper pu lower pl} n \{upper"
+} -returnCodes error -result {caparray: parameter 'dividers' is not a list of divider names, each with {upper NAME lower NAME}}
+
+test caparray-5.10 {a divider name and no divider stops} -body {
+    divide {p {upper pu lower pl} n}
+} -returnCodes error -result {caparray: parameter 'dividers' is not a list of divider names, each with {upper NAME lower NAME}}
+
+test caparray-5.11 {a divider with an unknown key stops} -body {
+    divide {p {upper pu under pl} n {upper nu lower nl}}
+} -returnCodes error -result {caparray: parameter 'dividers' gives divider p as 'upper pu under pl', not {upper NAME lower NAME}}
+
+test caparray-5.12 {a capacitor missing from the map stops} -body {
+    divide {p {upper pu lower px} n {upper nu lower nl}}
+} -returnCodes error -result {caparray: parameter 'dividers': the lower capacitor 'px' of divider p is not in the map}
+
+test caparray-5.13 {a capacitor in two dividers stops} -body {
+    divide {p {upper pu lower pl} n {upper nu lower pl}}
+} -returnCodes error -result {caparray: parameter 'dividers': pl is in divider p and in divider n}
+
+test caparray-5.14 {a divider over its own upper stops} -body {
+    divide {p {upper pu lower pu} n {upper nu lower nl}}
+} -returnCodes error -result {caparray: parameter 'dividers': pu is in divider p and in divider p}
+
+test caparray-5.15 {a divider named twice stops} -body {
+    divide {p {upper pu lower pl} p {upper nu lower nl}}
+} -returnCodes error -result {caparray: parameter 'dividers' names divider p twice}
+
+test caparray-5.16 {a divider name in capitals stops} -body {
+    divide {P {upper pu lower pl} n {upper nu lower nl}}
+} -returnCodes error -match glob -result {caparray: parameter 'dividers' names divider 'P'; *}
+
+test caparray-5.17 {dividers on a map whose p and n are not mirror images stop at the map} -body {
+    divide $pairs map {{pl nu} {pu nl} {pl nl}}
+} -returnCodes error -result {caparray: parameter 'map' is not mirror-symmetric: pl faces both nu and nl across the middle}
 
 # Inside the dummy ring the drawing is its own mirror image; only the collectors
 # outside it, one a capacitor, are not

@@ -1,6 +1,8 @@
-# MiM capacitor array: unit sky130_fd_pr__cap_mim_m3_1 capacitors in a common-centroid map
-# inside a ring of dummy units. Bottom plates reach met2 tracks that run down to their
-# collectors, top plates reach met4 tracks that run up to theirs, and the two never cross.
+# MiM capacitor array: unit sky130_fd_pr__cap_mim_m3_1 capacitors in a mirror-symmetric map
+# inside a ring of dummy units. Capacitors of equal unit count share one centroid, and a
+# divider puts the top plates of one upper unit and its lower units on one node. Bottom
+# plates reach met2 tracks that run down to their collectors, top plates reach met4 tracks
+# that run up to theirs, and the two never cross.
 # Left of the middle a unit wires its top plate into the gap on its left and its bottom plate
 # into the gap on its right; the right half is the mirror image, so mirror partners (C1 and
 # C2) extract alike.
@@ -82,13 +84,12 @@ proc prim::caparray_check {params} {
     if {[llength $names] < 2} {
         error "$who: parameter 'map' holds only '$names'; an array matches two capacitors or more"
     }
+    # capacitors of equal unit count share one centroid; unequal counts only mirror
     set first [lindex $names 0]
     set size [llength [dict get $units $first]]
+    set balanced 1
     foreach name $names {
-        set n [llength [dict get $units $name]]
-        if {$n != $size} {
-            error "$who: parameter 'map' is unbalanced: $first has $size units and $name has $n"
-        }
+        if {[llength [dict get $units $name]] != $size} {set balanced 0}
     }
     set centres {}
     foreach name $names {
@@ -101,7 +102,7 @@ proc prim::caparray_check {params} {
         dict set centres $name [list $sum_r $sum_c]
     }
     foreach name $names {
-        if {[dict get $centres $name] ne [dict get $centres $first]} {
+        if {$balanced && [dict get $centres $name] ne [dict get $centres $first]} {
             set show {}
             foreach one [list $first $name] {
                 lassign [dict get $centres $one] sum_r sum_c
@@ -128,13 +129,87 @@ proc prim::caparray_check {params} {
         }
     }
 
-    return [dict create w $w l $l rows $rows columns $columns map $map names $names partner $partner]
+    set dividers [caparray_dividers $who $params $units $partner]
+    set nets {}
+    foreach name $names {dict set nets $name [list ${name}_top ${name}_bot]}
+    foreach divider $dividers {
+        lassign $divider divider upper lower
+        dict set nets $upper [list ${divider}_mid ${divider}_in]
+        dict set nets $lower [list ${divider}_mid ${divider}_gnd]
+    }
+
+    return [dict create w $w l $l rows $rows columns $columns map $map names $names partner $partner \
+                dividers $dividers nets $nets ports [caparray_ports $names $dividers]]
 }
 
-# Port order: top and bottom of each capacitor by name, then the dummy ring
-proc prim::caparray_ports {names} {
+# Dividers: one upper unit over a group of lower units, their top plates on one node.
+# Returns {divider upper lower} in the order given.
+proc prim::caparray_dividers {who params units partner} {
+    if {![dict exists $params dividers]} {return {}}
+    set given [dict get $params dividers]
+    if {$given eq ""} {
+        error "$who: parameter 'dividers' has no value"
+    }
+    if {![string is list $given] || [llength $given] % 2} {
+        error "$who: parameter 'dividers' is not a list of divider names, each with {upper NAME lower NAME}"
+    }
+
+    set dividers {}
+    set used {}
+    foreach {divider entry} $given {
+        if {![regexp {^[a-z][a-z0-9]*$} $divider] || $divider eq "dummy"} {
+            error "$who: parameter 'dividers' names divider '$divider'; a divider name is lower case letters and digits, and not 'dummy'"
+        }
+        if {[lsearch -exact -index 0 $dividers $divider] >= 0} {
+            error "$who: parameter 'dividers' names divider $divider twice"
+        }
+        if {![string is list $entry] || [llength $entry] != 4
+            || [lsort [dict keys $entry]] ne {lower upper}} {
+            error "$who: parameter 'dividers' gives divider $divider as '$entry', not {upper NAME lower NAME}"
+        }
+        set upper [dict get $entry upper]
+        set lower [dict get $entry lower]
+        foreach role {upper lower} name [list $upper $lower] {
+            if {![dict exists $units $name]} {
+                error "$who: parameter 'dividers': the $role capacitor '$name' of divider $divider is not in the map"
+            }
+            if {[dict exists $used $name]} {
+                error "$who: parameter 'dividers': $name is in divider [dict get $used $name] and in divider $divider"
+            }
+            dict set used $name $divider
+        }
+        set count [llength [dict get $units $upper]]
+        if {$count != 1} {
+            error "$who: parameter 'dividers': the upper capacitor $upper of divider $divider has $count units, not one"
+        }
+        lappend dividers [list $divider $upper $lower]
+    }
+
+    # the units of a divider face the upper and lower of one other divider
+    foreach divider $dividers {
+        lassign $divider name upper lower
+        set facing [list [dict get $partner $upper] [dict get $partner $lower]]
+        set match [lsearch -exact -inline -index 1 $dividers [lindex $facing 0]]
+        if {$match eq "" || [lindex $match 2] ne [lindex $facing 1]} {
+            error "$who: parameter 'dividers': divider $name ($upper over $lower) faces [join $facing { over }] across the middle, which is no divider"
+        }
+    }
+    return $dividers
+}
+
+# Port order: in, mid and gnd of each divider as given, top and bottom of every
+# other capacitor by name, then the dummy ring
+proc prim::caparray_ports {names {dividers {}}} {
     set ports {}
-    foreach name $names {lappend ports ${name}_top ${name}_bot}
+    set held {}
+    foreach divider $dividers {
+        lassign $divider divider upper lower
+        lappend ports ${divider}_in ${divider}_mid ${divider}_gnd
+        lappend held $upper $lower
+    }
+    foreach name $names {
+        if {$name ni $held} {lappend ports ${name}_top ${name}_bot}
+    }
     lappend ports dummy
     return $ports
 }
@@ -180,22 +255,33 @@ proc prim::caparray {params} {
     set height [snap [expr {$all_rows * $l + ($all_rows - 1) * $mim_row_gap}]]
     set half [expr {$all_columns / 2}]
 
-    # collectors: top ones above the ring, bottom ones below, one a capacitor.
+    # collectors: top ones above the ring, bottom ones below, one a net.
     # Mirror partners sit side by side, so the stage's p and n top plates meet
     # across one collector gap only.
     set order {}
     foreach name $names {
         if {$name ni $order} {lappend order $name [dict get $partner $name]}
     }
+    set tops {}
+    set bottoms {}
+    foreach name $order {
+        lassign [dict get $nets $name] top bottom
+        if {$top ni $tops} {lappend tops $top}
+        if {$bottom ni $bottoms} {lappend bottoms $bottom}
+    }
     set top_base [expr {$height + $mim_ring_out + $mim_collector_space}]
     set bottom_base [expr {-$mim_ring_out - $mim_collector_space}]
     set slot {}
     set index 0
-    foreach name $order {
+    foreach net $tops {
         set y [expr {$top_base + $index * $mim_collector_pitch}]
-        dict set slot $name top [list $y [expr {$y + $mim_collector_width}]]
+        dict set slot $net [list $y [expr {$y + $mim_collector_width}]]
+        incr index
+    }
+    set index 0
+    foreach net $bottoms {
         set y [expr {$bottom_base - $index * $mim_collector_pitch}]
-        dict set slot $name bottom [list [expr {$y - $mim_collector_width}] $y]
+        dict set slot $net [list [expr {$y - $mim_collector_width}] $y]
         incr index
     }
 
@@ -249,7 +335,7 @@ proc prim::caparray {params} {
             set t [expr {$rows - $i}]
             set tx2 [expr {$xl - $mim_top_start - $t * $mim_top_pitch}]
             set tx1 [expr {$tx2 - $mim_top_width}]
-            lassign [dict get $slot $name top] cy1 cy2
+            lassign [dict get $slot [lindex [dict get $nets $name] 0]] cy1 cy2
             mim_rect metal4 $mirror $span $tx1 [expr {$yc - 0.3}] [expr {$xl + 1.0}] [expr {$yc + 0.3}]
             mim_rect metal4 $mirror $span $tx1 [expr {$yc - 0.3}] $tx2 $cy2
             set vx [expr {($tx1 + $tx2) / 2.0}]
@@ -261,7 +347,7 @@ proc prim::caparray {params} {
             set s [expr {$i - 1}]
             set bx1 [expr {$xr + $mim_bottom_start + $s * $mim_bottom_pitch}]
             set bx2 [expr {$bx1 + $mim_bottom_width}]
-            lassign [dict get $slot $name bottom] cy1 cy2
+            lassign [dict get $slot [lindex [dict get $nets $name] 1]] cy1 cy2
             mim_rect metal3 $mirror $span $xr [expr {$yc - 0.3}] $bx2 [expr {$yc + 0.3}]
             set vx [expr {($bx1 + $bx2) / 2.0}]
             mim_rect via2 $mirror $span [expr {$vx - 0.14}] [expr {$yc - 0.14}] [expr {$vx + 0.14}] [expr {$yc + 0.14}]
@@ -286,17 +372,15 @@ proc prim::caparray {params} {
     set cx1 [expr {[tcl::mathfunc::min {*}$track_x] - 0.3}]
     set cx2 [expr {[tcl::mathfunc::max {*}$track_x] + 0.3}]
     set index 1
-    foreach name $names {
-        foreach side {top bottom} suffix {top bot} {
-            lassign [dict get $slot $name $side] cy1 cy2
-            rect metal3 $cx1 $cy1 $cx2 $cy2
-            pin ${name}_$suffix metal3 $cx1 $cy1 $cx2 $cy2 $index
-            incr index
-        }
+    foreach port [lrange $ports 0 end-1] {
+        lassign [dict get $slot $port] cy1 cy2
+        rect metal3 $cx1 $cy1 $cx2 $cy2
+        pin $port metal3 $cx1 $cy1 $cx2 $cy2 $index
+        incr index
     }
     pin dummy metal3 $x1 $y1 [expr {$w + $mim_m3_margin}] $y2 $index
 
-    set low [expr {$bottom_base - ([llength $names] - 1) * $mim_collector_pitch - $mim_collector_width}]
-    set high [expr {$top_base + ([llength $names] - 1) * $mim_collector_pitch + $mim_collector_width}]
+    set low [expr {$bottom_base - ([llength $bottoms] - 1) * $mim_collector_pitch - $mim_collector_width}]
+    set high [expr {$top_base + ([llength $tops] - 1) * $mim_collector_pitch + $mim_collector_width}]
     return [dict create x1 $x1 y1 $low x2 $x2 y2 $high ring [list $x1 $y1 $x2 $y2]]
 }
