@@ -135,6 +135,12 @@ test caparray-5.1 {a divider array labels in, mid and gnd of each divider, p fir
     set labels
 } -result {p_in p_mid p_gnd n_in n_mid n_gnd dummy}
 
+test caparray-5.2 {the bank sizes have the divider pin order} -body {
+    lmap cell {caparray_bank_a caparray_bank_b} {
+        dict get [prim::caparray_check [lindex [dict get $prim::sizes $cell] 1]] ports
+    }
+} -result {{p_in p_mid p_gnd n_in n_mid n_gnd dummy} {p_in p_mid p_gnd n_in n_mid n_gnd dummy}}
+
 test caparray-5.3 {the upper unit's bottom plate is in, the lower units' gnd, both tops mid} -body {
     dict get [prim::caparray_check [list w 8 l 8 rows 3 columns 2 map $divided dividers $pairs]] nets
 } -result {nl {n_mid n_gnd} nu {n_mid n_in} pl {p_mid p_gnd} pu {p_mid p_in}}
@@ -229,6 +235,19 @@ test caparray-4.2 {the stage's array is mirror-symmetric inside its ring} -body 
     }]]
     list [expr {[llength $kept] > 100}] [expr {$kept eq $mirrored}]
 } -result {1 1}
+
+test caparray-4.4 {both bank arrays are mirror-symmetric inside their ring} -body {
+    lmap cell {caparray_bank_a caparray_bank_b} {
+        lassign [dict get $prim::sizes $cell] generator params
+        lassign [dict get [caps {*}$params] ring] x1 y1 x2 y2
+        set kept [inside $painted $y1 $y2]
+        set mirrored [lsort -unique [lmap rect $kept {
+            lassign $rect layer a b c d
+            list $layer [format %.3f [expr {$x1 + $x2 - $c}]] $b [format %.3f [expr {$x1 + $x2 - $a}]] $d
+        }]]
+        list [expr {[llength $kept] > 100}] [expr {$kept eq $mirrored}]
+    }
+} -result {{1 1} {1 1}}
 
 test caparray-4.3 {the stage's capacitors share one centroid} -body {
     lassign [dict get $prim::sizes caparray_stage] generator params

@@ -35,4 +35,15 @@ test netlist-fingers {each pair has its fingers on each side and its dummies} -b
     set counts
 } -result {1 1 1}
 
+test netlist-dividers {each bank has the divider pins in order, one upper unit and its lower units a side} -body {
+    lmap cell {caparray_bank_a caparray_bank_b} {
+        set text [read_file [file join $fresh $cell.spice]]
+        regexp -line {^\.subckt \S+ (.*)$} $text -> ports
+        set counts [lmap nets {{p_mid p_in} {p_mid p_gnd} {n_mid n_in} {n_mid n_gnd}} {
+            regexp -all -line "^XC\\w+ $nets sky130_fd_pr__cap_mim_m3_1 " $text
+        }]
+        list $ports $counts
+    }
+} -result {{{p_in p_mid p_gnd n_in n_mid n_gnd dummy} {1 15 1 15}} {{p_in p_mid p_gnd n_in n_mid n_gnd dummy} {1 2 1 2}}}
+
 cleanupTests
