@@ -11,18 +11,20 @@ import sys
 from gdsread import CannotRun, check_each, klayout_db, layer_map
 
 # Centroids of the two sides of a pair, or of every capacitor of an array, may differ
-# by at most this much in x and in y. The generators put every edge on the 5 nm grid,
-# so a cell that is common-centroid by its order reads 0 up to rounding, which stays
-# under one grid step. The least break of the order, one unit of a side swapped with
-# its neighbour, moves the two centroids 0.43 um apart on diffpair_ota (0.51 and 0.68 um
-# on the other pairs), and one MiM unit moved by one position moves its capacitor by
-# 1.13 um or more (caparray_lg, in y). 10 nm, two grid steps, sits a factor of 40 or
-# more below both.
+# by at most this much in x and in y, and so may mirror partners from mirror images and
+# a divider's upper unit from its best place. The generators put every edge on the 5 nm
+# grid, so a cell drawn as its order asks reads 0 up to rounding, which stays under one
+# grid step. The least break of the order, one unit of a side swapped with its
+# neighbour, moves the two centroids 0.43 um apart on diffpair_ota (0.51 and 0.68 um on
+# the other pairs), and one MiM unit moved by one position moves its capacitor by
+# 0.37 um or more (a lower group of caparray_bank_a, in y). 10 nm, two grid steps, sits
+# a factor of 37 or more below both.
 TOLERANCE_NM = 10.0
 
 SIZES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout", "primitives", "sizes.tcl")
 
-# tclsh reading stdin goes on after an error, so the table is read inside a catch
+# tclsh reading stdin goes on after an error, so the table is read inside a catch.
+# A caparray's map gives the capacitor facing each unit across the middle.
 READ_SIZES = r"""
 namespace eval prim {}
 if {[catch {
@@ -31,7 +33,22 @@ if {[catch {
         lassign $entry generator params
         set dummies -
         if {[dict exists $params dummies]} {set dummies [dict get $params dummies]}
-        puts [list $cell $generator $dummies]
+        puts [list size $cell $generator $dummies]
+        if {$generator ne "caparray"} continue
+        if {[dict exists $params map]} {
+            puts [list map $cell]
+            foreach line [dict get $params map] {
+                set last [expr {[llength $line] - 1}]
+                for {set c 0} {$c <= $last} {incr c} {
+                    puts [list partner $cell [lindex $line $c] [lindex $line [expr {$last - $c}]]]
+                }
+            }
+        }
+        if {[dict exists $params dividers]} {
+            foreach {divider parts} [dict get $params dividers] {
+                puts [list divider $cell $divider [dict get $parts upper] [dict get $parts lower]]
+            }
+        }
     }
 } message]} {
     puts stderr $message
@@ -43,9 +60,15 @@ exit 0
 # drain pin of each side of a pair
 SIDES = (("A", "da", "ga"), ("B", "db", "gb"))
 
+# words of each line that the table reader prints
+TABLE_LINES = {"size": 4, "map": 2, "partner": 4, "divider": 5}
+
 
 def read_sizes(path):
-    """Returns {cell: (generator, dummies or None)} from the size table, or raises CannotRun."""
+    """Returns {cell: entry} from the size table, or raises CannotRun.
+
+    An entry holds the generator, the dummies (or None), the names facing each capacitor
+    across the middle (None without a map) and the dividers as (divider, upper, lower)."""
     if not os.path.exists(path):
         raise CannotRun("size table %s: no such file" % path)
     try:
@@ -59,9 +82,24 @@ def read_sizes(path):
     sizes = {}
     for line in run.stdout.splitlines():
         words = line.split()
-        if len(words) != 3 or not (words[2].isdigit() or words[2] == "-"):
+        kind = words[0] if words else ""
+        if TABLE_LINES.get(kind) != len(words):
             raise CannotRun("size table %s: can't read the line '%s'" % (path, line))
-        sizes[words[0]] = (words[1], None if words[2] == "-" else int(words[2]))
+        if kind == "size":
+            if not (words[3].isdigit() or words[3] == "-"):
+                raise CannotRun("size table %s: can't read the line '%s'" % (path, line))
+            sizes[words[1]] = {"generator": words[2], "dummies": None if words[3] == "-" else int(words[3]),
+                               "partners": None, "dividers": []}
+            continue
+        entry = sizes.get(words[1])
+        if entry is None:
+            raise CannotRun("size table %s: can't read the line '%s'" % (path, line))
+        if kind == "map":
+            entry["partners"] = {}
+        elif kind == "partner":
+            entry["partners"].setdefault(words[2], set()).add(words[3])
+        else:
+            entry["dividers"].append(tuple(words[2:]))
     if not sizes:
         raise CannotRun("size table %s names no cell" % path)
     return sizes
@@ -261,52 +299,155 @@ def clusters(values, gap):
     return [index[value] for value in values], current + 1
 
 
-def judge_array(cell):
-    """Returns (faults, summary) for a caparray cell."""
+def judge_mirror(cell, centres, partners, middle):
+    """Faults and summary text for capacitors of unequal unit count: the centroids of
+    mirror partners must be mirror images about x = middle (dbu)."""
+    if partners is None:
+        raise CannotRun("%s holds capacitors of unequal unit count, and the size table gives no map "
+                        "to pair them across the middle" % cell.top.name)
+    faults = []
+    pairs = set()
+    for name in sorted(centres):
+        facing = partners.get(name, set())
+        if len(facing) != 1:
+            raise CannotRun("the size table's map of %s pairs %s with %s across the middle"
+                            % (cell.top.name, name, " and ".join(sorted(facing)) or "nothing"))
+        other = next(iter(facing))
+        if other not in centres:
+            faults.append("capacitor %s has no mirror partner: %s has no MiM unit" % (name, other))
+            continue
+        pairs.add(tuple(sorted((name, other))))
+
+    # worst pair in each axis; pairs are sorted, so a tie goes to the first
+    worst = [(0.0, None), (0.0, None)]
+    for first, second in sorted(pairs):
+        a = centres[first][1]
+        b = centres[second][1]
+        offsets = (abs(cell.um(a[0] + b[0] - 2 * middle)) * 1000, abs(cell.um(a[1] - b[1])) * 1000)
+        for axis in (0, 1):
+            if offsets[axis] > worst[axis][0] or worst[axis][1] is None:
+                worst[axis] = (offsets[axis], (first, second))
+    for axis, (offset, pair) in zip("xy", worst):
+        if pair is not None and offset > TOLERANCE_NM:
+            faults.append("centroids of %s and %s are no mirror images: %.1f nm off in %s (tolerance %.0f nm)"
+                          % (pair[0], pair[1], offset, axis, TOLERANCE_NM))
+    summary = ""
+    if worst[0][1] is not None:
+        summary = ", mirror partners off by at most %.1f nm in x (%s, %s) and %.1f nm in y (%s, %s) (tolerance %.0f nm)" % (
+            worst[0][0], worst[0][1][0], worst[0][1][1], worst[1][0], worst[1][1][0], worst[1][1][1], TOLERANCE_NM)
+    return faults, summary
+
+
+def offset_from(unit, others):
+    """Distance in dbu from a unit's centroid to the centroid of the other units."""
+    mine = area_centroid([unit])[1]
+    theirs = area_centroid(others)[1]
+    return ((mine[0] - theirs[0]) ** 2 + (mine[1] - theirs[1]) ** 2) ** 0.5, mine, theirs
+
+
+def judge_divider(cell, divider, upper, lower, polygons):
+    """Faults and summary text for one divider. The upper unit's offset from the centroid
+    of its lower units is judged against the least that the divider's units allow: the
+    offset when the best placed of them, the one nearest the rest, is the upper."""
+    if len(polygons[upper]) != 1:
+        return ["divider %s: %s has %d MiM units, not one" % (divider, upper, len(polygons[upper]))], ""
+    units = polygons[upper] + polygons[lower]
+    distance, mine, theirs = offset_from(units[0], units[1:])
+    least = min(offset_from(unit, units[:index] + units[index + 1:])[0] for index, unit in enumerate(units))
+    distance_nm = cell.um(distance) * 1000
+    least_nm = cell.um(least) * 1000
+    faults = []
+    if distance_nm - least_nm > TOLERANCE_NM:
+        faults.append("divider %s: %s sits %.1f nm from the centroid of %s, %.1f nm more than the least "
+                      "its units allow (%.1f nm, tolerance %.0f nm)"
+                      % (divider, upper, distance_nm, lower, distance_nm - least_nm, least_nm, TOLERANCE_NM))
+    summary = "; divider %s: %s %.1f nm in x and %.1f nm in y from the centroid of %d %s units (least %.1f nm)" % (
+        divider, upper, abs(cell.um(mine[0] - theirs[0])) * 1000, abs(cell.um(mine[1] - theirs[1])) * 1000,
+        len(polygons[lower]), lower, least_nm)
+    return faults, summary
+
+
+def judge_array(cell, entry):
+    """Returns (faults, summary) for a caparray cell with its size table entry."""
     db = cell.db
     faults = []
+    dividers = dict((divider, (upper, lower)) for divider, upper, lower in entry["dividers"])
     units = []
     for polygon in cell.flat["capm"].merged().each():
-        net = cell.net_at(cell.drawn["capm"], inside_point(polygon, db))
+        point = inside_point(polygon, db)
+        net = cell.net_at(cell.drawn["capm"], point)
         box = polygon.bbox()
         where = "(%.3f, %.3f) um" % (cell.um(box.center().x), cell.um(box.center().y))
         if net == "dummy":
             name = "dummy"
         elif net and net.endswith("_top"):
             name = net[:-len("_top")]
+        elif net and net.endswith("_mid") and net[:-len("_mid")] in dividers:
+            # a divider's units share the top plate; the bottom plate tells upper from lower
+            divider = net[:-len("_mid")]
+            plate = cell.net_at(cell.drawn["met3"], point)
+            roles = {divider + "_in": dividers[divider][0], divider + "_gnd": dividers[divider][1]}
+            if plate in roles:
+                name = roles[plate]
+            else:
+                faults.append("MiM unit at %s of divider %s has its bottom plate on %s, neither %s_in nor %s_gnd"
+                              % (where, divider, "net " + plate if plate else "no named net", divider, divider))
+                name = "?"
         else:
-            faults.append("MiM unit at %s has its top plate on %s, no capacitor's top pin"
+            faults.append("MiM unit at %s has its top plate on %s, no capacitor's top pin or divider's mid pin"
                           % (where, "net " + net if net else "no named net"))
             name = "?"
         units.append((name, polygon))
     if not units:
         return ["no MiM unit"], ""
 
-    # every capacitor named by a top pin must hold MiM area
-    names = sorted(label[:-len("_top")] for label in cell.labels() if label.endswith("_top"))
+    # every capacitor named by a top pin, and both of each divider, must hold MiM area
+    labels = cell.labels()
+    names = [label[:-len("_top")] for label in labels if label.endswith("_top")]
+    for divider, (upper, lower) in sorted(dividers.items()):
+        if divider + "_mid" in labels:
+            names += [upper, lower]
+        else:
+            faults.append("divider %s has no pin %s_mid" % (divider, divider))
+    names = sorted(set(names))
     centres = {}
+    polygons = {}
     for name in names:
-        polygons = [polygon for unit, polygon in units if unit == name]
-        if not polygons:
+        polygons[name] = [polygon for unit, polygon in units if unit == name]
+        if not polygons[name]:
             faults.append("capacitor %s has no MiM unit" % name)
             continue
-        centres[name] = (len(polygons), area_centroid(polygons)[1])
+        centres[name] = (len(polygons[name]), area_centroid(polygons[name])[1])
     if len(names) < 2:
         faults.append("%d capacitors found, an array matches two or more" % len(names))
-
-    # worst pair in each axis; names are sorted, so a tie goes to the first pair
-    worst = [(0.0, None), (0.0, None)]
     found = sorted(centres)
-    for first_index, first in enumerate(found):
-        for second in found[first_index + 1:]:
-            for axis in (0, 1):
-                offset = abs(cell.um(centres[first][1][axis] - centres[second][1][axis])) * 1000
-                if offset > worst[axis][0] or worst[axis][1] is None:
-                    worst[axis] = (offset, (first, second))
-    for axis, (offset, pair) in zip("xy", worst):
-        if pair is not None and offset > TOLERANCE_NM:
-            faults.append("centroids of %s and %s %.1f nm apart in %s (tolerance %.0f nm)"
-                          % (pair[0], pair[1], offset, axis, TOLERANCE_NM))
+
+    # equal unit counts: one common centroid, judged on the worst pair in each axis;
+    # names are sorted, so a tie goes to the first pair
+    worst = [(0.0, None), (0.0, None)]
+    balanced = len(set(count for count, _ in centres.values())) <= 1
+    if balanced:
+        for first_index, first in enumerate(found):
+            for second in found[first_index + 1:]:
+                for axis in (0, 1):
+                    offset = abs(cell.um(centres[first][1][axis] - centres[second][1][axis])) * 1000
+                    if offset > worst[axis][0] or worst[axis][1] is None:
+                        worst[axis] = (offset, (first, second))
+        for axis, (offset, pair) in zip("xy", worst):
+            if pair is not None and offset > TOLERANCE_NM:
+                faults.append("centroids of %s and %s %.1f nm apart in %s (tolerance %.0f nm)"
+                              % (pair[0], pair[1], offset, axis, TOLERANCE_NM))
+        mirror = ""
+    else:
+        # unequal counts: mirror partners, and the upper unit of each divider near its lower ones
+        middle = (min(polygon.bbox().left for _, polygon in units) + max(polygon.bbox().right for _, polygon in units)) / 2.0
+        more, mirror = judge_mirror(cell, centres, entry["partners"], middle)
+        faults += more
+        for divider, upper, lower in entry["dividers"]:
+            if upper in centres and lower in centres:
+                more, text = judge_divider(cell, divider, upper, lower, polygons)
+                faults += more
+                mirror += text
 
     # the units must fill a grid whose outer ring is all dummies
     least = min(min(polygon.bbox().width(), polygon.bbox().height()) for _, polygon in units)
@@ -336,6 +477,7 @@ def judge_array(cell):
     if worst[0][1] is not None:
         summary += ", worst centroid offsets %.1f nm in x (%s, %s) and %.1f nm in y (%s, %s) (tolerance %.0f nm)" % (
             worst[0][0], worst[0][1][0], worst[0][1][1], worst[1][0], worst[1][1][0], worst[1][1][1], TOLERANCE_NM)
+    summary += mirror
     summary += "; %d dummy units ring a %d x %d core" % (ring, row_count - 2, column_count - 2)
     return faults, summary
 
@@ -378,13 +520,14 @@ def main(argv):
     def judge(layout, top):
         if top.name not in sizes:
             raise CannotRun("cell %s is not in the size table" % top.name)
-        generator, dummies = sizes[top.name]
+        entry = sizes[top.name]
+        generator = entry["generator"]
         if generator == "diffpair":
-            if dummies is None:
+            if entry["dummies"] is None:
                 raise CannotRun("the size table gives no dummies for %s" % top.name)
-            return judge_pair(Cell(layout, top, layers, db), dummies)
+            return judge_pair(Cell(layout, top, layers, db), entry["dummies"])
         if generator == "caparray":
-            return judge_array(Cell(layout, top, layers, db))
+            return judge_array(Cell(layout, top, layers, db), entry)
         raise CannotRun("cell %s is a %s; the check knows diffpair and caparray cells" % (top.name, generator))
 
     return check_each("centroid", paths, judge, db)

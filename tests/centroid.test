@@ -36,7 +36,9 @@ exec $python [file join $root tests cases centroid_cases.py] $cases
 test centroid-1.1 {every built diffpair and caparray passes} -body {
     set built [lsort [glob -nocomplain [file join $root build gds diffpair_*.gds] [file join $root build gds caparray_*.gds]]]
     list [llength $built] {*}[centroid {*}$built]
-} -match glob -result {6 0 {centroid: caparray_lg: pass*
+} -match glob -result {8 0 {centroid: caparray_bank_a: pass (4 capacitors of 15/1/15/1 units, mirror partners off by at most 0.0 nm in x * 0.0 nm in y *; divider p: pu 0.0 nm in x and 2986.7 nm in y from the centroid of 15 pl units (least 2986.7 nm); divider n: nu 0.0 nm in x and 2986.7 nm in y from the centroid of 15 nl units (least 2986.7 nm); 28 dummy units ring a 8 x 4 core)
+centroid: caparray_bank_b: pass (4 capacitors of 2/1/2/1 units, * divider p: pu 0.0 nm in x and 0.0 nm in y from the centroid of 2 pl units (least 0.0 nm); divider n: nu 0.0 nm in x and 0.0 nm in y * (least 0.0 nm); 14 dummy units ring a 3 x 2 core)
+centroid: caparray_lg: pass*
 centroid: caparray_sm: pass*
 centroid: caparray_stage: pass (4 capacitors of 4/4/4/4 units, worst centroid offsets 0.0 nm in x *; 20 dummy units ring a 4 x 4 core)
 centroid: diffpair_lg: pass (A 16 gates, B 16 gates, centroids 0.0 nm apart in x and 0.0 nm in y *2 and 2 (2 asked))
@@ -126,6 +128,47 @@ test centroid-4.9 {a capacitor with a top pin and no unit fails} -body {
     check_case array_one_cap
 } -result {1 {centroid: array_one_cap: FAIL: capacitor c2 has no MiM unit}}
 
+# MiM dividers: partners mirrored, each upper unit where its divider's units allow it nearest its lower ones
+test centroid-4.10 {a divider array mirrored about its middle passes} -body {
+    check_case divider_clean
+} -match glob -result {0 {*divider_clean: pass (4 capacitors of 2/1/2/1 units, mirror partners off by at most 0.0 nm in x (nl, pl) and 0.0 nm in y (nl, pl) (tolerance 10 nm); divider p: pu 0.0 nm in x and 0.0 nm in y from the centroid of 2 pl units (least 0.0 nm); divider n: *; 14 dummy units ring a 3 x 2 core)}}
+
+test centroid-4.11 {a divider array whose p and n are not mirror images fails} -body {
+    check_case divider_not_mirror
+} -result {1 {centroid: divider_not_mirror: FAIL: centroids of nu and pu are no mirror images: 4000.0 nm off in y (tolerance 10 nm); divider n: nu sits 6000.0 nm from the centroid of nl, 6000.0 nm more than the least its units allow (0.0 nm, tolerance 10 nm)}}
+
+test centroid-4.12 {partners 11 nm off mirror images in x fail, 9 nm pass} -body {
+    list [check_case divider_x_past] [lindex [check_case divider_x_inside] 0]
+} -result {{1 {centroid: divider_x_past: FAIL: centroids of nu and pu are no mirror images: 11.0 nm off in x (tolerance 10 nm)}} 0}
+
+test centroid-4.13 {partners 11 nm apart in y fail, 9 nm pass} -body {
+    list [check_case divider_y_past] [lindex [check_case divider_y_inside] 0]
+} -result {{1 {centroid: divider_y_past: FAIL: centroids of nu and pu are no mirror images: 11.0 nm off in y (tolerance 10 nm)}} 0}
+
+test centroid-4.14 {the worst partners are found whichever pair is off most} -body {
+    list [check_case divider_worst_first] [check_case divider_worst_last]
+} -result {{1 {centroid: divider_worst_first: FAIL: centroids of nl and pl are no mirror images: 20.0 nm off in x (tolerance 10 nm)}} {1 {centroid: divider_worst_last: FAIL: centroids of nu and pu are no mirror images: 20.0 nm off in x (tolerance 10 nm)}}}
+
+test centroid-4.15 {uppers 10.7 nm further than their best place fail, with the best unit below or above} -body {
+    list [check_case divider_upper_past] [lindex [check_case divider_upper_past_low] 0]
+} -result {{1 {centroid: divider_upper_past: FAIL: divider p: pu sits 2682.7 nm from the centroid of pl, 10.7 nm more than the least its units allow (2672.0 nm, tolerance 10 nm); divider n: nu sits 2682.7 nm from the centroid of nl, 10.7 nm more than the least its units allow (2672.0 nm, tolerance 10 nm)}} 1}
+
+test centroid-4.16 {uppers 9.3 nm further than their best place pass} -body {
+    check_case divider_upper_inside
+} -match glob -result {0 {*divider p: pu 0.0 nm in x and 2680.7 nm in y from the centroid of 3 pl units (least 2671.3 nm)*}}
+
+test centroid-4.17 {a divider drawn with two upper units fails} -body {
+    check_case divider_two_uppers
+} -result {1 {centroid: divider_two_uppers: FAIL: divider p: pu has 2 MiM units, not one; divider n: nu has 2 MiM units, not one}}
+
+test centroid-4.18 {a divider unit with its bottom plate on neither in nor gnd fails} -body {
+    check_case divider_bad_plate
+} -match glob -result {1 {centroid: divider_bad_plate: FAIL: MiM unit at (5.000, 5.000) um of divider p has its bottom plate on net x, neither p_in nor p_gnd;*}}
+
+test centroid-4.19 {a divider of the size table without its mid pin fails} -body {
+    check_case divider_no_mid
+} -result {1 {centroid: divider_no_mid: FAIL: divider q has no pin q_mid}}
+
 # inputs the check can't use
 test centroid-5.1 {a missing GDS can't be checked} -body {
     check_case absent
@@ -163,6 +206,19 @@ test centroid-5.8 {a garbled size table can't be read} -setup {
 } -body {
     centroid --sizes $bad [case pair_clean]
 } -match glob -result {2 {centroid: size table */bad_sizes.tcl can't be read: *}}
+
+test centroid-5.11 {an array of unequal unit counts without a map in the size table can't be checked} -body {
+    check_case divider_no_map
+} -match glob -result {2 {centroid: */divider_no_map.gds: divider_no_map holds capacitors of unequal unit count, and the size table gives no map to pair them across the middle}}
+
+test centroid-5.12 {a garbled divider in the size table can't be read} -setup {
+    set bad [file join $cases bad_dividers.tcl]
+    set channel [open $bad w]
+    puts $channel "set prim::sizes \{divider_clean \{caparray \{w 2 l 2 rows 3 columns 2 map \{\{pl nl\} \{pu nu\} \{pl nl\}\} dividers \{p \{upper pu\}\}\}\}\}"
+    close $channel
+} -body {
+    centroid --sizes $bad [case divider_clean]
+} -match glob -result {2 {centroid: size table */bad_dividers.tcl can't be read: *lower*}}
 
 test centroid-5.9 {a missing size table can't be read} -body {
     centroid --sizes [file join $cases absent.tcl] [case pair_clean]

@@ -14,6 +14,8 @@ POLY = (66, 20)
 LICON = (66, 44)
 LI = (67, 20)
 LI_LABEL = (67, 5)
+MET3 = (70, 20)
+MET3_LABEL = (70, 5)
 MET4 = (71, 20)
 MET4_LABEL = (71, 5)
 VIA3 = (70, 44)
@@ -106,9 +108,43 @@ def array(cell, core, ring=True, move=None, skip=None, pins=()):
         label(cell, MET4_LABEL, name + "_top", 0.5, y + 0.25)
 
 
+# top and bottom plate nets of each divider capacitor
+PLATES = {"pu": ("p_mid", "p_in"), "pl": ("p_mid", "p_gnd"), "nu": ("n_mid", "n_in"), "nl": ("n_mid", "n_gnd")}
+
+
+def dividers(cell, core, move=None, plates=None):
+    """A grid of MiM units with labelled met3 bottom plates, for the divider cases.
+
+    core, move as for array; plates maps (row, column) to other (top, bottom) nets."""
+    move = move or {}
+    plates = plates or {}
+    rows = len(core) + 2
+    columns = len(core[0]) + 2
+    for row in range(rows):
+        for column in range(columns):
+            outer = row in (0, rows - 1) or column in (0, columns - 1)
+            top, bottom = ("dummy", "dummy") if outer else PLATES[core[rows - 2 - row][column - 1]]
+            top, bottom = plates.get((row, column), (top, bottom))
+            dx, dy = move.get((row, column), (0.0, 0.0))
+            x = column * (UNIT + GAP) + dx
+            y = row * (UNIT + GAP) + dy
+            rect(cell, MET3, x - 0.2, y - 0.2, x + UNIT + 0.2, y + UNIT + 0.2)
+            label(cell, MET3_LABEL, bottom, x - 0.1, y + UNIT / 2)
+            rect(cell, CAPM, x, y, x + UNIT, y + UNIT)
+            rect(cell, VIA3, x + 0.4, y + 0.4, x + UNIT - 0.4, y + UNIT - 0.4)
+            rect(cell, MET4, x + 0.1, y + 0.1, x + UNIT - 0.1, y + UNIT - 0.1)
+            label(cell, MET4_LABEL, top, x + UNIT / 2, y + UNIT / 2)
+
+
 ABBA = ["d", "A", "A", "B", "B", "B", "B", "A", "A", "d"]
 CORE = [["c1", "c2"], ["c2", "c1"]]
 CORE3 = [["c1", "c2", "c3"], ["c3", "c2", "c1"]]
+# two dividers of one upper over two lower units, p on the left
+DIVIDED = [["pl", "nl"], ["pu", "nu"], ["pl", "nl"]]
+# over three lower units: the upper and the lower unit below it are equally near the
+# divider's centroid, then the same with the upper below
+DIVIDED_HIGH = [["pl", "nl"], ["pu", "nu"], ["pl", "nl"], ["pl", "nl"]]
+DIVIDED_LOW = [["pl", "nl"], ["pl", "nl"], ["pu", "nu"], ["pl", "nl"]]
 
 CASES = {
     "pair_clean": lambda cell: pair(cell, ABBA),
@@ -139,6 +175,25 @@ CASES = {
     # three capacitors: c1 off by 20 nm and c3 by 10 nm, then the other way round
     "array_worst_first": lambda cell: array(cell, CORE3, move={(2, 1): (0.040, 0.0), (2, 3): (0.020, 0.0)}),
     "array_worst_last": lambda cell: array(cell, CORE3, move={(2, 1): (0.020, 0.0), (2, 3): (0.040, 0.0)}),
+    "divider_clean": lambda cell: dividers(cell, DIVIDED),
+    # nu, a single unit, moved off the mirror image of pu
+    "divider_x_past": lambda cell: dividers(cell, DIVIDED, move={(2, 2): (0.011, 0.0)}),
+    "divider_x_inside": lambda cell: dividers(cell, DIVIDED, move={(2, 2): (0.009, 0.0)}),
+    "divider_y_past": lambda cell: dividers(cell, DIVIDED, move={(2, 2): (0.0, 0.011)}),
+    "divider_y_inside": lambda cell: dividers(cell, DIVIDED, move={(2, 2): (0.0, 0.009)}),
+    # one nl unit of two moved 40 nm (20 nm on the group) with nu 10 nm, then the other way round
+    "divider_worst_first": lambda cell: dividers(cell, DIVIDED, move={(3, 2): (0.040, 0.0), (2, 2): (0.010, 0.0)}),
+    "divider_worst_last": lambda cell: dividers(cell, DIVIDED, move={(3, 2): (0.020, 0.0), (2, 2): (0.020, 0.0)}),
+    # nu drawn where an nl unit belongs and that unit in its place
+    "divider_not_mirror": lambda cell: dividers(cell, [["pl", "nu"], ["pu", "nl"], ["pl", "nl"]]),
+    # both uppers moved d away from their divider's centroid: 2 d / 3 more than the least
+    "divider_upper_past": lambda cell: dividers(cell, DIVIDED_HIGH, move={(3, 1): (0.0, 0.016), (3, 2): (0.0, 0.016)}),
+    "divider_upper_inside": lambda cell: dividers(cell, DIVIDED_HIGH, move={(3, 1): (0.0, 0.014), (3, 2): (0.0, 0.014)}),
+    "divider_upper_past_low": lambda cell: dividers(cell, DIVIDED_LOW, move={(2, 1): (0.0, -0.016), (2, 2): (0.0, -0.016)}),
+    "divider_two_uppers": lambda cell: dividers(cell, [["pu", "nu"], ["pu", "nu"], ["pl", "nl"]]),
+    "divider_bad_plate": lambda cell: dividers(cell, DIVIDED, plates={(1, 1): ("p_mid", "x")}),
+    "divider_no_mid": lambda cell: dividers(cell, DIVIDED),
+    "divider_no_map": lambda cell: dividers(cell, DIVIDED),
 }
 
 

@@ -1,4 +1,4 @@
-# Size table of the centroid test cells; the check reads only each generator and its dummies
+# Size table of the centroid test cells; the check reads each generator, its dummies, and an array's map and dividers
 
 set prim::sizes {
     pair_clean          {diffpair {device nfet w 0.5 l 0.15 fingers 4 dummies 1}}
@@ -23,5 +23,20 @@ set prim::sizes {
     array_one_cap        {caparray {w 2 l 2 rows 2 columns 2}}
     array_worst_first    {caparray {w 2 l 2 rows 2 columns 3}}
     array_worst_last     {caparray {w 2 l 2 rows 2 columns 3}}
+    divider_clean          {caparray {w 2 l 2 rows 3 columns 2 map {{pl nl} {pu nu} {pl nl}} dividers {p {upper pu lower pl} n {upper nu lower nl}}}}
+    divider_x_past         {caparray {w 2 l 2 rows 3 columns 2 map {{pl nl} {pu nu} {pl nl}} dividers {p {upper pu lower pl} n {upper nu lower nl}}}}
+    divider_x_inside       {caparray {w 2 l 2 rows 3 columns 2 map {{pl nl} {pu nu} {pl nl}} dividers {p {upper pu lower pl} n {upper nu lower nl}}}}
+    divider_y_past         {caparray {w 2 l 2 rows 3 columns 2 map {{pl nl} {pu nu} {pl nl}} dividers {p {upper pu lower pl} n {upper nu lower nl}}}}
+    divider_y_inside       {caparray {w 2 l 2 rows 3 columns 2 map {{pl nl} {pu nu} {pl nl}} dividers {p {upper pu lower pl} n {upper nu lower nl}}}}
+    divider_worst_first    {caparray {w 2 l 2 rows 3 columns 2 map {{pl nl} {pu nu} {pl nl}} dividers {p {upper pu lower pl} n {upper nu lower nl}}}}
+    divider_worst_last     {caparray {w 2 l 2 rows 3 columns 2 map {{pl nl} {pu nu} {pl nl}} dividers {p {upper pu lower pl} n {upper nu lower nl}}}}
+    divider_not_mirror     {caparray {w 2 l 2 rows 3 columns 2 map {{pl nl} {pu nu} {pl nl}} dividers {p {upper pu lower pl} n {upper nu lower nl}}}}
+    divider_upper_past     {caparray {w 2 l 2 rows 4 columns 2 map {{pl nl} {pu nu} {pl nl} {pl nl}} dividers {p {upper pu lower pl} n {upper nu lower nl}}}}
+    divider_upper_inside   {caparray {w 2 l 2 rows 4 columns 2 map {{pl nl} {pu nu} {pl nl} {pl nl}} dividers {p {upper pu lower pl} n {upper nu lower nl}}}}
+    divider_upper_past_low {caparray {w 2 l 2 rows 4 columns 2 map {{pl nl} {pl nl} {pu nu} {pl nl}} dividers {p {upper pu lower pl} n {upper nu lower nl}}}}
+    divider_two_uppers     {caparray {w 2 l 2 rows 3 columns 2 map {{pl nl} {pu nu} {pl nl}} dividers {p {upper pu lower pl} n {upper nu lower nl}}}}
+    divider_bad_plate      {caparray {w 2 l 2 rows 3 columns 2 map {{pl nl} {pu nu} {pl nl}} dividers {p {upper pu lower pl} n {upper nu lower nl}}}}
+    divider_no_mid         {caparray {w 2 l 2 rows 3 columns 2 map {{pl nl} {pu nu} {pl nl}} dividers {p {upper pu lower pl} n {upper nu lower nl} q {upper qu lower ql}}}}
+    divider_no_map         {caparray {w 2 l 2 rows 3 columns 2 dividers {p {upper pu lower pl} n {upper nu lower nl}}}}
     ring_only            {guardring {kind p width 2 height 2 rows 1}}
 }
