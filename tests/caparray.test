@@ -9,14 +9,19 @@ foreach file {common caparray sizes} {
 # Magic's drawing commands, recorded instead of drawn
 set painted {}
 set labels {}
+set pins {}
 proc box {args} {set ::box [lrange $args 1 end]}
 proc paint {layer} {lappend ::painted [list $layer {*}[lmap v $::box {string map {um {}} $v}]]}
-proc label {name args} {lappend ::labels $name}
+proc label {name args} {
+    lappend ::labels $name
+    dict set ::pins $name [lmap v $::box {string map {um {}} $v}]
+}
 proc port {args} {}
 
 proc caps {args} {
     set ::painted {}
     set ::labels {}
+    set ::pins {}
     prim::caparray [dict merge {w 8 l 8 rows 2 columns 2 map {{c1 c2} {c2 c1}}} $args]
 }
 
@@ -149,6 +154,23 @@ test caparray-5.4 {capacitors outside the dividers keep their top and bot pins} 
     caps rows 3 columns 4 map {{a pl nl b} {a pu nu b} {a pl nl b}} dividers $pairs
     set labels
 } -result {p_in p_mid p_gnd n_in n_mid n_gnd a_top a_bot b_top b_bot dummy}
+
+test caparray-5.18 {a divider column takes one top track, its other top plates join across the row gaps} -body {
+    divide $pairs
+    # 14 ring units and the top unit of each core column take via3, and four row gaps are bridged
+    list [llength [lsearch -all -index 0 $painted via3]] \
+        [llength [lmap rect $painted {lassign $rect layer a b c d; if {$layer ne "metal4" || abs($d - $b - 1.72) > 1e-6 || abs($c - $a - 0.6) > 1e-6} continue; set rect}]]
+} -result {16 4}
+
+test caparray-5.19 {divider collectors share a slot with their partner's, mirrored, each over its own tracks} -body {
+    lassign [dict get [divide $pairs] ring] x1 y1 x2 y2
+    lmap {p n} {p_in n_in p_mid n_mid p_gnd n_gnd} {
+        lassign [dict get $pins $p] a b c d
+        lassign [dict get $pins $n] e f g h
+        list [expr {$b == $f && $d == $h}] [expr {abs($a + $g - $x1 - $x2) < 1e-6 && abs($c + $e - $x1 - $x2) < 1e-6}] \
+            [expr {$c < ($x1 + $x2) / 2}]
+    }
+} -result {{1 1 1} {1 1 1} {1 1 1}}
 
 test caparray-5.5 {an upper of two units, one past the limit, stops} -body {
     caps rows 3 map {{pu nu} {pu nu} {pl nl}} dividers $pairs

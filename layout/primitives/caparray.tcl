@@ -257,36 +257,64 @@ proc prim::caparray {params} {
 
     # collectors: top ones above the ring, bottom ones below, one a net.
     # Mirror partners sit side by side, so the stage's p and n top plates meet
-    # across one collector gap only.
+    # across one collector gap only. Partner nets drawn wholly on opposite halves
+    # (dividers) share one slot, each collector spanning its own tracks only.
     set order {}
     foreach name $names {
         if {$name ni $order} {lappend order $name [dict get $partner $name]}
     }
     set tops {}
     set bottoms {}
+    set mate {}
     foreach name $order {
         lassign [dict get $nets $name] top bottom
         if {$top ni $tops} {lappend tops $top}
         if {$bottom ni $bottoms} {lappend bottoms $bottom}
+        lassign [dict get $nets [dict get $partner $name]] other_top other_bottom
+        dict set mate $top $other_top
+        dict set mate $bottom $other_bottom
+    }
+    set sides {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            foreach net [dict get $nets [lindex $map $r $c]] {
+                dict set sides $net [expr {2 * $c < $columns ? "left" : "right"}] 1
+            }
+        }
+    }
+    set own {}
+    foreach net [dict keys $mate] {
+        set here [dict keys [dict get $sides $net]]
+        set there [dict keys [dict get $sides [dict get $mate $net]]]
+        if {[llength $here] == 1 && [llength $there] == 1 && $here ne $there} {dict set own $net 1}
     }
     set top_base [expr {$height + $mim_ring_out + $mim_collector_space}]
     set bottom_base [expr {-$mim_ring_out - $mim_collector_space}]
     set slot {}
-    set index 0
+    set top_slots 0
     foreach net $tops {
-        set y [expr {$top_base + $index * $mim_collector_pitch}]
+        if {[dict exists $own $net] && [dict exists $slot [dict get $mate $net]]} {
+            dict set slot $net [dict get $slot [dict get $mate $net]]
+            continue
+        }
+        set y [expr {$top_base + $top_slots * $mim_collector_pitch}]
         dict set slot $net [list $y [expr {$y + $mim_collector_width}]]
-        incr index
+        incr top_slots
     }
-    set index 0
+    set bottom_slots 0
     foreach net $bottoms {
-        set y [expr {$bottom_base - $index * $mim_collector_pitch}]
+        if {[dict exists $own $net] && [dict exists $slot [dict get $mate $net]]} {
+            dict set slot $net [dict get $slot [dict get $mate $net]]
+            continue
+        }
+        set y [expr {$bottom_base - $bottom_slots * $mim_collector_pitch}]
         dict set slot $net [list [expr {$y - $mim_collector_width}] $y]
-        incr index
+        incr bottom_slots
     }
 
     # units, row 0 at the bottom; map row 0 is the top core row
     set track_x {}
+    set net_x {}
     for {set i 0} {$i < $all_rows} {incr i} {
         for {set j 0} {$j < $all_columns} {incr j} {
             set mirror [expr {$j >= $half}]
@@ -330,18 +358,33 @@ proc prim::caparray {params} {
             }
 
             set name [lindex $map [expr {$rows - $i}] [expr {$j - 1}]]
+            set top [lindex [dict get $nets $name] 0]
+            set above {}
+            if {$i < $rows} {
+                set above [lindex [dict get $nets [lindex $map [expr {$rows - $i - 1}] [expr {$j - 1}]]] 0]
+            }
 
-            # top: met4 stub left to its track, the track up to its collector
-            set t [expr {$rows - $i}]
-            set tx2 [expr {$xl - $mim_top_start - $t * $mim_top_pitch}]
-            set tx1 [expr {$tx2 - $mim_top_width}]
-            lassign [dict get $slot [lindex [dict get $nets $name] 0]] cy1 cy2
-            mim_rect metal4 $mirror $span $tx1 [expr {$yc - 0.3}] [expr {$xl + 1.0}] [expr {$yc + 0.3}]
-            mim_rect metal4 $mirror $span $tx1 [expr {$yc - 0.3}] $tx2 $cy2
-            set vx [expr {($tx1 + $tx2) / 2.0}]
-            set vy [expr {($cy1 + $cy2) / 2.0}]
-            mim_rect via3 $mirror $span [expr {$vx - 0.16}] [expr {$vy - 0.16}] [expr {$vx + 0.16}] [expr {$vy + 0.16}]
-            lappend track_x [expr {$mirror ? $span - $tx2 : $tx1}] [expr {$mirror ? $span - $tx1 : $tx2}]
+            if {$above eq $top} {
+                # Under a unit on the same top net (a divider's units) the top plate joins
+                # that unit across the row gap and takes no track, because a track to the
+                # collector put about 1.4 fF on mid for each 4 x 4 um unit, 4 % of the unit.
+                set xc [expr {($xl + $xr) / 2.0}]
+                mim_rect metal4 $mirror $span [expr {$xc - 0.3}] [expr {$yt - $mim_m4_inset}] \
+                    [expr {$xc + 0.3}] [expr {$yt + $mim_row_gap + $mim_m4_inset}]
+            } else {
+                # top: met4 stub left to its track, the track up to its collector
+                set t [expr {$rows - $i}]
+                set tx2 [expr {$xl - $mim_top_start - $t * $mim_top_pitch}]
+                set tx1 [expr {$tx2 - $mim_top_width}]
+                lassign [dict get $slot $top] cy1 cy2
+                mim_rect metal4 $mirror $span $tx1 [expr {$yc - 0.3}] [expr {$xl + 1.0}] [expr {$yc + 0.3}]
+                mim_rect metal4 $mirror $span $tx1 [expr {$yc - 0.3}] $tx2 $cy2
+                set vx [expr {($tx1 + $tx2) / 2.0}]
+                set vy [expr {($cy1 + $cy2) / 2.0}]
+                mim_rect via3 $mirror $span [expr {$vx - 0.16}] [expr {$vy - 0.16}] [expr {$vx + 0.16}] [expr {$vy + 0.16}]
+                lappend track_x [expr {$mirror ? $span - $tx2 : $tx1}] [expr {$mirror ? $span - $tx1 : $tx2}]
+                dict lappend net_x $top {*}[lrange $track_x end-1 end]
+            }
 
             # bottom: met3 tab right to its track, via2, the track down to its collector
             set s [expr {$i - 1}]
@@ -355,6 +398,7 @@ proc prim::caparray {params} {
             set vy [expr {($cy1 + $cy2) / 2.0}]
             mim_rect via2 $mirror $span [expr {$vx - 0.14}] [expr {$vy - 0.14}] [expr {$vx + 0.14}] [expr {$vy + 0.14}]
             lappend track_x [expr {$mirror ? $span - $bx2 : $bx1}] [expr {$mirror ? $span - $bx1 : $bx2}]
+            dict lappend net_x [lindex [dict get $nets $name] 1] {*}[lrange $track_x end-1 end]
         }
     }
 
@@ -374,13 +418,19 @@ proc prim::caparray {params} {
     set index 1
     foreach port [lrange $ports 0 end-1] {
         lassign [dict get $slot $port] cy1 cy2
-        rect metal3 $cx1 $cy1 $cx2 $cy2
-        pin $port metal3 $cx1 $cy1 $cx2 $cy2 $index
+        set x_from $cx1
+        set x_to $cx2
+        if {[dict exists $own $port]} {
+            set x_from [expr {[tcl::mathfunc::min {*}[dict get $net_x $port]] - 0.3}]
+            set x_to [expr {[tcl::mathfunc::max {*}[dict get $net_x $port]] + 0.3}]
+        }
+        rect metal3 $x_from $cy1 $x_to $cy2
+        pin $port metal3 $x_from $cy1 $x_to $cy2 $index
         incr index
     }
     pin dummy metal3 $x1 $y1 [expr {$w + $mim_m3_margin}] $y2 $index
 
-    set low [expr {$bottom_base - ([llength $bottoms] - 1) * $mim_collector_pitch - $mim_collector_width}]
-    set high [expr {$top_base + ([llength $tops] - 1) * $mim_collector_pitch + $mim_collector_width}]
+    set low [expr {$bottom_base - ($bottom_slots - 1) * $mim_collector_pitch - $mim_collector_width}]
+    set high [expr {$top_base + ($top_slots - 1) * $mim_collector_pitch + $mim_collector_width}]
     return [dict create x1 $x1 y1 $low x2 $x2 y2 $high ring [list $x1 $y1 $x2 $y2]]
 }
