@@ -361,9 +361,9 @@ def judge_divider(cell, divider, upper, lower, polygons):
         faults.append("divider %s: %s sits %.1f nm from the centroid of %s, %.1f nm more than the least "
                       "its units allow (%.1f nm, tolerance %.0f nm)"
                       % (divider, upper, distance_nm, lower, distance_nm - least_nm, least_nm, TOLERANCE_NM))
-    summary = "; divider %s: %s %.1f nm in x and %.1f nm in y from the centroid of %d %s units (least %.1f nm)" % (
+    summary = "; divider %s: %s %.1f nm in x and %.1f nm in y from the centroid of %d %s units, %.1f nm apart, least %.1f nm" % (
         divider, upper, abs(cell.um(mine[0] - theirs[0])) * 1000, abs(cell.um(mine[1] - theirs[1])) * 1000,
-        len(polygons[lower]), lower, least_nm)
+        len(polygons[lower]), lower, distance_nm, least_nm)
     return faults, summary
 
 

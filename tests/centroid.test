@@ -36,8 +36,8 @@ exec $python [file join $root tests cases centroid_cases.py] $cases
 test centroid-1.1 {every built diffpair and caparray passes} -body {
     set built [lsort [glob -nocomplain [file join $root build gds diffpair_*.gds] [file join $root build gds caparray_*.gds]]]
     list [llength $built] {*}[centroid {*}$built]
-} -match glob -result {8 0 {centroid: caparray_bank_a: pass (4 capacitors of 15/1/15/1 units, mirror partners off by at most 0.0 nm in x * 0.0 nm in y *; divider p: pu 0.0 nm in x and 2986.7 nm in y from the centroid of 15 pl units (least 2986.7 nm); divider n: nu 0.0 nm in x and 2986.7 nm in y from the centroid of 15 nl units (least 2986.7 nm); 28 dummy units ring a 8 x 4 core)
-centroid: caparray_bank_b: pass (4 capacitors of 2/1/2/1 units, * divider p: pu 0.0 nm in x and 0.0 nm in y from the centroid of 2 pl units (least 0.0 nm); divider n: nu 0.0 nm in x and 0.0 nm in y * (least 0.0 nm); 14 dummy units ring a 3 x 2 core)
+} -match glob -result {8 0 {centroid: caparray_bank_a: pass (4 capacitors of 15/1/15/1 units, mirror partners off by at most 0.0 nm in x * 0.0 nm in y *; divider p: pu 8320.0 nm in x and 2986.7 nm in y from the centroid of 15 pl units, 8839.8 nm apart, least 8839.8 nm; divider n: nu 8320.0 nm in x and 2986.7 nm in y from the centroid of 15 nl units, 8839.8 nm apart, least 8839.8 nm; 28 dummy units ring a 8 x 4 core)
+centroid: caparray_bank_b: pass (4 capacitors of 2/1/2/1 units, * divider p: pu 0.0 nm in x and 0.0 nm in y from the centroid of 2 pl units, 0.0 nm apart, least 0.0 nm; divider n: nu 0.0 nm in x and 0.0 nm in y * least 0.0 nm; 14 dummy units ring a 3 x 2 core)
 centroid: caparray_lg: pass*
 centroid: caparray_sm: pass*
 centroid: caparray_stage: pass (4 capacitors of 4/4/4/4 units, worst centroid offsets 0.0 nm in x *; 20 dummy units ring a 4 x 4 core)
@@ -131,7 +131,7 @@ test centroid-4.9 {a capacitor with a top pin and no unit fails} -body {
 # MiM dividers: partners mirrored, each upper unit where its divider's units allow it nearest its lower ones
 test centroid-4.10 {a divider array mirrored about its middle passes} -body {
     check_case divider_clean
-} -match glob -result {0 {*divider_clean: pass (4 capacitors of 2/1/2/1 units, mirror partners off by at most 0.0 nm in x (nl, pl) and 0.0 nm in y (nl, pl) (tolerance 10 nm); divider p: pu 0.0 nm in x and 0.0 nm in y from the centroid of 2 pl units (least 0.0 nm); divider n: *; 14 dummy units ring a 3 x 2 core)}}
+} -match glob -result {0 {*divider_clean: pass (4 capacitors of 2/1/2/1 units, mirror partners off by at most 0.0 nm in x (nl, pl) and 0.0 nm in y (nl, pl) (tolerance 10 nm); divider p: pu 0.0 nm in x and 0.0 nm in y from the centroid of 2 pl units, 0.0 nm apart, least 0.0 nm; divider n: *; 14 dummy units ring a 3 x 2 core)}}
 
 test centroid-4.11 {a divider array whose p and n are not mirror images fails} -body {
     check_case divider_not_mirror
@@ -155,7 +155,7 @@ test centroid-4.15 {uppers 10.7 nm further than their best place fail, with the 
 
 test centroid-4.16 {uppers 9.3 nm further than their best place pass} -body {
     check_case divider_upper_inside
-} -match glob -result {0 {*divider p: pu 0.0 nm in x and 2680.7 nm in y from the centroid of 3 pl units (least 2671.3 nm)*}}
+} -match glob -result {0 {*divider p: pu 0.0 nm in x and 2680.7 nm in y from the centroid of 3 pl units, 2680.7 nm apart, least 2671.3 nm*}}
 
 test centroid-4.17 {a divider drawn with two upper units fails} -body {
     check_case divider_two_uppers
