@@ -62,7 +62,7 @@ The schematic is typed out of the cell table schematic/ota.tcl by schematic/draw
 
 ## Layout
 
-layout/ota.tcl draws the OTA from the cell table of schematic/ota.tcl, so the layout and the schematic come from one list of devices and nets. `make build/gds/ota.gds` builds it after the primitives. The input pair (diffpair_ota) and the 16 bank switches (tgate_sm) are placed as subcells. Every other device is drawn by the generator as a row of fingers with alternate sources and drains, a poly bar joining the gates, a tap strip below it and met2 straps for gate, tap, source and drain. The current mirrors are drawn this way and not with the mirror primitive, because that primitive cascodes every finger on its own node and the OTA's folding nodes need the cascode on the folded side. The MiM dividers are drawn by the generator too (one met3 plate for the 15 or 2 bottom units, one for the top unit, and one met4 sheet over all top plates), because the caparray primitive holds two capacitors of equal unit count.
+layout/ota.tcl draws the OTA from the cell table of schematic/ota.tcl, so the layout and the schematic come from one list of devices and nets. `make build/gds/ota.gds` builds it after the primitives. The input pair (diffpair_ota) and the 16 bank switches (tgate_sm) are placed as subcells. Every other device is drawn by the generator as a row of fingers with alternate sources and drains, a poly bar joining the gates, a tap strip below it and met2 straps for gate, tap, source and drain. The current mirrors are drawn this way and not with the mirror primitive, because that primitive cascodes every finger on its own node and the OTA's folding nodes need the cascode on the folded side. The MiM dividers are drawn by the generator too (one met3 plate for the 15 or 2 bottom units, one for the top unit, and one met4 sheet over all top plates), because the caparray primitive held only capacitors of equal unit count when the layout was drawn. The primitive now has the two banks as caparray_bank_a and caparray_bank_b (the primitives description, caparray), which this layout does not place yet.
 
 The rows, from the bottom, hold the MiM banks and Cvr; the bank switches with their dummies and the phase inverters; the followers, the NMOS cascodes and the CMFB diode with the vr resistor; the sinks, the CMFB pairs and the bias references; the pair; the PMOS cascodes, loads and references with the CMFB feeds; and the tail beside its cascode. Only the left half of each row is listed. The right half is its mirror image about x = 0, with the twin of every p-side device, so the two halves of the differential path, with their summing-node, output and CMFB sense wiring, are drawn alike. Devices that both halves share sit in the middle of their row. The layout is 210.6 by 212.2 um (ota.area_um2 = 44681 in the sign-off run below, 44049 before the design pass).
 

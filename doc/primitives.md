@@ -132,15 +132,16 @@ The mirror_mc bench reads the signed error of mirror_ota at 0.9 V over 30 sample
 
 ## caparray
 
-The MiM array places unit cap_mim_m3_1 capacitors in a common-centroid map inside a ring of dummy units, whose plates are all tied to pin dummy. Each bottom plate (met3) drops through via2 to its own met2 track, which runs down to that capacitor's bottom collector. Each top plate (capm, contacted to met4) takes a met4 stub to its own met4 track, which runs up to the top collector, so top and bottom wiring never cross. The right half of the core is drawn as the mirror image of the left half with the capacitors swapped, so the map must pair every capacitor with a different partner across the middle. Inside the ring C1 and C2 then see the same wiring.
+The MiM array places unit cap_mim_m3_1 capacitors in a map inside a ring of dummy units, whose plates are all tied to pin dummy. Each bottom plate (met3) drops through via2 to its own met2 track, which runs down to that capacitor's bottom collector. Each top plate (capm, contacted to met4) takes a met4 stub to its own met4 track, which runs up to the top collector, so top and bottom wiring never cross. The right half of the core is drawn as the mirror image of the left half with the capacitors swapped, so the map must pair every capacitor with a different partner across the middle. Inside the ring C1 and C2 then see the same wiring. Capacitors of equal unit count must also share one centroid. A map may instead hold capacitors of unequal unit count, which then need only the mirror, and dividers (see Dividers below).
 
 | parameter | meaning |
 |---|---|
 | w, l | unit capm size in um, at least 2 um |
 | rows, columns | core size, with an even column count |
-| map | rows of lower-case capacitor names, top row first, with equal unit counts, one common centroid and mirror symmetry |
+| map | rows of lower-case capacitor names, top row first, mirror-symmetric, and with one common centroid where all unit counts are equal |
+| dividers | optional: divider names, each with {upper NAME lower NAME}; the upper capacitor is one unit, and the units of each divider face the upper and lower of one other divider across the middle |
 
-The ports are NAME_top and NAME_bot for each capacitor in name order, then dummy.
+The ports are D_in, D_mid and D_gnd of each divider in the order given, then NAME_top and NAME_bot for every other capacitor in name order, then dummy.
 
 | cell | units | capacitors | C each, tt (fF) | area (um^2) |
 |---|---|---|---|---|
@@ -165,6 +166,70 @@ The same `make centroids` reads each array from its GDS. It gives every capm uni
 The planted fault mim_spacing_cut brings two units of caparray_stage to 0.5 um apart (not to zero, because touching MiM shapes merge legally), and drc fails on capm.2a.
 
 ![caparray_stage](img/caparray_stage.png)
+
+### Dividers
+
+A divider is one upper unit over N lower units with all their top plates (capm and met4, the kit's c0) on one node, mid. The upper unit's bottom plate (met3, c1) is the input, in, and the bottom plates of the lower units are gnd. With gnd at 0 and nothing else on mid, mid follows in by 1/(1 + N). The CMFB of the OTA uses two banks of such dividers, one divider a side (the OTA description, CMFB), and caparray_bank_a and caparray_bank_b hold them, with p on the left and n as its mirror image. The OTA layout still draws its own banks and does not place these cells yet.
+
+    caparray_bank_b {caparray {w 8 l 8 rows 3 columns 2 map {{pl nl} {pu nu} {pl nl}} dividers {p {upper pu lower pl} n {upper nu lower nl}}}}
+
+The maps of both sizes, top row first:
+
+    caparray_bank_a      caparray_bank_b
+    pl pl nl nl          pl nl
+    pl pl nl nl          pu nu
+    pl pl nl nl          pl nl
+    pl pu nu nl
+    pl pl nl nl
+    pl pl nl nl
+    pl pl nl nl
+    pl pl nl nl
+
+| pin | layer | function |
+|---|---|---|
+| p_in | met3 | input of divider p, the bottom plate of pu |
+| p_mid | met3 | the top plates of pu and every pl unit |
+| p_gnd | met3 | the bottom plates of the pl units |
+| n_in, n_mid, n_gnd | met3 | the same for divider n |
+| dummy | met3 | the dummy ring |
+
+| cell | unit | core | each divider | width x height (um) | area (um^2) | dummy units |
+|---|---|---|---|---|---|---|
+| caparray_bank_a | 4 x 4 um | 8 x 4 | 1 over 15 | 84.0 x 59.6 | 5006.4 | 28 |
+| caparray_bank_b | 8 x 8 um | 3 x 2 | 1 over 2 | 49.3 x 51.6 | 2543.9 | 14 |
+
+Side by side the two banks take 133.3 um of the OTA's 210.6 um width. The dummy ring is expensive on arrays this small. It adds a unit width at each side and a row pitch at top and bottom, plus 1 um of ring metal all round, while the gaps beside it stay because the outer columns route their top tracks there. Without it the same core and wiring would take about 74.0 x 46.4 um for bank a and 31.3 x 30.4 um for bank b, so the ring costs about 31 % of bank a's area and 63 % of bank b's. These two figures are worked out from the generator's pitches, not drawn.
+
+![caparray_bank_a](img/caparray_bank_a.png)
+
+Two rules of the wiring only come into play with dividers. A unit under a unit on the same top net joins it with a met4 bridge across the row gap and takes no track of its own, so each core column of a divider has a single top track, from its top unit. Partner nets drawn wholly on opposite halves (p_mid and n_mid, p_in and n_in, p_gnd and n_gnd) share one collector slot, and each of their collectors spans only its own tracks, so p and n are wired as exact mirror images. Neither applies to caparray_sm, caparray_stage or caparray_lg, whose GDS and netlists were built before and after the change and compare equal (GDS with the timestamps zeroed, and by KLayout's layout diff).
+
+The map of bank a keeps p on the left half and n on the right. With p and n lower units interleaved along each column, which put pu on the x centroid of its lower units, the top tracks of p and n ran side by side up every column gap, p_mid and n_mid were coupled by 55.7 fF, and a divider driven with the other side at 0 read 11.9 % low. The attempts below were read with `signoff sim signoff/primitives.toml divider --corner CORNER` on 2026-12-25, except the last row, which comes from the sign-off run below. Each error is the worse of p and n.
+
+| bank a map and wiring | error at tt | error at ff_cold | tree |
+|---|---|---|---|
+| p and n interleaved, a top track for every unit | -11.9 % | not run | commit a9363dd |
+| p left and n right, a top track for every unit | -5.4 % | -6.3 % | working tree, not committed |
+| the same, the units of a column joined, one collector slot a net across the whole width | -3.4 % | -3.9 % | working tree, not committed |
+| the same, partner collectors sharing a slot over their own tracks | -2.04 % | -2.38 % | commit 001f510 |
+
+The price is the offset of pu from the centroid of its lower units, 8.32 um in x and 2.99 um in y in bank a. That is the least the positions of p allow, because every row holds two p units and every column one divider. A linear gradient of 1 % a millimetre in the MiM capacitance would move the fraction by less than 0.01 %, which is small against the 5 % of divider_ratio. Bank b has pu on the centroid of its two pl units.
+
+The divider bench (benches/divider.sp) drives each divider alone with 1 V AC at 1 MHz on its in. Its gnd, the other divider's in and gnd, and the dummy ring sit at 0, and both mids are open (signoff's rshunt of 1e12 ohm gives them their DC level). It prints each fraction v(mid)/v(in), its signed error 100 (fraction (1 + N) - 1), and as error_pct the largest magnitude of the four. Limit divider_ratio is 5 %. The run is `signoff run signoff/primitives.toml -j 3` on commit 001f510, 2026-12-25 (388 s wall on three cores), with fraction and signed error:
+
+| corner | bank a p | bank a n | bank b p | bank b n | error_pct |
+|---|---|---|---|---|---|
+| tt | 0.061223, -2.04 % | 0.061223, -2.04 % | 0.329187, -1.24 % | 0.329187, -1.24 % | 2.04 |
+| tt_cold | 0.061223, -2.04 % | 0.061223, -2.04 % | 0.329187, -1.24 % | 0.329187, -1.24 % | 2.04 |
+| tt_hot | 0.061223, -2.04 % | 0.061223, -2.04 % | 0.329187, -1.24 % | 0.329187, -1.24 % | 2.04 |
+| ss_cold | 0.061395, -1.77 % | 0.061395, -1.77 % | 0.329675, -1.10 % | 0.329675, -1.10 % | 1.77 |
+| ss_hot | 0.061395, -1.77 % | 0.061395, -1.77 % | 0.329675, -1.10 % | 0.329675, -1.10 % | 1.77 |
+| ff_cold | 0.061015, -2.38 % | 0.061015, -2.38 % | 0.328602, -1.42 % | 0.328602, -1.42 % | 2.38 |
+| ff_hot | 0.061015, -2.38 % | 0.061015, -2.38 % | 0.328602, -1.42 % | 0.328602, -1.42 % | 2.38 |
+
+divider_ratio is met at every corner, worst at ff_cold and ff_hot, where the MiM capacitance is lowest against the same wiring. The kit's MiM model has no temperature term, so the three tt corners read alike. The same run passes drc, lvs and pex on both cells and ends SIGNOFF OPEN as before, with only the LVS of the three guard rings failing, all on the pending list, and the other rows at their earlier figures. The fractions are low because mid carries wiring, mostly to the dummy ring and the substrate, of 12.2 fF on bank a and 5.2 fF on bank b. The met4 over met3 that Magic counts in each unit (about 1.65 fF a unit on bank a, 5.86 fF on bank b) reaches the unit's own bottom plate, so it grows with the units and leaves the ratio alone. As a hand check at tt, the kit's 2 fF/um^2 x (w + 0.15)(l + 0.15) gives 34.445 fF a 4 x 4 um unit, and the extracted netlist of the run puts 38.58 fF of wiring on p_mid of bank a, of which 1.66 fF goes to p_in, so (34.445 + 1.66) / (16 x 34.445 + 38.58) = 0.06122 against the bench's 0.061223, and for bank b (132.85 + 5.86) / (3 x 132.85 + 22.84) = 0.32918 against 0.32919. tests/divider_bench.test runs the bench on the schematic netlists, where every divider reads 1/(1 + N) within 1e-6, and on copies with lower units taken out or added: eight units out of bank a p read 100 %, one out of bank b n 50 %, one out of bank a p 6.67 %, and one extra on bank a n -5.88 %, each as the hand value, with error_pct the largest magnitude whichever divider holds it.
+
+`make centroids` reads the divider arrays too. For an array of unequal unit counts it takes the map and the dividers from the size table, gives each unit on a divider's mid pin to the upper or the lower capacitor by the net of its met3 bottom plate, and asks that the centroids of mirror partners be mirror images about the middle of the unit grid in x and equal in y, within 10 nm. For each divider it prints the offset of the upper unit from the centroid of its lower units, and fails the divider if that offset is more than 10 nm above the least that any of the divider's units would have as the upper one. On the built cells (`make centroids` at commit 001f510, 2026-12-25) both banks read their partners 0.0 nm off. Bank a reads pu 8320.0 nm in x and 2986.7 nm in y from the pl centroid, 8839.8 nm apart, which is the least its units allow, and bank b reads 0.0 nm. tests/centroid.test tries the check on made-up divider arrays. A clean one passes, and one with nu drawn in the place of an nl unit fails. Partners 11 nm off their mirror images in x or in y fail, and 9 nm pass. The worst pair is found whichever pair is off most. Uppers 10.7 nm beyond the least their units allow fail, with the best placed unit above or below them, and 9.3 nm pass. A divider drawn with two upper units, a unit whose bottom plate is on neither in nor gnd, and a table divider without its mid pin fail too. An array of unequal counts without a map in the size table, and a table with a garbled divider, cannot be checked and exit 2. tests/caparray.test covers the generator's side: an upper of two units, an empty or garbled dividers parameter, a divider without its lower capacitor, a missing mirror divider, unknown names and names used twice all stop with a message, and the bank sizes have the pin order above.
 
 ## tgate
 
