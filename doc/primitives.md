@@ -211,11 +211,11 @@ The map of bank a keeps p on the left half and n on the right. With p and n lowe
 | p and n interleaved, a top track for every unit | -11.9 % | not run | commit a9363dd |
 | p left and n right, a top track for every unit | -5.4 % | -6.3 % | working tree, not committed |
 | the same, the units of a column joined, one collector slot a net across the whole width | -3.4 % | -3.9 % | working tree, not committed |
-| the same, partner collectors sharing a slot over their own tracks | -2.04 % | -2.38 % | commit 001f510 |
+| the same, partner collectors sharing a slot over their own tracks | -2.04 % | -2.38 % | commit 7dacb78 |
 
 The price is the offset of pu from the centroid of its lower units, 8.32 um in x and 2.99 um in y in bank a. That is the least the positions of p allow, because every row holds two p units and every column one divider. A linear gradient of 1 % a millimetre in the MiM capacitance would move the fraction by less than 0.01 %, which is small against the 5 % of divider_ratio. Bank b has pu on the centroid of its two pl units.
 
-The divider bench (benches/divider.sp) drives each divider alone with 1 V AC at 1 MHz on its in. Its gnd, the other divider's in and gnd, and the dummy ring sit at 0, and both mids are open (signoff's rshunt of 1e12 ohm gives them their DC level). It prints each fraction v(mid)/v(in), its signed error 100 (fraction (1 + N) - 1), and as error_pct the largest magnitude of the four. Limit divider_ratio is 5 %. The run is `signoff run signoff/primitives.toml -j 3` on commit 001f510, 2026-12-25 (388 s wall on three cores), with fraction and signed error:
+The divider bench (benches/divider.sp) drives each divider alone with 1 V AC at 1 MHz on its in. Its gnd, the other divider's in and gnd, and the dummy ring sit at 0, and both mids are open (signoff's rshunt of 1e12 ohm gives them their DC level). It prints each fraction v(mid)/v(in), its signed error 100 (fraction (1 + N) - 1), and as error_pct the largest magnitude of the four. Limit divider_ratio is 5 %. The run is `signoff run signoff/primitives.toml -j 3` on commit 7dacb78, 2026-12-25 (365 s wall on three cores), with fraction and signed error. An earlier whole run on commit 001f510, with the same layout, read the same figures.
 
 | corner | bank a p | bank a n | bank b p | bank b n | error_pct |
 |---|---|---|---|---|---|
