@@ -23,7 +23,7 @@ LAYOUT_SOURCES := layout/build.tcl $(wildcard layout/primitives/*.tcl)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATIC_NETLISTS := build/netlist/ota.spice build/netlist/mdac.spice
 
-XSCHEM_FILES := ota.sch ota.sym diffpair_ota.sym tgate_sm.sym mirror_ota.sym mirror_load.sym mdac.sch mdac.sym caparray_stage.sym tgate_dac.sym tgate_lg.sym
+XSCHEM_FILES := ota.sch ota.sym diffpair_ota.sym tgate_sm.sym mirror_ota.sym mirror_load.sym caparray_bank_b.sym caparray_bank_a.sym mdac.sch mdac.sym caparray_stage.sym tgate_dac.sym tgate_lg.sym
 
 .PHONY: all gds netlists schematics ota-views mdac-views rings ringnets centroids twins crossing sizing test check signoff signoff-primitives signoff-mdac clean
 .DELETE_ON_ERROR:

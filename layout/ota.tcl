@@ -24,7 +24,8 @@ source [file join $ota::root schematic ota.tcl]
 # Rows from the bottom. Items of the left half, outside in, then the middle items.
 # NAME:FINGERS is a piece of a device drawn with that many of its fingers.
 set ota::rows {
-    {kind caps left {bank_a bank_b} middle {vr_cap}}
+    {kind caps left {} middle {xbanka}}
+    {kind caps left {} middle {vr_cap1 xbankb vr_cap2}}
     {kind tgates left {Mdapp Mdanp xsaop xsacp xsagp xsarp xsbop xsbcp xsbgp xsbrp Mdbpp Mdbnp} middle {Mi1n Mi1p Mi2n Mi2p}}
     {kind nfet left {Mfolps Mfolp} middle {Mcmd Mcmdc Mcmr Mvr Rvr Mtsink Mtsinkc Mlsink Mlsinkc Mgn Mgpsink Mgtsink}}
     {kind nfet left {Mctrlp:6 Mctp:2 Mcsp Mcrp} middle {xsink}}
@@ -273,14 +274,9 @@ proc ota::resistor {length} {
 proc ota::item {spec} {
     variable bbox
     lassign [split $spec :] name fingers
-    if {$name in {bank_a bank_b vr_cap}} {
-        # bank a senses in phi1 (1/16), bank b in phi2; vr holds its level on Cvr
-        switch $name {
-            bank_a {set args {4 {{VSS 15} {atp 1}} 8 agp}}
-            bank_b {set args {8 {{VSS 2} {btp 1}} 2 bgp}}
-            vr_cap {set args {32 {{VSS 1}} 1 vr}}
-        }
-        lassign $args unit groups columns top
+    if {$name in {vr_cap1 vr_cap2}} {
+        # vr holds its level on Cvr, in two halves either side of bank b
+        lassign {22.6 {{VSS 1}} 1 vr} unit groups columns top
         lassign [bank_size $unit $groups $columns] width height
         set nets [dict create top $top]
         foreach group $groups {dict set nets [lindex $group 0] [lindex $group 0]}
@@ -339,7 +335,18 @@ set ota::cell_stubs {
         out1 -6.4 out2 6.4 j1 -8.0 j2 8.0 in -1.6 mg 1.6 cg 0.0
         s {-16.0 16.0 -32.0 32.0 -48.0 48.0} b {-24.0 24.0}
     }
+    caparray_bank_a {
+        p_mid -16.0 n_mid 16.0 p_gnd -8.0 n_gnd 8.0 p_in -2.9 n_in 2.9 dummy {-39.43 39.43}
+    }
+    caparray_bank_b {
+        p_mid -11.15 n_mid 11.15 p_gnd -2.3 n_gnd 2.3 p_in -1.15 n_in 1.15 dummy {-20.08 20.08}
+    }
 }
+
+# The collectors of a MiM array lie stacked above its dummy ring, so a stub from a lower
+# one rises on met4 over the others to the top of the cell and goes on from there on met3.
+# The ring itself (dummy) is reached from above on one of its sides.
+set ota::lifted {caparray_bank_a caparray_bank_b}
 
 # Labels of a built cell: {name layer x1 y1 x2 y2} in um, read from its .mag
 proc ota::cell_labels {cell} {
@@ -383,6 +390,7 @@ proc ota::read_labels {path} {
 proc ota::slots {cell} {
     variable cell_slots
     variable cell_stubs
+    variable lifted
     variable bbox
     if {[dict exists $cell_slots $cell]} {return [dict get $cell_slots $cell]}
     if {![dict exists $cell_stubs $cell]} {error "ota: no stubs planned for cell $cell"}
@@ -397,7 +405,14 @@ proc ota::slots {cell} {
             lassign $label - layer lx1 ly1 lx2 ly2
             set y [expr {($ly1 + $ly2) / 2.0}]
             foreach offset $offsets {
-                lappend slots [list $pin [prim::snap [expr {$middle + $offset}]] [prim::snap $y] $layer]
+                set x [prim::snap [expr {$middle + $offset}]]
+                if {$cell in $lifted && $pin eq "dummy"} {
+                    lappend slots [list $pin $x [prim::snap [expr {$ly2 - 0.3}]] metal3]
+                } elseif {$cell in $lifted} {
+                    lappend slots [list $pin $x [prim::snap [expr {$y2 + 0.5}]] lift [prim::snap $y]]
+                } else {
+                    lappend slots [list $pin $x [prim::snap $y] $layer]
+                }
             }
         }
     }
@@ -466,6 +481,12 @@ proc ota::land {x y layer extra} {
         metal3 {
             return $x
         }
+        lift {
+            # from the collector at y = extra up to y on met4
+            via3 $x $extra
+            paint metal4 [expr {$x - 0.2}] [expr {$extra - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            via3 $x $y
+        }
     }
     paint metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     return $x
@@ -475,12 +496,6 @@ proc ota::land {x y layer extra} {
 
 proc ota::twin_item {item} {
     set name [dict get $item name]
-    if {$name in {bank_a bank_b}} {
-        set nets {}
-        dict for {key net} [dict get $item nets] {dict set nets $key [twin_net $net]}
-        dict set item nets $nets
-        return $item
-    }
     set spec [twin $name]
     if {[dict exists $item fingers]} {append spec :[dict get $item fingers]}
     return [item $spec]
@@ -528,6 +543,8 @@ proc ota::place_rows {} {
         }
         set base [expr {$y - $low}]
         set terminals {}
+        # spines that cross a row of MiM plates must keep clear of it
+        set keepouts {}
 
         # middle items left to right, then the left half outside in and its mirror image
         set x [expr {-$middle_width / 2.0}]
@@ -535,6 +552,7 @@ proc ota::place_rows {} {
             lassign [dict get $item box] x1 x2 y1 y2
             set lift [expr {$kind eq "tgates" && [dict get $item kind] eq "fet" ? $high - $y2 : 0.0}]
             lappend terminals {*}[draw_item $item [expr {$x - $x1}] [expr {$base + $lift}] 0 [expr {$kind ne "pfet"}]]
+            if {$kind eq "caps"} {lappend keepouts [list $x [expr {$x + [dict get $item width]}]]}
             set x [expr {$x + [dict get $item width] + $row_gap}]
         }
         set x [expr {-$middle_width / 2.0 - $row_gap}]
@@ -558,7 +576,7 @@ proc ota::place_rows {} {
         set tracks [track_order $nets]
         # m3 of other nets must keep 1.34 um from a MiM plate below the channel
         set channel [expr {$top + ($kind eq "caps" ? 1.2 : $channel_margin)}]
-        lappend channels [list $channel $tracks $terminals]
+        lappend channels [list $channel $tracks $terminals $keepouts]
         set y [expr {$channel + [llength $tracks] * $track_pitch + $channel_margin}]
     }
     return $channels
@@ -729,6 +747,13 @@ proc ota::local_spine {group seen channels local single} {
     foreach spine $local {
         lassign $spine x low high
         if {$low <= $hi && $high >= $lo} {lappend blockers [list $x 0.85 {}]}
+    }
+    # a spine from channel lo to hi crosses the rows above lo; MiM needs 1.34 um of met3 clear
+    for {set index [expr {$lo + 1}]} {$index <= $hi} {incr index} {
+        foreach keepout [lindex $channels $index 3] {
+            lassign $keepout a b
+            lappend blockers [list [expr {($a + $b) / 2.0}] [expr {($b - $a) / 2.0 + 0.2 + 1.4}] {}]
+        }
     }
 
     # on top of one of its own stubs if that column is free, else the nearest free one

@@ -2,7 +2,7 @@
 # ota.sch and ota.sym out of it. Sizes start from sizing/ota_sizes.tcl.
 
 namespace eval ota {
-    variable primitives {diffpair_ota tgate_sm mirror_ota mirror_load}
+    variable primitives {diffpair_ota tgate_sm mirror_ota mirror_load caparray_bank_a caparray_bank_b}
 
     variable ports {
         VDD inout VSS inout ibias in
@@ -17,7 +17,7 @@ namespace eval ota {
         ctp ctn atp atn agp agn btp btn bgp bgn
     }
     # pins of the two sides of a symmetric primitive: the pair, and the mirrors' outputs
-    variable twin_pins {da db ga gb out1 out2 j1 j2}
+    variable twin_pins {da db ga gb out1 out2 j1 j2 p_in n_in p_mid n_mid p_gnd n_gnd}
 
     source [file join [file dirname [info script]] table.tcl]
 
@@ -72,7 +72,8 @@ namespace eval ota {
     pfet Mvrsrc vr vbpl VDD 20 2 4
     nfet Mvr vr vr vrm 4 2 1
     res Rvr vrm VSS 10.5
-    cap Cvr vr VSS 32 32
+    cap Cvr1 vr VSS 22.6 22.6
+    cap Cvr2 vr VSS 22.6 22.6
 
     # offset-storage followers
     nfet Mfolp VDD vop fop 10 1 1
@@ -89,7 +90,7 @@ namespace eval ota {
     # divider banks: bank a senses in phi1 (1/16), bank b in phi2 (1/3). The gate ends
     # switch through small pfets alone, whose channel charge is what sets the CM offset.
     foreach side {p n} {
-        foreach {bank sense refresh units unit} {a phi1 phi2 15 4 b phi2 phi1 2 8} {
+        foreach {bank sense refresh} {a phi1 phi2 b phi2 phi1} {
             set top ${bank}t$side
             set gate ${bank}g$side
             cell xs${bank}o$side tgate_sm a vo$side b $top en $sense enb ${sense}b VDD VDD VSS VSS
@@ -98,11 +99,12 @@ namespace eval ota {
             cell xs${bank}r$side tgate_sm a vr b $gate en $refresh enb ${refresh}b VDD VDD VSS VSS
             nfet Md${bank}n$side $gate $sense $gate 2 0.15 1
             pfet Md${bank}p$side $gate ${sense}b $gate 4 0.15 1
-            cap C${bank}t$side $gate $top $unit $unit
-            for {set i 1} {$i <= $units} {incr i} {
-                cap C${bank}b${side}$i $gate VSS $unit $unit
-            }
         }
     }
-    unset side bank sense refresh units unit top gate i
+    # the dividers themselves: one upper unit over 15 (bank a) or 2 (bank b) lower ones a side
+    foreach bank {a b} {
+        cell xbank$bank caparray_bank_$bank p_in ${bank}tp p_mid ${bank}gp p_gnd VSS \
+            n_in ${bank}tn n_mid ${bank}gn n_gnd VSS dummy VSS
+    }
+    unset side bank sense refresh top gate
 }

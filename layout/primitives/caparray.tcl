@@ -42,6 +42,10 @@ proc prim::caparray_check {params} {
     set rows [integer $who rows [dict get $params rows]]
     set columns [integer $who columns [dict get $params columns]]
     set map [dict get $params map]
+    set collectors below
+    if {[dict exists $params collectors]} {
+        set collectors [oneof $who collectors [dict get $params collectors] {below above}]
+    }
 
     foreach name {w l} {
         set value [set $name]
@@ -139,7 +143,7 @@ proc prim::caparray_check {params} {
     }
 
     return [dict create w $w l $l rows $rows columns $columns map $map names $names partner $partner \
-                dividers $dividers nets $nets ports [caparray_ports $names $dividers]]
+                dividers $dividers nets $nets ports [caparray_ports $names $dividers] collectors $collectors]
 }
 
 # Dividers: one upper unit over a group of lower units, their top plates on one node.
@@ -301,14 +305,21 @@ proc prim::caparray {params} {
         dict set slot $net [list $y [expr {$y + $mim_collector_width}]]
         incr top_slots
     }
+    # with collectors above, the bottom-plate collectors stack over the top-plate ones,
+    # so a cell placed under its wiring reaches every pin from above
     set bottom_slots 0
     foreach net $bottoms {
         if {[dict exists $own $net] && [dict exists $slot [dict get $mate $net]]} {
             dict set slot $net [dict get $slot [dict get $mate $net]]
             continue
         }
-        set y [expr {$bottom_base - $bottom_slots * $mim_collector_pitch}]
-        dict set slot $net [list [expr {$y - $mim_collector_width}] $y]
+        if {$collectors eq "above"} {
+            set y [expr {$top_base + ($top_slots + $bottom_slots) * $mim_collector_pitch}]
+            dict set slot $net [list $y [expr {$y + $mim_collector_width}]]
+        } else {
+            set y [expr {$bottom_base - $bottom_slots * $mim_collector_pitch}]
+            dict set slot $net [list [expr {$y - $mim_collector_width}] $y]
+        }
         incr bottom_slots
     }
 
@@ -394,7 +405,11 @@ proc prim::caparray {params} {
             mim_rect metal3 $mirror $span $xr [expr {$yc - 0.3}] $bx2 [expr {$yc + 0.3}]
             set vx [expr {($bx1 + $bx2) / 2.0}]
             mim_rect via2 $mirror $span [expr {$vx - 0.14}] [expr {$yc - 0.14}] [expr {$vx + 0.14}] [expr {$yc + 0.14}]
-            mim_rect metal2 $mirror $span $bx1 $cy1 $bx2 [expr {$yc + 0.3}]
+            if {$collectors eq "above"} {
+                mim_rect metal2 $mirror $span $bx1 [expr {$yc - 0.3}] $bx2 $cy2
+            } else {
+                mim_rect metal2 $mirror $span $bx1 $cy1 $bx2 [expr {$yc + 0.3}]
+            }
             set vy [expr {($cy1 + $cy2) / 2.0}]
             mim_rect via2 $mirror $span [expr {$vx - 0.14}] [expr {$vy - 0.14}] [expr {$vx + 0.14}] [expr {$vy + 0.14}]
             lappend track_x [expr {$mirror ? $span - $bx2 : $bx1}] [expr {$mirror ? $span - $bx1 : $bx2}]
@@ -432,5 +447,9 @@ proc prim::caparray {params} {
 
     set low [expr {$bottom_base - ($bottom_slots - 1) * $mim_collector_pitch - $mim_collector_width}]
     set high [expr {$top_base + ($top_slots - 1) * $mim_collector_pitch + $mim_collector_width}]
+    if {$collectors eq "above"} {
+        set low $y1
+        set high [expr {$top_base + ($top_slots + $bottom_slots - 1) * $mim_collector_pitch + $mim_collector_width}]
+    }
     return [dict create x1 $x1 y1 $low x2 $x2 y2 $high ring [list $x1 $y1 $x2 $y2]]
 }

@@ -15,8 +15,8 @@ set prim::sizes {
     caparray_sm    {caparray {w 4 l 4 rows 2 columns 2 map {{c1 c2} {c2 c1}}}}
     caparray_stage {caparray {w 8 l 8 rows 4 columns 4 map {{c1p c1n c2n c2p} {c2n c2p c1p c1n} {c1n c1p c2p c2n} {c2p c2n c1n c1p}}}}
     caparray_lg    {caparray {w 12 l 12 rows 4 columns 6 map {{c1 c2 c1 c2 c1 c2} {c2 c1 c2 c1 c2 c1} {c1 c2 c1 c2 c1 c2} {c2 c1 c2 c1 c2 c1}}}}
-    caparray_bank_a {caparray {w 4 l 4 rows 8 columns 4 map {{pl pl nl nl} {pl pl nl nl} {pl pl nl nl} {pl pu nu nl} {pl pl nl nl} {pl pl nl nl} {pl pl nl nl} {pl pl nl nl}} dividers {p {upper pu lower pl} n {upper nu lower nl}}}}
-    caparray_bank_b {caparray {w 8 l 8 rows 3 columns 2 map {{pl nl} {pu nu} {pl nl}} dividers {p {upper pu lower pl} n {upper nu lower nl}}}}
+    caparray_bank_a {caparray {w 4 l 4 rows 8 columns 4 map {{pl pl nl nl} {pl pl nl nl} {pl pl nl nl} {pl pu nu nl} {pl pl nl nl} {pl pl nl nl} {pl pl nl nl} {pl pl nl nl}} dividers {p {upper pu lower pl} n {upper nu lower nl}} collectors above}}
+    caparray_bank_b {caparray {w 8 l 8 rows 3 columns 2 map {{pl nl} {pu nu} {pl nl}} dividers {p {upper pu lower pl} n {upper nu lower nl}} collectors above}}
     mirror_sm     {mirror {device nfet w 4 l 1 fingers 2 ratio 2 cascode on}}
     mirror_ota    {mirror {device nfet w 5 l 2 lc 1 fingers 2 outputs {16 16} cascode on joint on
                            map {{1 2 2 1 1 2 2 1 A 1 2 2 1 1 2 2 1}}}}
