@@ -277,4 +277,23 @@ test caparray-4.3 {the stage's capacitors share one centroid} -body {
     dict get $check names
 } -result {c1n c1p c2n c2p}
 
+test caparray-6.1 {with collectors above, every capacitor pin lies above the ring} -body {
+    lassign [dict get [divide $pairs collectors above] ring] x1 y1 x2 y2
+    lmap pin {p_in p_mid p_gnd n_in n_mid n_gnd} {expr {[lindex [dict get $pins $pin] 1] > $y2}}
+} -result {1 1 1 1 1 1}
+
+test caparray-6.2 {by default the bottom-plate pins lie below the ring and the top-plate ones above} -body {
+    lassign [dict get [divide $pairs] ring] x1 y1 x2 y2
+    lmap pin {p_in p_mid p_gnd} {expr {[lindex [dict get $pins $pin] 1] > $y2 ? "above" : [lindex [dict get $pins $pin] 3] < $y1 ? "below" : "inside"}}
+} -result {below above below}
+
+test caparray-6.3 {collectors above stack the bottom-plate ones over the top-plate ones} -body {
+    divide $pairs collectors above
+    expr {[lindex [dict get $pins p_mid] 3] < [lindex [dict get $pins p_gnd] 1] && [lindex [dict get $pins p_gnd] 3] < [lindex [dict get $pins p_in] 1]}
+} -result 1
+
+test caparray-6.4 {collectors takes only below or above} -body {
+    divide $pairs collectors top
+} -returnCodes error -result {caparray: parameter 'collectors' = 'top' is not one of: below, above}
+
 cleanupTests

@@ -58,10 +58,10 @@ test items-1.2 {a name missing from the cell table stops} -body {
 } -returnCodes error -result {ota: no device 'Mnothing' in the cell table}
 
 # --- stubs of the mirror cells ---
-proc mag {name text} {
+proc mag {name text {cell mirror_ota}} {
     set folder [file join [tcltest::configure -tmpdir] $name build mag]
     file mkdir $folder
-    set channel [open [file join $folder mirror_ota.mag] w]
+    set channel [open [file join $folder $cell.mag] w]
     puts -nonewline $channel $text
     close $channel
     return [file join [tcltest::configure -tmpdir] $name]
@@ -111,5 +111,26 @@ test slots-1.2 {a planned pin that the cell doesn't label stops} -setup {
     lassign $saved ota::root ota::cell_stubs
 } -returnCodes error -result {ota: cell mirror_ota has no label j1}
 
-foreach name {good garbled plain badscale slots slots2} {file delete -force [file join [tcltest::configure -tmpdir] $name]}
+test slots-1.3 {a MiM array's collector pins lift to the top of the cell, its ring pin stays on met3} -setup {
+    set saved [list $ota::root $ota::cell_stubs]
+    set ota::root [mag lift "magic\n<< labels >>\nrlabel metal3 1450 5590 3110 5650 0 p_mid\nrlabel metal3 -100 -100 414 5540 0 dummy\n<< end >>\n" caparray_bank_a]
+    set ota::bbox {caparray_bank_a {-1.0 -1.0 83.0 58.5}}
+    set ota::cell_stubs {caparray_bank_a {p_mid -16.0 dummy -39.43}}
+} -body {
+    ota::slots caparray_bank_a
+} -cleanup {
+    lassign $saved ota::root ota::cell_stubs
+} -result {{p_mid 25.000 59.000 lift 56.200} {dummy 1.570 55.100 metal3}}
+
+test spine-1.1 {a shared net's spine takes the axis, or the first column clear of a MiM row it crosses} -setup {
+    set ota::layout_half 50.0
+    set channels {{0 {} {{vr 5.0 0}} {}} {10 {} {} {}} {20 {} {{vr -5.0 10}} {}}}
+    set blocked [lreplace $channels 1 1 {10 {} {} {{-10.0 10.0}}}]
+} -body {
+    list [ota::local_spine vr {vr {0 2}} $channels {} 1] [ota::local_spine vr {vr {0 2}} $blocked {} 1]
+} -cleanup {
+    unset ota::layout_half
+} -result {0.000 -11.600}
+
+foreach name {good garbled plain badscale slots slots2 lift} {file delete -force [file join [tcltest::configure -tmpdir] $name]}
 cleanupTests

@@ -306,7 +306,7 @@ namespace eval prim {
     variable mirror_source_column 1.0
     variable mirror_row_space 1.0
     # extra space on each side of an output track, against its coupling to the neighbours
-    variable mirror_output_room 0.7
+    variable mirror_output_room 0.5
 }
 
 proc prim::mirror_joint_check {params device cascode} {
@@ -485,19 +485,20 @@ proc prim::mirror_joint_draw {p} {
     set bottom2 -0.22
     set source_y1 [expr {$w + 0.80}]
     set source_y2 [expr {$source_y1 + $mirror_source_width}]
-    # the first half of the outputs below the shared tracks and the rest above, each
-    # output between its own joint and a quiet bias track, with extra room around it
+    # Outputs next to the source, each between its own joint and a shield track on s, with
+    # the bias tracks beyond the last shield. An output beside a bias track couples its
+    # common mode into the gates of the mirror, which cost the OTA's CM loop 11 deg.
     set count [llength $outputs]
-    set lower {}
-    set upper {}
+    set narrow {}
     for {set k 1} {$k <= $count} {incr k} {
-        if {$k <= ($count + 1) / 2} {
-            lappend lower j$k out$k
+        if {$k % 2} {
+            lappend narrow j$k out$k
         } else {
-            lappend upper out$k j$k
+            lappend narrow out$k j$k
         }
+        lappend narrow shield$k
     }
-    set narrow [concat $lower {in ja mg cg} $upper]
+    lappend narrow in ja mg cg
     set tracks [dict create s [list $source_y1 $source_y2]]
     set y1 [expr {$source_y2 + $mirror_track_pitch - $mirror_track_width}]
     set previous s
@@ -524,7 +525,7 @@ proc prim::mirror_joint_draw {p} {
     set room 0.0
     if {$rows_drawn > 1} {
         set x [expr {-0.52 - 0.16}]
-        foreach name [concat s $narrow] {
+        foreach name [concat s [lsearch -all -inline -not $narrow shield*]] {
             set width [expr {$name eq "s" ? $mirror_source_column : 0.26}]
             lappend columns [list $name [expr {$x - $width}] $x]
             set x [expr {$x - $width - $mirror_column_pitch + 0.26}]
@@ -601,10 +602,19 @@ proc prim::mirror_joint_draw {p} {
         foreach region $regions {
             lassign $region xc role
             lassign [dict get $tracks $role] ty1 ty2
+            set strap $ty2
+            # the sources at the row ends also tie the shields
+            if {$role eq "s" && $xc in [list [lindex $regions 0 0] [lindex $regions end 0]]} {
+                foreach name [dict keys $tracks shield*] {
+                    lassign [dict get $tracks $name] sy1 sy2
+                    mirror_via1 $xc [expr {$base + ($sy1 + $sy2) / 2.0}]
+                    set strap [expr {max($strap, $sy2)}]
+                }
+            }
             rect $contact [expr {$xc - 0.085}] [expr {$base + 0.06}] [expr {$xc + 0.085}] [expr {$base + $w - 0.06}]
             rect li [expr {$xc - 0.085}] [expr {$base - 0.02}] [expr {$xc + 0.085}] [expr {$base + $w + 0.02}]
             rect viali [expr {$xc - 0.085}] [expr {$base + 0.06}] [expr {$xc + 0.085}] [expr {$base + $w - 0.06}]
-            rect metal1 [expr {$xc - 0.13}] $base [expr {$xc + 0.13}] [expr {$base + $ty2}]
+            rect metal1 [expr {$xc - 0.13}] $base [expr {$xc + 0.13}] [expr {$base + $strap}]
             if {$role eq "s"} {
                 rect via1 [expr {$xc - 0.13}] [expr {$base + $ty1 + 0.05}] [expr {$xc + 0.13}] [expr {$base + $ty2 - 0.05}]
             } else {
@@ -636,6 +646,7 @@ proc prim::mirror_joint_draw {p} {
                 set label [list $x1 [expr {$base + $y1}] $x2 [expr {$base + $y2}]]
             }
             # the top row's tracks carry the ports; the others take plain labels
+            if {[string match shield* $name]} continue
             if {$r == 0} {
                 pin $name metal2 {*}$label $index
             } elseif {$name eq "s"} {
