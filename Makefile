@@ -14,7 +14,7 @@ ifeq ($(strip $(PRIMITIVES)),)
 $(error no cell read from layout/primitives/sizes.tcl)
 endif
 RINGS := $(filter guardring_%,$(PRIMITIVES))
-CENTROIDS := $(filter diffpair_% caparray_%,$(PRIMITIVES))
+CENTROIDS := $(filter diffpair_% mirror_% caparray_%,$(PRIMITIVES))
 GDS := $(PRIMITIVES:%=build/gds/%.gds)
 NETLISTS := $(PRIMITIVES:%=build/netlist/%.spice)
 BLOCKS := ota
@@ -96,7 +96,7 @@ rings: $(GDS)
 ringnets: $(RINGS:%=build/gds/%.gds)
 	RING_GDS="$^" $(MAGIC) checks/ringnet.tcl
 
-# common centroid and dummies of every pair and MiM array, from the drawn shapes
+# common centroid and dummies of every pair, mirror and MiM array, from the drawn shapes
 centroids: $(CENTROIDS:%=build/gds/%.gds)
 	$(PYTHON) checks/centroid.py $^
 

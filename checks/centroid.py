@@ -1,23 +1,25 @@
-"""Common-centroid and dummy check of the drawn diffpair and caparray cells.
+"""Common-centroid and dummy check of the drawn diffpair, mirror and caparray cells.
 
 Usage: $PYTHON_EXE checks/centroid.py [--kit sky130] [--sizes FILE] a.gds [b.gds ...]
 Exit 0 pass, 1 a cell fails, 2 the check can't run.
 """
 
 import os
+import re
 import subprocess
 import sys
 
 from gdsread import CannotRun, check_each, klayout_db, layer_map
 
-# Centroids of the two sides of a pair, or of every capacitor of an array, may differ
-# by at most this much in x and in y. The generators put every edge on the 5 nm grid,
-# so a cell that is common-centroid by its order reads 0 up to rounding, which stays
-# under one grid step. The least break of the order, one unit of a side swapped with
-# its neighbour, moves the two centroids 0.43 um apart on diffpair_ota (0.51 and 0.68 um
-# on the other pairs), and one MiM unit moved by one position moves its capacitor by
-# 1.13 um or more (caparray_lg, in y). 10 nm, two grid steps, sits a factor of 40 or
-# more below both.
+# Centroids of the two sides of a pair, of each mirror side against the input side, or
+# of every capacitor of an array, may differ by at most this much in x and in y. The
+# generators put every edge on the 5 nm grid, so a cell that is common-centroid by its
+# order reads 0 up to rounding, which stays under one grid step. The least break of the
+# order, one unit of a side swapped with its neighbour, moves the two centroids 0.43 um
+# apart on diffpair_ota (0.51 and 0.68 um on the other pairs) and an output of
+# mirror_load by 0.28 um (9.44 um units, 34 a side), and one MiM unit moved by one
+# position moves its capacitor by 1.13 um or more (caparray_lg, in y). 10 nm, two grid
+# steps, sits a factor of 25 or more below all of them.
 TOLERANCE_NM = 10.0
 
 SIZES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout", "primitives", "sizes.tcl")
@@ -168,12 +170,35 @@ class Cell:
         return value * self.dbu
 
 
+def row_dummies(cell, roles, active, dummies, faults):
+    """Dummy gates at both ends of every row that holds an active gate, counted from the
+    ends to the first gate that is no dummy. roles lists (kind, gate); returns the ends."""
+    db = cell.db
+    ends = []
+    for row in cell.flat["diff"].merged().each():
+        box = row.bbox()
+        along = 0 if box.width() >= box.height() else 1
+        members = [(kind, gate) for kind, gate in roles
+                   if not db.Region(gate).inside(db.Region(row)).is_empty()]
+        members.sort(key=lambda item: (item[1].bbox().center().x, item[1].bbox().center().y)[along])
+        kinds = [kind for kind, _ in members]
+        if not any(kind in active for kind in kinds):
+            continue
+        first = next(index for index, kind in enumerate(kinds) if kind != "dummy")
+        last = next(index for index, kind in enumerate(reversed(kinds)) if kind != "dummy")
+        ends.append((first, last))
+        if first < dummies or last < dummies:
+            where = "(%.3f, %.3f) um" % (cell.um(box.left), cell.um(box.bottom))
+            faults.append("row at %s has %d and %d dummy gates at its ends, %d asked"
+                          % (where, first, last, dummies))
+    return ends
+
+
 def judge_pair(cell, dummies):
     """Returns (faults, summary) for a diffpair cell."""
     db = cell.db
     faults = []
     gates = (cell.flat["poly"] & cell.flat["diff"]).merged()
-    rows = cell.flat["diff"].merged()
     if gates.is_empty():
         return ["no gate: no poly crosses diffusion"], ""
 
@@ -218,24 +243,7 @@ def judge_pair(cell, dummies):
             if offset > TOLERANCE_NM:
                 faults.append("side centroids %.1f nm apart in %s (tolerance %.0f nm)" % (offset, axis, TOLERANCE_NM))
 
-    # dummies at both ends of every row, counted from the ends to the first active gate
-    ends = []
-    for row in rows.each():
-        box = row.bbox()
-        along = 0 if box.width() >= box.height() else 1
-        members = [(kind, gate) for kind, gate in role.values()
-                   if not db.Region(gate).inside(db.Region(row)).is_empty()]
-        members.sort(key=lambda item: (item[1].bbox().center().x, item[1].bbox().center().y)[along])
-        kinds = [kind for kind, _ in members]
-        if not any(kind in ("A", "B") for kind in kinds):
-            continue
-        first = next(index for index, kind in enumerate(kinds) if kind != "dummy")
-        last = next(index for index, kind in enumerate(reversed(kinds)) if kind != "dummy")
-        ends.append((first, last))
-        if first < dummies or last < dummies:
-            where = "(%.3f, %.3f) um" % (cell.um(box.left), cell.um(box.bottom))
-            faults.append("row at %s has %d and %d dummy gates at its ends, %d asked"
-                          % (where, first, last, dummies))
+    ends = row_dummies(cell, list(role.values()), ("A", "B"), dummies, faults)
     if not ends:
         faults.append("no row holds a gate of either side")
 
@@ -243,6 +251,133 @@ def judge_pair(cell, dummies):
     if offsets is not None:
         summary += ", centroids %.1f nm apart in x and %.1f nm in y (tolerance %.0f nm)" % (
             offsets[0], offsets[1], TOLERANCE_NM)
+    if ends:
+        summary += "; dummy gates at the row ends: %s (%d asked)" % (
+            ", ".join("%d and %d" % end for end in ends), dummies)
+    return faults, summary
+
+
+# mirror nets: the input side A has drain in and joint ja, output K has outK and jK,
+# and a mirror with one output and no joint pin names its output out (side B)
+def mirror_side(net):
+    """(side, "drain" or "joint") of a mirror net, or None."""
+    if net in ("in", "ja"):
+        return ("A", "drain" if net == "in" else "joint")
+    if net == "out":
+        return ("B", "drain")
+    match = re.fullmatch(r"(out|j)([1-9][0-9]*)", net or "")
+    if match:
+        return (match.group(2), "drain" if match.group(1) == "out" else "joint")
+    return None
+
+
+def side_key(side):
+    return (side != "A", side != "B", int(side) if side.isdigit() else 0)
+
+
+def judge_mirror(cell, dummies):
+    """Returns (faults, summary) for a mirror cell.
+
+    A gate between s and a joint (or, without the cascode, a drain) is a mirror gate, and
+    one between a joint and a drain a cascode gate of that side. An uncontacted joint has
+    no net of its own, so its mirror gate takes the side of the cascode across it."""
+    db = cell.db
+    faults = []
+    gates = (cell.flat["poly"] & cell.flat["diff"]).merged()
+    if gates.is_empty():
+        return ["no gate: no poly crosses diffusion"], ""
+
+    roles = []
+    pending = []
+    joints = {}
+    for gate in gates.each():
+        centre = inside_point(gate, db)
+        where = "(%.3f, %.3f) um" % (cell.um(centre.x), cell.um(centre.y))
+        pieces = []
+        for piece in cell.sd_flat.interacting(db.Region(gate)).each():
+            pieces.append((cell.net_at(cell.sd, inside_point(piece, db)), piece))
+        nets = sorted(net or "" for net, _ in pieces)
+        unnamed = [piece.bbox() for net, piece in pieces if not net]
+        places = [mirror_side(net) for net in nets]
+        if len(pieces) != 2:
+            faults.append("gate at %s touches %d diffusion pieces, not 2" % (where, len(pieces)))
+            roles.append(("?", gate))
+        elif nets == ["s", "s"]:
+            roles.append(("dummy", gate))
+        elif nets[0] == "" and nets[1] == "s":
+            pending.append((gate, unnamed[0], where))
+            roles.append(("?", gate))
+        elif "s" in nets and places[nets.index("s") ^ 1]:
+            # the joint, or without the cascode the drain
+            roles.append((("m", places[nets.index("s") ^ 1][0]), gate))
+        elif nets[0] == "" and places[1] and places[1][1] == "drain":
+            joints[unnamed[0]] = places[1][0]
+            roles.append((("c", places[1][0]), gate))
+        elif places[0] and places[1] and places[0][0] == places[1][0] and places[0][1] != places[1][1]:
+            roles.append((("c", places[0][0]), gate))
+        else:
+            faults.append("gate at %s lies between %s and %s"
+                          % (where, nets[0] or "an unnamed piece", nets[1] or "an unnamed piece"))
+            roles.append(("?", gate))
+
+    # mirror gates behind an uncontacted joint
+    for gate, joint, where in pending:
+        index = next(index for index, (kind, shape) in enumerate(roles) if shape is gate)
+        if joint in joints:
+            roles[index] = (("m", joints[joint]), gate)
+        else:
+            faults.append("mirror gate at %s reaches no drain through its joint" % where)
+            roles[index] = ("?", gate)
+
+    # every drain pin names a side, and every side needs gates
+    sides = sorted(set(mirror_side(label)[0] for label in cell.labels()
+                       if mirror_side(label) and mirror_side(label)[1] == "drain"), key=side_key)
+    if "A" not in sides:
+        faults.append("no input pin in")
+    found = {}
+    for kind, gate in roles:
+        if isinstance(kind, tuple):
+            found.setdefault(kind, []).append(gate)
+    for group, side in sorted(found):
+        if side not in sides:
+            faults.append("%d gates of side %s, which has no drain pin" % (len(found[(group, side)]), side))
+    groups = ["m"] + (["c"] if any(group == "c" for group, _ in found) else [])
+    counts = {}
+    for side in sides:
+        for group in groups:
+            counts[(group, side)] = len(found.get((group, side), []))
+        if not counts[("m", side)]:
+            faults.append("side %s has no gate" % side)
+
+    # each side's mirror and cascode gates against the input side's, in x and y
+    names = {"m": "mirror", "c": "cascode"}
+    worst = [(0.0, None), (0.0, None)]
+    for group in groups:
+        if ("A" not in sides) or not found.get((group, "A")):
+            continue
+        reference = area_centroid(found[(group, "A")])[1]
+        for side in sides:
+            if side == "A" or not found.get((group, side)):
+                continue
+            centre = area_centroid(found[(group, side)])[1]
+            for axis in (0, 1):
+                offset = abs(cell.um(centre[axis] - reference[axis])) * 1000
+                if worst[axis][1] is None or offset > worst[axis][0]:
+                    worst[axis] = (offset, "side %s %s gates" % (side, names[group]))
+                if offset > TOLERANCE_NM:
+                    faults.append("side %s %s gates %.1f nm off side A's in %s (tolerance %.0f nm)"
+                                  % (side, names[group], offset, "xy"[axis], TOLERANCE_NM))
+
+    ends = row_dummies(cell, roles, list(found), dummies, faults)
+    if not ends:
+        faults.append("no row holds a gate of a side")
+
+    summary = "mirror gates %s" % ", ".join("%s %d" % (side, counts[("m", side)]) for side in sides)
+    if "c" in groups:
+        summary += ", cascode gates %s" % ", ".join("%s %d" % (side, counts[("c", side)]) for side in sides)
+    if worst[0][1] is not None:
+        summary += "; worst centroid offsets from side A %.1f nm in x (%s) and %.1f nm in y (%s) (tolerance %.0f nm)" % (
+            worst[0][0], worst[0][1], worst[1][0], worst[1][1], TOLERANCE_NM)
     if ends:
         summary += "; dummy gates at the row ends: %s (%d asked)" % (
             ", ".join("%d and %d" % end for end in ends), dummies)
@@ -385,7 +520,10 @@ def main(argv):
             return judge_pair(Cell(layout, top, layers, db), dummies)
         if generator == "caparray":
             return judge_array(Cell(layout, top, layers, db))
-        raise CannotRun("cell %s is a %s; the check knows diffpair and caparray cells" % (top.name, generator))
+        if generator == "mirror":
+            # the generator draws one dummy gate at each end unless told otherwise
+            return judge_mirror(Cell(layout, top, layers, db), 1 if dummies is None else dummies)
+        raise CannotRun("cell %s is a %s; the check knows diffpair, mirror and caparray cells" % (top.name, generator))
 
     return check_each("centroid", paths, judge, db)
 

@@ -33,15 +33,20 @@ proc check_case {args} {
 exec $python [file join $root tests cases centroid_cases.py] $cases
 
 # the built cells
-test centroid-1.1 {every built diffpair and caparray passes} -body {
-    set built [lsort [glob -nocomplain [file join $root build gds diffpair_*.gds] [file join $root build gds caparray_*.gds]]]
+test centroid-1.1 {every built diffpair, mirror and caparray passes} -body {
+    set built [lsort [glob -nocomplain [file join $root build gds diffpair_*.gds] [file join $root build gds mirror_*.gds] \
+                          [file join $root build gds caparray_*.gds]]]
     list [llength $built] {*}[centroid {*}$built]
-} -match glob -result {6 0 {centroid: caparray_lg: pass*
+} -match glob -result {10 0 {centroid: caparray_lg: pass*
 centroid: caparray_sm: pass*
 centroid: caparray_stage: pass (4 capacitors of 4/4/4/4 units, worst centroid offsets 0.0 nm in x *; 20 dummy units ring a 4 x 4 core)
 centroid: diffpair_lg: pass (A 16 gates, B 16 gates, centroids 0.0 nm apart in x and 0.0 nm in y *2 and 2 (2 asked))
 centroid: diffpair_ota: pass (A 16 gates, B 16 gates, * 1 and 1 (1 asked))
-centroid: diffpair_sm: pass (A 8 gates, B 8 gates, * 1 and 1 (1 asked))}}
+centroid: diffpair_sm: pass (A 8 gates, B 8 gates, * 1 and 1 (1 asked))
+centroid: mirror_lg: pass (mirror gates A 4, B 28, cascode gates A 4, B 28; worst centroid offsets from side A 0.0 nm in x * and 0.0 nm in y *; dummy gates at the row ends: 1 and 1 (1 asked))
+centroid: mirror_load: pass (mirror gates A 4, 1 68, 2 68, cascode gates A 4, 1 68, 2 68; worst centroid offsets from side A 0.0 nm in x * and 0.0 nm in y *; dummy gates at the row ends: 1 and 1, 1 and 1, 1 and 1, 1 and 1, 1 and 1 (1 asked))
+centroid: mirror_ota: pass (mirror gates A 2, 1 16, 2 16, cascode gates A 2, 1 16, 2 16; worst centroid offsets from side A 0.0 nm in x * and 0.0 nm in y *; dummy gates at the row ends: 1 and 1 (1 asked))
+centroid: mirror_sm: pass (mirror gates A 2, B 4, cascode gates A 2, B 4; worst centroid offsets from side A 0.0 nm in x * and 0.0 nm in y *; dummy gates at the row ends: 1 and 1 (1 asked))}}
 
 # pair centroids around the 10 nm tolerance
 test centroid-2.1 {a common-centroid row passes} -body {
@@ -153,7 +158,7 @@ test centroid-5.6 {a pair without dummies in the size table can't be checked} -b
 
 test centroid-5.7 {a cell of another generator can't be checked} -body {
     check_case ring_only
-} -match glob -result {2 {*ring_only is a guardring; the check knows diffpair and caparray cells}}
+} -match glob -result {2 {*ring_only is a guardring; the check knows diffpair, mirror and caparray cells}}
 
 test centroid-5.8 {a garbled size table can't be read} -setup {
     set bad [file join $cases bad_sizes.tcl]
@@ -226,5 +231,62 @@ test centroid-7.3 {diffpair_ota drawn without dummies fails on both row ends} -b
 } -cleanup {
     file delete -force [file join $root build tests centroid_copy]
 } -result {1 {centroid: diffpair_ota: FAIL: row at (0.000, 0.000) um has 0 and 0 dummy gates at its ends, 1 asked}}
+
+# mirrors: sides by their joint and drain nets, against the input side
+test centroid-8.1 {a mirror row of two outputs in common centroid passes} -body {
+    check_case mirror_clean
+} -result {0 {centroid: mirror_clean: pass (mirror gates A 2, 1 4, 2 4, cascode gates A 2, 1 4, 2 4; worst centroid offsets from side A 0.0 nm in x (side 1 mirror gates) and 0.0 nm in y (side 1 mirror gates) (tolerance 10 nm); dummy gates at the row ends: 1 and 1 (1 asked))}}
+
+test centroid-8.2 {three rows with their counts mirrored about the middle row pass} -body {
+    check_case mirror_rows
+} -match glob -result {0 {*mirror_rows: pass (mirror gates A 2, 1 16, 2 12, *0.0 nm in x * and 0.0 nm in y *1 and 1, 1 and 1, 1 and 1 (1 asked))}}
+
+test centroid-8.3 {a mirror whose joints carry no contact finds its mirror gates across them} -body {
+    check_case mirror_plain
+} -match glob -result {0 {*mirror_plain: pass (mirror gates A 2, B 8, cascode gates A 2, B 8; *}}
+
+test centroid-8.4 {an output 11 nm off the input in x fails, 9 nm passes} -body {
+    list [check_case mirror_x_past] [check_case mirror_x_inside]
+} -match glob -result {{1 {centroid: mirror_x_past: FAIL: side 1 mirror gates 11.0 nm off side A's in x (tolerance 10 nm); side 1 cascode gates 11.0 nm off side A's in x (tolerance 10 nm)}} {0 {*mirror_x_inside: pass (*9.0 nm in x (side 1 mirror gates)*}}}
+
+test centroid-8.5 {an output 11 nm off the input in y fails, 9 nm passes} -body {
+    list [check_case mirror_y_past] [check_case mirror_y_inside]
+} -match glob -result {{1 {centroid: mirror_y_past: FAIL: side 1 mirror gates 11.0 nm off side A's in y (tolerance 10 nm); side 1 cascode gates 11.0 nm off side A's in y (tolerance 10 nm)}} {0 {*mirror_y_inside: pass (*9.0 nm in y (side 1 mirror gates)*}}}
+
+test centroid-8.6 {without joint pins an output 11 nm off fails} -body {
+    check_case mirror_plain_x_past
+} -result {1 {centroid: mirror_plain_x_past: FAIL: side B mirror gates 11.0 nm off side A's in x (tolerance 10 nm); side B cascode gates 11.0 nm off side A's in x (tolerance 10 nm)}}
+
+test centroid-8.7 {the worst output is named whichever is off most} -body {
+    list [check_case mirror_worst_first] [check_case mirror_worst_last]
+} -match glob -result {{0 {*mirror_worst_first: pass (*8.0 nm in x (side 1 mirror gates)*}} {0 {*mirror_worst_last: pass (*8.0 nm in x (side 2 mirror gates)*}}}
+
+# the input unit swapped with its output 2 neighbour moves A by one unit pitch, 2.94 um,
+# and output 2 by half of one the other way
+foreach {name where} {left {on its left} right {on its right}} {
+    test centroid-8.8.$name "the input unit swapped with an output unit $where fails" -body {
+        check_case mirror_swap_$name
+    } -result [list 1 "centroid: mirror_swap_$name: FAIL: side 1 mirror gates 2940.0 nm off side A's in x (tolerance 10 nm); side 2 mirror gates 4410.0 nm off side A's in x (tolerance 10 nm); side 1 cascode gates 2940.0 nm off side A's in x (tolerance 10 nm); side 2 cascode gates 4410.0 nm off side A's in x (tolerance 10 nm)"]
+}
+
+test centroid-8.9 {a mirror row without its left dummy fails} -body {
+    check_case mirror_no_left_dummy
+} -result {1 {centroid: mirror_no_left_dummy: FAIL: row at (0.000, 0.000) um has 0 and 1 dummy gates at its ends, 1 asked}}
+
+test centroid-8.10 {the middle row of three without its right dummy fails} -body {
+    check_case mirror_rows_dummy
+} -result {1 {centroid: mirror_rows_dummy: FAIL: row at (0.000, 3.000) um has 1 and 0 dummy gates at its ends, 1 asked}}
+
+test centroid-8.11 {one dummy at each end where the size table asks two fails} -body {
+    check_case mirror_two_asked
+} -result {1 {centroid: mirror_two_asked: FAIL: row at (0.000, 0.000) um has 1 and 1 dummy gates at its ends, 2 asked}}
+
+test centroid-8.12 {an output pin with no gate fails} -body {
+    check_case mirror_no_side
+} -result {1 {centroid: mirror_no_side: FAIL: side 2 has no gate}}
+
+test centroid-8.13 {a cascode between the input joint and an output drain fails} -body {
+    check_case mirror_crossed
+} -match glob -result {1 {centroid: mirror_crossed: FAIL: gate at (2.205, 0.250) um lies between ja and out1; gate at (2.815, 0.250) um lies between ja and out1; *}}
 
 cleanupTests

@@ -1,7 +1,8 @@
-"""Small pair and MiM array layouts for tests/centroid.test, written as GDS into the folder given.
+"""Small pair, mirror and MiM array layouts for tests/centroid.test, written as GDS into the folder given.
 
 The cells carry only what the centroid check reads: diffusion, poly, contacts and labelled
-li for a pair, and capm with via3 and labelled met4 for an array. Coordinates in um, 1 nm dbu.
+li for a pair or a mirror, and capm with via3 and labelled met4 for an array. Coordinates in
+um, 1 nm dbu.
 """
 
 import os
@@ -79,6 +80,71 @@ def pair(cell, roles, shift=None, taller=0.0, names=("da", "db", "ga", "gb")):
             rect(cell, DIFF, x1, W, x1 + L, W + taller)
 
 
+MIRROR_L = 0.5
+MIRROR_LC = 0.25
+ROW_PITCH = 3.0
+
+
+def mirror_nets(unit):
+    """Joint and drain nets of a unit: A, an output number, B (one output, no joint pin),
+    or two sides joined by a slash for a joint of one side under the drain of another."""
+    joint_side, _, drain_side = unit.partition("/")
+    drain_side = drain_side or joint_side
+
+    def net(side, kind):
+        if side == "A":
+            return "ja" if kind == "joint" else "in"
+        if side == "B":
+            return "" if kind == "joint" else "out"
+        return ("j" if kind == "joint" else "out") + side
+
+    return net(joint_side, "joint"), net(drain_side, "drain")
+
+
+def mirror(cell, rows, dummies=(1, 1), joint=True, move=None, taller=None, pins=()):
+    """Rows of mirror units, first row on top, each unit S M J C D C J M S.
+
+    dummies gives the dummy gates at the left and right row ends, or one pair a row.
+    joint False leaves every joint uncontacted, as a mirror without joint pins draws it.
+    move maps (row, unit) to a shift in x of that unit's gates and inner diffusion, taken
+    from the sources beside it. taller maps a side to extra height of all its gates.
+    Each name in pins gets an li label away from every row."""
+    move = move or {}
+    taller = taller or {}
+    for row, units in enumerate(rows):
+        y = (len(rows) - 1 - row) * ROW_PITCH
+        left, right = dummies[row] if isinstance(dummies[0], tuple) else dummies
+        elements = [("region", "s", SD)]
+        elements += [("gate", "d", MIRROR_L), ("region", "s", SD)] * left
+        for index, unit in enumerate(units.split()):
+            joint_net, drain = mirror_nets(unit)
+            if not joint:
+                joint_net = ""
+            shift = move.get((row, index), 0.0)
+            elements[-1] = elements[-1][:2] + (elements[-1][2] + shift,)
+            side = unit.partition("/")[2] or unit
+            elements += [("gate", side, MIRROR_L), ("region", joint_net, SD), ("gate", side, MIRROR_LC),
+                         ("region", drain, SD), ("gate", side, MIRROR_LC), ("region", joint_net, SD),
+                         ("gate", side, MIRROR_L), ("region", "s", SD - shift)]
+        elements += [("gate", "d", MIRROR_L), ("region", "s", SD)] * right
+
+        x = 0.0
+        for kind, name, width in elements:
+            if kind == "region" and name:
+                contact(cell, name, x + width / 2, y + W / 2)
+            elif kind == "gate":
+                rect(cell, POLY, x, y - 0.13, x + width, y + W + 0.4)
+                extra = taller.get(name, 0.0)
+                if extra:
+                    rect(cell, DIFF, x, y + W, x + width, y + W + extra)
+            x += width
+        rect(cell, DIFF, 0, y, x, y + W)
+    for index, name in enumerate(pins):
+        xc = 0.5 + index
+        rect(cell, LI, xc - 0.1, -2.1, xc + 0.1, -1.9)
+        label(cell, LI_LABEL, name, xc, -2.0)
+
+
 def array(cell, core, ring=True, move=None, skip=None, pins=()):
     """A grid of MiM units: core rows of capacitor names, top row first, in a ring of dummies.
 
@@ -107,6 +173,10 @@ def array(cell, core, ring=True, move=None, skip=None, pins=()):
 
 
 ABBA = ["d", "A", "A", "B", "B", "B", "B", "A", "A", "d"]
+# unit pitch of the mirror cases: four diffusions, two mirror and two cascode gates
+MIRROR_UNIT = 4 * SD + 2 * MIRROR_L + 2 * MIRROR_LC
+MIRROR_ROW = ["1 2 A 2 1"]
+MIRROR_ROWS = ["1 2 1 2 1", "2 1 A 1 2", "1 2 1 2 1"]
 CORE = [["c1", "c2"], ["c2", "c1"]]
 CORE3 = [["c1", "c2", "c3"], ["c3", "c2", "c1"]]
 
@@ -127,6 +197,27 @@ CASES = {
     "pair_one_side": lambda cell: pair(cell, ["d", "A", "A", "A", "A", "d"]),
     "pair_no_left_dummy": lambda cell: pair(cell, ABBA[1:]),
     "pair_crossed_gate": lambda cell: pair(cell, ABBA, names=("da", "db", "gb", "gb")),
+    "mirror_clean": lambda cell: mirror(cell, MIRROR_ROW),
+    "mirror_rows": lambda cell: mirror(cell, MIRROR_ROWS),
+    "mirror_plain": lambda cell: mirror(cell, ["B B A B B"], joint=False),
+    # side 1 has two units, so moving one moves its centroid by half the shift
+    "mirror_x_past": lambda cell: mirror(cell, MIRROR_ROW, move={(0, 0): 0.022}),
+    "mirror_x_inside": lambda cell: mirror(cell, MIRROR_ROW, move={(0, 0): 0.018}),
+    "mirror_plain_x_past": lambda cell: mirror(cell, ["B B A B B"], joint=False, move={(0, 0): 0.044}),
+    # taller gates: the side's centroid rises by half the extra height
+    "mirror_y_past": lambda cell: mirror(cell, MIRROR_ROW, taller={"1": 0.022}),
+    "mirror_y_inside": lambda cell: mirror(cell, MIRROR_ROW, taller={"1": 0.018}),
+    # side 1 off by 8 nm and side 2 by 4 nm, then the other way round
+    "mirror_worst_first": lambda cell: mirror(cell, MIRROR_ROW, move={(0, 0): 0.016, (0, 1): 0.008}),
+    "mirror_worst_last": lambda cell: mirror(cell, MIRROR_ROW, move={(0, 0): 0.008, (0, 1): 0.016}),
+    # the input unit swapped with an output 2 unit on its left, then on its right
+    "mirror_swap_left": lambda cell: mirror(cell, ["1 A 2 2 1"]),
+    "mirror_swap_right": lambda cell: mirror(cell, ["1 2 2 A 1"]),
+    "mirror_no_left_dummy": lambda cell: mirror(cell, MIRROR_ROW, dummies=(0, 1)),
+    "mirror_rows_dummy": lambda cell: mirror(cell, MIRROR_ROWS, dummies=[(1, 1), (1, 0), (1, 1)]),
+    "mirror_two_asked": lambda cell: mirror(cell, MIRROR_ROW),
+    "mirror_no_side": lambda cell: mirror(cell, ["1 1 A 1 1"], pins=("out2",)),
+    "mirror_crossed": lambda cell: mirror(cell, ["A/1 2 A 2 1"]),
     "array_clean": lambda cell: array(cell, CORE),
     # one c1 unit moved: c1 has two units, so its centroid moves by half the offset
     "array_x_past": lambda cell: array(cell, CORE, move={(2, 1): (0.022, 0.0)}),

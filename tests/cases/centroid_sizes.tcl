@@ -24,4 +24,21 @@ set prim::sizes {
     array_worst_first    {caparray {w 2 l 2 rows 2 columns 3}}
     array_worst_last     {caparray {w 2 l 2 rows 2 columns 3}}
     ring_only            {guardring {kind p width 2 height 2 rows 1}}
+    mirror_clean         {mirror {device nfet w 0.5 l 0.5 lc 0.25 fingers 2 outputs {4 4} cascode on joint on}}
+    mirror_rows          {mirror {device nfet w 0.5 l 0.5 lc 0.25 fingers 2 outputs {16 12} cascode on joint on}}
+    mirror_plain         {mirror {device nfet w 0.5 l 0.5 lc 0.25 fingers 2 ratio 4 cascode on dummies 1}}
+    mirror_x_past        {mirror {device nfet w 0.5 l 0.5 lc 0.25 fingers 2 outputs {4 4} cascode on joint on}}
+    mirror_x_inside      {mirror {device nfet w 0.5 l 0.5 lc 0.25 fingers 2 outputs {4 4} cascode on joint on}}
+    mirror_plain_x_past  {mirror {device nfet w 0.5 l 0.5 lc 0.25 fingers 2 ratio 4 cascode on}}
+    mirror_y_past        {mirror {device nfet w 0.5 l 0.5 lc 0.25 fingers 2 outputs {4 4} cascode on joint on}}
+    mirror_y_inside      {mirror {device nfet w 0.5 l 0.5 lc 0.25 fingers 2 outputs {4 4} cascode on joint on}}
+    mirror_worst_first   {mirror {device nfet w 0.5 l 0.5 lc 0.25 fingers 2 outputs {4 4} cascode on joint on}}
+    mirror_worst_last    {mirror {device nfet w 0.5 l 0.5 lc 0.25 fingers 2 outputs {4 4} cascode on joint on}}
+    mirror_swap_left     {mirror {device nfet w 0.5 l 0.5 lc 0.25 fingers 2 outputs {4 4} cascode on joint on}}
+    mirror_swap_right    {mirror {device nfet w 0.5 l 0.5 lc 0.25 fingers 2 outputs {4 4} cascode on joint on}}
+    mirror_no_left_dummy {mirror {device nfet w 0.5 l 0.5 lc 0.25 fingers 2 outputs {4 4} cascode on joint on}}
+    mirror_rows_dummy    {mirror {device nfet w 0.5 l 0.5 lc 0.25 fingers 2 outputs {16 12} cascode on joint on}}
+    mirror_two_asked     {mirror {device nfet w 0.5 l 0.5 lc 0.25 fingers 2 outputs {4 4} cascode on joint on dummies 2}}
+    mirror_no_side       {mirror {device nfet w 0.5 l 0.5 lc 0.25 fingers 2 outputs {8 4} cascode on joint on}}
+    mirror_crossed       {mirror {device nfet w 0.5 l 0.5 lc 0.25 fingers 2 outputs {4 4} cascode on joint on}}
 }
