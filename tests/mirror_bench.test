@@ -35,13 +35,12 @@ proc without {text names} {
     join $lines \n
 }
 
-# Netlist text with one more output finger stack, a copy of the first
-proc with_extra {text} {
+# Netlist text with one more copy of the finger stacks named, on the same nets
+proc with_extra {text names} {
     set lines {}
     foreach line [split $text \n] {
         lappend lines $line
-        if {[lindex $line 0] eq "XMB1"} {lappend lines [string map {XMB1 XMB99 xb1 xb99} $line]}
-        if {[lindex $line 0] eq "XCB1"} {lappend lines [string map {XCB1 XCB99 xb1 xb99} $line]}
+        if {[lindex $line 0] in $names} {lappend lines "[lindex $line 0]x [lrange $line 1 end]"}
     }
     join $lines \n
 }
@@ -66,7 +65,7 @@ proc bench_deck {bench name cells} {
 
 proc clean_cells {} {
     set cells {}
-    foreach cell {mirror_sm mirror_ota mirror_lg} {dict set cells $cell [schematic $cell]}
+    foreach cell {mirror_sm mirror_ota mirror_load mirror_lg} {dict set cells $cell [schematic $cell]}
     return $cells
 }
 
@@ -84,7 +83,7 @@ proc read_errors {output sizes} {
     return $errors
 }
 
-proc run_bench {deck {sizes {sm ota lg}}} {
+proc run_bench {deck {sizes {sm ota load lg}}} {
     read_errors [exec ngspice -b $deck 2>@1] $sizes
 }
 
@@ -94,24 +93,36 @@ proc near {value target tolerance} {
 
 test mirror_bench-1.1 {the schematic mirrors read below 0.5 % at tt} -body {
     set errors [run_bench [bench_deck mirror clean [clean_cells]]]
-    lmap size {sm ota lg} {expr {[dict get $errors $size] < 0.5}}
-} -result {1 1 1}
+    lmap size {sm ota load lg} {expr {[dict get $errors $size] < 0.5}}
+} -result {1 1 1 1}
 
 # one output finger of N removed reads 100/N %, the other sizes stay clean
-foreach {size last} {sm 4 ota 8 lg 28} {
+foreach {size last stack} {sm 4 B4 ota 16 116 load 68 168 lg 28 B28} {
     test mirror_bench-2.$size "one output finger of $last removed from mirror_$size reads [format %.3f [expr {100.0 / $last}]] %" -body {
         set cells [clean_cells]
-        dict set cells mirror_$size [without [schematic mirror_$size] [list XMB$last XCB$last]]
+        dict set cells mirror_$size [without [schematic mirror_$size] [list XM$stack XC$stack]]
         set errors [run_bench [bench_deck mirror removed_$size $cells]]
         list [near [dict get $errors $size] [expr {100.0 / $last}] 0.4] \
             [lmap other [dict keys [dict remove $errors $size]] {expr {[dict get $errors $other] < 0.5}}]
-    } -result {1 {1 1}}
+    } -result {1 {1 1 1}}
 }
 
-test mirror_bench-3.1 {an extra output finger on mirror_ota reads 12.5 %, the magnitude of the other sign} -body {
+# the worst output of two: one finger off one output and two off the other, both ways
+foreach {size last} {ota 16 load 68} {
+    foreach {one two} {1 2 2 1} {
+        test mirror_bench-2.$size.$one$two "mirror_$size with one finger off out$one and two off out$two reads [format %.3f [expr {200.0 / $last}]] %" -body {
+            set cells [clean_cells]
+            set gone [list XM$one$last XC$one$last XM$two$last XC$two$last XM$two[expr {$last - 1}] XC$two[expr {$last - 1}]]
+            dict set cells mirror_$size [without [schematic mirror_$size] $gone]
+            near [dict get [run_bench [bench_deck mirror worst_$size$one$two $cells]] $size] [expr {200.0 / $last}] 0.4
+        } -result 1
+    }
+}
+
+test mirror_bench-3.1 {an extra output finger on mirror_ota reads 6.25 %, the magnitude of the other sign} -body {
     set cells [clean_cells]
-    dict set cells mirror_ota [with_extra [schematic mirror_ota]]
-    near [dict get [run_bench [bench_deck mirror extra_ota $cells]] ota] 12.5 0.4
+    dict set cells mirror_ota [with_extra [schematic mirror_ota] {XM11 XC11}]
+    near [dict get [run_bench [bench_deck mirror extra_ota $cells]] ota] 6.25 0.4
 } -result 1
 
 test mirror_bench-3.2 {one input finger of two removed from mirror_ota reads 100 %} -body {
@@ -153,9 +164,14 @@ test mirror_bench-6.1 {mirror_mc reads near zero on the schematic without mismat
     expr {abs([dict get $errors ota]) < 0.5}
 } -result 1
 
-test mirror_bench-6.2 {mirror_mc reads -12.5 % with one output finger of 8 removed} -body {
-    set cells [dict create mirror_ota [without [schematic mirror_ota] {XMB8 XCB8}]]
-    near [dict get [run_bench [bench_deck mirror_mc removed_mc $cells] ota] ota] -12.5 0.4
+test mirror_bench-6.2 {mirror_mc reads -6.25 % with one out1 finger of 16 removed} -body {
+    set cells [dict create mirror_ota [without [schematic mirror_ota] {XM116 XC116}]]
+    near [dict get [run_bench [bench_deck mirror_mc removed_mc $cells] ota] ota] -6.25 0.4
+} -result 1
+
+test mirror_bench-6.4 {mirror_mc reads out1 alone: a finger off out2 leaves it near zero} -body {
+    set cells [dict create mirror_ota [without [schematic mirror_ota] {XM216 XC216}]]
+    expr {abs([dict get [run_bench [bench_deck mirror_mc out2_mc $cells] ota] ota]) < 0.5}
 } -result 1
 
 test mirror_bench-6.3 {mirror_mc reads +100 % with one input finger of 2 removed} -body {
