@@ -9,15 +9,30 @@ foreach file {common guardring mirror sizes} {
 # Magic's drawing commands, recorded instead of drawn
 set painted {}
 set labels {}
+set ports {}
 proc box {args} {set ::box $args}
 proc paint {layer} {lappend ::painted [list $layer {*}$::box]}
 proc label {name args} {lappend ::labels [list $name {*}$args]}
-proc port {args} {}
+proc port {args} {lappend ::ports [list [lindex $::labels end 0] [lindex $args end]]}
 
 proc mirror {args} {
     set ::painted {}
     set ::labels {}
+    set ::ports {}
     prim::mirror [dict merge {device nfet w 1 l 0.5 fingers 2 ratio 2 cascode on} $args]
+}
+
+# a mirror with contacted joints and two outputs; a value of - drops the parameter
+proc joint {args} {
+    set ::painted {}
+    set ::labels {}
+    set ::ports {}
+    set params [dict merge {device nfet w 1 l 0.5 lc 0.5 fingers 2 outputs {4 4} cascode on joint on
+                            map {{1 2 A 2 1}}} $args]
+    dict for {name value} $args {
+        if {$value eq "-"} {set params [dict remove $params $name]}
+    }
+    prim::mirror $params
 }
 
 # Parameter errors
@@ -137,6 +152,102 @@ test mirror-3.2 {an nfet mirror sits in a p ring with no well, a pfet one in an 
     mirror device pfet
     list $n [llength [lsearch -all -index 0 $painted nwell]] [llength [lsearch -all -index 0 $painted psd]]
 } -result {{0 4} 1 0}
+
+# Contacted joints: parameters
+test mirror-5.1 {two outputs in a palindromic row draw} -body {
+    joint
+    expr {[llength $painted] > 0}
+} -result 1
+
+test mirror-5.2 {an output of 2 fingers, the least, draws with the row made for it} -body {
+    joint fingers 4 outputs {2} map -
+    expr {[llength $painted] > 0}
+} -result 1
+
+test mirror-5.3 {an odd output count stops} -body {
+    joint outputs {3 4}
+} -returnCodes error -result {mirror: parameter 'outputs' = '3 4' gives output 1 an odd 3 fingers; fingers come in pairs that share a drain}
+
+test mirror-5.4 {an output below 2 fingers stops} -body {
+    joint outputs {4 1}
+} -returnCodes error -result {mirror: parameter 'outputs' = '4 1' holds '1'; each output is a whole number of fingers, 2 or more}
+
+test mirror-5.5 {a garbled outputs value stops} -body {
+    list [catch {joint outputs {4 x}} message] $message [catch {joint outputs {4 4.5}} message] $message
+} -result {1 {mirror: parameter 'outputs' = '4 x' holds 'x'; each output is a whole number of fingers, 2 or more} 1 {mirror: parameter 'outputs' = '4 4.5' holds '4.5'; each output is a whole number of fingers, 2 or more}}
+
+test mirror-5.6 {a map row that is no palindrome stops} -body {
+    joint map {{1 2 A 1 2}}
+} -returnCodes error -result {mirror: parameter 'map' row 1 is not a palindrome, so its sides don't share the middle}
+
+test mirror-5.7 {a map with the wrong count of a side stops} -body {
+    list [catch {joint map {{1 1 A 1 1}}} message] $message [catch {joint map {{1 2 A A 2 1}}} message] $message
+} -result {1 {mirror: parameter 'map' holds 4 units of 1, and its fingers ask for 2} 1 {mirror: parameter 'map' holds 2 units of A, and its fingers ask for 1}}
+
+test mirror-5.8 {a side off the middle row stops} -body {
+    joint outputs {6 10} map {{1 1 1} {2 A 2} {2 2 2}}
+} -returnCodes error -result {mirror: parameter 'map' has 3 units of 1 in row 1 and 0 in row 3, so 1 is off the middle row}
+
+test mirror-5.9 {rows of unequal length stop} -body {
+    joint outputs {8 10} map {{1 2 1} {2 A 2} {1 2 2 1}}
+} -returnCodes error -result {mirror: parameter 'map' row 3 has 4 units, not 3 as row 1}
+
+test mirror-5.10 {an unknown side name stops} -body {
+    list [catch {joint map {{1 3 A 3 1}}} message] $message [catch {joint map {{1 B A B 1}}} message] $message
+} -result {1 {mirror: parameter 'map' row 1 names '3'; a unit is A or an output number 1 to 2} 1 {mirror: parameter 'map' row 1 names 'B'; a unit is A or an output number 1 to 2}}
+
+test mirror-5.11 {two outputs without a map stop} -body {
+    joint map -
+} -returnCodes error -result {mirror: parameter 'map' is missing; a mirror of 2 outputs needs one}
+
+test mirror-5.12 {a ratio with joint on stops} -body {
+    joint ratio 2
+} -returnCodes error -result {mirror: parameter 'ratio' is not used with joint on; give 'outputs'}
+
+test mirror-5.13 {joint on without the cascode stops} -body {
+    joint cascode off
+} -returnCodes error -result {mirror: parameter 'joint' = on needs cascode on; the joint lies between a device and its cascode}
+
+test mirror-5.14 {outputs or a map without joint on stop} -body {
+    list [catch {mirror outputs {4}} message] $message [catch {mirror map {{B A B}}} message] $message
+} -result {1 {mirror: parameter 'outputs' needs joint on} 1 {mirror: parameter 'map' needs joint on}}
+
+test mirror-5.15 {joint takes only on or off} -body {
+    joint joint yes
+} -returnCodes error -result {mirror: parameter 'joint' = 'yes' is not one of: on, off}
+
+# Contacted joints: ports and rows
+test mirror-6.1 {the ports come in the subcircuit's order, on metal2 but the ring's b} -body {
+    joint
+    set order [lmap port [lsort -integer -index 1 $ports] {lindex $port 0}]
+    set layers [lmap name $order {lindex [lsearch -inline -index 0 $labels $name] end}]
+    list $order $layers
+} -result {{in ja out1 j1 out2 j2 mg cg s b} {metal2 metal2 metal2 metal2 metal2 metal2 metal2 metal2 metal2 metal1}}
+
+test mirror-6.2 {the typed netlists of mirror_ota and mirror_load have the layout's port order} -body {
+    set result {}
+    foreach cell {mirror_ota mirror_load} {
+        set channel [open [file join $root netlist $cell.spice]]
+        set line [lsearch -inline [split [read $channel] \n] ".subckt $cell *"]
+        close $channel
+        set outputs [dict get [lindex [dict get $prim::sizes $cell] 1] outputs]
+        lappend result [expr {[lrange $line 2 end] eq [prim::mirror_joint_ports $outputs]}]
+    }
+    set result
+} -result {1 1}
+
+test mirror-6.3 {three rows: a diffusion and a track a net each, tap strips between, s labelled on every row} -body {
+    joint outputs {8 8} map {{1 2 1} {2 A 2} {1 2 1}}
+    list [llength [lsearch -all -index 0 $painted ndiff]] \
+        [llength [lsearch -all -index 0 $painted metal2]] \
+        [expr {[llength [lsearch -all -index 0 $painted psd]] - 4}] \
+        [llength [lsearch -all -index 0 $labels s]] \
+        [llength $ports]
+} -result {3 27 2 3 10}
+
+test mirror-6.4 {the units of each side take the map's places: a mirror gate under every joint region} -body {
+    lmap element [prim::mirror_joint_row {2 A} 0.5 0.25 1] {lrange $element 0 1}
+} -result {{region s} {gate dl} {region s} {gate m} {region j2} {gate c} {region out2} {gate c} {region j2} {gate m} {region s} {gate m} {region ja} {gate c} {region in} {gate c} {region ja} {gate m} {region s} {gate dr} {region s}}
 
 test mirror-4.1 {every mirror size in the table draws} -body {
     set failed {}
