@@ -2,8 +2,8 @@
 * Each output is swept over the range the OTA gives it while the input takes the
 * reference current. mirror_ota and mirror_load sit on the OTA's outputs vop and von,
 * which span 0.4 to 1.4 V a pin (the design's full scale). Their two outputs are swept
-* twice: against each other as a differential signal moves them, and together as the
-* precharged load and the common mode do. mirror_sm keeps 0.4 to 1.4 V and mirror_lg
+* twice: against each other as a differential signal moves them, and together as a
+* common-mode move does. mirror_sm keeps 0.4 to 1.4 V and mirror_lg
 * 0.9 to 1.4 V, the tail node of a PMOS tail. The cascode gates come from a
 * diode-connected kit device: for mirror_ota and mirror_load the OTA's own Mgn
 * (nfet 1.25/4) and Mgp (pfet 2/2) at 5 uA, and for mirror_sm and mirror_lg one at

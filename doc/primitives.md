@@ -86,49 +86,86 @@ Only the last one meets 2 mV, and its gate capacitance, about 1.8 pF a side, is 
 
 ## mirror
 
-The mirror is a low-voltage cascode current mirror drawn in one row. Each mirror finger shares an uncontacted diffusion with its own cascode finger, and the input and output units alternate in a palindromic order (B B A B B for mirror_ota), with dummy gates tied to the ring at both ends. The input is diode-connected through its cascode, and both cascodes take their gate from bias at the same current density, so the two mirror devices see the same drain voltage. The guard ring is the only body tie: a p ring for nfet, an n ring with its n-well for pfet.
+The mirror is a low-voltage cascode current mirror. Every mirror finger sits in series with its own cascode finger, and two such stacks share a drain, so a unit reads S M J C D C J M S along the row (J is the joint between a mirror finger and its cascode). The units of the input side (A) and of the outputs run in a palindromic order, with dummy gates tied to the ring at both ends of every row. The guard ring is the only body tie: a p ring for nfet, an n ring with its n-well for pfet.
+
+The generator draws a mirror in one of two modes. With joint off (mirror_sm, mirror_lg) the joints are uncontacted diffusion, there is one output, and the input is diode-connected inside the cell: the mirror gates sit on in and the cascode gates on bias, which must come from a bias branch at the same current density as the mirror. With joint on (mirror_ota, mirror_load) every joint is contacted and brought out as a pin of its side, so the folded cascode of the OTA can feed its folding node there. The mirror gates (mg) and the cascode gates (cg) are pins of their own, and one input side feeds several outputs. The units then follow a map of rows, first row on top. Each row is a palindrome, and each side has as many units in a row as in the row mirrored about the middle row, so every side has its centroid in the middle of the cell in x and in y. The rows share their tracks through m1 columns at both ends inside the ring, and a tap strip tied to the ring runs between rows.
 
 | parameter | meaning |
 |---|---|
 | device | nfet or pfet |
 | w, l | finger width and mirror length in um |
-| lc | cascode length in um, l when left out |
+| lc | cascode length in um, l when left out with joint off, and required with joint on |
 | fingers | input fingers, even |
-| ratio | output fingers = ratio x fingers, a whole even number |
-| cascode | on or off, where off drops the bias pin |
-| dummies, rows | dummy gates at each end (1), ring contact rows (1) |
+| ratio | with joint off, output fingers = ratio x fingers, a whole even number |
+| cascode | on or off, where off drops the bias pin (joint on needs it on) |
+| joint | on or off (off when left out) |
+| outputs | with joint on, the fingers of each output, each even and at least 2, for example {16 16} |
+| map | with joint on, rows of units, first row on top, each unit A or an output number. It may be left out for a single output, and the row is then made as with joint off. |
+| dummies, rows | dummy gates at each row end (1), ring contact rows (1) |
 
-| pin | layer | function |
-|---|---|---|
-| in | met2 | reference current in, diode node |
-| out | met2 | output current |
-| bias | met1 | cascode gates |
-| s | met2 | sources |
-| b | met1 | guard ring, the body |
+The ports are in out bias s b with joint off (in out s b without the cascode), and in ja out1 j1 out2 j2 ... mg cg s b with joint on.
+
+| pin | layer | mode | function |
+|---|---|---|---|
+| in | met2 | both | input cascode drain, where the reference current goes in, and with joint off also the mirror gates |
+| out | met2 | joint off | output current |
+| bias | met1 | joint off | cascode gates |
+| ja | met2 | joint on | joints of the input side |
+| out1, out2, ... | met2 | joint on | cascode drains of each output |
+| j1, j2, ... | met2 | joint on | joints of each output, the folding nodes |
+| mg, cg | met2 | joint on | mirror gates and cascode gates |
+| s | met2 | both | sources |
+| b | met1 | both | guard ring, the body |
 
 | cell | devices | current | output range | area (um^2) |
 |---|---|---|---|---|
-| mirror_sm | nfet 2:4 x 4/1, cascodes 4/1 | 10 to 20 uA | 0.4 to 1.4 V | 208.5 |
-| mirror_ota | nfet 2:8 x 10/4, cascodes 10/2 | 20 to 80 uA | 0.4 to 1.4 V | 1224.4 |
-| mirror_lg | pfet 4:28 x 10/2, cascodes 10/1 | 20 to 140 uA | 0.9 to 1.4 V | 1953.7 |
+| mirror_sm | nfet 2:4 x 4/1, cascodes 4/1, one row | 10 to 20 uA | 0.4 to 1.4 V | 208.5 |
+| mirror_ota | nfet 2:16:16 x 5/2, cascodes 5/1, one row | 10 uA in, 80 uA an output | 0.4 to 1.4 V | 1922.7 |
+| mirror_load | pfet 4:68:68 x 5/2, cascodes 5/2, five rows | 5 uA in, 85 uA an output | 0.4 to 1.4 V | 10381 |
+| mirror_lg | pfet 4:28 x 10/2, cascodes 10/1, one row | 20 to 140 uA | 0.9 to 1.4 V | 1953.7 |
 
-mirror_ota supplies the fixed 80 uA of each folding sink, and the CMFB devices add the other 75 uA at the same node. The mirror_lg range is the tail node of a PMOS tail. The benches bias the cascodes with a diode-connected kit device fed with the reference current, at 1/8 (mirror_ota) or 1/16 of the input cascode's W/L, and the OTA's bias branch must give the same.
+mirror_ota holds the fixed folding sinks of both OTA halves with their NMOS cascodes (134.3 x 14.3 um), and mirror_load the PMOS loads of both halves with their cascodes (150.4 x 69.0 um). Their outputs are the OTA's outputs, which span 0.4 to 1.4 V each. The OTA is to wire them as below, with 10 uA into ibias and 5 uA out of vbpl. The cascode gate levels come from the OTA's diodes Mgn (nfet 1.25/4, fed 5 uA by Mgnsrc) and Mgp (pfet 2/2, fed 5 uA by Mgpsink). The OTA layout on this branch still draws these devices itself, and its cell table still lists 13 NMOS cascode fingers a side and a 7.65/1 reference cascode, where mirror_ota draws 16 and 2 x 5/1.
 
-The mirror bench prints the worst of |Iout/(ratio Iin) - 1| over the output range, in %. Limit mirror_error is 1 %.
+| pin | mirror_ota | mirror_load |
+|---|---|---|
+| in, mg | ibias | vbpl |
+| ja | refm | prefm |
+| out1, j1 | vop, foldp | vop, loadp |
+| out2, j2 | von, foldn | von, loadn |
+| cg | vbnc | vbpc |
+| s, b | VSS | VDD |
 
-| corner | mirror_sm | mirror_ota | mirror_lg |
-|---|---|---|---|
-| tt | 0.203 | 0.136 | 0.094 |
-| tt_cold | 0.230 | 0.138 | 0.024 |
-| tt_hot | 0.188 | 0.377 | 0.311 |
-| ss_cold | 0.221 | 0.124 | 0.025 |
-| ss_hot | 0.266 | 0.388 | 0.320 |
-| ff_cold | 0.241 | 0.154 | 0.024 |
-| ff_hot | 0.198 | 0.367 | 0.303 |
+In the OTA the pair feeds and the controlled sinks draw current at foldp and foldn, so the cascodes of mirror_ota carry 85 uA while its mirror fingers carry 80 uA. The bench leaves every joint open and judges the mirror alone.
 
-The mirror_mc bench reads the signed error of mirror_ota at 0.9 V over 30 samples at tt: 3 sigma about the mean spans -1.26 to +1.29 %, which meets the stretch limit of 2 %. tests/mirror_bench.test checks the bench on the schematic netlists: with one of eight output fingers of mirror_ota removed it reads 12.62 % for an expected 12.5 %, and an extra finger reads the same size of error with the other sign.
+The mirror bench holds the input at the reference current and sweeps each output over its range. mirror_ota and mirror_load are biased as the OTA biases them: mg is tied to in, and cg comes from a kit copy of Mgn or Mgp fed with 5 uA. Their two outputs are swept twice, against each other from 0.4 to 1.4 V and back, as a differential output moves them, and together, as a common-mode move does. mirror_sm and mirror_lg take their cascode bias from a diode-connected kit device at 1/16 of the input cascode's W/L, fed with the reference current. The bench prints the worst of |Iout/(ratio Iin) - 1| over the range and over the outputs of each size, in %. Limit mirror_error is 1 %.
+
+The sweep is a transient ramp of 1 V a millisecond, not a DC sweep. On the extracted mirror_load a DC sweep fell back to gmin stepping at every point, about 25 s a point, so a corner would have taken over 40 minutes. Extraction lists half of the parallel fingers with drain and source swapped, and in the hsa compatibility mode that signoff sets ngspice then does not converge from the previous point. With the fingers in one orientation, or without hsa, the same sweep converged (trial runs of the mirror_load part of the deck at tt). A ramp ten times slower moved no figure by more than 0.0005 % at tt on the extracted netlists.
+
+The figures below are from `signoff run signoff/primitives.toml -j 3` on 2026-12-25 on the sources of commit 45b1e22 (SIGNOFF OPEN, 11 min 13 s wall, every failing item on signoff/pending), read from the run logs under build/signoff/primitives/spec. Errors are in %.
+
+| corner | mirror_sm | mirror_ota | mirror_load | mirror_lg |
+|---|---|---|---|---|
+| tt | 0.204 | 0.304 | 0.146 | 0.094 |
+| tt_cold | 0.230 | 0.347 | 0.169 | 0.025 |
+| tt_hot | 0.188 | 0.314 | 0.128 | 0.312 |
+| ss_cold | 0.221 | 0.344 | 0.168 | 0.025 |
+| ss_hot | 0.266 | 0.328 | 0.126 | 0.321 |
+| ff_cold | 0.241 | 0.352 | 0.171 | 0.024 |
+| ff_hot | 0.198 | 0.304 | 0.129 | 0.303 |
+
+Every size meets 1 % at every corner, and the worst is mirror_ota at ff_cold. For mirror_ota and mirror_load the worst output is out2 at every corner, 0.026 to 0.038 % above out1 for mirror_ota and 0.002 to 0.003 % for mirror_load, whether the outputs move apart or together. On the schematic netlists the same deck reads 0.089 to 0.133 % for mirror_ota and 0.042 to 0.081 % for mirror_load over the seven corners (ngspice 45 on the deck of commit 45b1e22 with the kit's corner models, 2026-12-25). The extracted figures are 0.20 to 0.25 % higher on mirror_ota and 0.05 to 0.13 % higher on mirror_load, which is what the wiring adds.
+
+tests/mirror_bench.test checks the bench on the schematic netlists. With one of the 16 out1 fingers of mirror_ota removed it reads 6.31 % for an expected 6.25 %, one extra finger reads 6.34 %, and one of 68 removed from mirror_load reads 1.51 % for an expected 1.47 %. With one finger off one output and two off the other, the bench reads 12.56 % (mirror_ota) and 2.98 % (mirror_load) whichever output lost two.
+
+The mirror_mc bench reads the signed error of out1 of mirror_ota with both outputs at 0.9 V, the OTA's output common mode, over 30 samples at tt (same run). out2 has as many fingers of the same size, so its spread is the same, and picking the worse output in each sample would fold the signed figure. The mean is -0.05 % and sigma 1.05 %, so 3 sigma about the mean spans -3.20 to +3.11 %, which misses the stretch limit of 2 %. The input is the OTA's sink reference, two fingers of 5/2 with 20 um^2 of gate, a quarter of the 2 x 10/4 input of the earlier mirror_ota, which spanned -1.26 to +1.29 %. Area alone accounts for a factor of two (about 2.6 %), and the rest was not separated. A larger input changes the OTA's reference device or its sink ratio, so the row stays on the pending list for the OTA design. mirror_load was not run under mismatch, because the row and its bench take one size.
+
+`make centroids` reads each mirror from its GDS. It takes every gate as poly over diffusion and gives it to a side by the nets of the two diffusions beside it. A gate between s and a joint (ja, j1, j2, ...) is a mirror gate of that side, a gate between a joint and a drain (in, out1, out2, ...) is a cascode gate, and a gate with s on both sides is a dummy. An uncontacted joint of a joint-off mirror has no net of its own, so its cascode gate takes the side of its drain (in or out), and the mirror gate across the joint follows it. The check compares the area-weighted centroid of each side's mirror gates and of its cascode gates with those of side A, in x and y against 10 nm, and counts at least the asked dummy gates at both ends of every row (1 where the size table gives none). On the built cells (`make centroids`, 2026-12-25, sources of commit f8597a4) all four mirrors read 0.0 nm in both axes, with one dummy at each end of each row, five rows for mirror_load. tests/centroid.test holds small mirror layouts around the limits: an output 11 nm off fails and 9 nm passes in each axis, the input unit swapped with its neighbour of output 2 fails on either side of the middle (2940 and 4410 nm for sides 1 and 2, one and one and a half unit pitches), and a row without a dummy at one end fails.
+
+The planted fault mirror_joint_open draws the first j1 joint of the top row with its contact and li but without its strap to the j1 track. lvs fails on mirror_ota and on mirror_load (same run), where the cut-off finger pair appears as two more devices (parallel ones counted as one) and one more net than the schematic holds.
 
 ![mirror_ota](img/mirror_ota.png)
+
+![mirror_load](img/mirror_load.png)
 
 ## caparray
 
