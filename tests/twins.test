@@ -38,7 +38,7 @@ proc case {name {changes {}}} {
 
 test twins-1.1 {the OTA's table passes, every side-bound group with its twin} -body {
     twins [file join $root schematic ota.tcl]
-} -result {0 {ota: pass, 26 twin groups alike}}
+} -result {0 {ota: pass, 22 twin groups alike}}
 
 test twins-1.2 {a made-up pair with shared tail and bank units passes; the pair's own sides count as shared} -body {
     twins [case good]
