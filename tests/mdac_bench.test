@@ -13,7 +13,7 @@ source [file join $root tests decks.tcl]
 
 set benches [file join $root benches]
 set primitives {}
-foreach cell {caparray_stage diffpair_ota tgate_dac tgate_lg tgate_sm} {
+foreach cell {caparray_stage caparray_bank_a caparray_bank_b diffpair_ota mirror_load mirror_ota tgate_dac tgate_lg tgate_sm} {
     dict set primitives $cell [file join $root netlist $cell.spice]
 }
 lappend primitives phi1_switches [file join $benches phi1_switches.spice]

@@ -28,7 +28,7 @@ proc header {} {
     global root
     set text ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt\n"
     append text ".param vdd=1.8\n.option rshunt=1e12\n.temp 27\n"
-    foreach cell {diffpair_ota tgate_sm tgate_lg caparray_stage} {
+    foreach cell {diffpair_ota tgate_sm tgate_lg caparray_stage mirror_ota mirror_load caparray_bank_a caparray_bank_b} {
         append text ".include [file join $root netlist $cell.spice]\n"
     }
     append text ".include [file join $root benches phi1_switches.spice]\n"
@@ -238,20 +238,26 @@ test ota-4.1 {tail current of ota_ac within 2 % of ota_dc's at its clocked level
 } -result 1
 
 # --- the replicas against the devices they copy, which the schematic netlist still names ---
-# Each check names a replica, the device it copies and the figures to compare, and a pair
-# side is summed over its 16 fingers. The deck is the bench's circuit with an operating point.
+# Each check names a replica, the device it copies and the figures to compare. A side of a
+# primitive is named CELL:PREFIX:FINGERS and summed over its fingers. The deck is the bench's circuit with an operating point.
 proc replica_errors {name checks {setup {}}} {
     set text [bench $name]
     set text "[string range $text 0 [string first "\n.control" $text]].control\n${setup}op\n"
     foreach {replica device kind quantities} $checks {
         foreach quantity $quantities {
             set probe "@m.$replica.msky130_fd_pr__${kind}_01v8\[$quantity\]"
-            if {[string match *.xpair $device]} {
+            if {[regexp {^(.*):(\w+):(\d+)$} $device -> cell prefix count]} {
+                # a side of a primitive: currents and conductances summed over its fingers,
+                # voltages read on the first
                 set fingers {}
-                for {set finger 1} {$finger <= 16} {incr finger} {
-                    lappend fingers "@m.$device.xa$finger.msky130_fd_pr__${kind}_01v8\[$quantity\]"
+                for {set finger 1} {$finger <= $count} {incr finger} {
+                    lappend fingers "@m.$cell.$prefix$finger.msky130_fd_pr__${kind}_01v8\[$quantity\]"
                 }
-                set original "([join $fingers { + }])"
+                if {$quantity in {vds vdsat}} {
+                    set original [lindex $fingers 0]
+                } else {
+                    set original "([join $fingers { + }])"
+                }
             } else {
                 set original "@m.$device.msky130_fd_pr__${kind}_01v8\[$quantity\]"
             }
@@ -278,7 +284,7 @@ test replica-1.1 {ota_dc's replicas read what the tail, cascodes and CMFB device
     foreach node {ip in op on sp sn} {append holds "alter rh$node 1\n"}
     set figures [replica_errors ota_dc [list \
         xmtail xdut.xmtail pfet $device_figures xmtailc xdut.xmtailc pfet $device_figures \
-        xmncp xdut.xmncp nfet $device_figures xmncn xdut.xmncn nfet $device_figures \
+        xmncp xdut.xsink:xc1:16 nfet $device_figures xmncn xdut.xsink:xc2:16 nfet $device_figures \
         xmctp xdut.xmctp nfet $device_figures xmctn xdut.xmctn nfet $device_figures \
         xmcsn xdut.xmcsn nfet $device_figures] $holds]
     list [dict size $figures] [expr {[worst $figures] < 1e-6}]
@@ -286,17 +292,17 @@ test replica-1.1 {ota_dc's replicas read what the tail, cascodes and CMFB device
 
 test replica-1.2 {ota_ac's replicas, the pair side among them, read what the DUT's devices read} -body {
     set figures [replica_errors ota_ac [list \
-        xmtail xdut.xmtail pfet $device_figures xmpairn xdut.xpair pfet $summed_figures \
-        xmsinkn xdut.xmsinkn nfet $device_figures xmctrln xdut.xmctrln nfet $device_figures \
-        xmncn xdut.xmncn nfet $device_figures xmpcn xdut.xmpcn pfet $device_figures \
-        xmloadn xdut.xmloadn pfet $device_figures]]
+        xmtail xdut.xmtail pfet $device_figures xmpairn xdut.xpair:xa:16 pfet $summed_figures \
+        xmsinkn xdut.xsink:xm2:16 nfet $device_figures xmctrln xdut.xmctrln nfet $device_figures \
+        xmncn xdut.xsink:xc2:16 nfet $device_figures xmpcn xdut.xload:xc2:68 pfet $device_figures \
+        xmloadn xdut.xload:xm2:68 pfet $device_figures]]
     list [dict size $figures] [expr {[worst $figures] < 1e-6}]
 } -result {40 1}
 
 test replica-1.3 {noise's replicas read what the DUT's devices read} -body {
     set figures [replica_errors noise [list \
-        xmpairn xdut.xpair pfet $summed_figures xmsinkn xdut.xmsinkn nfet $device_figures \
-        xmctrln xdut.xmctrln nfet $device_figures xmloadn xdut.xmloadn pfet $device_figures]]
+        xmpairn xdut.xpair:xa:16 pfet $summed_figures xmsinkn xdut.xsink:xm2:16 nfet $device_figures \
+        xmctrln xdut.xmctrln nfet $device_figures xmloadn xdut.xload:xm2:68 pfet $device_figures]]
     list [dict size $figures] [expr {[worst $figures] < 1e-6}]
 } -result {22 1}
 
