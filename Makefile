@@ -58,7 +58,8 @@ schematics:
 
 # headless xschem, subcircuit with its pins; symbols of the primitives come from schematic/
 # xschem 3.4 exits with 10 after a good netlist, so the netlist itself is checked instead
-build/netlist/%.spice: schematic/%.sch $(wildcard schematic/*.sym)
+# a schematic netlists its subcircuits (mdac places ota), so every drawing counts
+build/netlist/%.spice: schematic/%.sch $(wildcard schematic/*.sym) $(wildcard schematic/*.sch)
 	@mkdir -p build/netlist $(HOME)/.xschem
 	rm -f $@
 	-XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/schematic xschem -n -q -x --rcfile $(XSCHEMRC) \

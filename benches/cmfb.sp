@@ -73,8 +73,8 @@ Vcsn csn 0 dc 1.1
 Efoldp foldp_copy 0 xc.foldp 0 1
 Efoldn foldn_copy 0 xc.foldn 0 1
 Evcmc vcmc_copy 0 xc.vcmc 0 1
-XMctrlp foldp_copy vcmc_copy 0 0 sky130_fd_pr__nfet_01v8 L=0.75 W=4.96 nf=1 m=6
-XMctrln foldn_copy vcmc_copy 0 0 sky130_fd_pr__nfet_01v8 L=0.75 W=4.96 nf=1 m=6
+XMctrlp foldp_copy vcmc_copy 0 0 sky130_fd_pr__nfet_01v8 L=0.75 W=4.925 nf=1 m=6
+XMctrln foldn_copy vcmc_copy 0 0 sky130_fd_pr__nfet_01v8 L=0.75 W=4.925 nf=1 m=6
 
 .nodeset v(aop)=0.9 v(aon)=0.9 v(bop)=0.9 v(bon)=0.9 v(aip)=0.24 v(ain)=0.24 v(bip)=0.24 v(bin)=0.24
 .nodeset v(xa.vr)=1.17 v(xb.vr)=1.17 v(xc.vr)=1.17 v(aysp)=1.17 v(aysn)=1.17 v(bysp)=1.17 v(bysn)=1.17

@@ -52,7 +52,7 @@ Evbpl vbpl_copy 0 xdut.vbpl 0 1
 Eloadn loadn_copy 0 xdut.loadn 0 1
 XMtail tailm_copy tailg_copy vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=0.35 W=5 nf=1 m=56
 XMsinkn foldn_copy ibias_copy 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 m=16
-XMctrln foldn_copy vcmc_copy 0 0 sky130_fd_pr__nfet_01v8 L=0.75 W=4.96 nf=1 m=6
+XMctrln foldn_copy vcmc_copy 0 0 sky130_fd_pr__nfet_01v8 L=0.75 W=4.925 nf=1 m=6
 XMncn von_copy vbnc_copy foldn_copy 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 m=16
 XMpcn von_copy vbpc_copy loadn_copy vdd_copy sky130_fd_pr__pfet_01v8 L=2 W=5 nf=1 m=68
 XMloadn loadn_copy vbpl_copy vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=2 W=5 nf=1 m=68

@@ -35,8 +35,8 @@ namespace eval ota {
     # folding sinks with their cascodes, 8:1 from ibias through a low-voltage cascode
     # copy: 16 fingers of 5/2 under 5/1 a side. The CMFB adds the controlled part.
     cell xsink mirror_ota in ibias ja refm out1 vop j1 foldp out2 von j2 foldn mg ibias cg vbnc s VSS b VSS
-    nfet Mctrlp foldp vcmc VSS 29.76 0.75 6
-    nfet Mctrln foldn vcmc VSS 29.76 0.75 6
+    nfet Mctrlp foldp vcmc VSS 29.55 0.75 6
+    nfet Mctrln foldn vcmc VSS 29.55 0.75 6
 
     # PMOS loads with their cascodes, 17:1 from the 5 uA load reference: 68 fingers of 5/2 a side
     cell xload mirror_load in vbpl ja prefm out1 vop j1 loadp out2 von j2 loadn mg vbpl cg vbpc s VDD b VDD
