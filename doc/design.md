@@ -54,11 +54,11 @@ Each of the two comparators is a preamplifier with a second input pair carrying 
 
 ## Primitives
 
-Each primitive is a Tcl generator that draws its own devices with Magic paint commands and places its own guard ring, which is also its only well or substrate tie. Each comes in three sizes: the smallest, the one the stage uses, and the largest.
+Each primitive is a Tcl generator that draws its own devices with Magic paint commands and places its own guard ring, which is also its only well or substrate tie. Each comes in three sizes: the smallest, the one the stage uses, and the largest. The mirror and the MiM array have further sizes for the OTA, whose folding sinks, loads and divider banks they hold.
 
 ## What exists
 
-The five primitives are built, each at three sizes, with their netlists, benches, the own guard-ring check and the own centroid and dummy check of the pairs and MiM arrays: guardring, diffpair, mirror, caparray and tgate. The primitives description gives their parameters, sizes and measured figures. The OTA has a first sizing from sizing/sizing.tcl (the sizing description), a schematic and a layout, measured at all seven corners by six benches on its extracted netlist (the OTA description), and at eight corners outside the specification in a study that CI does not run (the crossing-corner note). The stage has a schematic, measured at all seven corners by its x2, step and residue benches (the MDAC description). The stage's layout, its loop-gain copy mdac_lb and the comparator are not built yet, and their rows are listed as pending in the sign-off.
+The five primitives are built, each at three sizes and at the sizes the OTA places (mirror_ota, mirror_load, caparray_bank_a and caparray_bank_b), with their netlists, benches, the own guard-ring check and the own centroid and dummy check of the pairs, mirrors and MiM arrays: guardring, diffpair, mirror, caparray and tgate. The primitives description gives their parameters, sizes and measured figures. The OTA has a first sizing from sizing/sizing.tcl (the sizing description), a schematic and a layout that place its pair, sinks, loads, banks and switches as primitive cells, measured at all seven corners by six benches on its extracted netlist (the OTA description), and at eight corners outside the specification in a study that CI does not run (the crossing-corner note). The stage has a schematic, measured at all seven corners by its x2, step and residue benches (the MDAC description). The stage's layout, its loop-gain copy mdac_lb and the comparator are not built yet, and their rows are listed as pending in the sign-off.
 
 ## Rules from the second review
 

@@ -178,7 +178,7 @@ The figures are from `signoff run signoff/mdac.toml` on 2026-12-25 on the source
 | C1 switch on-resistance (ohm) | 232 | 182 | 334 | 207 | 312 | 154 | 444 | 1200 (feedback_ron) |
 | follower switch on-resistance (ohm) | 574 | 465 | 728 | 535 | 838 | 404 | 631 | 2500 (follower_ron) |
 
-Every binding row of the stage holds on the schematic at every corner: x2_error 0.48 % worst (ss_hot), settling 37.2 ns (ss_hot), cm_error 15.0 mV (ff_hot), residue_error 2.4 mV (ss_hot), and the project rows booster_stress and booster_stress_x2 1.921 V (ss_cold), sampling_ron 646 ohm, feedback_ron 444 ohm (both ff_hot) and follower_ron 838 ohm (ss_hot). Of the stretch rows, x2_error_250 and zero_output are met, x2_error_300 is missed at tt_hot, ss_hot and ff_hot, and x2_error_100u at every corner but tt_cold (Open points below).
+Every binding row of the stage holds on the schematic at every corner: x2_error 0.48 % worst (ss_hot), settling 37.2 ns (ss_hot), cm_error 15.0 mV (ff_hot), residue_error 2.4 mV (ss_hot), and the project rows booster_stress and booster_stress_x2 1.921 V (ss_cold), sampling_ron 646 ohm, feedback_ron 444 ohm (both ff_hot) and follower_ron 838 ohm (ss_hot). Of the stretch rows, x2_error_250 and zero_output are met, x2_error_300 is missed at tt_hot, ss_hot and ff_hot, and x2_error_100u at every corner but tt_cold (Open points below). After the OTA was drawn from the primitives, with its sink cascodes and controlled sinks resized (the OTA description, Drawn from the primitives), the sign-off run of commit 64d35da read x2_error 0.467 % (ss_hot), settling 37.1 ns (ss_hot), cm_error 14.9 mV (ff_hot), residue_error 2.36 mV (ss_hot), booster_stress 1.921 V (ss_cold), x2_error_250 0.69 % and zero_output 0.27 mV (both ss_hot) on the schematic. The table above was not run again.
 
 The booster stress is set at ss_cold by the node between the C1 booster's discharge cascode and its discharge device: both devices read 1.921 V, the cascode from that node to its gate or body and the discharge device from it to its gate or source. Which edge takes the node there was not read out.
 

@@ -4,7 +4,7 @@ The OTA is the amplifier of the x2 stage: a folded cascode with a PMOS input pai
 
 ## How it works
 
-The input pair (diffpair_ota, 16 fingers of 5/0.5 a side, n-well on the common source) sits near 0.2 V, where the followers put it in phi1, and takes 140 uA from a cascoded tail (56 fingers of 5/0.35 under 80 of 5/0.5). Its drains fold into the NMOS sinks. Each sink has a fixed part of 80 uA, mirrored from ibias, and a controlled part of 75 uA nominal whose gate comes from the CMFB. The controlled part can reach twice that, so a side can sink 230 uA. NMOS cascodes (65/1) and PMOS cascode loads (340/2 over 340/2) carry 85 uA to each output, 0.61 of the tail, so a fully steered pair still leaves 15 uA in the cascode of the steered side.
+The input pair (diffpair_ota, 16 fingers of 5/0.5 a side, n-well on the common source) sits near 0.2 V, where the followers put it in phi1, and takes 140 uA from a cascoded tail (56 fingers of 5/0.35 under 80 of 5/0.5). Its drains fold into the NMOS sinks. Each sink has a fixed part of 80 uA, mirrored from ibias, and a controlled part of 75 uA nominal whose gate comes from the CMFB. The controlled part can reach twice that, so a side can sink 230 uA. NMOS cascodes (16 x 5/1) and PMOS cascode loads (68 x 5/2 over 68 x 5/2) carry 85 uA to each output, 0.61 of the tail, so a fully steered pair still leaves 15 uA in the cascode of the steered side.
 
 All bias levels come from ibias. The fixed sinks copy ibias through a low-voltage cascode reference, so the reference device sees the same drain voltage as the sinks. The same reference pulls 5 uA out of the PMOS load reference and out of the tail reference, which is the in side of a 28:1 cascoded mirror. Three diode-connected devices at 5 uA set the cascode gates (vbnc, vbpc, vbpt) so that each lower device sits 70 to 100 mV above its saturation voltage at tt. Every current device is one finger repeated by mult, as the layout draws it, because one wide device with nf fingers simulates 5 % away from a row of separate fingers in this kit.
 
@@ -18,7 +18,7 @@ The CMFB sense gates (csp, csn) and the bank buses (cbp, cbn) are separate pins.
 
 ![schematic](img/ota_schematic.svg)
 
-The schematic is typed out of the cell table schematic/ota.tcl by schematic/draw.tcl, which places each device on a grid and joins it by net labels. `make schematics` checks that the committed ota.sch and symbols are what the writer makes, and `make netlists` netlists ota.sch headless with the kit's xschemrc into build/netlist/ota.spice. The input pair and the transmission gates are the primitives diffpair_ota and tgate_sm, through symbols of their own that include the primitives' netlists. The mirrors and the divider capacitors are kit devices: the mirror primitive cascodes every finger on a node of its own, so it has no folding node, and the caparray generator holds two capacitors of equal unit count, not a 1:2 or 1:15 divider. The layout issue must extend those generators or draw these parts itself.
+The schematic is typed out of the cell table schematic/ota.tcl by schematic/draw.tcl, which places each device on a grid and joins it by net labels. `make schematics` checks that the committed ota.sch and symbols are what the writer makes, and `make netlists` netlists ota.sch headless with the kit's xschemrc into build/netlist/ota.spice. The input pair, the sinks and loads with their cascodes and references, the two divider banks and the transmission gates are the primitives diffpair_ota, mirror_ota, mirror_load, caparray_bank_a, caparray_bank_b and tgate_sm, through symbols of their own that include the primitives' netlists (see Layout).
 
 ## Pins
 
@@ -41,38 +41,60 @@ The schematic is typed out of the cell table schematic/ota.tcl by schematic/draw
 | input pair | diffpair_ota, pfet | 16 x 5/0.5 a side | 70 uA a side |
 | tail, cascode | pfet | 56 x 5/0.35, 80 x 5/0.5 | 140 uA |
 | tail reference | pfet | 2 x 5/0.35, 2 x 5/0.5 | 5 uA |
-| fixed sink | nfet | 16 x 5/2 a side | 80 uA |
-| controlled sink | nfet | 6 x 4.96/0.75 a side | 75 uA |
-| NMOS cascode | nfet | 13 x 5/1 a side | 85 uA |
-| PMOS load, cascode | pfet | 68 x 5/2 each, a side | 85 uA |
-| sink reference | nfet | 2 x 5/2, 7.65/1 | 10 uA (ibias) |
-| load reference | pfet | 4 x 5/2 twice | 5 uA |
+| fixed sink | nfet, in mirror_ota | 16 x 5/2 a side | 80 uA |
+| controlled sink | nfet | 6 x 4.925/0.75 a side | 75 uA |
+| NMOS cascode | nfet, in mirror_ota | 16 x 5/1 a side | 85 uA |
+| PMOS load, cascode | pfet, in mirror_load | 68 x 5/2 each, a side | 85 uA |
+| sink reference | nfet, in mirror_ota | 2 x 5/2 under 2 x 5/1 | 10 uA (ibias) |
+| load reference | pfet, in mirror_load | 4 x 5/2 twice | 5 uA |
 | cascode gate diodes | nfet 1.25/4, pfet 2/2, pfet 8/2 | | 5 uA each |
 | CMFB sense pairs | nfet | 4/2 each | 5 uA a device |
 | CMFB tails | nfet | 2 x 5/2 each | 10 uA each |
 | CMFB sense-side feed, diode | pfet, nfet | 12 x 5/2, 0.75/1 | 15 uA, 5 uA |
 | CMFB fixed feed | pfet | 16 x 5/2 with 4 x 5/0.5 cascode | 20 uA |
 | controlled-sink diode | nfet | 4/0.75 with 7.65/1 cascode | 10 uA |
-| vr generator | pfet 4 x 5/2, nfet 4/2, res_xhigh_po_0p35 L = 10.5, MiM 32 x 32 | | 5 uA |
+| vr generator | pfet 4 x 5/2, nfet 4/2, res_xhigh_po_0p35 L = 10.5, MiM 2 x 22.6 x 22.6 | | 5 uA |
 | followers, their sinks | nfet | 10/1, 5/2 | 5 uA each |
-| bank a | MiM 4 x 4 um | 1 top, 15 bottom units a side | |
-| bank b | MiM 8 x 8 um | 1 top, 2 bottom units a side | |
+| bank a | caparray_bank_a, MiM 4 x 4 um | 1 top, 15 bottom units a side | |
+| bank b | caparray_bank_b, MiM 8 x 8 um | 1 top, 2 bottom units a side | |
 | bank switches | tgate_sm, plus a half-size dummy of kit devices on each gate end | 4/0.15 and 8/0.15 | |
 | phase inverters | nfet 1/0.15, pfet 2/0.15 | | |
 
 ## Layout
 
-layout/ota.tcl draws the OTA from the cell table of schematic/ota.tcl, so the layout and the schematic come from one list of devices and nets. `make build/gds/ota.gds` builds it after the primitives. The input pair (diffpair_ota) and the 16 bank switches (tgate_sm) are placed as subcells. Every other device is drawn by the generator as a row of fingers with alternate sources and drains, a poly bar joining the gates, a tap strip below it and met2 straps for gate, tap, source and drain. The current mirrors are drawn this way and not with the mirror primitive, because that primitive cascodes every finger on its own node and the OTA's folding nodes need the cascode on the folded side. The MiM dividers are drawn by the generator too (one met3 plate for the 15 or 2 bottom units, one for the top unit, and one met4 sheet over all top plates), because the caparray primitive held only capacitors of equal unit count when the layout was drawn. The primitive now has the two banks as caparray_bank_a and caparray_bank_b (the primitives description, caparray), which this layout does not place yet.
+layout/ota.tcl draws the OTA from the cell table of schematic/ota.tcl, so the layout and the schematic come from one list of devices and nets. `make build/gds/ota.gds` builds it after the primitives. These parts are placed as primitive cells, and the schematic instantiates the same cells through their symbols, so lvs compares like with like:
 
-The rows, from the bottom, hold the MiM banks and Cvr; the bank switches with their dummies and the phase inverters; the followers, the NMOS cascodes and the CMFB diode with the vr resistor; the sinks, the CMFB pairs and the bias references; the pair; the PMOS cascodes, loads and references with the CMFB feeds; and the tail beside its cascode. Only the left half of each row is listed. The right half is its mirror image about x = 0, with the twin of every p-side device, so the two halves of the differential path, with their summing-node, output and CMFB sense wiring, are drawn alike. Devices that both halves share sit in the middle of their row. The layout is 210.6 by 212.2 um (ota.area_um2 = 44681 in the sign-off run below, 44049 before the design pass).
+| part | cell | devices |
+|---|---|---|
+| input pair | diffpair_ota | 16 x 5/0.5 a side |
+| folding sinks with their NMOS cascodes and the sink reference | mirror_ota | input 2 x 5/2 under 2 x 5/1, outputs 16 x 5/2 under 16 x 5/1 a side |
+| PMOS loads with their cascodes and the load reference | mirror_load | input 4 x 5/2 under 4 x 5/2, outputs 68 x 5/2 under 68 x 5/2 a side, five rows |
+| bank a, the phi1 dividers | caparray_bank_a | one 4 x 4 um unit over 15 a side |
+| bank b, the phi2 dividers | caparray_bank_b | one 8 x 8 um unit over 2 a side |
+| bank switches | tgate_sm | 16 cells |
 
-Each terminal rises on a met3 stub to a met4 track of its net in the channel above its row. A net that reaches more than one channel joins its tracks on met3 spines. A twin pair takes a column beside its own terminals and the mirror image of that column, and a shared net takes the free column nearest the axis and its mirror image. In the switch row the short devices sit at the top of the row, so that their stubs stay short, and each switch keeps a supply stub between its a pin and its enables. Every net is labelled on its wire in the top cell, and the 16 ports are labels made ports in the schematic's order.
+The two mirrors are the joint mode of the mirror primitive (the primitives description, mirror). The diffusion between each mirror finger and its cascode is contacted and is a pin of its side, which is the folding node (j1 = foldp, j2 = foldn) in mirror_ota and the cascode source (loadp, loadn) in mirror_load. Both outputs of a cell are interleaved in one common-centroid order with the input in the middle, so the p and n sinks, and the p and n loads, have the same centroid as their reference. The banks use the caparray primitive's dividers with every collector above the array (the primitives description, caparray), so that each pin can be reached from the channel above the cell. A stub from a lower collector rises on met4 over the others to the top of the cell.
+
+The generator draws the rest itself, each device as a row of fingers with alternate sources and drains, a poly bar joining the gates, a tap strip below it and met2 straps for gate, tap, source and drain:
+
+| devices | why no primitive |
+|---|---|
+| tail Mtail, Mtailc and its reference Mtref, Mtrefc, Mtsink, Mtsinkc | the cascode has 80 fingers of 5/0.5 over 56 of 5/0.35; the mirror pairs each finger with a cascode finger of the same width |
+| CMFB sense pairs Mcsp, Mcrp, Mcsn, Mcrn, their tails Mctp, Mctn, the sense-side feed and diode Mcmsf, Mcmr, the fixed feed Mcmsrc, Mcmsrcc, the controlled-sink diode Mcmd, Mcmdc and the controlled sinks Mctrlp, Mctrln | four-device pairs with two gates each side, and mirrors whose input is cascoded while the outputs are not; the controlled sinks drain into the folding nodes that mirror_ota brings out |
+| followers Mfolp, Mfoln and their sinks Mfolps, Mfolns | source followers of one finger |
+| vr generator Mvrsrc, Mvr, Rvr and Cvr1, Cvr2 | a diode over a poly resistor, with its hold capacitor in two 22.6 x 22.6 um halves either side of bank b |
+| cascode gate diodes Mgn, Mgp, Mgt with their feeds Mgnsrc, Mgpsink, Mgtsink, and the load reference feed Mlsink, Mlsinkc | single diodes; the feeds are further outputs of the two reference branches, but single fingers of 5/2 on the NMOS side and uncascoded on the PMOS side, while the mirror's joint mode draws cascoded units of two fingers |
+| phase inverters Mi1n, Mi1p, Mi2n, Mi2p and the half-size dummy switches Md*n, Md*p | single minimum devices |
+
+The rows, from the bottom, hold bank a; bank b between the halves of Cvr; the bank switches with their dummies and the phase inverters; the followers, the CMFB diodes, the vr diode and resistor, and the bias feeds; the controlled sinks, the CMFB pairs and tails beside mirror_ota; the pair; the PMOS bias feeds and the CMFB feeds; mirror_load; and the tail beside its cascode. Only the left half of each row is listed for the generator's own devices. The right half is its mirror image about x = 0, with the twin of every p-side device, so the two halves of the differential path, with their summing-node, output and CMFB sense wiring, are drawn alike. The primitive cells sit in the middle of their rows, and each is mirror-symmetric about its own middle with p and n swapped. The layout is 185.3 by 350.2 um (ota.area_um2 = 64887 in the sign-off run named in Figures by corner), against 210.6 by 212.2 um (44681) when the generator drew every part.
+
+Each terminal rises on a met3 stub to a met4 track of its net in the channel above its row. The stubs of a mirror cell sit at fixed distances from its middle, p and n mirrored, on the tracks that its labels name in the built cell. A net that reaches more than one channel joins its tracks on met3 spines. A twin pair takes a column beside its own terminals and the mirror image of that column, and a shared net takes the free column nearest the axis and its mirror image. A spine that crosses a row of MiM plates keeps 1.4 um clear of the row's cells. In the switch row the short devices sit at the top of the row, so that their stubs stay short, and each switch keeps a supply stub between its a pin and its enables. Every net is labelled on its wire in the top cell, and the 16 ports are labels made ports in the schematic's order.
 
 ![layout](img/ota_layout.png)
 
 The picture is rendered from the built GDS with `$PYTHON_EXE doc/render.py build/gds/ota.gds doc/img/ota_layout.png`.
 
-Signoff extracts the cell with wiring capacitance and coupling but without wire resistance (`parasitics = "c"` in signoff/mdac.toml). With resistance the netlist held about 19,500 elements, and a single slew run at tt had not finished after 10 minutes, so it was stopped. Without it the netlist holds 700 transistor fingers, the 39 MiM capacitors, the resistor and 462 wiring capacitors (in the sign-off run of the design pass). Wire resistance was simulated once, at tt, with ota_ac and cmfb on a netlist extracted with resistance (`signoff sim` on a scratch copy of signoff/mdac.toml with parasitics = "rc", 205 s and 811 s of processor time). ota_ac read 68.97 dB of gain, 77.3 MHz and 74.4 deg, 372.8 uA of supply and 142.7 uA of tail, against 69.6 dB, 75.5 MHz, 78.2 deg, 381.7 uA and 140.6 uA without it, and a common-mode input moved the differential output by 4.6e-3 of the input instead of 2.7e-5. cmfb read 70.0 deg of CM margin against 71.7 deg. The drops in the wiring shift the mirror ratios by a few percent. One attempt drew VDD and VSS on 1.6 um tracks and spines: with resistance at tt the supply then read 375.7 uA and the CM-to-differential response 6.5e-3, so the supply wiring is only part of it, and the met2 straps of the long device rows (0.32 um over up to 80 um) are the likely rest. The wider supplies also moved the phase-net couplings of bank a out of balance (0.3 fF between phi1 and phi1b), so that attempt was not kept. Wire resistance stays a miss.
+Signoff extracts the cell with wiring capacitance and coupling but without wire resistance (`parasitics = "c"` in signoff/mdac.toml). With resistance the netlist held about 19,500 elements, and a single slew run at tt had not finished after 10 minutes, so it was stopped. Without it the netlist holds 719 transistor fingers, 82 MiM capacitors (the banks' 38 units, their 42 dummy units and the two halves of Cvr), the resistor and 457 wiring capacitors (in the sign-off run named in Figures by corner). Wire resistance was simulated once, at tt, with ota_ac and cmfb on a netlist extracted with resistance (`signoff sim` on a scratch copy of signoff/mdac.toml with parasitics = "rc", 205 s and 811 s of processor time). ota_ac read 68.97 dB of gain, 77.3 MHz and 74.4 deg, 372.8 uA of supply and 142.7 uA of tail, against 69.6 dB, 75.5 MHz, 78.2 deg, 381.7 uA and 140.6 uA without it, and a common-mode input moved the differential output by 4.6e-3 of the input instead of 2.7e-5. cmfb read 70.0 deg of CM margin against 71.7 deg. The drops in the wiring shift the mirror ratios by a few percent. One attempt drew VDD and VSS on 1.6 um tracks and spines: with resistance at tt the supply then read 375.7 uA and the CM-to-differential response 6.5e-3, so the supply wiring is only part of it, and the met2 straps of the long device rows (0.32 um over up to 80 um) are the likely rest. The wider supplies also moved the phase-net couplings of bank a out of balance (0.3 fF between phi1 and phi1b), so that attempt was not kept. Wire resistance stays a miss.
 
 The clock nets were the hard part of the layout. The bank gate ends float while a bank senses, so any difference between their coupling to a phase and to its complement is charge that stays on them, and it appears at the output as that charge over the top capacitor (32 fF in bank a, 128 fF in bank b). 0.1 fF of difference in bank a is 5.6 mV at the output. The attempts recorded at the end of this note show how the routing came to its present form.
 
@@ -96,78 +118,78 @@ The Bode plot of the differential gain at tt (magnitude in dB, phase in degrees,
 
 ## Figures by corner
 
-The extracted figures are from `signoff run signoff/mdac.toml` on 2026-12-25 on the sources of commit fb3a8f6, the OTA of the design pass below (SIGNOFF OPEN, 9 min 3 s wall with 8 jobs, 48.2 min of processor time, every failing item on signoff/pending; the ota_cm_error row was then bounded at 70 mV, and its figures do not depend on the bound), read from the run logs under build/signoff/mdac/spec. The schematic figures are from `signoff sim signoff/mdac.toml BENCH --schematic` for each of the six benches on the same day and the same sources. Output common modes are signed here (ota_dc prints the levels and the magnitudes).
+The extracted figures are from `signoff run signoff/mdac.toml` on 2026-12-25 on the sources of commit 64d35da, the OTA drawn from the primitives (577 s wall with 8 jobs; every failing spec item on signoff/pending, and lock, drc, lvs and pex passing). The faults of that run met a folder that an earlier run was still writing, so they were run again on the same sources with `--only faults`: the four faults fail as their entries ask (Planted faults), read from the run logs under build/signoff/mdac/spec. The schematic figures are from `signoff sim signoff/mdac.toml BENCH --schematic` for each of the six benches on the same day and the same sources. Output common modes are signed here (ota_dc prints the levels and the magnitudes). The figures of the design pass, before the primitives, are in Drawn from the primitives.
 
 | figure | view | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|---|---|---|
-| supply current (uA) | schematic | 389.1 | 388.9 | 389.4 | 388.7 | 389.2 | 389.1 | 390.0 | 400 at tt, tt_cold, tt_hot (supply_current) |
-|  | extracted | 391.8 | 391.6 | 392.2 | 391.5 | 391.9 | 391.9 | 392.7 |  |
-| gain at 1 Hz (dB) | schematic | 69.6 | 69.6 | 68.8 | 70.3 | 69.3 | 68.9 | 68.1 | 55 (dc_gain) |
-|  | extracted | 69.6 | 69.6 | 68.8 | 70.3 | 69.3 | 68.9 | 68.1 |  |
-| unity-gain frequency (MHz) | schematic | 91.0 | 108.6 | 75.7 | 98.5 | 67.8 | 121.4 | 85.1 |  |
-|  | extracted | 75.6 | 90.6 | 62.6 | 84.0 | 56.6 | 99.6 | 69.6 |  |
-| phase margin, amplify-phase load (deg) | schematic | 78.4 | 77.8 | 78.9 | 79.9 | 80.2 | 75.7 | 77.5 |  |
-|  | extracted | 78.1 | 77.9 | 78.4 | 79.7 | 79.6 | 75.8 | 77.1 |  |
-| CMRR at 1 kHz (dB) | schematic | 123.2 | 122.5 | 122.7 | 123.0 | 123.4 | 121.8 | 121.9 | 60, stretch |
-|  | extracted | 123.2 | 122.5 | 122.7 | 123.0 | 123.4 | 121.8 | 121.9 |  |
-| PSRR at 1 kHz (dB) | schematic | 121.6 | 120.1 | 123.3 | 121.2 | 129.9 | 119.0 | 120.9 | 60, stretch |
-|  | extracted | 121.6 | 120.1 | 123.4 | 121.2 | 129.9 | 119.0 | 120.9 |  |
-| fom1 (MHz pF/mA) | schematic | 235 | 281 | 195 | 254 | 175 | 314 | 219 | 447.11, stretch |
-|  | extracted | 195 | 234 | 161 | 217 | 146 | 257 | 179 |  |
-| input noise at 1 MHz (nV/rtHz) | schematic | 22.1 | 19.1 | 26.1 | 19.2 | 26.3 | 19.0 | 25.9 | 10, stretch |
-|  | extracted | 22.1 | 19.1 | 26.1 | 19.2 | 26.3 | 19.0 | 25.9 |  |
-| falling slew, 20 to 80 % (V/us) | schematic | 69.8 | 74.1 | 64.3 | 66.5 | 58.0 | 82.9 | 71.5 |  |
-|  | extracted | 57.6 | 61.2 | 52.9 | 55.5 | 48.3 | 67.8 | 58.2 |  |
-| fom2 (V/us pF/mA) | schematic | 180 | 191 | 166 | 172 | 150 | 214 | 184 | 164.44, stretch |
-|  | extracted | 149 | 158 | 137 | 143 | 125 | 175 | 150 |  |
-| CM loop margin, phi2 (deg) | schematic | 71.7 | 68.3 | 74.0 | 68.5 | 75.9 | 66.4 | 71.6 | 60 (cmfb_pm) |
-|  | extracted | 71.3 | 68.5 | 73.4 | 67.8 | 74.8 | 67.4 | 71.7 |  |
-| CM loop margin, phi1 (deg) | schematic | 69.0 | 64.9 | 70.6 | 63.1 | 70.2 | 64.8 | 70.2 | 60 (cmfb_pm) |
-|  | extracted | 74.2 | 71.1 | 75.6 | 69.2 | 75.4 | 71.3 | 75.3 |  |
-| CM crossover, phi2 (MHz) | schematic | 13.9 | 16.5 | 11.3 | 14.9 | 10.2 | 18.0 | 12.4 |  |
-|  | extracted | 9.6 | 11.3 | 7.7 | 10.5 | 7.1 | 12.2 | 8.4 |  |
-| CM crossover, phi1 (MHz) | schematic | 11.1 | 13.1 | 9.0 | 12.9 | 8.8 | 13.3 | 9.2 |  |
-|  | extracted | 6.2 | 7.5 | 5.0 | 7.2 | 4.9 | 7.7 | 5.2 |  |
+| supply current (uA) | schematic | 388.1 | 387.9 | 388.3 | 387.9 | 388.1 | 388.0 | 388.6 | 400 at tt, tt_cold, tt_hot (supply_current) |
+|  | extracted | 390.8 | 390.7 | 391.0 | 390.6 | 390.9 | 390.7 | 391.3 |  |
+| gain at 1 Hz (dB) | schematic | 70.4 | 70.4 | 69.6 | 71.0 | 70.1 | 69.7 | 69.0 | 55 (dc_gain) |
+|  | extracted | 70.4 | 70.4 | 69.6 | 71.0 | 70.1 | 69.7 | 69.0 |  |
+| unity-gain frequency (MHz) | schematic | 90.8 | 108.5 | 75.6 | 98.4 | 67.6 | 121.3 | 85.0 |  |
+|  | extracted | 69.2 | 83.0 | 57.4 | 77.3 | 52.4 | 90.5 | 63.1 |  |
+| phase margin, amplify-phase load (deg) | schematic | 77.8 | 77.1 | 78.3 | 79.1 | 79.6 | 74.9 | 76.8 |  |
+|  | extracted | 77.8 | 77.5 | 78.0 | 79.2 | 79.1 | 75.5 | 76.8 |  |
+| CMRR at 1 kHz (dB) | schematic | 124.0 | 123.2 | 123.5 | 123.6 | 124.1 | 122.6 | 122.7 | 60, stretch |
+|  | extracted | 124.0 | 123.2 | 123.5 | 123.6 | 124.0 | 122.6 | 122.7 |  |
+| PSRR at 1 kHz (dB) | schematic | 122.0 | 120.6 | 123.4 | 121.6 | 129.1 | 119.5 | 121.1 | 60, stretch |
+|  | extracted | 122.0 | 120.6 | 123.4 | 121.6 | 129.1 | 119.5 | 121.2 |  |
+| fom1 (MHz pF/mA) | schematic | 235 | 281 | 196 | 255 | 175 | 314 | 220 | 447.11, stretch |
+|  | extracted | 179 | 215 | 149 | 200 | 136 | 234 | 163 |  |
+| input noise at 1 MHz (nV/rtHz) | schematic | 22.2 | 19.2 | 26.2 | 19.3 | 26.4 | 19.1 | 26.1 | 10, stretch |
+|  | extracted | 22.2 | 19.2 | 26.2 | 19.3 | 26.4 | 19.1 | 26.1 |  |
+| falling slew, 20 to 80 % (V/us) | schematic | 70.0 | 74.3 | 64.4 | 66.7 | 58.1 | 83.0 | 71.7 |  |
+|  | extracted | 53.4 | 56.7 | 49.0 | 51.8 | 45.0 | 62.3 | 53.5 |  |
+| fom2 (V/us pF/mA) | schematic | 181 | 192 | 167 | 173 | 150 | 215 | 185 | 164.44, stretch |
+|  | extracted | 138 | 147 | 127 | 134 | 117 | 161 | 138 |  |
+| CM loop margin, phi2 (deg) | schematic | 71.7 | 68.5 | 74.0 | 68.5 | 75.8 | 66.8 | 71.7 | 60 (cmfb_pm) |
+|  | extracted | 71.4 | 69.0 | 73.1 | 68.0 | 74.3 | 68.3 | 71.6 |  |
+| CM loop margin, phi1 (deg) | schematic | 68.5 | 64.5 | 70.1 | 62.7 | 70.0 | 64.2 | 69.4 | 60 (cmfb_pm) |
+|  | extracted | 74.3 | 72.2 | 75.0 | 69.9 | 75.0 | 72.7 | 74.7 |  |
+| CM crossover, phi2 (MHz) | schematic | 13.7 | 16.3 | 11.2 | 14.8 | 10.1 | 17.7 | 12.3 |  |
+|  | extracted | 8.6 | 10.2 | 7.0 | 9.5 | 6.5 | 10.9 | 7.5 |  |
+| CM crossover, phi1 (MHz) | schematic | 10.9 | 12.9 | 8.9 | 12.6 | 8.7 | 13.1 | 9.0 |  |
+|  | extracted | 5.1 | 6.1 | 4.2 | 5.9 | 4.0 | 6.3 | 4.3 |  |
 | divider fraction, phi2 bank | schematic | 0.289 | 0.290 | 0.288 | 0.293 | 0.292 | 0.285 | 0.283 |  |
-|  | extracted | 0.242 | 0.243 | 0.240 | 0.248 | 0.246 | 0.238 | 0.235 |  |
-| mirror pole (MHz) | schematic | 71.3 | 79.3 | 61.7 | 78.5 | 60.5 | 79.4 | 62.2 |  |
-|  | extracted | 45.3 | 52.5 | 38.6 | 49.9 | 36.2 | 54.3 | 40.5 |  |
-| mirror pole over the CM crossover | schematic | 5.14 | 4.82 | 5.48 | 5.26 | 5.96 | 4.42 | 5.02 | 3 (S2) |
-|  | extracted | 4.74 | 4.64 | 4.99 | 4.76 | 5.10 | 4.45 | 4.83 |  |
+|  | extracted | 0.245 | 0.246 | 0.244 | 0.251 | 0.249 | 0.241 | 0.238 |  |
+| mirror pole (MHz) | schematic | 71.5 | 79.7 | 61.8 | 78.7 | 60.5 | 80.0 | 62.4 |  |
+|  | extracted | 41.4 | 48.4 | 34.8 | 46.4 | 33.2 | 49.9 | 36.1 |  |
+| mirror pole over the CM crossover | schematic | 5.21 | 4.90 | 5.54 | 5.33 | 6.00 | 4.51 | 5.08 | 3 (S2) |
+|  | extracted | 4.83 | 4.76 | 5.00 | 4.88 | 5.13 | 4.59 | 4.83 |  |
 | control slope at +/-0.4 V, of zero signal | schematic | 0.69 | 0.59 | 0.77 | 0.59 | 0.77 | 0.59 | 0.77 | 0.5 (R2) |
-|  | extracted | 0.78 | 0.70 | 0.84 | 0.70 | 0.84 | 0.71 | 0.84 |  |
-| phi1 loop margin (deg) | schematic | 66.8 | 66.7 | 67.3 | 67.1 | 68.2 | 65.6 | 66.3 | 60 (phi1_pm) |
-|  | extracted | 64.8 | 64.9 | 65.3 | 65.8 | 66.2 | 63.6 | 64.3 |  |
-| phi1 loop crossover (MHz) | schematic | 38.7 | 48.7 | 31.0 | 48.6 | 29.9 | 49.5 | 32.4 |  |
-|  | extracted | 33.0 | 41.1 | 26.6 | 40.9 | 25.4 | 42.2 | 27.9 |  |
-| summing node off its final level after the kick (mV) | schematic | 0.4 | 0.9 | 0.9 | 1.8 | 0.8 | 0.4 | 1.6 |  |
-|  | extracted | 0.5 | 0.0 | 1.6 | 0.8 | 2.1 | 0.5 | 0.9 |  |
-| input common mode, clocked (V) | schematic | 0.243 | 0.214 | 0.278 | 0.202 | 0.264 | 0.225 | 0.290 |  |
-|  | extracted | 0.244 | 0.214 | 0.277 | 0.203 | 0.259 | 0.224 | 0.290 |  |
-| output common mode at the end of phi2, off 0.9 V (mV) | schematic | +6.4 | +7.9 | +1.5 | +9.5 | +1.3 | +6.0 | -0.8 |  |
-|  | extracted | -2.6 | -2.3 | -8.2 | -1.0 | -10.5 | -4.0 | -9.9 |  |
-| output common mode at the end of phi1, off 0.9 V (mV) | schematic | +27.1 | +40.7 | +1.5 | +43.4 | -3.0 | +36.4 | -0.1 |  |
-|  | extracted | +29.0 | +42.6 | +2.6 | +45.7 | -5.3 | +38.0 | +3.0 |  |
-| output CM error, worse phase (mV) | schematic | 27.1 | 40.7 | 1.5 | 43.4 | 3.0 | 36.4 | 0.8 | 80 (ota_cm_error) |
-|  | extracted | 29.0 | 42.6 | 8.2 | 45.7 | 10.5 | 38.0 | 9.9 |  |
-| tail margin, steered (mV) | schematic | 82.7 | 66.2 | 104.1 | 61.1 | 97.8 | 71.3 | 110.6 | 50 (tail_headroom, R5) |
-|  | extracted | 82.6 | 66.2 | 104.1 | 61.0 | 97.8 | 71.3 | 110.6 |  |
-| tail cascode margin, steered (mV) | schematic | 185.7 | 151.6 | 253.3 | 149.6 | 251.7 | 154.1 | 257.4 |  |
-|  | extracted | 184.7 | 151.8 | 255.1 | 148.6 | 257.2 | 155.1 | 257.3 |  |
+|  | extracted | 0.77 | 0.70 | 0.84 | 0.69 | 0.83 | 0.70 | 0.84 |  |
+| phi1 loop margin (deg) | schematic | 66.5 | 66.3 | 67.0 | 66.7 | 67.9 | 65.3 | 66.0 | 60 (phi1_pm) |
+|  | extracted | 63.8 | 64.0 | 64.4 | 65.0 | 65.3 | 62.7 | 63.4 |  |
+| phi1 loop crossover (MHz) | schematic | 38.6 | 48.6 | 31.0 | 48.6 | 29.9 | 49.5 | 32.4 |  |
+|  | extracted | 30.6 | 38.0 | 24.7 | 37.9 | 23.7 | 39.0 | 26.0 |  |
+| summing node off its final level after the kick (mV) | schematic | 0.2 | 0.9 | 0.7 | 1.8 | 1.0 | 0.4 | 1.3 |  |
+|  | extracted | 0.9 | 0.3 | 2.1 | 1.1 | 2.5 | 0.3 | 1.6 |  |
+| input common mode, clocked (V) | schematic | 0.244 | 0.214 | 0.279 | 0.202 | 0.266 | 0.225 | 0.290 |  |
+|  | extracted | 0.245 | 0.214 | 0.279 | 0.203 | 0.262 | 0.225 | 0.291 |  |
+| output common mode at the end of phi2, off 0.9 V (mV) | schematic | +6.7 | +8.0 | +2.1 | +9.9 | +2.3 | +5.7 | -0.7 |  |
+|  | extracted | -0.7 | -1.3 | -5.8 | +0.3 | -7.6 | -3.3 | -8.0 |  |
+| output common mode at the end of phi1, off 0.9 V (mV) | schematic | +28.2 | +41.5 | +3.2 | +45.0 | +0.1 | +35.7 | +0.4 |  |
+|  | extracted | +28.4 | +40.8 | +4.3 | +43.8 | -1.6 | +36.7 | +4.1 |  |
+| output CM error, worse phase (mV) | schematic | 28.2 | 41.5 | 3.2 | 45.0 | 2.3 | 35.7 | 0.7 | 80 (ota_cm_error) |
+|  | extracted | 28.4 | 40.8 | 5.8 | 43.8 | 7.6 | 36.7 | 8.0 |  |
+| tail margin, steered (mV) | schematic | 82.6 | 66.1 | 104.1 | 61.0 | 97.7 | 71.3 | 110.6 | 50 (tail_headroom, R5) |
+|  | extracted | 82.6 | 66.1 | 104.1 | 61.0 | 97.8 | 71.3 | 110.6 |  |
+| tail cascode margin, steered (mV) | schematic | 185.3 | 151.5 | 252.7 | 149.0 | 250.4 | 154.6 | 257.4 |  |
+|  | extracted | 184.0 | 151.6 | 253.4 | 148.2 | 254.6 | 155.0 | 256.1 |  |
 | follower level, outputs at 0.9 V (V) | schematic | 0.236 | 0.201 | 0.283 | 0.188 | 0.270 | 0.214 | 0.296 |  |
 |  | extracted | 0.236 | 0.201 | 0.283 | 0.188 | 0.270 | 0.214 | 0.296 |  |
-| tail cascode margin, inputs at the follower level (mV) | schematic | 192.3 | 164.1 | 248.7 | 162.8 | 246.1 | 165.3 | 251.1 |  |
-|  | extracted | 192.3 | 164.1 | 248.8 | 162.7 | 246.5 | 165.3 | 251.2 |  |
-| least cascode current, steered (uA) | schematic | 14.6 | 14.4 | 14.5 | 9.6 | 10.6 | 16.6 | 16.4 | above 0 (R9) |
-|  | extracted | 12.4 | 11.9 | 19.8 | 5.0 | 21.7 | 15.6 | 18.4 |  |
-| CMFB tail margin, output 0.4 V (mV) | schematic | 220 | 251 | 180 | 306 | 233 | 195 | 125 | (S3) |
-|  | extracted | 220 | 251 | 182 | 306 | 238 | 195 | 126 |  |
-| CMFB tail margin, output 1.4 V (mV) | schematic | 355 | 386 | 314 | 437 | 364 | 332 | 261 | (S3) |
-|  | extracted | 352 | 383 | 323 | 431 | 381 | 331 | 264 |  |
-| sense device margin, output 1.4 V (mV) | schematic | 167.0 | 213.3 | 107.0 | 193.5 | 97.0 | 240.9 | 128.4 | (S3) |
-|  | extracted | 173.8 | 218.9 | 83.7 | 204.5 | 45.7 | 243.1 | 120.4 |  |
+| tail cascode margin, inputs at the follower level (mV) | schematic | 192.5 | 164.3 | 249.0 | 163.0 | 246.4 | 165.6 | 251.4 |  |
+|  | extracted | 192.5 | 164.3 | 249.1 | 162.8 | 246.7 | 165.5 | 251.5 |  |
+| least cascode current, steered (uA) | schematic | 14.3 | 14.1 | 14.2 | 9.3 | 10.3 | 16.3 | 16.1 | above 0 (R9) |
+|  | extracted | 12.0 | 11.5 | 19.5 | 4.6 | 21.4 | 15.2 | 18.0 |  |
+| CMFB tail margin, output 0.4 V (mV) | schematic | 219 | 250 | 179 | 306 | 232 | 194 | 124 | (S3) |
+|  | extracted | 219 | 250 | 181 | 305 | 237 | 194 | 125 |  |
+| CMFB tail margin, output 1.4 V (mV) | schematic | 355 | 386 | 313 | 436 | 363 | 331 | 260 | (S3) |
+|  | extracted | 351 | 382 | 322 | 430 | 381 | 330 | 263 |  |
+| sense device margin, output 1.4 V (mV) | schematic | 167.9 | 214.1 | 108.0 | 194.3 | 98.0 | 241.8 | 129.3 | (S3) |
+|  | extracted | 175.0 | 220.0 | 84.6 | 205.8 | 46.7 | 244.1 | 121.2 |  |
 
-The input common mode of ota_ac lies within 0.02 mV of its target, the followers' level, at every corner on both views. The tail current of ota_ac is within 0.1 % of ota_dc's on both. A common-mode input moves the differential output by 2.1e-5 to 3.2e-5 of the input on the extracted netlist (cm_to_dm, under 1e-10 on the schematic), against a differential gain near 3000, so the drawn halves add no offset that a bench here can see.
+The input common mode of ota_ac lies within 0.02 mV of its target, the followers' level, at every corner on both views. The tail current of ota_ac is within 0.1 % of ota_dc's on both. A common-mode input moves the differential output by 2.4e-5 to 3.6e-5 of the input on the extracted netlist (cm_to_dm, under 1e-10 on the schematic), against a differential gain near 3000, so the drawn halves add no offset that a bench here can see.
 
 The binding rows of cell ota (dc_gain at every corner, supply_current at tt, tt_cold and tt_hot) and the project rows (cmfb_pm, phi1_pm, tail_headroom, ota_cm_error) are met on the extracted netlist at every corner where they apply, and on the schematic as well. input_noise, fom1 and fom2 (at six corners) are missed and stand on signoff/pending as unmet stretch rows with their extracted figures.
 
@@ -175,14 +197,14 @@ The binding rows of cell ota (dc_gain at every corner, supply_current at tt, tt_
 
 The gain, the supply current, the tail margins, the follower level, the noise, CMRR and PSRR move by under 1 %, the tail cascode and CMFB tail margins by under 5 %. Every figure that moved by more than 10 % is listed here with its cause.
 
-- Unity-gain frequency and fom1 (down 15 to 18 %), slew and fom2 (down 17 to 19 %), phi1 loop crossover (down 14 to 16 %). Two loads appear on the extracted netlist that the schematic does not have. Each output carries 137 fF of wiring capacitance there (the sum of its capacitors in the extracted netlist of the run above), about 10 % of the 1.33 pF load, and each folding node 74 fF. And the extracted transistors have drain and source areas (for example 0.9 um2 for a 5 um finger), while the netlist that xschem writes for the kit devices gives none, so the schematic's transistors have no junction capacitance. The shares of the two were not separated.
-- CM crossovers (down 30 to 44 %), the phi2 bank's fraction (down 15 to 17 %), the mirror pole (down 32 to 40 %) and its ratio to the CM crossover (down up to 14 %), and the phi1 CM margin (up 7 to 10 %). The phi2 bank's gate end carries 56 fF of wiring, and vcmc runs across the whole width to the 12 controlled-sink fingers (104 fF). The phi2 margins stay within 1.5 % of the schematic's and the phi1 margins rise by 5.0 to 6.5 deg, because the crossovers fall further than the pole. The ratio of pole to crossover stays between 4.4 and 5.1.
-- Control slope at +/-0.4 V (up 9 to 20 %). The slope at zero signal falls more than the slope at the ends on the extracted netlist; which of the wiring capacitances does it was not separated. The slope stays above R2's 0.5 of zero signal on both views.
-- Output common mode at the end of phi2. The extracted common mode sits 9.0 to 11.8 mV lower than the schematic's at every corner, as in the runs before the design pass (9.6 to 13.2 mV at commit 829ab52). The charge that the phase nets couple into the floating gate ends of the banks is the cause (see Layout). The extracted view runs from 10.5 mV low (ss_hot) to 1.0 mV low (ss_cold), the schematic from 0.8 mV low to 9.5 mV high.
-- Output common mode at the end of phi1 (up to 3.1 mV apart, which is more than 10 % where it is small, at the hot corners), and the worse phase (up to 9.1 mV apart at the hot corners, where phi2 becomes the worse phase on the extracted netlist).
-- Least cascode current, steered (down 48 % at ss_cold to up 105 % at ss_hot). It is the small difference between the sinks (155 uA) and the tail (140 uA). The held operating point takes the sense gates at their clocked level, which differs between the views because of the CM shift above, so the controlled sinks carry a few uA more or less. It stays above 5 uA at every corner.
-- Settling error after the kick (0.0 to 2.1 mV extracted, 0.4 to 1.8 mV on the schematic, up to 1.3 mV apart at a corner, either way). The phi1 loop is slower on the extracted netlist; why the error falls at some corners was not separated.
-- Sense device margin at 1.4 V at ss_hot (97.0 to 45.7 mV) and tt_hot (107.0 to 83.7 mV). The held operating point takes the sense gates at their clocked level, which is lower on the extracted netlist, for the same reason as the cascode current above.
+- Unity-gain frequency and fom1 (down 21 to 26 %), slew and fom2 (down 22 to 25 %), phi1 loop crossover (down 20 to 22 %). Two loads appear on the extracted netlist that the schematic does not have. Each output carries 300 to 312 fF of wiring capacitance there (the sum of its capacitors in the extracted netlist of the run above), about 23 % of the 1.33 pF load, and each folding node 98 to 106 fF. Most of it is the tracks of the interleaved mirror cells, which reach every output unit along the whole of each row (Drawn from the primitives). And the extracted transistors have drain and source areas (for example 0.9 um2 for a 5 um finger), while the netlists of the primitives and of the kit devices that xschem writes give none, so the schematic's transistors have no junction capacitance. The shares of the two were not separated.
+- CM crossovers (down 36 to 54 %), the phi2 bank's fraction (down 14 to 16 %), the mirror pole (down 38 to 45 %) and its ratio to the CM crossover (down up to 15 %), and the phi1 CM margin (up 7 to 13 %). The phi2 bank's gate end carries 55 fF of wiring, and vcmc runs across the sink row to the 12 controlled-sink fingers (143 fF). The phi2 margins stay within 2.2 % of the schematic's and the phi1 margins rise by 4.9 to 8.5 deg, because the crossovers fall further than the pole. The ratio of pole to crossover stays between 4.6 and 5.1.
+- Control slope at +/-0.4 V (up 8 to 19 %). The slope at zero signal falls more than the slope at the ends on the extracted netlist; which of the wiring capacitances does it was not separated. The slope stays above R2's 0.5 of zero signal on both views.
+- Output common mode at the end of phi2. The extracted common mode sits 7.3 to 9.9 mV lower than the schematic's at every corner, as in the runs before (9.0 to 11.8 mV at the design pass, 9.6 to 13.2 mV at commit 829ab52). The charge that the phase nets couple into the floating gate ends of the banks is the cause (see Layout). The extracted view runs from 8.0 mV low (ff_hot) to 0.3 mV high (ss_cold).
+- Output common mode at the end of phi1 (up to 3.7 mV apart, which is more than 10 % where it is small, at the hot corners), and the worse phase (up to 7.3 mV apart at the hot corners, where phi2 becomes the worse phase on the extracted netlist).
+- Least cascode current, steered (down 51 % to up 108 %). It is the small difference between the sinks (155 uA) and the tail (140 uA). The held operating point takes the sense gates at their clocked level, which differs between the views because of the CM shift above, so the controlled sinks carry a few uA more or less. It stays above 4.5 uA at every corner.
+- Settling error after the kick (up to 2.5 mV extracted, up to 1.5 mV apart at a corner, either way). The phi1 loop is slower on the extracted netlist; why the error falls at some corners was not separated.
+- Sense device margin at 1.4 V at the hot corners (down up to 52 %, 46.7 mV least, at ss_hot). The held operating point takes the sense gates at their clocked level, which is lower on the extracted netlist, for the same reason as the cascode current above.
 
 ## Checks against hand calculations
 
@@ -254,15 +276,108 @@ Every other figure of the table in Figures by corner moved by under 10 % on both
 - Sense device margin at 1.4 V (up at the cold corners, down at the hot ones, 268.8 to 45.7 mV at ss_hot). The drains now sit 0.13 V above vcmc at every corner, where the PMOS diode put them low when cold and high when hot.
 - Settling error after the kick (moved by up to 1.0 mV either way, under 2.1 mV). The cause was not separated. The phi1 common mode, which sets the summing nodes' level, moved by up to 20 mV.
 
+## Drawn from the primitives
+
+The sinks and loads with their cascodes and references, and the two divider banks, were drawn by the generator's own code until this pass and are now cells of the mirror and caparray primitives (Layout). Four sizes changed with them:
+
+| part | before | after | why |
+|---|---|---|---|
+| NMOS cascodes Mncp, Mncn | 13 x 5/1 a side | 16 x 5/1 a side, in mirror_ota | the mirror pairs every sink finger with a cascode finger of its width |
+| sink reference cascode Mnrefc | 7.65/1 | 2 x 5/1, in mirror_ota | the same, on the input side |
+| controlled sinks Mctrlp, Mctrln | 6 x 4.96/0.75 a side | 6 x 4.925/0.75 a side | puts back the common mode that the 16 cascode fingers moved |
+| Cvr | 32 x 32 um | two halves of 22.6 x 22.6 um | they sit either side of bank b, which keeps the bank on the axis |
+
+The three extra cascode fingers a side moved the output common mode down by 4.5 mV at the end of phi2 and 13 mV at the end of phi1 at ff_hot on the schematic, and the stage's cm_error then read 20.8 mV at ff_hot against its limit of 20 mV (sign-off run on commit 0cd76a6 with the mdac netlist rebuilt). Copies of the ota_dc run folder at ff_hot on the schematic, run with the kit's hsa mode as signoff runs them, separate the causes. With 13 cascode fingers and everything else as drawn, the phi2 common mode ends 0.8 mV low, as before the pass, and with 16 it ends 5.2 mV low. 16 fingers at L = 1.2 um, the old W/L, end 4.3 mV low, so the cascode's VGS is not what does it. The wider reference cascode alone leaves the common mode where it was and adds 1.6 uA of supply. Why the finger count moves the common mode was not separated further. Narrower controlled sinks raise it by 7.8 mV at phi2 and 23 mV at phi1 for 4.90 um against 4.96 um, so 4.925 um puts it back. With the trim the stage reads 14.9 mV at ff_hot (`signoff sim signoff/mdac.toml x2 --schematic`, commit 64d35da), as before the pass.
+
+The first layout of this pass had each output track of the mirror cells between its joint and a bias track. On the extracted netlist the phi1 CM margin fell to 60.6 deg at ss_cold (69.2 before), and 63.6 to 64.2 at the other corners. Copies of the cmfb run folder at ss_cold with the wiring capacitors of chosen nets taken out found the cause: without the capacitors between the outputs and vbpl or vbpc the margin read 71.5 deg, without those of the fold nodes, the load joints, the bank nets or vcmc it stayed within 1.6 deg of 60.6, and without the capacitors to the supplies it fell to 58.4 deg. Through those couplings (49 fF from vop to vbpl) the output swing reaches the gates of the loads, whose current then enters the common-mode loop by a second path; how that path costs the phase was not studied further. The mirror now runs each output between its own joint and a shield track on its source, with the bias tracks beyond the shields (the primitives description, mirror), and the margin reads 70.6 deg at ss_cold.
+
+The extracted figures before this pass (sign-off run of commit fb3a8f6, the design pass) and after it (the run named in Figures by corner) are:
+
+| figure | version | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| supply current (uA) | before | 391.8 | 391.6 | 392.2 | 391.5 | 391.9 | 391.9 | 392.7 |
+|  | after | 390.8 | 390.7 | 391.0 | 390.6 | 390.9 | 390.7 | 391.3 |
+| gain at 1 Hz (dB) | before | 69.6 | 69.6 | 68.8 | 70.3 | 69.3 | 68.9 | 68.1 |
+|  | after | 70.4 | 70.4 | 69.6 | 71.0 | 70.1 | 69.7 | 69.0 |
+| unity-gain frequency (MHz) | before | 75.6 | 90.6 | 62.6 | 84.0 | 56.6 | 99.6 | 69.6 |
+|  | after | 69.2 | 83.0 | 57.4 | 77.3 | 52.4 | 90.5 | 63.1 |
+| phase margin, amplify-phase load (deg) | before | 78.1 | 77.9 | 78.4 | 79.7 | 79.6 | 75.8 | 77.1 |
+|  | after | 77.8 | 77.5 | 78.0 | 79.2 | 79.1 | 75.5 | 76.8 |
+| CMRR at 1 kHz (dB) | before | 123.2 | 122.5 | 122.7 | 123.0 | 123.4 | 121.8 | 121.9 |
+|  | after | 124.0 | 123.2 | 123.5 | 123.6 | 124.0 | 122.6 | 122.7 |
+| PSRR at 1 kHz (dB) | before | 121.6 | 120.1 | 123.4 | 121.2 | 129.9 | 119.0 | 120.9 |
+|  | after | 122.0 | 120.6 | 123.4 | 121.6 | 129.1 | 119.5 | 121.2 |
+| fom1 (MHz pF/mA) | before | 195 | 234 | 161 | 217 | 146 | 257 | 179 |
+|  | after | 179 | 215 | 149 | 200 | 136 | 234 | 163 |
+| input noise at 1 MHz (nV/rtHz) | before | 22.1 | 19.1 | 26.1 | 19.2 | 26.3 | 19.0 | 25.9 |
+|  | after | 22.2 | 19.2 | 26.2 | 19.3 | 26.4 | 19.1 | 26.1 |
+| falling slew, 20 to 80 % (V/us) | before | 57.6 | 61.2 | 52.9 | 55.5 | 48.3 | 67.8 | 58.2 |
+|  | after | 53.4 | 56.7 | 49.0 | 51.8 | 45.0 | 62.3 | 53.5 |
+| fom2 (V/us pF/mA) | before | 149 | 158 | 137 | 143 | 125 | 175 | 150 |
+|  | after | 138 | 147 | 127 | 134 | 117 | 161 | 138 |
+| CM loop margin, phi2 (deg) | before | 71.3 | 68.5 | 73.4 | 67.8 | 74.8 | 67.4 | 71.7 |
+|  | after | 71.4 | 69.0 | 73.1 | 68.0 | 74.3 | 68.3 | 71.6 |
+| CM loop margin, phi1 (deg) | before | 74.2 | 71.1 | 75.6 | 69.2 | 75.4 | 71.3 | 75.3 |
+|  | after | 74.3 | 72.2 | 75.0 | 69.9 | 75.0 | 72.7 | 74.7 |
+| CM crossover, phi2 (MHz) | before | 9.6 | 11.3 | 7.7 | 10.5 | 7.1 | 12.2 | 8.4 |
+|  | after | 8.6 | 10.2 | 7.0 | 9.5 | 6.5 | 10.9 | 7.5 |
+| CM crossover, phi1 (MHz) | before | 6.2 | 7.5 | 5.0 | 7.2 | 4.9 | 7.7 | 5.2 |
+|  | after | 5.1 | 6.1 | 4.2 | 5.9 | 4.0 | 6.3 | 4.3 |
+| divider fraction, phi2 bank | before | 0.242 | 0.243 | 0.240 | 0.248 | 0.246 | 0.238 | 0.235 |
+|  | after | 0.245 | 0.246 | 0.244 | 0.251 | 0.249 | 0.241 | 0.238 |
+| mirror pole (MHz) | before | 45.3 | 52.5 | 38.6 | 49.9 | 36.2 | 54.3 | 40.5 |
+|  | after | 41.4 | 48.4 | 34.8 | 46.4 | 33.2 | 49.9 | 36.1 |
+| mirror pole over the CM crossover | before | 4.74 | 4.64 | 4.99 | 4.76 | 5.10 | 4.45 | 4.83 |
+|  | after | 4.83 | 4.76 | 5.00 | 4.88 | 5.13 | 4.59 | 4.83 |
+| control slope at +/-0.4 V, of zero signal | before | 0.78 | 0.70 | 0.84 | 0.70 | 0.84 | 0.71 | 0.84 |
+|  | after | 0.77 | 0.70 | 0.84 | 0.69 | 0.83 | 0.70 | 0.84 |
+| phi1 loop margin (deg) | before | 64.8 | 64.9 | 65.3 | 65.8 | 66.2 | 63.6 | 64.3 |
+|  | after | 63.8 | 64.0 | 64.4 | 65.0 | 65.3 | 62.7 | 63.4 |
+| phi1 loop crossover (MHz) | before | 33.0 | 41.1 | 26.6 | 40.9 | 25.4 | 42.2 | 27.9 |
+|  | after | 30.6 | 38.0 | 24.7 | 37.9 | 23.7 | 39.0 | 26.0 |
+| summing node off its final level after the kick (mV) | before | 0.5 | 0.0 | 1.6 | 0.8 | 2.1 | 0.5 | 0.9 |
+|  | after | 0.9 | 0.3 | 2.1 | 1.1 | 2.5 | 0.3 | 1.6 |
+| input common mode, clocked (V) | before | 0.244 | 0.214 | 0.277 | 0.203 | 0.259 | 0.224 | 0.290 |
+|  | after | 0.245 | 0.214 | 0.279 | 0.203 | 0.262 | 0.225 | 0.291 |
+| output common mode at the end of phi2, off 0.9 V (mV) | before | -2.6 | -2.3 | -8.2 | -1.0 | -10.5 | -4.0 | -9.9 |
+|  | after | -0.7 | -1.3 | -5.8 | +0.3 | -7.6 | -3.3 | -8.0 |
+| output common mode at the end of phi1, off 0.9 V (mV) | before | +29.0 | +42.6 | +2.6 | +45.7 | -5.3 | +38.0 | +3.0 |
+|  | after | +28.4 | +40.8 | +4.3 | +43.8 | -1.6 | +36.7 | +4.1 |
+| output CM error, worse phase (mV) | before | 29.0 | 42.6 | 8.2 | 45.7 | 10.5 | 38.0 | 9.9 |
+|  | after | 28.4 | 40.8 | 5.8 | 43.8 | 7.6 | 36.7 | 8.0 |
+| tail margin, steered (mV) | before | 82.6 | 66.2 | 104.1 | 61.0 | 97.8 | 71.3 | 110.6 |
+|  | after | 82.6 | 66.1 | 104.1 | 61.0 | 97.8 | 71.3 | 110.6 |
+| tail cascode margin, steered (mV) | before | 184.7 | 151.8 | 255.1 | 148.6 | 257.2 | 155.1 | 257.3 |
+|  | after | 184.0 | 151.6 | 253.4 | 148.2 | 254.6 | 155.0 | 256.1 |
+| follower level, outputs at 0.9 V (V) | before | 0.236 | 0.201 | 0.283 | 0.188 | 0.270 | 0.214 | 0.296 |
+|  | after | 0.236 | 0.201 | 0.283 | 0.188 | 0.270 | 0.214 | 0.296 |
+| tail cascode margin, inputs at the follower level (mV) | before | 192.3 | 164.1 | 248.8 | 162.7 | 246.5 | 165.3 | 251.2 |
+|  | after | 192.5 | 164.3 | 249.1 | 162.8 | 246.7 | 165.5 | 251.5 |
+| least cascode current, steered (uA) | before | 12.4 | 11.9 | 19.8 | 5.0 | 21.7 | 15.6 | 18.4 |
+|  | after | 12.0 | 11.5 | 19.5 | 4.6 | 21.4 | 15.2 | 18.0 |
+| CMFB tail margin, output 0.4 V (mV) | before | 220 | 251 | 182 | 306 | 238 | 195 | 126 |
+|  | after | 219 | 250 | 181 | 305 | 237 | 194 | 125 |
+| CMFB tail margin, output 1.4 V (mV) | before | 352 | 383 | 323 | 431 | 381 | 331 | 264 |
+|  | after | 351 | 382 | 322 | 430 | 381 | 330 | 263 |
+| sense device margin, output 1.4 V (mV) | before | 173.8 | 218.9 | 83.7 | 204.5 | 45.7 | 243.1 | 120.4 |
+|  | after | 175.0 | 220.0 | 84.6 | 205.8 | 46.7 | 244.1 | 121.2 |
+
+Every other figure of the table in Figures by corner moved by under 10 %. The causes of the larger moves:
+
+- CM crossovers (phi1 down 16 to 19 %, phi2 down 10.4 to 10.7 % at tt, ff_cold and ff_hot). Each output now carries 300 to 312 fF of wiring in the extracted netlist, against 137 fF before. The output tracks of the interleaved mirror cells reach every output unit along the whole of each row (five rows of 150 um in mirror_load), and they couple to their joints, the shields and the crossing straps. The phi1 copy of the cmfb bench has 0.2 pF a side besides, so it feels the extra load most. The unity-gain frequency, slew, fom1 and fom2 fell by 8 to 9 % for the same reason, and the CM margins stay within 1.5 deg of their values before.
+- Mirror pole (down 11 % at ff_hot, 7 to 10 % at the other corners). vcmc carries 143 fF of wiring, against 104 fF before: the controlled sinks now stand beside mirror_ota in a wider row, and vcmc runs 35 fF beside vbpt.
+- Output common mode at the ends of phi2 and phi1, and the worse phase. The phi2 level rose by 0.7 to 2.9 mV and the phi1 level moved by up to 3.7 mV, which is more than 10 % where they are small. The controlled-sink trim was set on the schematic's stage common mode, and the new banks and routing change the charge on the bank gate ends a little; the two were not separated. The worst CM error fell from 45.7 to 43.8 mV (ss_cold).
+- Settling error after the kick (moved by up to 0.4 mV, under 2.5 mV). The cause was not separated.
+
 ## Planted faults
 
-The fault tail_twice_w (tests/faults/tail_twice_w.patch) draws the tail device at 112 fingers instead of 56, in the layout and in the schematic alike, so lvs still matches. In the sign-off run named in Figures by corner, supply_current reads 459.0 to 460.4 uA at tt, tt_cold and tt_hot on the extracted netlist of that copy, so the row fails and the fault is caught. R3 expected about 500 uA. Before the design pass (28 fingers doubled to 56) the same fault read 452.3 to 462.3 uA. The sinks have the reach (230 uA a side against 224 uA needed), but the CMFB needs a large sense-gate excursion to take its diode to the 20 uA ceiling, so the outputs do not stay near 0.9 V as R3 expected.
+The fault tail_twice_w (tests/faults/tail_twice_w.patch) draws the tail device at 112 fingers instead of 56, in the layout and in the schematic alike, so lvs still matches. In the fault runs of the sources named in Figures by corner, supply_current reads 459.5 to 460.3 uA at tt, tt_cold and tt_hot on the extracted netlist of that copy, so the row fails and the fault is caught (459.0 to 460.4 uA at the design pass). R3 expected about 500 uA. Before the design pass (28 fingers doubled to 56) the same fault read 452.3 to 462.3 uA. The sinks have the reach (230 uA a side against 224 uA needed), but the CMFB needs a large sense-gate excursion to take its diode to the 20 uA ceiling, so the outputs do not stay near 0.9 V as R3 expected.
 
 The fault cmfb_gate_open_lvs (tests/faults/cmfb_gate_open_lvs.patch) leaves the stub from the csp track to the gate of Mcsp without its via, so that CMFB sense gate is open. lvs catches it in the same run: the layout has one net more than the schematic, and port csp lacks an nfet gate.
 
-The fault bank_phase_swapped (tests/faults/bank_phase_swapped.patch) clocks the n-side gate switch of bank a on phi2 instead of phi1, in the cell table that both views come from, so lvs matches. Bank a's n-side gate end then drives the bus while it is refreshed, and the output common mode ends 139 to 198 mV below 0.9 V at the end of phi1 and 9 to 88 mV below it at the end of phi2, on the extracted netlist in the same run. ota_cm_error fails at every corner, and the fault is caught by the row that reads the quantity it breaks.
+The fault bank_phase_swapped (tests/faults/bank_phase_swapped.patch) clocks the n-side gate switch of bank a on phi2 instead of phi1, in the cell table that both views come from, so lvs matches. Bank a's n-side gate end then drives the bus while it is refreshed, and ota_cm_error reads 123.5 to 181.1 mV on the extracted netlist of that copy in the same fault runs (139 to 198 mV at the design pass, with the old banks). The row fails at every corner, and the fault is caught by the row that reads the quantity it breaks.
 
-The fault sink_twin_short (tests/faults/sink_twin_short.patch) gives the p-side folding sink 15 fingers and keeps its twin at 16, in the table and the layout alike, so lvs matches and the offset it makes is judged by no row. `make twins` runs checks/twins.tcl on the cell table. It maps every net of the differential path to its twin (the twins list of schematic/ota.tcl, with the pair's two sides), groups the devices by their connections, and requires the group of each side-bound connection set to equal its twin's group in device, W, L and fingers, so that the 15 bank units of a side compare as a whole. On the clean table it passes with 26 twin groups alike; on the fault it prints `ota: FAIL: Msinkp (nfet_01v8, w 75, l 2, nf 15) against its twin Msinkn (nfet_01v8, w 80, l 2, nf 16)`, which the fault entry asks for. tests/twins.test tries it on made-up tables, with the short side on either half, a twin of other width, length or device, a missing bank unit, a device without a twin, and tables that cannot be judged.
+The fault sink_twin_short (tests/faults/sink_twin_short.patch) gives output 2 of mirror_ota, the n-side folding sink, 12 fingers while output 1 keeps 16, in the size table that the layout and the netlist both come from, so lvs matches and the offset it makes is judged by no row. `make twins` runs checks/twins.tcl on the cell table. It maps every net of the differential path to its twin (the twins list of schematic/ota.tcl, with the twin pins of the primitives), groups the devices by their connections, and requires the group of each side-bound connection set to equal its twin's group in device, W, L and fingers, so that units in parallel compare as a whole. A primitive that serves both sides (mirror_ota, mirror_load) has its twin pins compared in the size table: each output's finger count against its twin's. On the clean table it passes with 22 twin groups alike; on the fault it prints `ota: FAIL: xsink (mirror_ota) out1 on vop has 16 fingers against 12 of its twin out2 on von`, which the fault entry asks for. tests/twins.test tries it on made-up tables, with the short side on either half, a twin of other width, length or device, a missing bank unit, a device without a twin, a mirror whose outputs differ either way, and tables or size tables that cannot be read.
 
 ## Attempts recorded on the way
 

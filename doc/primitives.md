@@ -88,7 +88,7 @@ Only the last one meets 2 mV, and its gate capacitance, about 1.8 pF a side, is 
 
 The mirror is a low-voltage cascode current mirror. Every mirror finger sits in series with its own cascode finger, and two such stacks share a drain, so a unit reads S M J C D C J M S along the row (J is the joint between a mirror finger and its cascode). The units of the input side (A) and of the outputs run in a palindromic order, with dummy gates tied to the ring at both ends of every row. The guard ring is the only body tie: a p ring for nfet, an n ring with its n-well for pfet.
 
-The generator draws a mirror in one of two modes. With joint off (mirror_sm, mirror_lg) the joints are uncontacted diffusion, there is one output, and the input is diode-connected inside the cell: the mirror gates sit on in and the cascode gates on bias, which must come from a bias branch at the same current density as the mirror. With joint on (mirror_ota, mirror_load) every joint is contacted and brought out as a pin of its side, so the folded cascode of the OTA can feed its folding node there. The mirror gates (mg) and the cascode gates (cg) are pins of their own, and one input side feeds several outputs. The units then follow a map of rows, first row on top. Each row is a palindrome, and each side has as many units in a row as in the row mirrored about the middle row, so every side has its centroid in the middle of the cell in x and in y. The rows share their tracks through m1 columns at both ends inside the ring, and a tap strip tied to the ring runs between rows.
+The generator draws a mirror in one of two modes. With joint off (mirror_sm, mirror_lg) the joints are uncontacted diffusion, there is one output, and the input is diode-connected inside the cell: the mirror gates sit on in and the cascode gates on bias, which must come from a bias branch at the same current density as the mirror. With joint on (mirror_ota, mirror_load) every joint is contacted and brought out as a pin of its side, so the folded cascode of the OTA can feed its folding node there. The mirror gates (mg) and the cascode gates (cg) are pins of their own, and one input side feeds several outputs. The units then follow a map of rows, first row on top. Each row is a palindrome, and each side has as many units in a row as in the row mirrored about the middle row, so every side has its centroid in the middle of the cell in x and in y. The rows share their tracks through m1 columns at both ends inside the ring, and a tap strip tied to the ring runs between rows. Above each row the source track comes first, then each output between its own joint and a shield track on s, and the bias tracks (in, ja, mg, cg) last, beyond a shield. The end sources of the row tie the shields. With an output track beside a bias track, the OTA's common mode coupled into the load gates (49 fF from vop to vbpl) and its phi1 CM loop lost 11 deg at ss_cold (OTA description, Drawn from the primitives).
 
 | parameter | meaning |
 |---|---|
@@ -120,11 +120,11 @@ The ports are in out bias s b with joint off (in out s b without the cascode), a
 | cell | devices | current | output range | area (um^2) |
 |---|---|---|---|---|
 | mirror_sm | nfet 2:4 x 4/1, cascodes 4/1, one row | 10 to 20 uA | 0.4 to 1.4 V | 208.5 |
-| mirror_ota | nfet 2:16:16 x 5/2, cascodes 5/1, one row | 10 uA in, 80 uA an output | 0.4 to 1.4 V | 1922.7 |
-| mirror_load | pfet 4:68:68 x 5/2, cascodes 5/2, five rows | 5 uA in, 85 uA an output | 0.4 to 1.4 V | 10381 |
+| mirror_ota | nfet 2:16:16 x 5/2, cascodes 5/1, one row | 10 uA in, 80 uA an output | 0.4 to 1.4 V | 2352.4 |
+| mirror_load | pfet 4:68:68 x 5/2, cascodes 5/2, five rows | 5 uA in, 85 uA an output | 0.4 to 1.4 V | 12787 |
 | mirror_lg | pfet 4:28 x 10/2, cascodes 10/1, one row | 20 to 140 uA | 0.9 to 1.4 V | 1953.7 |
 
-mirror_ota holds the fixed folding sinks of both OTA halves with their NMOS cascodes (134.3 x 14.3 um), and mirror_load the PMOS loads of both halves with their cascodes (150.4 x 69.0 um). Their outputs are the OTA's outputs, which span 0.4 to 1.4 V each. The OTA is to wire them as below, with 10 uA into ibias and 5 uA out of vbpl. The cascode gate levels come from the OTA's diodes Mgn (nfet 1.25/4, fed 5 uA by Mgnsrc) and Mgp (pfet 2/2, fed 5 uA by Mgpsink). The OTA layout on this branch still draws these devices itself, and its cell table still lists 13 NMOS cascode fingers a side and a 7.65/1 reference cascode, where mirror_ota draws 16 and 2 x 5/1.
+mirror_ota holds the fixed folding sinks of both OTA halves with their NMOS cascodes (134.3 x 17.5 um), and mirror_load the PMOS loads of both halves with their cascodes (150.4 x 85.0 um). Their outputs are the OTA's outputs, which span 0.4 to 1.4 V each. The OTA is to wire them as below, with 10 uA into ibias and 5 uA out of vbpl. The cascode gate levels come from the OTA's diodes Mgn (nfet 1.25/4, fed 5 uA by Mgnsrc) and Mgp (pfet 2/2, fed 5 uA by Mgpsink). The OTA places both cells, and its cell table instantiates them through their symbols (OTA description, Layout).
 
 | pin | mirror_ota | mirror_load |
 |---|---|---|
@@ -141,17 +141,17 @@ The mirror bench holds the input at the reference current and sweeps each output
 
 The sweep is a transient ramp of 1 V a millisecond, not a DC sweep. On the extracted mirror_load a DC sweep fell back to gmin stepping at every point, about 25 s a point, so a corner would have taken over 40 minutes. Extraction lists half of the parallel fingers with drain and source swapped, and in the hsa compatibility mode that signoff sets ngspice then does not converge from the previous point. With the fingers in one orientation, or without hsa, the same sweep converged (trial runs of the mirror_load part of the deck at tt). A ramp ten times slower moved no figure by more than 0.0005 % at tt on the extracted netlists.
 
-The figures below are from `signoff run signoff/primitives.toml -j 3` on 2026-12-25 on the sources of commit 45b1e22 (SIGNOFF OPEN, 11 min 13 s wall, every failing item on signoff/pending), read from the run logs under build/signoff/primitives/spec. Errors are in %.
+The figures below are from `signoff run signoff/primitives.toml` on 2026-12-25 on the sources of commit 44414ec, with the shield tracks (SIGNOFF OPEN, 346 s wall on four cores, every failing item on signoff/pending), read from the run logs under build/signoff/primitives/spec. Errors are in %. The run before the shields (commit 45b1e22) read the same figures within 0.002 %.
 
 | corner | mirror_sm | mirror_ota | mirror_load | mirror_lg |
 |---|---|---|---|---|
-| tt | 0.204 | 0.304 | 0.146 | 0.094 |
-| tt_cold | 0.230 | 0.347 | 0.169 | 0.025 |
+| tt | 0.204 | 0.304 | 0.147 | 0.094 |
+| tt_cold | 0.230 | 0.347 | 0.170 | 0.025 |
 | tt_hot | 0.188 | 0.314 | 0.128 | 0.312 |
-| ss_cold | 0.221 | 0.344 | 0.168 | 0.025 |
-| ss_hot | 0.266 | 0.328 | 0.126 | 0.321 |
-| ff_cold | 0.241 | 0.352 | 0.171 | 0.024 |
-| ff_hot | 0.198 | 0.304 | 0.129 | 0.303 |
+| ss_cold | 0.221 | 0.344 | 0.169 | 0.025 |
+| ss_hot | 0.266 | 0.328 | 0.127 | 0.321 |
+| ff_cold | 0.241 | 0.352 | 0.172 | 0.024 |
+| ff_hot | 0.198 | 0.304 | 0.130 | 0.303 |
 
 Every size meets 1 % at every corner, and the worst is mirror_ota at ff_cold. For mirror_ota and mirror_load the worst output is out2 at every corner, 0.026 to 0.038 % above out1 for mirror_ota and 0.002 to 0.003 % for mirror_load, whether the outputs move apart or together. On the schematic netlists the same deck reads 0.089 to 0.133 % for mirror_ota and 0.042 to 0.081 % for mirror_load over the seven corners (ngspice 45 on the deck of commit 45b1e22 with the kit's corner models, 2026-12-25). The extracted figures are 0.20 to 0.25 % higher on mirror_ota and 0.05 to 0.13 % higher on mirror_load, which is what the wiring adds.
 
@@ -177,6 +177,7 @@ The MiM array places unit cap_mim_m3_1 capacitors in a map inside a ring of dumm
 | rows, columns | core size, with an even column count |
 | map | rows of lower-case capacitor names, top row first, mirror-symmetric, and with one common centroid where all unit counts are equal |
 | dividers | optional: divider names, each with {upper NAME lower NAME}; the upper capacitor is one unit, and the units of each divider face the upper and lower of one other divider across the middle |
+| collectors | below (when left out) or above: with above, the bottom-plate collectors stack over the top-plate ones, so that a cell placed below its wiring reaches every pin from above |
 
 The ports are D_in, D_mid and D_gnd of each divider in the order given, then NAME_top and NAME_bot for every other capacitor in name order, then dummy.
 
@@ -206,9 +207,9 @@ The planted fault mim_spacing_cut brings two units of caparray_stage to 0.5 um a
 
 ### Dividers
 
-A divider is one upper unit over N lower units with all their top plates (capm and met4, the kit's c0) on one node, mid. The upper unit's bottom plate (met3, c1) is the input, in, and the bottom plates of the lower units are gnd. With gnd at 0 and nothing else on mid, mid follows in by 1/(1 + N). The CMFB of the OTA uses two banks of such dividers, one divider a side (the OTA description, CMFB), and caparray_bank_a and caparray_bank_b hold them, with p on the left and n as its mirror image. The OTA layout still draws its own banks and does not place these cells yet.
+A divider is one upper unit over N lower units with all their top plates (capm and met4, the kit's c0) on one node, mid. The upper unit's bottom plate (met3, c1) is the input, in, and the bottom plates of the lower units are gnd. With gnd at 0 and nothing else on mid, mid follows in by 1/(1 + N). The CMFB of the OTA uses two banks of such dividers, one divider a side (the OTA description, CMFB), and caparray_bank_a and caparray_bank_b hold them, with p on the left and n as its mirror image. The OTA places both cells (OTA description, Layout). Both sizes take collectors above, so their bottom-plate tracks (met2) run up the column gaps beside the top-plate tracks (met4) to collectors stacked over the mid collectors.
 
-    caparray_bank_b {caparray {w 8 l 8 rows 3 columns 2 map {{pl nl} {pu nu} {pl nl}} dividers {p {upper pu lower pl} n {upper nu lower nl}}}}
+    caparray_bank_b {caparray {w 8 l 8 rows 3 columns 2 map {{pl nl} {pu nu} {pl nl}} dividers {p {upper pu lower pl} n {upper nu lower nl}} collectors above}}
 
 The maps of both sizes, top row first:
 
@@ -235,7 +236,7 @@ The maps of both sizes, top row first:
 | caparray_bank_a | 4 x 4 um | 8 x 4 | 1 over 15 | 84.0 x 59.6 | 5006.4 | 28 |
 | caparray_bank_b | 8 x 8 um | 3 x 2 | 1 over 2 | 49.3 x 51.6 | 2543.9 | 14 |
 
-Side by side the two banks take 133.3 um of the OTA's 210.6 um width. The dummy ring is expensive on arrays this small. It adds a unit width at each side and a row pitch at top and bottom, plus 1 um of ring metal all round, while the gaps beside it stay because the outer columns route their top tracks there. Without it the same core and wiring would take about 74.0 x 46.4 um for bank a and 31.3 x 30.4 um for bank b, so the ring costs about 31 % of bank a's area and 63 % of bank b's. These two figures are worked out from the generator's pitches, not drawn.
+The OTA places them in two rows, bank b between the halves of Cvr. The dummy ring is expensive on arrays this small. It adds a unit width at each side and a row pitch at top and bottom, plus 1 um of ring metal all round, while the gaps beside it stay because the outer columns route their top tracks there. Without it the same core and wiring would take about 74.0 x 46.4 um for bank a and 31.3 x 30.4 um for bank b, so the ring costs about 31 % of bank a's area and 63 % of bank b's. These two figures are worked out from the generator's pitches, not drawn.
 
 ![caparray_bank_a](img/caparray_bank_a.png)
 
@@ -252,19 +253,19 @@ The map of bank a keeps p on the left half and n on the right. With p and n lowe
 
 The price is the offset of pu from the centroid of its lower units, 8.32 um in x and 2.99 um in y in bank a. That is the least the positions of p allow, because every row holds two p units and every column one divider. A linear gradient of 1 % a millimetre in the MiM capacitance would move the fraction by less than 0.01 %, which is small against the 5 % of divider_ratio. Bank b has pu on the centroid of its two pl units.
 
-The divider bench (benches/divider.sp) drives each divider alone with 1 V AC at 1 MHz on its in. Its gnd, the other divider's in and gnd, and the dummy ring sit at 0, and both mids are open (signoff's rshunt of 1e12 ohm gives them their DC level). It prints each fraction v(mid)/v(in), its signed error 100 (fraction (1 + N) - 1), and as error_pct the largest magnitude of the four. Limit divider_ratio is 5 %. The run is `signoff run signoff/primitives.toml -j 3` on commit 7dacb78, 2026-12-25 (365 s wall on three cores), with fraction and signed error. An earlier whole run on commit 001f510, with the same layout, read the same figures.
+The divider bench (benches/divider.sp) drives each divider alone with 1 V AC at 1 MHz on its in. Its gnd, the other divider's in and gnd, and the dummy ring sit at 0, and both mids are open (signoff's rshunt of 1e12 ohm gives them their DC level). It prints each fraction v(mid)/v(in), its signed error 100 (fraction (1 + N) - 1), and as error_pct the largest magnitude of the four. Limit divider_ratio is 5 %. The table is from the run named under mirror (commit 44414ec, collectors above), with fraction and signed error. With the collectors below the arrays (run on commit 7dacb78, 365 s wall on three cores) bank a read 0.20 to 0.30 % less low and bank b within 0.01 %, because the bottom-plate tracks now run up beside the mid tracks.
 
 | corner | bank a p | bank a n | bank b p | bank b n | error_pct |
 |---|---|---|---|---|---|
-| tt | 0.061223, -2.04 % | 0.061223, -2.04 % | 0.329187, -1.24 % | 0.329187, -1.24 % | 2.04 |
-| tt_cold | 0.061223, -2.04 % | 0.061223, -2.04 % | 0.329187, -1.24 % | 0.329187, -1.24 % | 2.04 |
-| tt_hot | 0.061223, -2.04 % | 0.061223, -2.04 % | 0.329187, -1.24 % | 0.329187, -1.24 % | 2.04 |
-| ss_cold | 0.061395, -1.77 % | 0.061395, -1.77 % | 0.329675, -1.10 % | 0.329675, -1.10 % | 1.77 |
-| ss_hot | 0.061395, -1.77 % | 0.061395, -1.77 % | 0.329675, -1.10 % | 0.329675, -1.10 % | 1.77 |
-| ff_cold | 0.061015, -2.38 % | 0.061015, -2.38 % | 0.328602, -1.42 % | 0.328602, -1.42 % | 2.38 |
-| ff_hot | 0.061015, -2.38 % | 0.061015, -2.38 % | 0.328602, -1.42 % | 0.328602, -1.42 % | 2.38 |
+| tt | 0.061060, -2.30 % | 0.061060, -2.30 % | 0.329171, -1.25 % | 0.329171, -1.25 % | 2.30 |
+| tt_cold | 0.061060, -2.30 % | 0.061060, -2.30 % | 0.329171, -1.25 % | 0.329171, -1.25 % | 2.30 |
+| tt_hot | 0.061060, -2.30 % | 0.061060, -2.30 % | 0.329171, -1.25 % | 0.329171, -1.25 % | 2.30 |
+| ss_cold | 0.061253, -1.99 % | 0.061253, -1.99 % | 0.329661, -1.10 % | 0.329661, -1.10 % | 1.99 |
+| ss_hot | 0.061253, -1.99 % | 0.061253, -1.99 % | 0.329661, -1.10 % | 0.329661, -1.10 % | 1.99 |
+| ff_cold | 0.060825, -2.68 % | 0.060825, -2.68 % | 0.328584, -1.42 % | 0.328584, -1.42 % | 2.68 |
+| ff_hot | 0.060825, -2.68 % | 0.060825, -2.68 % | 0.328584, -1.42 % | 0.328584, -1.42 % | 2.68 |
 
-divider_ratio is met at every corner, worst at ff_cold and ff_hot, where the MiM capacitance is lowest against the same wiring. The kit's MiM model has no temperature term, so the three tt corners read alike. The same run passes drc, lvs and pex on both cells and ends SIGNOFF OPEN as before, with only the LVS of the three guard rings failing, all on the pending list, and the other rows at their earlier figures. The fractions are low because mid carries wiring, mostly to the dummy ring and the substrate, of 12.2 fF on bank a and 5.2 fF on bank b. The met4 over met3 that Magic counts in each unit (about 1.65 fF a unit on bank a, 5.86 fF on bank b) reaches the unit's own bottom plate, so it grows with the units and leaves the ratio alone. As a hand check at tt, the kit's 2 fF/um^2 x (w + 0.15)(l + 0.15) gives 34.445 fF a 4 x 4 um unit, and the extracted netlist of the run puts 38.58 fF of wiring on p_mid of bank a, of which 1.66 fF goes to p_in, so (34.445 + 1.66) / (16 x 34.445 + 38.58) = 0.06122 against the bench's 0.061223, and for bank b (132.85 + 5.86) / (3 x 132.85 + 22.84) = 0.32918 against 0.32919. tests/divider_bench.test runs the bench on the schematic netlists, where every divider reads 1/(1 + N) within 1e-6, and on copies with lower units taken out or added: eight units out of bank a p read 100 %, one out of bank b n 50 %, one out of bank a p 6.67 %, and one extra on bank a n -5.88 %, each as the hand value, with error_pct the largest magnitude whichever divider holds it.
+divider_ratio is met at every corner, worst at ff_cold and ff_hot, where the MiM capacitance is lowest against the same wiring. The kit's MiM model has no temperature term, so the three tt corners read alike. The same run passes drc, lvs and pex on both cells and ends SIGNOFF OPEN as before, with only the LVS of the three guard rings failing, all on the pending list, and the other rows at their earlier figures. The fractions are low because mid carries wiring of its own, about 13.6 fF on bank a (7.3 fF to the substrate, 4.4 fF to the dummy ring and 1.9 fF to gnd beyond the units' own overlap) and 5.2 fF on bank b. The met4 over met3 that Magic counts in each unit (about 1.65 fF a unit on bank a, 5.86 fF on bank b) reaches the unit's own bottom plate, so it grows with the units and leaves the ratio alone. As a hand check at tt, the kit's 2 fF/um^2 x (w + 0.15)(l + 0.15) gives 34.445 fF a 4 x 4 um unit, and the extracted netlist of the run puts 39.96 fF of wiring on p_mid of bank a, of which 1.65 fF goes to p_in, so (34.445 + 1.65) / (16 x 34.445 + 39.96) = 0.06107 against the bench's 0.061060, and for bank b (132.85 + 5.86) / (3 x 132.85 + 22.85) = 0.32916 against 0.32917. tests/divider_bench.test runs the bench on the schematic netlists, where every divider reads 1/(1 + N) within 1e-6, and on copies with lower units taken out or added: eight units out of bank a p read 100 %, one out of bank b n 50 %, one out of bank a p 6.67 %, and one extra on bank a n -5.88 %, each as the hand value, with error_pct the largest magnitude whichever divider holds it.
 
 `make centroids` reads the divider arrays too. For an array of unequal unit counts it takes the map and the dividers from the size table, gives each unit on a divider's mid pin to the upper or the lower capacitor by the net of its met3 bottom plate, and asks that the centroids of mirror partners be mirror images about the middle of the unit grid in x and equal in y, within 10 nm. For each divider it prints the offset of the upper unit from the centroid of its lower units, and fails the divider if that offset is more than 10 nm above the least that any of the divider's units would have as the upper one. On the built cells (`make centroids` at commit 001f510, 2026-12-25) both banks read their partners 0.0 nm off. Bank a reads pu 8320.0 nm in x and 2986.7 nm in y from the pl centroid, 8839.8 nm apart, which is the least its units allow, and bank b reads 0.0 nm. tests/centroid.test tries the check on made-up divider arrays. A clean one passes, and one with nu drawn in the place of an nl unit fails. Partners 11 nm off their mirror images in x or in y fail, and 9 nm pass. The worst pair is found whichever pair is off most. Uppers 10.7 nm beyond the least their units allow fail, with the best placed unit above or below them, and 9.3 nm pass. A divider drawn with two upper units, a unit whose bottom plate is on neither in nor gnd, and a table divider without its mid pin fail too. An array of unequal counts without a map in the size table, and a table with a garbled divider, cannot be checked and exit 2. tests/caparray.test covers the generator's side: an upper of two units, an empty or garbled dividers parameter, a divider without its lower capacitor, a missing mirror divider, unknown names and names used twice all stop with a message, and the bank sizes have the pin order above.
 
