@@ -118,7 +118,7 @@ The Bode plot of the differential gain at tt (magnitude in dB, phase in degrees,
 
 ## Figures by corner
 
-The extracted figures are from `signoff run signoff/mdac.toml` on 2026-12-25 on the sources of commit 64d35da, the OTA drawn from the primitives (577 s wall with 8 jobs; every failing spec item on signoff/pending, and lock, drc, lvs and pex passing). The faults of that run met a folder that an earlier run was still writing, so they were run again on the same sources with `--only faults`: the four faults fail as their entries ask (Planted faults), read from the run logs under build/signoff/mdac/spec. The schematic figures are from `signoff sim signoff/mdac.toml BENCH --schematic` for each of the six benches on the same day and the same sources. Output common modes are signed here (ota_dc prints the levels and the magnitudes). The figures of the design pass, before the primitives, are in Drawn from the primitives.
+The extracted figures are from `signoff run signoff/mdac.toml` on 2026-12-25 on the sources of commit 64d35da, the OTA drawn from the primitives (577 s wall with 8 jobs; every failing spec item on signoff/pending, and lock, drc, lvs and pex passing). The faults of that run met a folder that an earlier run was still writing, so they were run again on the same sources with `--only faults`. Each fault's own run there failed as its entry asks (Planted faults); that repeat was stopped during its reference run of the clean copy, so it gave no verdict, and the fault step ran whole in the CI run of the closing commit, read from the run logs under build/signoff/mdac/spec. The schematic figures are from `signoff sim signoff/mdac.toml BENCH --schematic` for each of the six benches on the same day and the same sources. Output common modes are signed here (ota_dc prints the levels and the magnitudes). The figures of the design pass, before the primitives, are in Drawn from the primitives.
 
 | figure | view | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|---|---|---|
