@@ -94,7 +94,7 @@ Each terminal rises on a met3 stub to a met4 track of its net in the channel abo
 
 The picture is rendered from the built GDS with `$PYTHON_EXE doc/render.py build/gds/ota.gds doc/img/ota_layout.png`.
 
-Signoff extracts the cell with wiring capacitance and coupling but without wire resistance (`parasitics = "c"` in signoff/mdac.toml). With resistance the netlist held about 19,500 elements, and a single slew run at tt had not finished after 10 minutes, so it was stopped. Without it the netlist holds 719 transistor fingers, 82 MiM capacitors (the banks' 38 units, their 42 dummy units and the two halves of Cvr), the resistor and 457 wiring capacitors (in the sign-off run named in Figures by corner). Wire resistance was simulated once, at tt, with ota_ac and cmfb on a netlist extracted with resistance (`signoff sim` on a scratch copy of signoff/mdac.toml with parasitics = "rc", 205 s and 811 s of processor time). ota_ac read 68.97 dB of gain, 77.3 MHz and 74.4 deg, 372.8 uA of supply and 142.7 uA of tail, against 69.6 dB, 75.5 MHz, 78.2 deg, 381.7 uA and 140.6 uA without it, and a common-mode input moved the differential output by 4.6e-3 of the input instead of 2.7e-5. cmfb read 70.0 deg of CM margin against 71.7 deg. The drops in the wiring shift the mirror ratios by a few percent. One attempt drew VDD and VSS on 1.6 um tracks and spines: with resistance at tt the supply then read 375.7 uA and the CM-to-differential response 6.5e-3, so the supply wiring is only part of it, and the met2 straps of the long device rows (0.32 um over up to 80 um) are the likely rest. The wider supplies also moved the phase-net couplings of bank a out of balance (0.3 fF between phi1 and phi1b), so that attempt was not kept. Wire resistance stays a miss.
+Signoff extracts the cell with wiring capacitance and coupling but without wire resistance (`parasitics = "c"` in signoff/mdac.toml). With resistance the netlist held about 19,500 elements, and a single slew run at tt had not finished after 10 minutes, so it was stopped. Without it the netlist holds 719 transistor fingers, 82 MiM capacitors (the banks' 38 units, their 42 dummy units and the two halves of Cvr), the resistor and 457 wiring capacitors (in the sign-off run named in Figures by corner). Wire resistance was simulated once, at tt, on the layout before it placed the mirror and caparray cells, with ota_ac and cmfb on a netlist extracted with resistance (`signoff sim` on a scratch copy of signoff/mdac.toml with parasitics = "rc", 205 s and 811 s of processor time). ota_ac read 68.97 dB of gain, 77.3 MHz and 74.4 deg, 372.8 uA of supply and 142.7 uA of tail, against 69.6 dB, 75.5 MHz, 78.2 deg, 381.7 uA and 140.6 uA without it, and a common-mode input moved the differential output by 4.6e-3 of the input instead of 2.7e-5. cmfb read 70.0 deg of CM margin against 71.7 deg. The drops in the wiring shift the mirror ratios by a few percent. One attempt drew VDD and VSS on 1.6 um tracks and spines: with resistance at tt the supply then read 375.7 uA and the CM-to-differential response 6.5e-3, so the supply wiring is only part of it, and the met2 straps of the long device rows (0.32 um over up to 80 um) are the likely rest. The wider supplies also moved the phase-net couplings of bank a out of balance (0.3 fF between phi1 and phi1b), so that attempt was not kept. Wire resistance stays a miss.
 
 The clock nets were the hard part of the layout. The bank gate ends float while a bank senses, so any difference between their coupling to a phase and to its complement is charge that stays on them, and it appears at the output as that charge over the top capacitor (32 fF in bank a, 128 fF in bank b). 0.1 fF of difference in bank a is 5.6 mV at the output. The attempts recorded at the end of this note show how the routing came to its present form.
 
@@ -287,9 +287,9 @@ The sinks and loads with their cascodes and references, and the two divider bank
 | controlled sinks Mctrlp, Mctrln | 6 x 4.96/0.75 a side | 6 x 4.925/0.75 a side | puts back the common mode that the 16 cascode fingers moved |
 | Cvr | 32 x 32 um | two halves of 22.6 x 22.6 um | they sit either side of bank b, which keeps the bank on the axis |
 
-The three extra cascode fingers a side moved the output common mode down by 4.5 mV at the end of phi2 and 13 mV at the end of phi1 at ff_hot on the schematic, and the stage's cm_error then read 20.8 mV at ff_hot against its limit of 20 mV (sign-off run on commit 0cd76a6 with the mdac netlist rebuilt). Copies of the ota_dc run folder at ff_hot on the schematic, run with the kit's hsa mode as signoff runs them, separate the causes. With 13 cascode fingers and everything else as drawn, the phi2 common mode ends 0.8 mV low, as before the pass, and with 16 it ends 5.2 mV low. 16 fingers at L = 1.2 um, the old W/L, end 4.3 mV low, so the cascode's VGS is not what does it. The wider reference cascode alone leaves the common mode where it was and adds 1.6 uA of supply. Why the finger count moves the common mode was not separated further. Narrower controlled sinks raise it by 7.8 mV at phi2 and 23 mV at phi1 for 4.90 um against 4.96 um, so 4.925 um puts it back. With the trim the stage reads 14.9 mV at ff_hot (`signoff sim signoff/mdac.toml x2 --schematic`, commit 64d35da), as before the pass.
+The three extra cascode fingers a side moved the output common mode down by 4.4 mV at the end of phi2 and 13 mV at the end of phi1 at ff_hot on the schematic, and the stage's cm_error then read 20.8 mV at ff_hot against its limit of 20 mV (sign-off run on commit 0cd76a6 with the mdac netlist rebuilt). Copies of the ota_dc run folder at ff_hot on the schematic (2026-12-25, kept only as the figures here), run with the kit's hsa mode as signoff runs them, separate the causes. With 13 cascode fingers and everything else as drawn, the phi2 common mode ends 0.8 mV low, as before the pass, and with 16 it ends 5.2 mV low. 16 fingers at L = 1.2 um, about the old W/L, end 4.3 mV low, so the cascode's VGS is not what does it. The wider reference cascode alone leaves the common mode where it was and adds 1.6 uA of supply. Why the finger count moves the common mode was not separated further. Narrower controlled sinks raise it by 7.8 mV at phi2 and 23 mV at phi1 for 4.90 um against 4.96 um, so 4.925 um puts it back. With the trim the stage reads 14.9 mV at ff_hot (`signoff sim signoff/mdac.toml x2 --schematic`, commit 64d35da), as before the pass.
 
-The first layout of this pass had each output track of the mirror cells between its joint and a bias track. On the extracted netlist the phi1 CM margin fell to 60.6 deg at ss_cold (69.2 before), and 63.6 to 64.2 at the other corners. Copies of the cmfb run folder at ss_cold with the wiring capacitors of chosen nets taken out found the cause: without the capacitors between the outputs and vbpl or vbpc the margin read 71.5 deg, without those of the fold nodes, the load joints, the bank nets or vcmc it stayed within 1.6 deg of 60.6, and without the capacitors to the supplies it fell to 58.4 deg. Through those couplings (49 fF from vop to vbpl) the output swing reaches the gates of the loads, whose current then enters the common-mode loop by a second path; how that path costs the phase was not studied further. The mirror now runs each output between its own joint and a shield track on its source, with the bias tracks beyond the shields (the primitives description, mirror), and the margin reads 70.6 deg at ss_cold.
+The first layout of this pass had each output track of the mirror cells between its joint and a bias track. On the extracted netlist the phi1 CM margin fell to 60.6 deg at ss_cold (69.2 before), and 62.2 to 63.7 at the other corners. Copies of the cmfb run folder at ss_cold with the wiring capacitors of chosen nets taken out found the cause: without the capacitors between the outputs and vbpl or vbpc the margin read 71.5 deg, without those of the fold nodes, the load joints, the bank nets or vcmc it stayed within 1.6 deg of 60.6, and without the capacitors to the supplies it fell to 58.4 deg. Through those couplings (49 fF from vop to vbpl) the output swing reaches the gates of the loads, whose current then enters the common-mode loop by a second path; how that path costs the phase was not studied further. The mirror now runs each output between its own joint and a shield track on its source, with the bias tracks beyond the shields (the primitives description, mirror), and the margin read 70.6 deg at ss_cold in a cmfb run at that corner before the trim, and 69.9 deg in the sign-off run after it.
 
 The extracted figures before this pass (sign-off run of commit fb3a8f6, the design pass) and after it (the run named in Figures by corner) are:
 

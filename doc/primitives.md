@@ -159,7 +159,7 @@ tests/mirror_bench.test checks the bench on the schematic netlists. With one of 
 
 The mirror_mc bench reads the signed error of out1 of mirror_ota with both outputs at 0.9 V, the OTA's output common mode, over 30 samples at tt (same run). out2 has as many fingers of the same size, so its spread is the same, and picking the worse output in each sample would fold the signed figure. The mean is -0.05 % and sigma 1.05 %, so 3 sigma about the mean spans -3.20 to +3.11 %, which misses the stretch limit of 2 %. The input is the OTA's sink reference, two fingers of 5/2 with 20 um^2 of gate, a quarter of the 2 x 10/4 input of the earlier mirror_ota, which spanned -1.26 to +1.29 %. Area alone accounts for a factor of two (about 2.6 %), and the rest was not separated. A larger input changes the OTA's reference device or its sink ratio, so the row stays on the pending list for the OTA design. mirror_load was not run under mismatch, because the row and its bench take one size.
 
-`make centroids` reads each mirror from its GDS. It takes every gate as poly over diffusion and gives it to a side by the nets of the two diffusions beside it. A gate between s and a joint (ja, j1, j2, ...) is a mirror gate of that side, a gate between a joint and a drain (in, out1, out2, ...) is a cascode gate, and a gate with s on both sides is a dummy. An uncontacted joint of a joint-off mirror has no net of its own, so its cascode gate takes the side of its drain (in or out), and the mirror gate across the joint follows it. The check compares the area-weighted centroid of each side's mirror gates and of its cascode gates with those of side A, in x and y against 10 nm, and counts at least the asked dummy gates at both ends of every row (1 where the size table gives none). On the built cells (`make centroids`, 2026-12-25, sources of commit f8597a4) all four mirrors read 0.0 nm in both axes, with one dummy at each end of each row, five rows for mirror_load. tests/centroid.test holds small mirror layouts around the limits: an output 11 nm off fails and 9 nm passes in each axis, the input unit swapped with its neighbour of output 2 fails on either side of the middle (2940 and 4410 nm for sides 1 and 2, one and one and a half unit pitches), and a row without a dummy at one end fails.
+`make centroids` reads each mirror from its GDS. It takes every gate as poly over diffusion and gives it to a side by the nets of the two diffusions beside it. A gate between s and a joint (ja, j1, j2, ...) is a mirror gate of that side, a gate between a joint and a drain (in, out1, out2, ...) is a cascode gate, and a gate with s on both sides is a dummy. An uncontacted joint of a joint-off mirror has no net of its own, so its cascode gate takes the side of its drain (in or out), and the mirror gate across the joint follows it. The check compares the area-weighted centroid of each side's mirror gates and of its cascode gates with those of side A, in x and y against 10 nm, and counts at least the asked dummy gates at both ends of every row (1 where the size table gives none). On the built cells (`make centroids`, 2026-12-25, sources of commit 4d1c058, with the shield tracks) all four mirrors read 0.0 nm in both axes, with one dummy at each end of each row, five rows for mirror_load. tests/centroid.test holds small mirror layouts around the limits: an output 11 nm off fails and 9 nm passes in each axis, the input unit swapped with its neighbour of output 2 fails on either side of the middle (2940 and 4410 nm for sides 1 and 2, one and one and a half unit pitches), and a row without a dummy at one end fails.
 
 The planted fault mirror_joint_open draws the first j1 joint of the top row with its contact and li but without its strap to the j1 track. lvs fails on mirror_ota and on mirror_load (same run), where the cut-off finger pair appears as two more devices (parallel ones counted as one) and one more net than the schematic holds.
 
