@@ -191,7 +191,7 @@ The extracted figures are from `signoff run signoff/mdac.toml` on 2026-12-25 on 
 
 The input common mode of ota_ac lies within 0.02 mV of its target, the followers' level, at every corner on both views. The tail current of ota_ac is within 0.1 % of ota_dc's on both. A common-mode input moves the differential output by 2.4e-5 to 3.6e-5 of the input on the extracted netlist (cm_to_dm, under 1e-10 on the schematic), against a differential gain near 3000, so the drawn halves add no offset that a bench here can see.
 
-The binding rows of cell ota (dc_gain at every corner, supply_current at tt, tt_cold and tt_hot) and the project rows (cmfb_pm, phi1_pm, tail_headroom, ota_cm_error) are met on the extracted netlist at every corner where they apply, and on the schematic as well. input_noise, fom1 and fom2 (at six corners) are missed and stand on signoff/pending as unmet stretch rows with their extracted figures.
+The binding rows of cell ota (dc_gain at every corner, supply_current at tt, tt_cold and tt_hot) and the project rows (cmfb_pm, phi1_pm, tail_headroom, ota_cm_error) are met on the extracted netlist at every corner where they apply, and on the schematic as well. input_noise, fom1 and fom2 are missed at every corner on the extracted netlist and stand on signoff/pending as unmet stretch rows with their extracted figures (fom2 is met on the schematic at six corners).
 
 ### Moves after extraction
 
