@@ -123,15 +123,10 @@ proc ota::fet {type w l fingers} {
         paint pc [expr {$xc - 0.085}] -0.47 [expr {$xc + 0.085}] -0.30
     }
     paint li 0.18 -0.55 [expr {$length - 0.18}] -0.22
-    paint viali 0.3 -0.47 [expr {$length - 0.3}] -0.30
-    paint metal1 0.2 -0.55 [expr {$length - 0.2}] -0.22
 
-    # tap strip
+    # tap strip, contacted where its via comes down
     paint $tap -0.2 -1.41 [expr {$length + 0.2}] -1.0
-    paint $tapc -0.08 -1.29 [expr {$length + 0.08}] -1.12
     paint li -0.2 -1.41 [expr {$length + 0.2}] -1.0
-    paint viali -0.08 -1.29 [expr {$length + 0.08}] -1.12
-    paint metal1 -0.2 -1.41 [expr {$length + 0.2}] -1.0
 
     # sources and drains
     set x 0.0
@@ -159,9 +154,15 @@ proc ota::fet {type w l fingers} {
     if {$fingers > 0} {
         paint metal2 $x1 [expr {$w + 1.0}] $x2 [expr {$w + 1.32}]
     }
-    for {set x 0.3} {$x + 0.26 <= $length - 0.3} {set x [expr {$x + 2.0}]} {
-        via1 [expr {$x + 0.13}] -1.2
-        via1 [expr {$x + 0.13}] -0.385
+    # the gate bar and the tap strip come up to their straps on single contact stacks
+    for {set x 0.3} {$x + 0.26 <= $length - 0.3} {set x [expr {$x + $prim::tie_pitch}]} {
+        foreach {y1 y2} {-1.41 -1.0 -0.55 -0.22} {
+            set yc [expr {($y1 + $y2) / 2.0}]
+            paint viali [expr {$x + 0.045}] [expr {$yc - 0.085}] [expr {$x + 0.215}] [expr {$yc + 0.085}]
+            paint metal1 [expr {$x - 0.1}] $y1 [expr {$x + 0.36}] $y2
+            via1 [expr {$x + 0.13}] $yc
+        }
+        paint $tapc [expr {$x + 0.045}] -1.29 [expr {$x + 0.215}] -1.12
     }
 
     set slots {}
@@ -255,9 +256,11 @@ proc ota::resistor {length} {
 
     # tap strip
     paint psd 0 -1.41 [expr {$x3 + 0.6}] -1.0
-    paint psc 0.12 -1.29 [expr {$x3 + 0.48}] -1.12
     paint li 0 -1.41 [expr {$x3 + 0.6}] -1.0
-    paint viali 0.12 -1.29 [expr {$x3 + 0.48}] -1.12
+    for {set x 0.2} {$x + 0.17 <= $x3 + 0.4} {set x [expr {$x + $prim::tie_pitch}]} {
+        paint psc $x -1.29 [expr {$x + 0.17}] -1.12
+        paint viali $x -1.29 [expr {$x + 0.17}] -1.12
+    }
     paint metal1 0 -1.41 [expr {$x3 + 0.6}] -1.0
     set xc [expr {($x1 + $x2) / 2.0}]
     via1 $xc -1.205

@@ -2,6 +2,9 @@
 
 namespace eval prim {
     variable grid 0.005
+    # spacing of the single contacts along a body tie (tap rings and strips), which carries
+    # no current; a full row of cuts there made most of the elements of an rc extraction
+    variable tie_pitch 2.0
     variable folder [file dirname [file normalize [info script]]]
 }
 
@@ -80,4 +83,29 @@ proc prim::device_layers {device} {
         return {ndiff ndiffc p}
     }
     return {pdiff pdiffc n}
+}
+
+# Single contacts of 0.17 um along the middle of a strip, one every tie_pitch
+proc prim::tie_cuts {layer x1 y1 x2 y2} {
+    variable tie_pitch
+    set along_x [expr {$x2 - $x1 >= $y2 - $y1}]
+    if {$along_x} {
+        lassign [list $x1 $x2 $y1 $y2] a1 a2 b1 b2
+    } else {
+        lassign [list $y1 $y2 $x1 $x2] a1 a2 b1 b2
+    }
+    if {$a2 - $a1 < 0.17 - 1e-6 || $b2 - $b1 < 0.17 - 1e-6} {
+        error "prim::tie_cuts: $layer strip $x1 $y1 $x2 $y2 holds no contact"
+    }
+    set count [expr {int(floor(($a2 - $a1 - 0.17) / $tie_pitch + 1e-6)) + 1}]
+    set a0 [expr {($a1 + $a2) / 2.0 - ($count - 1) * $tie_pitch / 2.0}]
+    set b [expr {($b1 + $b2) / 2.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        set a [expr {$a0 + $i * $tie_pitch}]
+        if {$along_x} {
+            rect $layer [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$a + 0.085}] [expr {$b + 0.085}]
+        } else {
+            rect $layer [expr {$b - 0.085}] [expr {$a - 0.085}] [expr {$b + 0.085}] [expr {$a + 0.085}]
+        }
+    }
 }

@@ -59,12 +59,19 @@ proc prim::guardring {params} {
     foreach side $sides {
         lassign $side a b c d
         rect $tap $a $b $c $d
+        rect li $a $b $c $d
+        rect metal1 $a $b $c $d
+    }
+
+    # contacts: the bottom and top rows run the full width, the sides between them
+    set strips [list [list $x1 $y1 $x2 $y] [list $x1 $yi2 $x2 $y2] \
+                    [list $x1 $y $x $yi2] [list $xi2 $y $x2 $yi2]]
+    foreach strip $strips {
+        lassign $strip a b c d
         set inset [list [expr {$a + $ring_margin}] [expr {$b + $ring_margin}] \
                        [expr {$c - $ring_margin}] [expr {$d - $ring_margin}]]
-        rect $contact {*}$inset
-        rect li $a $b $c $d
-        rect viali {*}$inset
-        rect metal1 $a $b $c $d
+        tie_cuts $contact {*}$inset
+        tie_cuts viali {*}$inset
     }
 
     if {[dict exists $params pin] && [dict get $params pin] ne ""} {

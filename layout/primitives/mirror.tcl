@@ -660,7 +660,7 @@ proc prim::mirror_joint_draw {p} {
     for {set r 1} {$r < $rows_drawn} {incr r} {
         set y [expr {$r * $pitch + $bottom1 - 0.35 - 0.41 - 0.6}]
         rect $tap $inner_x $y [expr {$inner_x + $inner_w}] [expr {$y + 0.41}]
-        rect $tapc [expr {$inner_x + 0.12}] [expr {$y + 0.12}] [expr {$inner_x + $inner_w - 0.12}] [expr {$y + 0.29}]
+        tie_cuts $tapc [expr {$inner_x + 0.12}] [expr {$y + 0.12}] [expr {$inner_x + $inner_w - 0.12}] [expr {$y + 0.29}]
         rect li $inner_x $y [expr {$inner_x + $inner_w}] [expr {$y + 0.41}]
     }
 
