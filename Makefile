@@ -25,7 +25,7 @@ SCHEMATIC_NETLISTS := build/netlist/ota.spice build/netlist/mdac.spice
 
 XSCHEM_FILES := ota.sch ota.sym diffpair_ota.sym tgate_sm.sym mirror_ota.sym mirror_load.sym caparray_bank_b.sym caparray_bank_a.sym mdac.sch mdac.sym caparray_stage.sym tgate_dac.sym tgate_lg.sym
 
-.PHONY: all gds netlists schematics ota-views mdac-views rings ringnets centroids twins crossing sizing test check signoff signoff-primitives signoff-mdac clean
+.PHONY: all gds netlists schematics ota-views mdac-views rings ringnets centroids twins crossing rc-elements sizing test check signoff signoff-primitives signoff-mdac clean
 .DELETE_ON_ERROR:
 
 all: gds netlists centroids signoff
@@ -68,6 +68,9 @@ build/netlist/%.spice: schematic/%.sch $(wildcard schematic/*.sym) $(wildcard sc
 	@! grep -i 'error' build/netlist/$*.xschem.log || { echo "xschem reported an error for $<"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { cat build/netlist/$*.xschem.log; echo "no .subckt $* in $@"; exit 1; }
 
+# two xschem runs at once in build/netlist clash (seen with make -j), so mdac waits for ota
+build/netlist/mdac.spice: | build/netlist/ota.spice
+
 # pictures for the OTA description: the schematic, the layout, and the Bode plot of the last sign-off run at tt
 ota-views: schematic/ota.sch build/gds/ota.gds
 	@mkdir -p doc/img $(HOME)/.xschem
@@ -109,6 +112,15 @@ twins:
 crossing: $(BLOCK_GDS) $(SCHEMATIC_NETLISTS)
 	@start=$$(date +%s); signoff run signoff/crossing.toml; status=$$?; \
 	echo "signoff crossing: $$(( $$(date +%s) - start )) s wall"; exit $$status
+
+# where the elements of the OTA's extraction with wire resistance come from: signoff extracts
+# it from a copy of the configuration with ota on rc, and the script counts by net and layer
+rc-elements: build/gds/ota.gds build/netlist/ota.spice
+	@mkdir -p build/rc
+	sed 's/^parasitics = "c"$$/parasitics = "rc"/' signoff/mdac.toml > build/rc/ota_rc.toml
+	! grep -q '^parasitics = "c"$$' build/rc/ota_rc.toml
+	signoff extract build/rc/ota_rc.toml ota
+	$(PYTHON) checks/rc_elements.py build/extracted/ota.spice build/signoff/ota_rc.extract.ota/cells/ota/rc
 
 # OTA sizing; the committed size file must be what the script writes
 sizing:
