@@ -134,33 +134,37 @@ test generators-4.1 {every size in the table draws} -body {
     set failed
 } -result {}
 
-# single tie contacts along a strip
+# single tie contacts along a strip, at the product's pitch
 proc cuts {args} {
     set ::painted {}
     prim::tie_cuts licon {*}$args
     return $::painted
 }
+set pitch $prim::tie_pitch
+proc um {value} {format %.3fum $value}
 
-test generators-9.1 {a 4.17 um strip holds three cuts 2 um apart, centred} -body {
-    cuts 0 0 4.17 0.17
-} -result {{licon values 0.000um 0.000um 0.170um 0.170um} {licon values 2.000um 0.000um 2.170um 0.170um} {licon values 4.000um 0.000um 4.170um 0.170um}}
+test generators-9.1 {a strip two pitches and a cut long holds three cuts, centred} -body {
+    cuts 0 0 [expr {2 * $pitch + 0.17}] 0.17
+} -result [list [list licon values 0.000um 0.000um 0.170um 0.170um] \
+               [list licon values [um $pitch] 0.000um [um [expr {$pitch + 0.17}]] 0.170um] \
+               [list licon values [um [expr {2 * $pitch}]] 0.000um [um [expr {2 * $pitch + 0.17}]] 0.170um]]
 
 test generators-9.2 {a strip 5 nm short of the third cut holds two} -body {
-    llength [cuts 0 0 4.165 0.17]
+    llength [cuts 0 0 [expr {2 * $pitch + 0.165}] 0.17]
 } -result 2
 
 test generators-9.3 {an upright strip takes its cuts along y} -body {
-    cuts 0 0 0.17 2.17
-} -result {{licon values 0.000um 0.000um 0.170um 0.170um} {licon values 0.000um 2.000um 0.170um 2.170um}}
+    cuts 0 0 0.17 [expr {$pitch + 0.17}]
+} -result [list [list licon values 0.000um 0.000um 0.170um 0.170um] \
+               [list licon values 0.000um [um $pitch] 0.170um [um [expr {$pitch + 0.17}]]]]
 
 test generators-9.4 {a strip narrower than a cut stops} -body {
     cuts 0 0 4 0.165
 } -returnCodes error -result {prim::tie_cuts: licon strip 0 0 4 0.165 holds no contact}
 
-test generators-9.5 {every side of a ring is contacted, the corners once} -body {
-    ring width 4 height 4
-    set licons [lsearch -all -inline -index 0 $painted psc]
-    llength $licons
-} -result 10
+test generators-9.5 {every side of the smallest ring is contacted, and the corners once} -body {
+    ring width 0.84 height 0.84
+    llength [lsearch -all -inline -index 0 $painted psc]
+} -result 4
 
 cleanupTests

@@ -4,7 +4,7 @@ namespace eval prim {
     variable grid 0.005
     # spacing of the single contacts along a body tie (tap rings and strips), which carries
     # no current; a full row of cuts there made most of the elements of an rc extraction
-    variable tie_pitch 2.0
+    variable tie_pitch 4.0
     variable folder [file dirname [file normalize [info script]]]
 }
 

@@ -75,7 +75,7 @@ layout/ota.tcl draws the OTA from the cell table of schematic/ota.tcl, so the la
 
 The two mirrors are the joint mode of the mirror primitive (the primitives description, mirror). The diffusion between each mirror finger and its cascode is contacted and is a pin of its side, which is the folding node (j1 = foldp, j2 = foldn) in mirror_ota and the cascode source (loadp, loadn) in mirror_load. Both outputs of a cell are interleaved in one common-centroid order with the input in the middle, so the p and n sinks, and the p and n loads, have the same centroid as their reference. The banks use the caparray primitive's dividers with every collector above the array (the primitives description, caparray), so that each pin can be reached from the channel above the cell. A stub from a lower collector rises on met4 over the others to the top of the cell.
 
-The generator draws the rest itself, each device as a row of fingers with alternate sources and drains, a poly bar joining the gates under an li bar, a tap strip below it and met2 straps for gate, tap, source and drain. The li bar and the tap strip come up to their straps on single contact stacks every 2 um:
+The generator draws the rest itself, each device as a row of fingers with alternate sources and drains, a poly bar joining the gates under an li bar, a tap strip below it and met2 straps for gate, tap, source and drain. The li bar and the tap strip come up to their straps on single contact stacks every 4 um:
 
 | devices | why no primitive |
 |---|---|

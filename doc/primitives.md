@@ -8,7 +8,7 @@ The figures below come from `signoff run signoff/primitives.toml -j 6` on the ex
 
 ## guardring
 
-A closed ring of tap under its implant, with li and met1 over the whole ring and single contacts (licon and mcon) every 2 um along its middle. The n ring also lays the n-well under itself and its whole interior. The ring's only port is its tie label on met1.
+A closed ring of tap under its implant, with li and met1 over the whole ring and single contacts (licon and mcon) every 4 um along its middle. The n ring also lays the n-well under itself and its whole interior. The ring's only port is its tie label on met1.
 
 | parameter | meaning |
 |---|---|
@@ -88,7 +88,7 @@ Only the last one meets 2 mV, and its gate capacitance, about 1.8 pF a side, is 
 
 The mirror is a low-voltage cascode current mirror. Every mirror finger sits in series with its own cascode finger, and two such stacks share a drain, so a unit reads S M J C D C J M S along the row (J is the joint between a mirror finger and its cascode). The units of the input side (A) and of the outputs run in a palindromic order, with dummy gates tied to the ring at both ends of every row. The guard ring is the only body tie: a p ring for nfet, an n ring with its n-well for pfet.
 
-The generator draws a mirror in one of two modes. With joint off (mirror_sm, mirror_lg) the joints are uncontacted diffusion, there is one output, and the input is diode-connected inside the cell: the mirror gates sit on in and the cascode gates on bias, which must come from a bias branch at the same current density as the mirror. With joint on (mirror_ota, mirror_load) every joint is contacted and brought out as a pin of its side, so the folded cascode of the OTA can feed its folding node there. The mirror gates (mg) and the cascode gates (cg) are pins of their own, and one input side feeds several outputs. The units then follow a map of rows, first row on top. Each row is a palindrome, and each side has as many units in a row as in the row mirrored about the middle row, so every side has its centroid in the middle of the cell in x and in y. The rows share their tracks through m1 columns at both ends inside the ring, and a tap strip tied to the ring, with a contact every 2 um, runs between rows. Above each row the source track comes first, then each output between its own joint and a shield track on s, and the bias tracks (in, ja, mg, cg) last, beyond a shield. The end sources of the row tie the shields. With an output track beside a bias track, the OTA's common mode coupled into the load gates (49 fF from vop to vbpl) and its phi1 CM loop lost 11 deg at ss_cold (OTA description, Drawn from the primitives).
+The generator draws a mirror in one of two modes. With joint off (mirror_sm, mirror_lg) the joints are uncontacted diffusion, there is one output, and the input is diode-connected inside the cell: the mirror gates sit on in and the cascode gates on bias, which must come from a bias branch at the same current density as the mirror. With joint on (mirror_ota, mirror_load) every joint is contacted and brought out as a pin of its side, so the folded cascode of the OTA can feed its folding node there. The mirror gates (mg) and the cascode gates (cg) are pins of their own, and one input side feeds several outputs. The units then follow a map of rows, first row on top. Each row is a palindrome, and each side has as many units in a row as in the row mirrored about the middle row, so every side has its centroid in the middle of the cell in x and in y. The rows share their tracks through m1 columns at both ends inside the ring, and a tap strip tied to the ring, with a contact every 4 um, runs between rows. Above each row the source track comes first, then each output between its own joint and a shield track on s, and the bias tracks (in, ja, mg, cg) last, beyond a shield. The end sources of the row tie the shields. With an output track beside a bias track, the OTA's common mode coupled into the load gates (49 fF from vop to vbpl) and its phi1 CM loop lost 11 deg at ss_cold (OTA description, Drawn from the primitives).
 
 | parameter | meaning |
 |---|---|
