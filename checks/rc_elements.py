@@ -28,8 +28,21 @@ CLASSES = [
 ]
 
 
+# SPICE scale suffixes, longest first
+SUFFIXES = [("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15)]
+
+
 class CannotRun(Exception):
     pass
+
+
+def spice_value(text):
+    """A SPICE number such as 1.5, 2e3, 1m or 4.7meg; ValueError otherwise."""
+    lower = text.lower()
+    for suffix, scale in SUFFIXES:
+        if lower.endswith(suffix) and lower != suffix:
+            return float(lower[:-len(suffix)]) * scale
+    return float(lower)
 
 
 def net_of(node):
@@ -55,7 +68,7 @@ def read_netlist(path):
                 try:
                     if len(fields) != 4:
                         raise ValueError
-                    ohms = float(fields[3])
+                    ohms = spice_value(fields[3])
                 except ValueError:
                     raise CannotRun("%s:%d: unparsed resistor line" % (path, number))
                 resistors.append((fields[1], fields[2], ohms))

@@ -36,6 +36,10 @@ foreach order {a b} {
     } \n]
 }
 
+test rc_elements-1.3 {values with SPICE suffixes, 1meg counted as 1 Mohm and 999.999k not} -body {
+    lindex [rc_elements [case suffixes.spice]] 1
+} -match glob -result {*net a: 2 resistors on 3 nodes, greatest degree 2 (a__label1xn2), 1 of 1 Mohm or more*net untied_substrate: 1 resistors*}
+
 # broken netlists
 test rc_elements-2.1 {a resistor line without its value can't be read} -body {
     rc_elements [case short_line.spice]

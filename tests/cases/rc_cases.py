@@ -23,6 +23,8 @@ devices = ["X0 big__label1xt3 small__label2xt2 big small sky130_fd_pr__nfet_01v8
            "C0 big__label1xn1 small 1f"]
 write("order_a.spice", "\n".join([".subckt cell big small"] + big + small + devices + [".ends"]) + "\n")
 write("order_b.spice", "\n".join([".subckt cell big small"] + small[::-1] + big[::-1] + devices + [".ends"]) + "\n")
+write("suffixes.spice", ".subckt cell a\nR1 a__label1xn1 a__label1xn2 1meg\nR2 a__label1xn2 a__label1xn3 999.999k\n"
+      "Rsubstrate untied_substrate 0 1m\n.ends\n")
 write("short_line.spice", ".subckt cell a\nR1 a__label1xn1 a__label1xn2\n.ends\n")
 write("bad_value.spice", ".subckt cell a\nR1 a__label1xn1 a__label1xn2 ten\n.ends\n")
 write("unknown.spice", ".subckt cell a\nQ1 a b c npn\n.ends\n")
