@@ -71,6 +71,10 @@ let thermal = 2 * 4 * 1.380649e-23 * (273.15 + v(celsius)) * (2 / 3) / gm1 * (1 
 let thermal_nv = sqrt(thermal) * 1e9
 echo "thermal_nv = $&thermal_nv"
 
+* ngspice 45 refuses a noise analysis under KLU, the solver of the sign-off options, so
+* the noise run goes back to Sparse
+option sparse
+
 * ngspice 45 puts the density of the deck's one noise run in plot noise2; 30 MHz is
 * past the flicker corner, for the comparison with the thermal sum
 noise v(vop, von) vacp lin 2 1meg 30meg
