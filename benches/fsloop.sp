@@ -78,8 +78,11 @@ echo "pm_deg = $&pm_deg"
 echo "crossover_mhz = $&crossover_mhz"
 echo "low_gain_db = $&low_gain_db"
 
-* case 1 kick: distance of the summing nodes from their final level at the end of phi1
-tran 0.1n 100n
+* case 1 kick: distance of the summing nodes from their final level at the end of phi1. The
+* truncation-error control is tightened (trtol 1 for the default 7) so that the step can grow to
+* 0.2 ns away from the edges and the kick still reads within 0.1 mV of a fixed 0.1 ns step.
+option trtol=1
+tran 0.1n 100n 0 0.2n
 meas tran p_end find v(bip) at=59n
 meas tran n_end find v(bin) at=59n
 meas tran p_final find v(bip) at=95n
