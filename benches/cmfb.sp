@@ -81,6 +81,8 @@ XMctrln foldn_copy vcmc_copy 0 0 sky130_fd_pr__nfet_01v8 L=0.75 W=4.925 nf=1 m=6
 
 .control
 set num_threads=1
+* Sparse, not the sign-off options' KLU, which took 15 to 45 % longer over this deck
+option sparse
 op
 let vr_c = v(xc.vr)
 set vr_c = "$&vr_c"

@@ -55,6 +55,9 @@ Bcelsius celsius 0 v = temper
 
 .control
 set num_threads=1
+* Sparse, not the sign-off options' KLU: ngspice 45 refuses a noise analysis under KLU, and
+* this deck's operating points ran slower under it
+option sparse
 op
 let target = (v(fop) + v(fon)) / 2
 let outcm = (v(vop) + v(von)) / 2
@@ -70,10 +73,6 @@ let gmp = @m.xmloadn.msky130_fd_pr__pfet_01v8[gm]
 let thermal = 2 * 4 * 1.380649e-23 * (273.15 + v(celsius)) * (2 / 3) / gm1 * (1 + (gmn + gmp) / gm1)
 let thermal_nv = sqrt(thermal) * 1e9
 echo "thermal_nv = $&thermal_nv"
-
-* ngspice 45 refuses a noise analysis under KLU, the solver of the sign-off options, so
-* the noise run goes back to Sparse
-option sparse
 
 * ngspice 45 puts the density of the deck's one noise run in plot noise2; 30 MHz is
 * past the flicker corner, for the comparison with the thermal sum

@@ -62,6 +62,9 @@ XMpairn foldn_copy vip_copy tail_copy tail_copy sky130_fd_pr__pfet_01v8 L=0.5 W=
 
 .control
 set num_threads=1
+* Sparse, not the sign-off options' KLU, which took about twice as long over this deck's
+* operating points and AC sweeps
+option sparse
 
 * input common mode: the followers' level with the outputs at their common mode
 op
