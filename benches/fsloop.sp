@@ -51,6 +51,8 @@ Vc2n c2n 0 pwl(0 1.4 12n 1.4 12.2n 0.45)
 
 .control
 set num_threads=1
+* only the vectors that the measures read
+save v(asp) v(asn) v(aip) v(ain) i(vzp) i(vzn) v(bip) v(bin)
 
 * voltage injection, then current injection, differential
 ac dec 20 10k 10g

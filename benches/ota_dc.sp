@@ -63,6 +63,8 @@ XMfolps folr ibias_copy 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 m=1
 
 .control
 set num_threads=1
+* only the vectors that the measures read; the replicas' device figures are read from the circuit
+save i(vdd) v(vip) v(vin) v(vop) v(von) v(csp) v(csn) v(xdut.vr) v(folr)
 define min_margin(a, b) (a + b - abs(a - b)) / 2
 
 * The replicas are idle through the transient, because their charge would otherwise take part

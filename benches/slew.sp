@@ -29,6 +29,8 @@ XCLn von 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 
 .control
 set num_threads=1
+* only the vectors that the measures read
+save v(vop) v(von) i(vdd)
 op
 let idd_ua = -i(vdd) * 1e6
 echo "idd_ua = $&idd_ua"

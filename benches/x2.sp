@@ -73,7 +73,11 @@ XMtailc tail_copy vbpt_copy tailm_copy vdd_copy sky130_fd_pr__pfet_01v8 L=0.5 W=
 
 .control
 set num_threads=1
-save all @m.xmtail.msky130_fd_pr__pfet_01v8[vds] @m.xmtail.msky130_fd_pr__pfet_01v8[vdsat] @m.xmtailc.msky130_fd_pr__pfet_01v8[vds] @m.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]
+* only the vectors that the measures and pictures read
+save v(voutp) v(voutn) v(vinp) v(vinn) v(vdd) v(phi1) v(phi1e) v(phi2) v(xdut.short)
+save v(xdut.phi1b) v(xdut.phi2b) i(vcasp) i(vcasn) @m.xmtail.msky130_fd_pr__pfet_01v8[vds] @m.xmtail.msky130_fd_pr__pfet_01v8[vdsat] @m.xmtailc.msky130_fd_pr__pfet_01v8[vds] @m.xmtailc.msky130_fd_pr__pfet_01v8[vdsat]
+save v(xdut.tip) v(xdut.bip) v(xdut.gip) v(xdut.xip) v(xdut.mip) v(xdut.tfp) v(xdut.bfp) v(xdut.gfp) v(xdut.xfp) v(xdut.mfp) v(xdut.tin) v(xdut.bin) v(xdut.gin) v(xdut.xin) v(xdut.min) v(xdut.tfn) v(xdut.bfn) v(xdut.gfn) v(xdut.xfn) v(xdut.mfn)
+save v(xdut.c1pb) v(xdut.c1nb) v(xdut.c2pb) v(xdut.c2nb)
 tran 0.1n 1200n 100n
 
 let vod = v(voutp) - v(voutn)
