@@ -71,3 +71,201 @@ A second review of the plan found four cases that the planned benches would pass
 3. **Full range.** The residue bench also applies Vin = +0.6, -0.6, +0.9 and -0.9 V at every corner, with D taken from the code table above and the input sign alternating from cycle to cycle. residue.error_mv covers these inputs as well as those on both sides of the thresholds.
 
 4. **DC state.** The supply current ota_dc.idd_ua is averaged over whole clocked cycles once the stage has settled, not read from an operating point. The CMFB sense gates and every boosted switch gate are pins of ota and mdac_lb. DC and AC benches (ota_dc, ota_ac and the loop bench) hold them at their clocked levels: boosted gates at their input plus 1.8 V, and sense gates following the outputs by the divider ratio, vr + (Vout - 0.9 V)/3, where vr is the CMFB reference (about 1.1 V; the first plan had 0.95 V).
+
+## Bench cost
+
+The sign-off spends most of its processor time in the transients of the stage and the OTA, and wire resistance in the extracted netlists will multiply that time. We therefore measured which ngspice settings lower it without moving any figure that a bench prints. x2, step and residue run on the stage schematic, and ota_dc, slew and fsloop on the OTA's extracted netlist. The tolerances stay at ngspice's defaults (reltol 1e-3, abstol 1 pA, vntol 1 uV) in every setting below.
+
+The kept changes are:
+
+| change | where |
+|---|---|
+| KLU as the solver of every simulation | `klu` in the [spice] options of signoff/mdac.toml and signoff/primitives.toml |
+| Sparse instead in noise, ota_ac, cmfb and caps | `option sparse` at the top of each deck's control section |
+| only the vectors that the measures and pictures read | save lines of x2, slew, fsloop and ota_dc |
+| kick transient with trtol 1 and a step cap of 0.2 ns | fsloop |
+
+Every other bench keeps its step: a cap of 0.1 ns in x2, step, residue and slew (`tran 0.1n` with no maximum step, which ngspice takes as the cap) and 1 ns in ota_dc. The processor time of each transient bench before (commit 75c7516) and after (commit d537257), as the median of three runs at tt / ss_hot, is:
+
+| bench | netlist | before (s) | after (s) | change |
+|---|---|---|---|---|
+| x2 | stage schematic | 125 / 121 | 93 / 97 | -26 / -20 % |
+| residue | stage schematic | 84 / 82 | 72 / 62 | -14 / -24 % |
+| step | stage schematic | 26 / 29 | 19 / 20 | -26 / -32 % |
+| ota_dc | extracted OTA | 42 / 42 | 27 / 24 | -36 / -44 % |
+| slew | extracted OTA | 20 / 23 | 12 / 13 | -40 / -44 % |
+| fsloop | extracted OTA | 42 / 41 | 20 / 19 | -52 / -54 % |
+| all six | | 339 / 338 | 243 / 235 | -28 / -30 % |
+
+The time points are the same before and after except in fsloop. With KLU the three AC decks ran slower, so they keep Sparse (see Solver), and their figures and times are as before.
+
+### Runs
+
+The study ran again the decks that `signoff sim signoff/mdac.toml x2 step residue --corner tt,ss_hot --schematic` and `signoff sim signoff/mdac.toml ota_dc slew fsloop --corner tt,ss_hot` wrote on 2026-12-26 from commit 75c7516. Each variant changed only the tran line, one word of the .option line or the save lines, and a `rusage` line after each transient gave ngspice's count of time points. Each run had a core to itself, on a machine that other jobs shared. The unchanged decks gave signoff's figures exactly. The scripts that wrote the variants and compared their logs were scratch files under build/ and are not in the repository. Processor time is the user and system time of the whole ngspice run, so it includes loading the kit's models, the operating points and, in fsloop, two AC sweeps. Three runs of one deck spread by up to a third, and the medians of one deck in two batches of runs differed by up to 13 %, so a single time in the tables below is good to about a fifth. Time points are summed over a deck's transients.
+
+The kept changes were then run by `signoff sim` on commit d537257 on 2026-12-26: the six transient benches and ota_ac, noise and cmfb at tt and ss_hot (the stage benches with `--schematic`), and every bench of signoff/primitives.toml at tt and ss_hot with its 30 mismatch samples. Every figure of those runs was compared with a run of the same benches before the change: the study's runs on commit 75c7516, and for ota_ac, noise, cmfb and the primitives runs on commit 470e170, which differs from 75c7516 only in the noise bench's sparse line and its test.
+
+Not run: the other five corners, the stage's Monte Carlo, the netlists with wire resistance and a whole `signoff run`.
+
+### Bounds
+
+A setting holds when every figure that its deck prints stays within these bounds of the reference run at both corners. The figures include each `name = value` line, each case line of x2 and residue, and the stress of each booster device.
+
+| figure | bound |
+|---|---|
+| gain errors (`_pct`) | 0.01 percentage points |
+| voltages | 0.1 mV |
+| times | 0.1 ns |
+| currents | 0.01 uA |
+| slopes, slew rates, on-resistances, fom1, fom2, noise densities, loop gains and frequencies | 0.1 % |
+| phases | 0.01 deg |
+| figures in dB | 0.01 dB |
+
+The last four rows are our own, about as strict as the first three. No row's margin to its limit is smaller than its bound at these corners, so none was tightened. The closest is booster_stress at ss_hot, 47 mV below 1.95 V.
+
+### Step and truncation control
+
+The reference is a cap of 0.1 ns. Each setting below was run once at tt and once at ss_hot. The tables give the time points at tt, the processor time, and the largest difference of each kind of figure from the reference (tt / ss_hot, in the units of the bounds). "max" is the fourth argument of tran, trtol is ngspice's truncation-error factor (7 by default), and gear is `method=gear` in place of the trapezoidal rule.
+
+#### x2 (stage schematic)
+
+| setting | time points | processor time (s) | gain error (%pt) | voltage (mV) | time (ns) | current (uA) | holds |
+|---|---|---|---|---|---|---|---|
+| 0.1 ns | 18064 | 125 / 117 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | yes |
+| max 0.05 ns | 34901 | 215 / 235 | 1.8 / 0.269 | 29 / 36 | 0.172 / 0.062 | 5.3 / 3.0 | no |
+| max 0.2 ns | 9891 | 68 / 72 | 1.1 / 0.255 | 14 / 13 | 0.366 / 0.151 | 8.1 / 1.8 | no |
+| max 0.5 ns | 5010 | 43 / 45 | 32 / 1.6 | 40 / 38 | 0.211 / 0.676 | 5.1 / 2.1 | no |
+| max 1 ns | 3381 | 34 / 29 | 30 / 4.3 | 40 / 39 | 0.577 / 0.595 | 9.0 / 2.3 | no |
+| max 2 ns | 2701 | 31 / 28 | 31 / 1.4 | 40 / 39 | 0.577 / 0.595 | 9.0 / 2.3 | no |
+| gear, 0.1 ns | 18514 | 139 / 134 | 0.946 / 0.42 | 28 / 23 | 0.168 / 0.0049 | 14 / 15 | no |
+| max 0.2 ns, trtol 1 | 11740 | 92 / 91 | 2.1 / 0.0449 | 55 / 51 | 0.131 / 0.104 | 16 / 7.3 | no |
+| max 0.5 ns, trtol 1 | 7198 | 62 / 62 | 1.7 / 0.0644 | 56 / 51 | 0.152 / 0.116 | 17 / 7.3 | no |
+| max 1 ns, trtol 1 | 5708 | 53 / 51 | 1.6 / 0.772 | 55 / 51 | 0.021 / 0.105 | 16 / 6.5 | no |
+
+#### step (stage schematic)
+
+| setting | time points | processor time (s) | gain error (%pt) | voltage (mV) | time (ns) | current (uA) | holds |
+|---|---|---|---|---|---|---|---|
+| 0.1 ns | 4138 | 32 / 33 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | yes |
+| max 0.05 ns | 8129 | 65 / 56 | <0.001 / <0.001 | 0.002 / 0.002 | 0.0179 / 0.0277 | 0.226 / 0.0917 | no |
+| max 0.2 ns | 2174 | 15 / 15 | 0 / <0.001 | 0.002 / 0.006 | 0.0068 / 0.0277 | 0.0139 / 0.148 | no |
+| max 0.5 ns | 1013 | 10 / 10 | 0 / 0.00123 | <0.001 / 0.0028 | 0.0044 / 0.038 | 0.074 / 0.478 | no |
+| max 1 ns | 610 | 8 / 9 | <0.001 / 0.00247 | 0.0685 / 0.0109 | 0.0017 / 0.0549 | 0.0515 / 0.0122 | no |
+| max 2 ns | 430 | 6 / 7 | 0.00565 / 0.00936 | 0.0721 / 0.0299 | 0.118 / 0.152 | 0.0509 / 0.00528 | no |
+| gear, 0.1 ns | 4185 | 28 / 29 | <0.001 / 0.00123 | 0.005 / 0.0036 | 0.0549 / 0.0401 | 0.0762 / 0.0223 | no |
+| max 0.2 ns, trtol 1 | 2387 | 27 / 20 | <0.001 / <0.001 | 0.0018 / 0.002 | 0.0371 / 0.0198 | 0.143 / 0.00338 | no |
+| max 0.5 ns, trtol 1 | 1256 | 14 / 11 | <0.001 / <0.001 | 0.003 / 0.0024 | 0.0267 / 0.0109 | 0.0928 / 0.0342 | no |
+| max 1 ns, trtol 1 | 876 | 12 / 9 | <0.001 / <0.001 | 0.0012 / 0.0029 | 0.0021 / 0.0134 | 0.0959 / 0.00257 | no |
+
+#### residue (stage schematic)
+
+| setting | time points | processor time (s) | voltage (mV) | current (uA) | other (%) | holds |
+|---|---|---|---|---|---|---|
+| 0.1 ns | 11938 | 83 / 82 | 0 / 0 | 0 / 0 | 0 / 0 | yes |
+| max 0.05 ns | 22765 | 145 / 146 | 28 / 36 | 0.211 / 0.0683 | 3.7 / 3.1 | no |
+| max 0.2 ns | 6679 | 53 / 60 | 17 / 26 | 0.113 / 0.0334 | 2.0 / 0.394 | no |
+| max 0.5 ns | 3594 | 33 / 38 | 35 / 20 | 0.104 / 0.0605 | 2.1 / 0.684 | no |
+| max 1 ns | 2541 | 24 / 26 | 35 / 18 | 0.125 / 0.043 | 0.796 / 0.158 | no |
+| max 2 ns | 2122 | 24 / 28 | 35 / 18 | 0.125 / 0.0428 | 0.609 / 0.669 | no |
+| gear, 0.1 ns | 12291 | 90 / 76 | 24 / 23 | 0.17 / 0.14 | 0.988 / 3.4 | no |
+| max 0.2 ns, trtol 1 | 8275 | 64 / 57 | 25 / 51 | 0.218 / 0.0733 | 3.4 / 3.3 | no |
+| max 0.5 ns, trtol 1 | 5409 | 54 / 45 | 24 / 51 | 0.207 / 0.0712 | 3.4 / 3.2 | no |
+| max 1 ns, trtol 1 | 4467 | 56 / 42 | 25 / 51 | 0.234 / 0.0739 | 3.8 / 3.4 | no |
+
+#### slew (extracted OTA)
+
+| setting | time points | processor time (s) | voltage (mV) | time (ns) | current (uA) | other (%) | holds |
+|---|---|---|---|---|---|---|---|
+| 0.1 ns | 3020 | 21 / 18 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | yes |
+| max 0.05 ns | 6019 | 34 / 31 | <0.001 / <0.001 | <0.001 / <0.001 | 0 / 0 | 0.0707 / 0.0588 | yes |
+| max 0.2 ns | 1525 | 11 / 12 | <0.001 / <0.001 | <0.001 / <0.001 | 0 / 0 | 1.1 / 0.809 | no |
+| max 0.5 ns | 629 | 7 / 7 | 0.002 / 0.002 | 0.0055 / 0.0036 | 0 / 0 | 1.7 / 0.201 | no |
+| max 1 ns | 334 | 5 / 6 | 0.00246 / 0.001 | 0.0244 / 0.0209 | 0 / 0 | 4.1 / 2.6 | no |
+| max 2 ns | 188 | 5 / 5 | 0.0034 / 0.00377 | 0.0928 / 0.0715 | 0 / 0 | 3.9 / 2.5 | no |
+| gear, 0.1 ns | 3020 | 23 / 19 | 0.00643 / 0.001 | 0.0019 / 0.0015 | 0 / 0 | 0.104 / 0.102 | no |
+| max 0.2 ns, trtol 1 | 1539 | 13 / 12 | 0.00114 / <0.001 | 0.0016 / 0.0013 | 0 / 0 | 1.3 / 0.25 | no |
+| max 0.5 ns, trtol 1 | 642 | 8 / 7 | 0.00134 / 0.0012 | 0.0058 / 0.0051 | 0 / 0 | 2.5 / 1.1 | no |
+| max 1 ns, trtol 1 | 345 | 7 / 5 | 0.0022 / 0.0034 | 0.0237 / 0.0178 | 0 / 0 | 2.7 / 1.4 | no |
+
+#### fsloop (extracted OTA)
+
+| setting | time points | processor time (s) | voltage (mV) | other (%) | dB | deg | holds |
+|---|---|---|---|---|---|---|---|
+| 0.1 ns | 1038 | 41 / 41 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | yes |
+| max 0.05 ns | 2037 | 64 / 61 | 0.087 / 0.062 | 0 / 0 | 0 / 0 | 0 / 0 | yes |
+| max 0.2 ns | 544 | 33 / 29 | 0.183 / 0.169 | 0 / 0 | 0 / 0 | 0 / 0 | no |
+| max 0.5 ns | 260 | 27 / 24 | 0.194 / 0.185 | 0 / 0 | 0 / 0 | 0 / 0 | no |
+| max 1 ns | 164 | 23 / 29 | 0.202 / 0.191 | 0 / 0 | 0 / 0 | 0 / 0 | no |
+| max 2 ns | 120 | 24 / 30 | 0.2 / 0.182 | 0 / 0 | 0 / 0 | 0 / 0 | no |
+| gear, 0.1 ns | 1048 | 50 / 43 | 0.236 / 0.0512 | 0 / 0 | 0 / 0 | 0 / 0 | no |
+| max 0.2 ns, trtol 1 | 588 | 42 / 34 | 0.095 / 0.022 | 0 / 0 | 0 / 0 | 0 / 0 | yes |
+| max 0.5 ns, trtol 1 | 300 | 32 / 30 | 0.131 / 0.029 | 0 / 0 | 0 / 0 | 0 / 0 | no |
+| max 1 ns, trtol 1 | 219 | 26 / 27 | 0.135 / 0.014 | 0 / 0 | 0 / 0 | 0 / 0 | no |
+
+#### ota_dc (extracted OTA, reference 0.1 ns)
+
+| setting | time points | processor time (s) | voltage (mV) | current (uA) | holds |
+|---|---|---|---|---|---|
+| 0.1 ns | 25933 | 190 / 173 | 0 / 0 | 0 / 0 | yes |
+| max 0.05 ns | 50731 | 288 / 316 | 0.72 / 0.124 | 0.02 / 0.0157 | no |
+| max 0.2 ns | 13719 | 100 / 114 | 0.344 / 0.567 | 0.0119 / 0.01 | no |
+| max 0.5 ns | 6699 | 61 / 66 | 0.214 / 0.412 | 0.0142 / 0.008 | no |
+| 1 ns (committed) | 4309 | 56 / 42 | 0.36 / 0.312 | 0.0148 / 0.0204 | no |
+| max 2 ns | 3151 | 37 / 31 | 0.323 / 0.301 | 0.0332 / 0.0312 | no |
+
+No coarser cap holds x2, residue, step or slew. The figures that move are read at a peak, at a minimum or from a slope: the stress of single booster devices, the least cascode current, the replica currents behind the on-resistances, the 100 uV gain error and slew's steepest slopes. The figures read at the end of a phase hold much further, up to a cap of 0.5 ns in x2, 1 ns in step and 2 ns in residue. A finer cap of 0.05 ns moves the same peak figures as far as the coarser ones do. In x2 at tt it moves booster_stress_v by 2.8 mV, one device's stress by 29 mV, the least cascode current by 2.8 uA and gain_error_100u_pct by 1.8 points. At 0.1 ns these figures therefore carry a numerical error larger than the bounds, and no step setting holds them to the bounds against the 0.1 ns run.
+
+A tighter truncation control (trtol 1) raises booster_stress_v by 17 to 22 mV in x2 at both corners and in residue at tt, and by 6 mV in residue at ss_hot. At ss_hot it reads 1.908 V in x2 and 1.909 V in residue, against 1.891 and 1.903 V in the reference. The fixed 0.1 ns step misses part of the fastest edges. Both rows keep at least 41 mV to their 1.95 V limit, and we read the booster stress as known to about 20 mV. Gear moves the stage's figures as far as the coarser caps do (x2's common mode by up to 0.48 mV) and misses slew's steepest rise by 0.104 % and fsloop's kick by 0.24 mV.
+
+In fsloop, trtol 1 with a cap of 0.2 ns holds at both corners, with the kick peak 0.095 mV off at tt, and fsloop now runs its kick that way. Every cap from 0.2 ns up without trtol 1 moves the kick peak by 0.17 to 0.2 mV. The AC half of fsloop is unchanged.
+
+ota_dc's own 1 ns step does not hold against 0.1 ns. The output common mode at the end of phi1 moves by 0.36 mV at tt and the supply current by 0.014 uA. A cap of 0.05 ns moves the same figures by 0.72 mV and 0.020 uA, so they move by some tenths of a mV with any step, and 0.1 ns reads them no closer than 1 ns does. ota_dc stays at 1 ns, and this miss stays open.
+
+Every pulse edge and PWL corner is a breakpoint in each setting above, so ngspice lands on each edge and restarts with a first-order step after it. No deck setting changes that, so breakpoints were not varied on their own. Device bypass (`bypass=1`) gave wrong figures at no gain: slew's falling slope read 3.2 instead of 70.6 V/us, and step's least cascode current -97 instead of +6.1 uA.
+
+### Solver
+
+KLU keeps every time point of the transient benches and moves none of their figures by more than 0.01 mV or 0.0004 uA. In the AC sweeps it moves the high loop gains a little: fsloop's loop gain at 10 kHz by 0.08 % (0.007 dB), ota_ac's gain at 1 Hz and cmfb's DC loop gain by 0.05 %. Median processor times of three runs, in s at tt / ss_hot:
+
+| bench | Sparse | Sparse, save lines | KLU | KLU, save lines |
+|---|---|---|---|---|
+| x2 | 125 / 121 | 117 / 119 | 87 / 88 | 82 / 86 |
+| residue | 84 / 82 | 84 / 82 | 65 / 64 | 58 / 65 |
+| step | 26 / 29 | 32 / 34 | 21 / 23 | 21 / 23 |
+| slew | 20 / 23 | 18 / 21 | 14 / 18 | 13 / 15 |
+| fsloop (before its trtol change) | 42 / 41 | 49 / 38 | 29 / 26 | 28 / 24 |
+| ota_dc | 42 / 42 | 42 / 37 | 32 / 29 | 28 / 27 |
+
+The decks with AC sweeps and several operating points ran slower under KLU (two runs each, in s at tt / ss_hot):
+
+| bench | Sparse | KLU |
+|---|---|---|
+| ota_ac | 11.4 / 9.8 | 17.9 / 22.7 |
+| cmfb | 85 / 67 | 104 / 96 |
+| noise (its noise analysis refused under KLU) | 5.7 / 6.0 | 8.0 / 10.0 |
+
+Those three therefore keep Sparse. In ota_ac, KLU also moved supply_to_dm (the supply-to-differential gain from two operating points 10 mV apart) by 6.6 % at ss_hot. That figure sits at the solvers' convergence limit: at reltol 1e-6 Sparse reads 3.61e-4 and KLU 3.63e-4, against 3.40e-4 (Sparse) and 3.63e-4 (KLU) at the default.
+
+The primitives' benches run on netlists with wire resistance, and there KLU gains the most (single runs, in s at tt / ss_hot):
+
+| bench | Sparse | KLU |
+|---|---|---|
+| pair | 32 / 33 | 14 / 13 |
+| pair_mc, one sample | 17 / 17 | 8.7 / 8.5 |
+| mirror | 65 / 58 | 10 / 9.1 |
+| tgate, mirror_mc, caps, caps_mc, divider | under 2 each | under 2 each |
+
+KLU misread caps on the extracted caparray_lg without a warning. C2 read 1.7 % below C1 at tt and 4.6 % above it at ss_hot, where Sparse reads the two equal, as they are drawn, and the cap_ratio row failed at 4.43 %. The current into C2 rings by about 2 uA either way during its ramp under KLU, against 0.2 uA under Sparse. The smaller arrays read the same under both solvers. We did not find the cause, so caps runs under Sparse, and a new bench must be compared under both solvers before it relies on KLU. With caps on Sparse, every figure of the primitives' runs at tt and ss_hot, their 30 mismatch samples included, is within 2e-5 of the Sparse run's, except pair's offset at tt (15.637 against 15.639 uV).
+
+ngspice 45 refuses a noise analysis under KLU with an error, which voids the run. tests/solver.test checks that the noise bench and caps switch to Sparse before their analyses and that copies without the sparse line fail the check, and runs a small deck to show the refusal.
+
+### Saved vectors
+
+Save lines change no figure and no time point. With KLU they lowered the median time in 11 of the 12 benches and corners, by up to 15 %, and raised it by 0.1 s in residue at ss_hot. Under Sparse the change went either way. The lines are kept where the median fell by at least 2 % at both corners with KLU (x2, slew, fsloop and ota_dc). In x2 they also lower the peak memory from 1035 to 702 MB.
+
+### Open
+
+- The peak figures of x2, residue, step and slew move by more than the bounds with any change of step, a finer one included. Their transients can only get shorter if those figures get their own bounds or are measured another way.
+- The booster stress is known to about 20 mV (see above).
+- ota_dc's 1 ns step misses the 0.1 ns run by 0.36 mV and 0.014 uA, and a 0.05 ns step misses it by more.
+- KLU's misreading of caparray_lg is not explained, and the netlists with wire resistance, where KLU should matter most, were not run here.

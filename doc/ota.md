@@ -102,7 +102,7 @@ The clock nets were the hard part of the layout. The bank gate ends float while 
 
 Every bench runs at the seven corners of the specification, and signoff runs it on the extracted netlist of the layout. Extraction renumbers the devices, so no bench probes a device of the OTA by name. Where a bench needs an operating point (a current, gm, gds, VDS or VDSAT), it reads a replica: a kit device of the same size in the bench, whose terminals are driven by voltage sources that copy the OTA's node voltages, so it draws nothing from the OTA. The nets that the benches read (vr, vcmc, tail, tailm, tailg, foldp, foldn, vbnc, vbpt, vbpc, vbpl, loadn, ctp, ctn, cms) are labelled in the layout's top cell. tests/ota_bench.test compares each replica with the device it copies on the schematic.
 
-To keep the six benches within 10 minutes of CI on two cores after extraction, three transients were shortened. ota_dc takes time steps of at most 1 ns instead of 0.1 ns, over the same 2.5 us and the same averaging window. slew applies the step at 100 ns and takes it back at 200 ns, ending at 300 ns, with steps of 0.1 ns (it was 600 and 1100 ns with steps of 0.02 ns). fsloop ends at 100 ns and reads its final level at 95 ns, with steps of 0.1 ns (it was 400 and 395 ns with steps of 0.05 ns). The corners were not reduced. `signoff run signoff/mdac.toml --only spec` then took 997 s of processor time (969 s user and 29 s system, measured with GNU time, 178 s wall with 8 jobs), about 8.3 minutes on two cores. With a first, smaller shortening (0.25 ns steps in ota_dc, slew to 500 ns, fsloop to 200 ns) it took 2140 s. In scratch runs of the ota_dc deck on the extracted netlist at ss_cold, the steered tail margin read 51.53 mV with 0.1 ns steps and 51.61 mV with 1 ns steps, and the phi2 CM error 5.78 and 5.46 mV. With `signoff sim` at ss_hot, the shorter slew run moved fom2 by under 0.01 and the shorter fsloop run moved the settling error after the kick from 1.92 to 2.07 mV.
+To keep the six benches within 10 minutes of CI on two cores after extraction, three transients were shortened. ota_dc takes time steps of at most 1 ns instead of 0.1 ns, over the same 2.5 us and the same averaging window. slew applies the step at 100 ns and takes it back at 200 ns, ending at 300 ns, with steps of 0.1 ns (it was 600 and 1100 ns with steps of 0.02 ns). fsloop ends at 100 ns and reads its final level at 95 ns, with steps of 0.1 ns (it was 400 and 395 ns with steps of 0.05 ns). The corners were not reduced. `signoff run signoff/mdac.toml --only spec` then took 997 s of processor time (969 s user and 29 s system, measured with GNU time, 178 s wall with 8 jobs), about 8.3 minutes on two cores. With a first, smaller shortening (0.25 ns steps in ota_dc, slew to 500 ns, fsloop to 200 ns) it took 2140 s. In scratch runs of the ota_dc deck on the extracted netlist at ss_cold, the steered tail margin read 51.53 mV with 0.1 ns steps and 51.61 mV with 1 ns steps, and the phi2 CM error 5.78 and 5.46 mV. With `signoff sim` at ss_hot, the shorter slew run moved fom2 by under 0.01 and the shorter fsloop run moved the settling error after the kick from 1.92 to 2.07 mV. Since then fsloop's kick has run with trtol 1 and a step cap of 0.2 ns, and ota_dc, slew and fsloop solve with KLU while ota_ac, noise and cmfb keep Sparse (the design description, Bench cost).
 
 **ota_dc** puts the OTA in its phi1 connection: each follower drives the opposite input through an nfet 2/0.15 switch, with a 0.75 pF feedforward capacitor beside it (tgate_lg and an nfet 2/0.15 as its switches), C1 and C2 of caparray_stage on each summing node and 0.2 pF on each output. The banks are clocked at 10 MHz. The supply current is averaged over the ten whole cycles from 1.5 to 2.5 us, with the reference current excluded. Operating points held at the measured clocked levels then give the tail margins, balanced and with one gate 0.6 V above the other, the least NMOS cascode current fully steered, and the CMFB-tail margins with the outputs held at 0.4 and 1.4 V and the sense gates at vr -/+ 0.5/3. The output common mode at the end of each phase of the last cycle gives output_cm_error_phi1_mv, output_cm_error_phi2_mv and the worse of the two, which the ota_cm_error row bounds. Two more readouts serve the derivation of that bound (the design description, CMFB): the level of a follower replica with its gate at 0.9 V (follower_level_v), and the tail cascode's margin with the outputs at 0.9 V and the inputs at that level, fully steered each way (tail_cascode_centred_mv).
 
