@@ -55,6 +55,9 @@ Bcelsius celsius 0 v = temper
 
 .control
 set num_threads=1
+* Sparse, not the sign-off options' KLU: ngspice 45 refuses a noise analysis under KLU, and
+* this deck's operating points ran slower under it
+option sparse
 op
 let target = (v(fop) + v(fon)) / 2
 let outcm = (v(vop) + v(von)) / 2
