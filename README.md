@@ -9,7 +9,7 @@ The primitives are built, each at three sizes (the mirror also at the sinks and 
     make          # every layout, netlist and both sign-off runs
     make check    # the tests, the schematic check, the own layout and twin checks, the OTA sizing and both sign-off runs
 
-Everything built lands in build/. `make` needs PDK_ROOT set to the folder that holds sky130A. `make crossing` runs the OTA at the crossing corners, a study outside CI (signoff/crossing.toml, the crossing-corner note).
+Everything built lands in build/. `make` needs PDK_ROOT set to the folder that holds sky130A. `make crossing` runs the OTA at the crossing corners, a study outside CI (signoff/crossing.toml, the crossing-corner note). `make rc-elements` counts where the elements of the OTA's extraction with wire resistance come from (the design description, Elements of the extraction with wire resistance).
 
 ## Sign-off
 
@@ -41,7 +41,7 @@ Every package named here is served on this machine, so no nearest substitute is 
 | schematic/ | the cell tables of the OTA and the MDAC (ota.tcl, mdac.tcl), draw.tcl that types xschem schematics and symbols out of them, and the files it wrote |
 | benches/ | ngspice benches run by signoff |
 | sizing/ | OTA sizing script (`make sizing`) and the sizes it writes |
-| checks/ | own checks: guard rings, bare-ring connectivity, common centroid and dummies, and the twins of the OTA's cell table |
+| checks/ | own checks: guard rings, bare-ring connectivity, common centroid and dummies, and the twins of the OTA's cell table; the element count of an extraction with wire resistance |
 | signoff/ | sign-off configurations, locked limits copies, pending |
 | tests/ | tcltest suites, cases/, fixtures/, faults/ |
 | doc/ | design description, review table, studies |

@@ -72,6 +72,43 @@ A second review of the plan found four cases that the planned benches would pass
 
 4. **DC state.** The supply current ota_dc.idd_ua is averaged over whole clocked cycles once the stage has settled, not read from an operating point. The CMFB sense gates and every boosted switch gate are pins of ota and mdac_lb. DC and AC benches (ota_dc, ota_ac and the loop bench) hold them at their clocked levels: boosted gates at their input plus 1.8 V, and sense gates following the outputs by the divider ratio, vr + (Vout - 0.9 V)/3, where vr is the CMFB reference (about 1.1 V; the first plan had 0.95 V).
 
+## Elements of the extraction with wire resistance
+
+The stage will sign off on netlists extracted with wire resistance, and its cost grows with what that extraction holds. `make rc-elements` extracts ota with resistance through signoff, from a copy of signoff/mdac.toml with ota on rc, and runs checks/rc_elements.py on the result. The script counts the resistors of the netlist that signoff simulates by net. It also reads Magic's own network before signoff reduces it (flat.res.ext and flat.gds in signoff's rc folder of the cell) and sorts the resistors of the three largest nets by the layer at their middle: tap, device diffusion, poly, li, met1 to met4, or the n-well alone.
+
+On the layout of commit 75c7516 the script printed:
+
+```
+rc_elements: 31343 elements: 28756 resistors, 1785 capacitors, 802 devices
+rc_elements: net VDD: 20094 resistors on 926 nodes, greatest degree 170 (VDD__label19xn13222), 7185 of 1 Mohm or more
+rc_elements: net VSS: 1748 resistors on 374 nodes, greatest degree 70 (VSS__label20xn4794), 108 of 1 Mohm or more
+rc_elements: before reduction, net VDD: 32710 resistors: tap ties 29257 (10600 contacts), device diffusion 752 (0 contacts), poly 1 (0 contacts), met1 532 (0 contacts), met2 1487 (24 contacts), met3 61 (6 contacts), met4 44 (0 contacts), n-well 571 (0 contacts), no layer 5 (0 contacts)
+rc_elements: before reduction, net VSS: 15560 resistors: tap ties 14575 (5177 contacts), device diffusion 170 (0 contacts), poly 2 (0 contacts), met1 42 (0 contacts), met2 80 (0 contacts), met3 353 (45 contacts), met4 78 (0 contacts), n-well 4 (0 contacts), no layer 256 (0 contacts)
+```
+
+Nine tenths of the supplies' resistors sat in the body ties. Every guard ring, every tap strip between the rows of a mirror and every tap strip under a row of the OTA's own devices carried a full row of licon and mcon cuts, one every 0.34 um, with tap, li and met1 over it, so each cut was a node on three layers. Each device's body is a node of its own on the n-well or the substrate, joined to its neighbours and to the nearest tap (mirror_ota: 70 body nodes for 70 devices, chained 341 to 467 ohm apart and tied to the ring's nodes above them). signoff's reduction removes the inner nodes of these ladders and leaves a mesh among the body nodes and the nodes it keeps, which is where the nodes with 170 resistors and the values up to 9.2e14 ohm come from.
+
+A tie carries no current but leakage, so the contacts need not be dense. Every ring and tap strip now has a single contact every 4 um along its middle (`tie_pitch` in layout/primitives/common.tcl, drawn by `prim::tie_cuts`), and the OTA's own rows bring their tap strip and their li gate bar up to the met2 straps on single contact stacks at the same pitch. The tap, li and met1 stay continuous. Every cell stays clean in drc and lvs, and every row of both configurations holds. On the extracted OTA without resistance (the sign-off configuration of today) the largest move was 0.03 deg of CM loop margin and 0.03 mV of phi1 common mode (`signoff run signoff/mdac.toml` on commit 5c64461 at 2 um, against the CI run of 75c7516).
+
+| | commit 75c7516 | 2 um (commit 5c64461) | 4 um (commit 090894a) |
+|---|---|---|---|
+| elements | 31,343 | 17,289 | 14,405 |
+| resistors | 28,756 | 14,694 | 11,810 |
+| on VDD | 20,094 | 6,748 | 4,380 |
+| VDD resistors before reduction | 32,710 | 5,939 | 3,510 |
+| of those in tap ties | 29,257 | 4,203 | 2,056 |
+| on VSS | 1,748 | 1,706 | 1,718 |
+
+The x2 bench at tt on the stage schematic with the OTA's rc netlist in place of its schematic (the splice that the review run used, KLU, the save lines of x2 before the bench-cost changes) took 950 s of processor time with the netlist of 75c7516 and 571 s with that of 090894a, both run at once on cores of their own on 2026-12-26. Its figures moved by at most 0.03 % of gain error (the +/-100 uV case), 0.21 mV of tail margin, 0.18 mV of output common mode and 2.6 uA of the least cascode current, which is read at the peak of the kick at phi2 rise.
+
+That is not yet the third of the element count (10,448) and of the x2 time that the sign-off cost issue asks for. The rest of the count sits in the body nets and the bias gates (after the change VDD 4,380, VSS 1,718, vbpt 687, vbpl 681, tail 596). Magic's network of VDD now holds 3,510 resistors, fewer than the 4,380 of the reduced netlist: the reduction adds resistors wherever it removes the inner nodes of a ladder. On the extracted mirror_load alone its body net b holds 2,191 resistors on 97 nodes, close to a full mesh. Three more layouts were tried on scratch copies and not kept:
+
+- met1 and mcon on the bottom side of the rings only: mirror_load's b rose from 3,256 to 3,501 resistors (at 2 um);
+- no tap strips between the rows of mirror_load: b fell from 1,594 to 1,071 (at 6 um), but its middle row would then sit 40 um from the nearest tie;
+- a contact every 6 um: 11,379 resistors against 11,810 at 4 um, and the x2 time did not change beyond the spread of the runs.
+
+A diagnostic over 60 ns of x2 at tt put most of KLU's fill-in on the body and bias nets. On the 6 um scratch layout it counted 125,371 fill-ins as extracted, 50,951 with every VDD resistor shorted, 84,398 with the bias gates (vbpt, vbpl, vbpc, tailg, vbnc) shorted and 15,091 with those, VDD, VSS, tail and tailm all shorted. On the 2 um layout, Magic's own network before signoff's reduction gave 15,034 equations and 174,446 fill-ins against 8,697 and 130,527 for the reduced one, and factored in 30 s against 40 s. These runs shared two cores, so only their counts are firm, and their decks were scratch copies of signoff's x2 deck.
+
 ## Bench cost
 
 The sign-off spends most of its processor time in the transients of the stage and the OTA, and wire resistance in the extracted netlists will multiply that time. We therefore measured which ngspice settings lower it without moving any figure that a bench prints. x2, step and residue run on the stage schematic, and ota_dc, slew and fsloop on the OTA's extracted netlist. The tolerances stay at ngspice's defaults (reltol 1e-3, abstol 1 pA, vntol 1 uV) in every setting below.
@@ -266,6 +303,39 @@ Save lines change no figure and no time point. With KLU they lowered the median 
 ### Open
 
 - The peak figures of x2, residue, step and slew move by more than the bounds with any change of step, a finer one included. Their transients can only get shorter if those figures get their own bounds or are measured another way.
-- The booster stress is known to about 20 mV (see above).
+- The booster stress is known to about 20 mV (see above). At ss_cold, its worst corner, x2 and residue read 1.921 V with the 0.1 ns cap, 1.925 V with a 0.05 ns cap and 1.897 V (x2) and 1.889 V (residue) with a 0.025 ns cap, so the row holds under every cap tried, by 25 mV or more (signoff's decks of `signoff sim signoff/mdac.toml x2 residue --schematic --corner ss_cold` on commit b3aa63a, run again with only the maximum step changed, 2026-12-26).
 - ota_dc's 1 ns step misses the 0.1 ns run by 0.36 mV and 0.014 uA, and a 0.05 ns step misses it by more.
-- KLU's misreading of caparray_lg is not explained, and the netlists with wire resistance, where KLU should matter most, were not run here.
+- KLU's misreading of caparray_lg is not explained. On the OTA's netlist with wire resistance, ota_ac at tt took 37 s under KLU against 194 s under Sparse, with its gain and loop figures within 0.08 % (its deck from the budget runs below, run again with the sparse line taken out), so the decks that keep Sparse for the netlist without resistance must be timed again once the OTA signs off on rc.
+
+## Sign-off budget
+
+.ci/run must finish within 100 minutes on two cores once every binding row of the stage runs on its netlist with wire resistance. The table gives the processor time of each bench over all its runs: before this pass (commit 75c7516), now (commit b3aa63a, the body ties and the bench-cost changes), and projected for the stage and the OTA signed off on R and C. Each bench was timed by GNU time around `signoff sim CONFIG BENCH` over all its corners, four or five at once on cores of their own of a machine that other jobs shared (2026-12-26), so each figure is good to about a fifth (Bench cost, Runs).
+
+The projection starts from runs at tt and ss_hot, averaged per run and multiplied by the runs that sign-off needs. The stage's benches ran on its schematic with the OTA's rc netlist of commit 090894a in place of the schematic OTA (configuration copies under build/, `signoff sim ... --schematic --corner tt,ss_hot`), and the OTA's benches on its own rc netlist (a copy of signoff/mdac.toml with ota on rc). The stage's own wiring is not drawn yet; its rows are taken at 1.3 times those runs, a guess from the element counts of caparray_stage and the switches against the OTA's, to be replaced by a measurement with the layout. Benches that do not exist yet are estimated as the table says.
+
+| item | runs | before (s) | now (s) | projected on R and C (s) | basis of the projection |
+|---|---|---|---|---|---|
+| x2 (x2_error, cm_error and the stretch rows) | 7 | 916 | 646 | 5,520 | 606 s a run |
+| step (settling) | 7 | 172 | 154 | 1,210 | 133 s a run |
+| residue (residue_error, booster_stress, switch rows) | 7 | 534 | 476 | 3,590 | 395 s a run |
+| x2_mc (x2_error_mc, offset) | 30 samples | | | 9,690 | 0.6 us of x2, 0.41 of its simulated time |
+| loop (loop_pm, outputs at 0.9 V and at 0.8/1.0 V) | 14 | | | 670 | ota_ac's 37 s a run on rc under KLU |
+| the stage's own phi1 margin | 7 | | | 770 | fsloop's 85 s a run on rc |
+| the stage with its sub-ADC | 7 | | | 3,590 | as residue |
+| comparator and subadc benches, comp_mc | 7 and 30 samples | | | 1,200 | estimate for a cell of about 40 devices and runs of 100 ns |
+| ota_dc | 7 | 285 | 190 | 1,010 | 144 s a run |
+| ota_ac | 7 | 77 | 77 | 260 | 37 s a run under KLU (306 s under Sparse) |
+| noise | 7 | 40 | 40 | 1,430 | 204 s a run, Sparse |
+| slew | 7 | 131 | 96 | 640 | 91 s a run |
+| cmfb | 7 | 538 | 517 | 10,300 or more | 1,475 s a run; the run at tt was cut off after 30 minutes, so this is a floor |
+| fsloop | 7 | 313 | 161 | 600 | 85 s a run |
+| faults c2_unit_removed and cmfb_gate_open_cm (x2 rows) | 2 x 7 | | | 11,030 | as x2 |
+| faults tail_twice_w and bank_phase_swapped (ota_dc rows) | 3 + 7 | | | 1,440 | as ota_dc |
+| primitives' benches | 7 and 30 samples | 1,293 | 321 | 321 | unchanged |
+| all of the above | | 4,299 | 2,678 | about 53,000 | |
+
+Before this pass the whole .ci/run took 59 min 15 s on two cores (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of 75c7516, 2026-12-25/26, other jobs on the other cores), of which the tests took 14.7 min, the primitives' sign-off 643 s and the stage's 1,858 s with its faults. About 53,000 s of simulation on two cores is some 440 minutes before the tests, so the projection is more than four times the budget, with cmfb on rc alone a fifth of it.
+
+The cut that this pass reached is 1.7 times on x2 with the rc OTA (950 to 571 s, Elements of the extraction with wire resistance) and 1.3 to 4 times on the benches of today (Bench cost). Further cuts from the extraction are limited by what the diagnostic above shows: with the body and bias nets shorted outright, KLU's fill-in fell eightfold, yet the 60 ns of x2 took about 30 % less time, because evaluating the 802 transistor fingers of the extracted OTA then takes most of the time (the schematic OTA holds about 540 device instances, its own devices with m= and the primitives finger by finger). A project extraction by Magic with other extresist settings, which the sign-off cost issue allows as its last step, was therefore not tried: it cannot remove the fingers, and the step study shows that the peak figures of x2 and residue already move by more than the bounds between two step settings of the same netlist, so no reduced netlist could be shown to hold them. The cmfb bench on rc (the operating points of its three OTA copies fall through to gmin stepping), the solver of the AC decks on rc and the Monte Carlo's length are the largest items left, and the OTA's wire-resistance issue takes up the first two.
+
+With the OTA's rc netlist in the stage schematic, the stage also misses rows that it meets on the schematic: x2_error reads 1.44 % at ss_hot (0.47 % on the schematic), with 0.58 % static and 0.76 % settling error, and cm_error 64.2 mV at tt and 60.4 mV at ss_hot, with the outputs' common mode near 0.84 V. settling reads 43.0 ns at ss_hot against 37.1 ns, and residue_error 6.1 mV against 2.4 mV, both still within their limits (the budget runs above).
