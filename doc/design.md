@@ -334,7 +334,7 @@ The projection starts from runs at tt and ss_hot, averaged per run and multiplie
 | primitives' benches | 7 and 30 samples | 1,293 | 321 | 321 | unchanged |
 | all of the above | | 4,299 | 2,678 | about 53,000 | |
 
-Before this pass the whole .ci/run took 59 min 15 s on two cores (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of 75c7516, 2026-12-25/26, other jobs on the other cores), of which the tests took 14.7 min, the primitives' sign-off 643 s and the stage's 1,858 s with its faults. About 53,000 s of simulation on two cores is some 440 minutes before the tests, so the projection is more than four times the budget, with cmfb on rc alone a fifth of it.
+Before this pass the whole .ci/run took 59 min 15 s on two cores (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of 75c7516, 2026-12-25/26, other jobs on the other cores), of which the tests took 14.7 min, the primitives' sign-off 643 s and the stage's 1,858 s with its faults. After it, on a clean clone of commit f915979 run the same way on 2026-12-26, .ci/run took 45 min 7 s: the tests 15.3 min, the primitives' sign-off 248 s and the stage's 1,349 s. About 53,000 s of simulation on two cores is some 440 minutes before the tests, so the projection is more than four times the budget, with cmfb on rc alone a fifth of it.
 
 The cut that this pass reached is 1.7 times on x2 with the rc OTA (950 to 571 s, Elements of the extraction with wire resistance) and 1.3 to 4 times on the benches of today (Bench cost). Further cuts from the extraction are limited by what the diagnostic above shows: with the body and bias nets shorted outright, KLU's fill-in fell eightfold, yet the 60 ns of x2 took about 30 % less time, because evaluating the 802 transistor fingers of the extracted OTA then takes most of the time (the schematic OTA holds about 540 device instances, its own devices with m= and the primitives finger by finger). A project extraction by Magic with other extresist settings, which the sign-off cost issue allows as its last step, was therefore not tried: it cannot remove the fingers, and the step study shows that the peak figures of x2 and residue already move by more than the bounds between two step settings of the same netlist, so no reduced netlist could be shown to hold them. The cmfb bench on rc (the operating points of its three OTA copies fall through to gmin stepping), the solver of the AC decks on rc and the Monte Carlo's length are the largest items left, and the OTA's wire-resistance issue takes up the first two.
 
