@@ -80,8 +80,8 @@ ota-views: schematic/ota.sch build/gds/ota.gds
 	$(PYTHON) doc/render.py build/gds/ota.gds doc/img/ota_layout.png
 	cp build/signoff/mdac/spec/ota_ac/tt/bode.svg doc/img/ota_bode.svg
 
-# pictures for the MDAC description: the schematic, and the phases, an x2 cycle and the residue
-# sequence of the last sign-off run at tt
+# pictures for the MDAC description: the schematic, and the phases, an x2 cycle, the residue
+# sequence and the power-up of the last sign-off run at tt
 mdac-views: schematic/mdac.sch
 	@mkdir -p doc/img $(HOME)/.xschem
 	-XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/schematic xschem -n -q -x --rcfile $(XSCHEMRC) \
@@ -90,6 +90,7 @@ mdac-views: schematic/mdac.sch
 	cp build/signoff/mdac/spec/x2/tt/timing.svg doc/img/mdac_timing.svg
 	cp build/signoff/mdac/spec/x2/tt/x2_cycle.svg doc/img/mdac_x2_cycle.svg
 	cp build/signoff/mdac/spec/residue/tt/residue.svg doc/img/mdac_residue.svg
+	cp build/signoff/mdac/spec/powerup/tt/powerup_fast.svg doc/img/mdac_powerup.svg
 
 # own guard-ring check on every primitive
 # MiM arrays hold no transistor and no ring, so the check has nothing to judge there

@@ -137,3 +137,21 @@ A review of the changed plan found five faults, S1 to S5. S1 to S3 concern the O
      - Booster stress was printed only as VGS and VGD from the x2 bench.
      - Every booster device's largest VGS, VGD, VDS and VBS printed over the x2 and residue benches as a binding project row.
      - Project rows booster_stress (residue bench) and booster_stress_x2 (x2 bench): the largest of the four over every booster device and main switch of the stage, at every transition after the warm-up cycle, is 1.865 to 1.919 V over the seven corners on the stage's schematic (ss_cold worst). The boost capacitors are smaller than the booster study's (5 x 5 um and 4 x 4 um against 8 x 8 um), because the study's size put the C1 booster's discharge cascode at 2.03 V when a clipped output opened it.
+
+Found after the reviews
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 30 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - blocking
+     - The OTA's bias loop had a state without current, so a stage powered up from 0 V never biased.
+     - Start-up devices in the OTA (the OTA description).
+     - powerup bench, rows powerup_x2_error and powerup_cm_error.

@@ -27,10 +27,10 @@ set ota::rows {
     {kind caps left {} middle {xbanka}}
     {kind caps left {} middle {vr_cap1 xbankb vr_cap2}}
     {kind tgates left {Mdapp Mdanp xsaop xsacp xsagp xsarp xsbop xsbcp xsbgp xsbrp Mdbpp Mdbnp} middle {Mi1n Mi1p Mi2n Mi2p}}
-    {kind nfet left {Mfolps Mfolp} middle {Mcmd Mcmdc Mcmr Mvr Rvr Mtsink Mtsinkc Mlsink Mlsinkc Mgn Mgpsink Mgtsink}}
+    {kind nfet left {Mfolps Mfolp} middle {Mcmd Mcmdc Mcmr Mvr Rvr Mtsink Mtsinkc Mlsink Mlsinkc Mlsinkb Mgn Mstartn Mkickl Mkickc Mkickt Mgpsink Mgtsink}}
     {kind nfet left {Mctrlp:6 Mctp:2 Mcsp Mcrp} middle {xsink}}
     {kind pair left {} middle {xpair}}
-    {kind pfet left {} middle {Mgp Mgt Mtref Mtrefc Mcmsrcc:4 Mgnsrc:4 Mvrsrc:4 Mcmsrc:16 Mcmsf:12}}
+    {kind pfet left {} middle {Mstartp Mgp Mgt Mtref Mtrefc Mcmsrcc:4 Mgnsrc:4 Mvrsrc:4 Mcmsrc:16 Mcmsf:12}}
     {kind cells left {} middle {xload}}
     {kind pfet left {} middle {Mtailc:80 Mtail:56}}
 }

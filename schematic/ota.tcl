@@ -107,4 +107,16 @@ namespace eval ota {
             n_in ${bank}tn n_mid ${bank}gn n_gnd VSS dummy VSS
     }
     unset side bank sense refresh top gate
+
+    # start-up: with no current, vbnc sits low and vbpl high, each holding the other off.
+    # start then follows vbpl and pulls the PMOS gate levels down until vbnc is up. A
+    # short supply drop-out leaves vbnc part way up, where start stays low; then the
+    # reference cannot take ibias, the pin rises and Mlsinkb lets Mlsink pull vbpl down.
+    # Once biased, vbnc sits above vbpl and ibias, and every device here is off.
+    pfet Mstartp start vbnc vbpl 2 0.5 1
+    nfet Mstartn start vbnc VSS 1 4 1
+    nfet Mkickl vbpl start VSS 4 1 1
+    nfet Mkickc vbpc start VSS 4 1 1
+    nfet Mkickt vbpt start VSS 4 1 1
+    nfet Mlsinkb vbpl ibias lsinkm 3.8 1 1
 }

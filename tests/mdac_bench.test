@@ -33,7 +33,7 @@ proc source_line {bench name} {
             lappend lines $line
         } elseif {$found} {
             break
-        } elseif {[lindex $line 0] eq $name} {
+        } elseif {[lindex [regexp -inline {^\S+} $line] 0] eq $name} {
             lappend lines $line
             set found 1
         }
@@ -255,6 +255,75 @@ test step_lines-4.2 {the least cascode current and the time backwards, either si
 test step_lines-4.3 {a missing phi2 voids the run} -body {
     step_case step_no_clock 6 {} 0
 } -returnCodes error -match glob -result {*}
+
+# --- powerup: the counted cycles of one run, and the worse of the two runs ---
+# Outputs hold 2 vid (1 - error) and 0.9 V + cm from 90 to 99 ns of cycles 10 to 15, the
+# inputs are the bench's own at full supply. errors and cms list cycles 10 to 15.
+proc powerup_case {name errors cms {drop {}} {supply {Vdd vdd 0 dc 1.8}}} {
+    set a {0.2 -0.2 0.1 -0.1}
+    set times {0}
+    set vp {0.9}
+    set vn {0.9}
+    for {set k 10} {$k <= 15} {incr k} {
+        set vod [expr {4 * [lindex $a [expr {$k % 4}]] * (1 - [lindex $errors [expr {$k - 10}]] / 100.0)}]
+        set cm [expr {0.9 + [lindex $cms [expr {$k - 10}]] / 1000.0}]
+        lappend times [expr {100 * $k + 90}] [expr {100 * $k + 99}]
+        lappend vp [expr {$cm + $vod / 2}] [expr {$cm + $vod / 2}]
+        lappend vn [expr {$cm - $vod / 2}] [expr {$cm - $vod / 2}]
+    }
+    set text "* powerup readout on made-up outputs\n$supply\n"
+    foreach line {Bvcm Vdin Bvinn Bvinp} {
+        if {$line ne $drop} {append text "[source_line powerup $line]\n"}
+    }
+    append text "Vop voutp 0 [pwl $times $vp]\nVon voutn 0 [pwl $times $vn]\n"
+    append text ".control\nset run = slow\nset shown = ( 10 11 12 13 14 15 )\nset cycles = ( 12 13 14 15 )\ntran 0.1n 1600n\n"
+    append text "define larger(p1, p2) ((p1) + (p2) + abs((p1) - (p2))) / 2\n"
+    append text [bench_lines [file join $::benches powerup.sp] {* readout: x2 and CM error} {* end of readout}]
+    append text "echo \"run_x2_error = \$&run_x2_error\"\necho \"run_cm_error = \$&run_cm_error\"\n.endc\n.end\n"
+    return [run_deck $::work $name $text]
+}
+
+proc powerup_worse {name slow_x2 fast_x2 slow_cm fast_cm} {
+    set text "* powerup, the worse of two runs\nV1 a 0 dc 1\n.control\nop\n"
+    append text "define larger(p1, p2) ((p1) + (p2) + abs((p1) - (p2))) / 2\n"
+    append text "set slow_x2 = $slow_x2\nset fast_x2 = $fast_x2\nset slow_cm = $slow_cm\nset fast_cm = $fast_cm\n"
+    append text [bench_lines [file join $::benches powerup.sp] {* the worse of the two runs} {.endc}]
+    append text ".endc\n.end\n"
+    return [run_deck $::work $name $text]
+}
+
+test powerup_lines-6.1 {the worst counted cycle, just past 1 %, with the larger error first and last} -body {
+    set first [powerup_case powerup_first {0 0 1.01 0.2 0.3 0.1} {0 0 0 0 0 0}]
+    set last [powerup_case powerup_last {0 0 0.1 0.3 0.2 1.01} {0 0 0 0 0 0}]
+    list [format %.3f [dict get $first run_x2_error]] [format %.3f [dict get $last run_x2_error]]
+} -result {1.010 1.010}
+
+test powerup_lines-6.2 {the common-mode error is the worst counted cycle either way round and either sign} -body {
+    set low [powerup_case powerup_cm_low {0 0 0 0 0 0} {0 0 -21 5 3 2}]
+    set high [powerup_case powerup_cm_high {0 0 0 0 0 0} {0 0 2 3 5 21}]
+    list [format %.2f [dict get $low run_cm_error]] [format %.2f [dict get $high run_cm_error]]
+} -result {21.00 21.00}
+
+test powerup_lines-6.3 {cycles that are shown but not counted do not count} -body {
+    set figures [powerup_case powerup_early {150 60 0.2 0.1 0.1 0.1} {120 80 4 3 2 1}]
+    list [format %.2f [dict get $figures run_x2_error]] [format %.2f [dict get $figures run_cm_error]]
+} -result {0.20 4.00}
+
+test powerup_lines-6.4 {a counted cycle sampled with the supply off reads 1000 %} -body {
+    set figures [powerup_case powerup_off {0 0 0.1 0.1 0.1 0.1} {0 0 0 0 0 0} {} \
+        {Vdd vdd 0 pwl(0 1.8 1340n 1.8 1341n 0 1355n 0 1356n 1.8)}]
+    format %.0f [dict get $figures run_x2_error]
+} -result 1000
+
+test powerup_lines-6.5 {a missing input voids the run} -body {
+    powerup_case powerup_missing {0 0 0 0 0 0} {0 0 0 0 0 0} Bvinp
+} -returnCodes error -match glob -result {*}
+
+test powerup_lines-6.6 {the figures are the worse of the two runs, whichever run holds it} -body {
+    set slow [powerup_worse powerup_slow_worse 1.2 0.5 25 3]
+    set fast [powerup_worse powerup_fast_worse 0.5 1.2 3 25]
+    list [dict get $slow x2_error_pct] [dict get $fast x2_error_pct] [dict get $slow cm_error_mv] [dict get $fast cm_error_mv]
+} -result {1.2 1.2 25 25}
 
 # --- the benches on the schematic at tt ---
 set copies 0

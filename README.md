@@ -2,7 +2,7 @@
 
 khatile is a library of SKY130 analog layout primitives drawn in Magic Tcl, and, built from them, the x2 residue stage (MDAC) of a 1.5-bit pipelined ADC with its sub-ADC comparators. The same converter front end is placed on several chips, so every cell is held to a written specification over seven corners, is clean in DRC and LVS, and is measured again on its extracted netlist.
 
-The primitives are built, each at three sizes (the mirror also at the sinks and the loads of the OTA, and the MiM array at its two divider banks): the guard ring (p+ substrate ring and n+ n-well ring), the common-centroid differential pair, the cascode current mirror, the MiM unit capacitor array and the transmission gate. The OTA has a sizing from sizing/sizing.tcl, an xschem schematic, and a layout drawn from the primitives by layout/ota.tcl, clean in DRC and LVS and measured by its benches on the extracted netlist at every corner (the OTA description). The MDAC has a schematic typed out of its cell table, schematic/mdac.tcl, with bootstrapped input and feedback switches, offset storage, the summing-node one-shot and the code gating, and its x2, step and residue benches meet the binding rows on it at every corner (the MDAC description). Its layout and the comparator are not drawn yet. signoff/pending lists every row, cell and fault still open, with its reason.
+The primitives are built, each at three sizes (the mirror also at the sinks and the loads of the OTA, and the MiM array at its two divider banks): the guard ring (p+ substrate ring and n+ n-well ring), the common-centroid differential pair, the cascode current mirror, the MiM unit capacitor array and the transmission gate. The OTA has a sizing from sizing/sizing.tcl, an xschem schematic, and a layout drawn from the primitives by layout/ota.tcl, clean in DRC and LVS and measured by its benches on the extracted netlist at every corner (the OTA description). The MDAC has a schematic typed out of its cell table, schematic/mdac.tcl, with bootstrapped input and feedback switches, offset storage, the summing-node one-shot and the code gating, and its x2, step and residue benches meet the binding rows on it at every corner, as does its power-up bench, which runs it from a supply at 0 V (the MDAC description). Its layout and the comparator are not drawn yet. signoff/pending lists every row, cell and fault still open, with its reason.
 
 ## On a fresh machine
 

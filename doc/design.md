@@ -58,7 +58,7 @@ Each primitive is a Tcl generator that draws its own devices with Magic paint co
 
 ## What exists
 
-The five primitives are built, each at three sizes and at the sizes the OTA places (mirror_ota, mirror_load, caparray_bank_a and caparray_bank_b), with their netlists, benches, the own guard-ring check and the own centroid and dummy check of the pairs, mirrors and MiM arrays: guardring, diffpair, mirror, caparray and tgate. The primitives description gives their parameters, sizes and measured figures. The OTA has a first sizing from sizing/sizing.tcl (the sizing description), a schematic and a layout that place its pair, sinks, loads, banks and switches as primitive cells, measured at all seven corners by six benches on its extracted netlist (the OTA description), and at eight corners outside the specification in a study that CI does not run (the crossing-corner note). The stage has a schematic, measured at all seven corners by its x2, step and residue benches (the MDAC description). The stage's layout, its loop-gain copy mdac_lb and the comparator are not built yet, and their rows are listed as pending in the sign-off.
+The five primitives are built, each at three sizes and at the sizes the OTA places (mirror_ota, mirror_load, caparray_bank_a and caparray_bank_b), with their netlists, benches, the own guard-ring check and the own centroid and dummy check of the pairs, mirrors and MiM arrays: guardring, diffpair, mirror, caparray and tgate. The primitives description gives their parameters, sizes and measured figures. The OTA has a first sizing from sizing/sizing.tcl (the sizing description), a schematic and a layout that place its pair, sinks, loads, banks and switches as primitive cells, measured at all seven corners by six benches on its extracted netlist (the OTA description), and at eight corners outside the specification in a study that CI does not run (the crossing-corner note). The stage has a schematic, measured at all seven corners by its x2, step, residue and powerup benches (the MDAC description). The stage's layout, its loop-gain copy mdac_lb and the comparator are not built yet, and their rows are listed as pending in the sign-off.
 
 ## Rules from the second review
 
@@ -135,6 +135,8 @@ Every other bench keeps its step: a cap of 0.1 ns in x2, step, residue and slew 
 | all six | | 339 / 338 | 243 / 235 | -28 / -30 % |
 
 The time points are the same before and after except in fsloop. With KLU the three AC decks ran slower, so they keep Sparse (see Solver), and their figures and times are as before.
+
+powerup caps its step at 0.5 ns. Its figures are levels at the end of phi2, not peaks. At ss_cold, ff_cold and ff_hot, caps of 0.1, 0.2 and 0.5 ns read every counted cycle within 0.013 % of x2 error and 0.3 mV of CM error of each other, apart from the first counted cycle of the fast run at ss_cold, which read 0.339, 0.334 and 0.427 % (`signoff sim signoff/mdac.toml powerup --schematic` on the working copy of 2026-12-26 with only the cap changed; ff_hot was not run at 0.5 ns). A run took about 220 s of processor time at 0.5 ns, 450 s at 0.2 ns and 650 s at 0.1 ns, on a machine that other runs shared.
 
 ### Runs
 

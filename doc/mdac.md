@@ -132,6 +132,12 @@ Every run starts inside the first phi1 with phi2 also high in the operating poin
 
 **residue** applies, after a warm-up at -0.24 V, 0 V, +/-0.26 and +/-0.24 V (both sides of each threshold), +0.6 and -0.6 V, and +0.9, -0.9 and +0.9 V, with D from the table above. The last two are case 1 of the second review (-0.9 V with dn directly followed by +0.9 V with dp). It prints error_mv, the worst |Vod - (2 Vin - D Vref)| over the cases with Vref = v(refp) - v(refn) (row residue_error), case1_error_mv for the last cycle, booster_stress_v (project row booster_stress), and the switch resistances. These are read from replicas: kit devices of the switch's size with 1 mV across, their gate and source on copies of the switch's own at the end of each phase that closes it, and two more at the ends of the 0.4 to 1.4 V range with the gate as far above them as the booster puts it (project rows sampling_ron and feedback_ron). The follower switch is read at 0.1 and 0.4 V with its gate at VDD (project row follower_ron).
 
+**powerup** runs the stage from a supply at 0 V with no operating point and no initial conditions (uic), twice: with the supply rising over 1 us, and rising over 5 ns with a drop-out to 0 V from 1210 to 1410 ns (falling and rising in 10 ns). The clocks run from t = 0 with the timing of x2, and they, refp, refn, vcm and the inputs follow the supply. The 10 uA reaches ibias from a pfet mirror on the supply, so the pin cannot rise past VDD, and its reference current rises with the supply. The inputs repeat +200, -200, +100 and -100 mV a side with dz, and the load is that of x2. Each cycle's x2 error and output CM error are read as in x2 and printed. The figures are the worst over fixed cycles: 26 to 29 of the slow run (1.6 to 2.0 us after the supply is up), and 8 to 11 and 26 to 29 of the fast run (0.8 us after the supply first comes up and 1.2 us after it comes back). x2_error_pct and cm_error_mv hold the project rows powerup_x2_error and powerup_cm_error to the limits of x2_error and cm_error. slow_bias_up and fast_bias_up give the time (s) at which vbnc first passes 0.5 V in each run. The OTA description (How it works) explains the start-up devices that these runs exercise.
+
+![power-up](img/mdac_powerup.svg)
+
+The supply, vbnc, vbpl, ibias and both outputs over the fast run at tt: the first start, the drop-out and the start after it.
+
 ![x2 cycle](img/mdac_x2_cycle.svg)
 
 The outputs and inputs over the +200 and -200 mV cycles of the x2 run at tt. In phi2 the precharged load pulls each output towards the wrong end before the loop brings it to 0.9 +/- 0.4 V.

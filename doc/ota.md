@@ -8,6 +8,8 @@ The input pair (diffpair_ota, 16 fingers of 5/0.5 a side, n-well on the common s
 
 All bias levels come from ibias. The fixed sinks copy ibias through a low-voltage cascode reference, so the reference device sees the same drain voltage as the sinks. The same reference pulls 5 uA out of the PMOS load reference and out of the tail reference, which is the in side of a 28:1 cascoded mirror. Three diode-connected devices at 5 uA set the cascode gates (vbnc, vbpc, vbpt) so that each lower device sits 70 to 100 mV above its saturation voltage at tt. Every current device is one finger repeated by mult, as the layout draws it, because one wide device with nf fingers simulates 5 % away from a row of separate fingers in this kit.
 
+The bias network has a state with no current in it. vbnc is fed only by Mgnsrc, whose gate is vbpl, and vbpl is pulled down only through Mlsinkc, whose gate is vbnc, so with vbnc low and vbpl at the supply each holds the other off. The 10 uA cannot enter the sink reference then either, because its cascode gate is vbnc too, and the ibias pin rises to whatever its source allows. Six devices take the OTA out of that state, by two paths. Mstartp (pfet 2/0.5, source on vbpl, gate on vbnc) lifts the node start whenever vbnc sits a threshold below vbpl, and start turns on three nfets of 4/1 that pull vbpl, vbpc and vbpt to ground, so every PMOS feed and cascode conducts at once and vbnc comes up. Mstartn (nfet 1/4, gate on vbnc) then clears start. That path needs vbpl near the supply and vbnc near ground, which is where a supply rising from 0 V leaves them. After a short drop-out of the supply, vbnc keeps about 0.4 V and vbpl comes back about 0.4 V below the supply, and start stays too low. The reference then cannot take the 10 uA, the ibias pin rises, and Mlsinkb (nfet 3.8/1 beside Mlsinkc, gate on ibias) lets the load reference device Mlsink pull vbpl down. This second path needs a bias source that lifts the pin above about 1 V when nothing takes its current, as any current source does. Once biased, vbnc sits 0.08 to 0.39 V above vbpl, so Mstartp is off and start sits at ground, and ibias sits 0.21 to 0.32 V below vbnc, so Mlsinkb carries 11 to 24 nA of Mlsink's 5 uA, which flows on through Mlsink either way (operating points of the OTA schematic at the seven corners, from a scratch deck that is not kept). The stage's powerup bench runs both paths (the MDAC description, Benches).
+
 The CMFB compares each output with vcm through a MiM divider. A bank of dividers has one divider an output: a top capacitor from the output end to the gate end and a bottom capacitor from the gate end to ground. While a bank is refreshed, its output end sits on vcm and its gate end on vr, the CMFB reference (about 1.1 V at tt, 1.05 to 1.28 V over corners). While it senses, its output end follows the output and its gate end drives the sense-pair gate, which then reads vr plus the divider fraction of the output's excursion. Two banks swap every phase: bank a senses in phi1 with a fraction of 1/18 (one 4 x 4 um unit over 15), and bank b senses in phi2 with 0.29 (one 8 x 8 um unit over two, the 3:1 divider with the gate load). Each sense pair compares one output's gate end with vr. The reference sides of both pairs draw their current out of a node fed with a fixed 20 uA, and what is left flows into the diode of the controlled sinks (7.5:1). A higher output common mode takes current from the reference sides, so the diode and the sinks carry more and pull the outputs down. The sense sides draw their current from a 15 uA feed into a small nfet diode (0.75/1), which holds their drains near vcmc, so that both devices of a pair see about the same VDS at balance (see Design pass).
 
 Three details of the CMFB came out of the transient runs and are not obvious from the plan. vr carries a 2 pF MiM capacitor, because the banks dump a few fC into it at every swap, and with only the 77 kohm of its diode and resistor on that node the level moved by 2 to 3 mV between phases, which the 1/18 bank turns into 30 to 50 mV at the output. Bank b uses 8 x 8 um units, four times the area of the first try, because the channel charge of its refresh switch, near 1.17 V mostly the pfet's, moved its gate end by about 12 mV and left the phi2 output common mode 20 to 60 mV low (runs of ota_dc at tt while designing). And a half-size dummy transmission gate on each gate end, clocked against the refresh switch, takes back part of that charge.
@@ -48,6 +50,7 @@ The schematic is typed out of the cell table schematic/ota.tcl by schematic/draw
 | sink reference | nfet, in mirror_ota | 2 x 5/2 under 2 x 5/1 | 10 uA (ibias) |
 | load reference | pfet, in mirror_load | 4 x 5/2 twice | 5 uA |
 | cascode gate diodes | nfet 1.25/4, pfet 2/2, pfet 8/2 | | 5 uA each |
+| start-up | pfet Mstartp, nfet Mstartn, three nfets on vbpl, vbpc and vbpt, nfet Mlsinkb | 2/0.5, 1/4, 4/1 each, 3.8/1 | none once biased |
 | CMFB sense pairs | nfet | 4/2 each | 5 uA a device |
 | CMFB tails | nfet | 2 x 5/2 each | 10 uA each |
 | CMFB sense-side feed, diode | pfet, nfet | 12 x 5/2, 0.75/1 | 15 uA, 5 uA |
@@ -86,7 +89,7 @@ The generator draws the rest itself, each device as a row of fingers with altern
 | cascode gate diodes Mgn, Mgp, Mgt with their feeds Mgnsrc, Mgpsink, Mgtsink, and the load reference feed Mlsink, Mlsinkc | single diodes; the feeds are further outputs of the two reference branches, but single fingers of 5/2 on the NMOS side and uncascoded on the PMOS side, while the mirror's joint mode draws cascoded units of two fingers |
 | phase inverters Mi1n, Mi1p, Mi2n, Mi2p and the half-size dummy switches Md*n, Md*p | single minimum devices |
 
-The rows, from the bottom, hold bank a; bank b between the halves of Cvr; the bank switches with their dummies and the phase inverters; the followers, the CMFB diodes, the vr diode and resistor, and the bias feeds; the controlled sinks, the CMFB pairs and tails beside mirror_ota; the pair; the PMOS bias feeds and the CMFB feeds; mirror_load; and the tail beside its cascode. Only the left half of each row is listed for the generator's own devices. The right half is its mirror image about x = 0, with the twin of every p-side device, so the two halves of the differential path, with their summing-node, output and CMFB sense wiring, are drawn alike. The primitive cells sit in the middle of their rows, and each is mirror-symmetric about its own middle with p and n swapped. The layout is 185.3 by 350.2 um (ota.area_um2 = 64887 in the sign-off run named in Figures by corner), against 210.6 by 212.2 um (44681) when the generator drew every part.
+The rows, from the bottom, hold bank a; bank b between the halves of Cvr; the bank switches with their dummies and the phase inverters; the followers, the CMFB diodes, the vr diode and resistor, the bias feeds and the start-up nfets; the controlled sinks, the CMFB pairs and tails beside mirror_ota; the pair; Mstartp, the PMOS bias feeds and the CMFB feeds; mirror_load; and the tail beside its cascode. Only the left half of each row is listed for the generator's own devices. The right half is its mirror image about x = 0, with the twin of every p-side device, so the two halves of the differential path, with their summing-node, output and CMFB sense wiring, are drawn alike. The primitive cells sit in the middle of their rows, and each is mirror-symmetric about its own middle with p and n swapped. The layout is 185.3 by 350.2 um (ota.area_um2 = 64887 in the sign-off run named in Figures by corner), against 210.6 by 212.2 um (44681) when the generator drew every part.
 
 Each terminal rises on a met3 stub to a met4 track of its net in the channel above its row. The stubs of a mirror cell sit at fixed distances from its middle, p and n mirrored, on the tracks that its labels name in the built cell. A net that reaches more than one channel joins its tracks on met3 spines. A twin pair takes a column beside its own terminals and the mirror image of that column, and a shared net takes the free column nearest the axis and its mirror image. A spine that crosses a row of MiM plates keeps 1.4 um clear of the row's cells. In the switch row the short devices sit at the top of the row, so that their stubs stay short, and each switch keeps a supply stub between its a pin and its enables. Every net is labelled on its wire in the top cell, and the 16 ports are labels made ports in the schematic's order.
 
