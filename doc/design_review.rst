@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the x2 residue stage went through one design review before any design work, with findings R1 to R11. The first table gives each finding as the project now handles it. A finding is covered once the named bench or fault exists and runs in ``make check``. Figures of the OTA benches below come from the sign-off run of 2026-12-25 on the extracted OTA that the OTA description names (Figures by corner), with the schematic's figures where they are quoted as such. Figures of the stage's benches come from the same run, on the stage's schematic, as the MDAC description gives them (Figures by corner). Where the part it needs is not built yet, the row says which issue brings it, and the pending list of the sign-off holds the matching rows.
+The plan of the x2 residue stage went through one design review before any design work, with findings R1 to R11. The first table gives each finding as the project now handles it. A finding is covered once the named bench or fault exists and runs in ``make check``. Figures of the OTA benches below come from the sign-off run of 2026-12-25 on the extracted OTA of commit 64d35da, with the schematic's figures where they are quoted as such; the OTA description (Figures by corner) gives those of its present layout. Figures of the stage's benches come from the same run, on the stage's schematic, as the MDAC description gives them (Figures by corner). Where the part it needs is not built yet, the row says which issue brings it, and the pending list of the sign-off holds the matching rows.
 
 Findings of the design review
 -----------------------------

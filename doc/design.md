@@ -311,7 +311,7 @@ Save lines change no figure and no time point. With KLU they lowered the median 
 
 ## Sign-off budget
 
-.ci/run must finish within 100 minutes on two cores once every binding row of the stage runs on its netlist with wire resistance. The table gives the processor time of each bench over all its runs: before this pass (commit 75c7516), now (commit b3aa63a, the body ties and the bench-cost changes), and projected for the stage and the OTA signed off on R and C. Each bench was timed by GNU time around `signoff sim CONFIG BENCH` over all its corners, four or five at once on cores of their own of a machine that other jobs shared (2026-12-26), so each figure is good to about a fifth (Bench cost, Runs).
+.ci/run must finish within 100 minutes on two cores once every binding row of the stage runs on its netlist with wire resistance. The table gives the processor time of each bench over all its runs: before this pass (commit 75c7516), now (commit b3aa63a, the body ties and the bench-cost changes; powerup from its two runs at 0.5 ns in Bench cost, times seven), and projected for the stage and the OTA signed off on R and C. Each bench was timed by GNU time around `signoff sim CONFIG BENCH` over all its corners, four or five at once on cores of their own of a machine that other jobs shared (2026-12-26), so each figure is good to about a fifth (Bench cost, Runs).
 
 The projection starts from runs at tt and ss_hot, averaged per run and multiplied by the runs that sign-off needs. The stage's benches ran on its schematic with the OTA's rc netlist of commit 090894a in place of the schematic OTA (configuration copies under build/, `signoff sim ... --schematic --corner tt,ss_hot`), and the OTA's benches on its own rc netlist (a copy of signoff/mdac.toml with ota on rc). The stage's own wiring is not drawn yet; its rows are taken at 1.3 times those runs, a guess from the element counts of caparray_stage and the switches against the OTA's, to be replaced by a measurement with the layout. Benches that do not exist yet are estimated as the table says.
 
@@ -324,6 +324,7 @@ The projection starts from runs at tt and ss_hot, averaged per run and multiplie
 | loop (loop_pm, outputs at 0.9 V and at 0.8/1.0 V) | 14 | | | 670 | ota_ac's 37 s a run on rc under KLU |
 | the stage's own phi1 margin | 7 | | | 770 | fsloop's 85 s a run on rc |
 | the stage with its sub-ADC | 7 | | | 3,590 | as residue |
+| powerup (powerup_x2_error, powerup_cm_error) | 7 | | 1,540 | 10,200 | 6.6 times its 220 s a run at 0.5 ns, as x2 (606 against 92 s a run) |
 | comparator and subadc benches, comp_mc | 7 and 30 samples | | | 1,200 | estimate for a cell of about 40 devices and runs of 100 ns |
 | ota_dc | 7 | 285 | 190 | 1,010 | 144 s a run |
 | ota_ac | 7 | 77 | 77 | 260 | 37 s a run under KLU (306 s under Sparse) |
@@ -334,9 +335,9 @@ The projection starts from runs at tt and ss_hot, averaged per run and multiplie
 | faults c2_unit_removed and cmfb_gate_open_cm (x2 rows) | 2 x 7 | | | 11,030 | as x2 |
 | faults tail_twice_w and bank_phase_swapped (ota_dc rows) | 3 + 7 | | | 1,440 | as ota_dc |
 | primitives' benches | 7 and 30 samples | 1,293 | 321 | 321 | unchanged |
-| all of the above | | 4,299 | 2,678 | about 53,000 | |
+| all of the above | | 4,299 | 4,218 | about 63,000 | |
 
-Before this pass the whole .ci/run took 59 min 15 s on two cores (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of 75c7516, 2026-12-25/26, other jobs on the other cores), of which the tests took 14.7 min, the primitives' sign-off 643 s and the stage's 1,858 s with its faults. After it, on a clean clone of commit f915979 run the same way on 2026-12-26, .ci/run took 45 min 7 s: the tests 15.3 min, the primitives' sign-off 248 s and the stage's 1,349 s. About 53,000 s of simulation on two cores is some 440 minutes before the tests, so the projection is more than four times the budget, with cmfb on rc alone a fifth of it.
+Before this pass the whole .ci/run took 59 min 15 s on two cores (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of 75c7516, 2026-12-25/26, other jobs on the other cores), of which the tests took 14.7 min, the primitives' sign-off 643 s and the stage's 1,858 s with its faults. After it, on a clean clone of commit f915979 run the same way on 2026-12-26, .ci/run took 45 min 7 s: the tests 15.3 min, the primitives' sign-off 248 s and the stage's 1,349 s. About 63,000 s of simulation on two cores is some 525 minutes before the tests, so the projection is more than five times the budget, with cmfb on rc alone a sixth of it.
 
 The cut that this pass reached is 1.7 times on x2 with the rc OTA (950 to 571 s, Elements of the extraction with wire resistance) and 1.3 to 4 times on the benches of today (Bench cost). Further cuts from the extraction are limited by what the diagnostic above shows: with the body and bias nets shorted outright, KLU's fill-in fell eightfold, yet the 60 ns of x2 took about 30 % less time, because evaluating the 802 transistor fingers of the extracted OTA then takes most of the time (the schematic OTA holds about 540 device instances, its own devices with m= and the primitives finger by finger). A project extraction by Magic with other extresist settings, which the sign-off cost issue allows as its last step, was therefore not tried: it cannot remove the fingers, and the step study shows that the peak figures of x2 and residue already move by more than the bounds between two step settings of the same netlist, so no reduced netlist could be shown to hold them. The cmfb bench on rc (the operating points of its three OTA copies fall through to gmin stepping), the solver of the AC decks on rc and the Monte Carlo's length are the largest items left, and the OTA's wire-resistance issue takes up the first two.
 

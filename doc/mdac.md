@@ -190,6 +190,25 @@ The booster stress is set at ss_cold by the node between the C1 booster's discha
 
 Against the run of commit 2e44afa, before the OTA design pass, the gain errors of the +/-100 to +/-300 mV cases, settling, residue, booster stress and switch resistances moved by under 7 % (at most 0.03 % of gain error, 0.1 ns, 0.04 mV, 0.012 V and 13 ohm), apart from ss_hot, where the static part of the gain error fell from 0.242 to 0.216 % and x2_error from 0.541 to 0.481 %, and from the +/-100 uV case (4.8 to 3.9 % at tt_cold, 80.3 to 77.8 % at ss_hot). The level that the short's enable reaches after phi1 rose by up to 0.8 mV (ff_hot). The common-mode and tail figures moved as the design pass meant them to. On the OTA's extracted netlist its phi1 common mode now ends at most 45.7 mV off 0.9 V instead of 65.5 mV, so the summing nodes sit lower at the cold corners, and the tail stack has more room. The tail margin at the end of phi2 rose from 33.7 to 60.1 mV at ss_cold, and the least in the cycle from -42.1 to 16.7 mV. The output CM error fell at the cold corners (ss_cold from 16.5 to 6.8 mV), at tt_hot (14.0 to 13.4 mV) and at ff_hot (16.5 to 15.0 mV), and rose at ss_hot (13.6 to 14.0 mV). At the hot corners the output common mode sits below 0.9 V and falls further with the signal, by 11 mV at ff_hot from the +/-100 mV case to the +/-250 mV case, and the +/-300 mV case reads up to 20.8 mV (ff_hot; 5.8 to 11.1 mV at tt). The least cascode current fell, in x2 at ss_hot from 0.2 to -1.5 uA and in step at ss_cold from -0.2 to -2.2 uA, and the time a cascode conducts backwards in x2 rose from 3.11 to 4.35 ns at ss_cold. The causes of the static error's fall at ss_hot and of the cascode current's fall were not separated.
 
+### Power-up
+
+The powerup figures and the stage figures quoted in this section are from `signoff run signoff/mdac.toml` on 2026-12-26 on the sources of commit 021bdb4 (SIGNOFF OPEN, the run that the OTA description names), on the stage's schematic, read from build/signoff/mdac/spec/powerup.
+
+| figure | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|---|---|
+| x2 error, slow run, cycles 26 to 29 (%) | 0.132 | 0.104 | 0.242 | 0.132 | 0.361 | 0.112 | 0.263 | |
+| x2 error, fast run, cycles 8 to 11 and 26 to 29 (%) | 0.131 | 0.105 | 0.243 | 0.427 | 0.374 | 0.112 | 0.269 | |
+| x2 error, worse run (%) | 0.132 | 0.105 | 0.243 | 0.427 | 0.374 | 0.112 | 0.269 | 1 (powerup_x2_error) |
+| output CM error, slow run (mV) | 3.1 | 6.1 | 7.8 | 10.6 | 6.4 | 2.4 | 10.3 | |
+| output CM error, fast run (mV) | 4.2 | 3.1 | 6.9 | 10.6 | 5.2 | 8.4 | 12.5 | |
+| output CM error, worse run (mV) | 4.2 | 6.1 | 7.8 | 10.6 | 6.4 | 8.4 | 12.5 | 20 (powerup_cm_error) |
+| vbnc past 0.5 V, slow run (ns) | 832 | 874 | 817 | 879 | 826 | 869 | 809 | |
+| vbnc past 0.5 V, fast run (ns) | 42 | 33 | 56 | 34 | 58 | 32 | 54 | |
+
+Both rows hold at every corner. On the slow ramp the bias comes up at 1.46 to 1.58 V of supply, through the kick path, and on the fast one within 60 ns of the supply. After the drop-out the kick path stays off and Mlsinkb brings the bias back once ibias has risen, which takes most of a microsecond. In the per-cycle lines, the stage is back within both limits from cycle 19 to 22, depending on the corner, 0.6 to 0.9 us after the supply returns at 1.42 us, and the output common mode settles last, because vr charges its 2 pF from the 5 uA of its feed (a scratch run at ss_cold that saved vr, not kept, showed it still rising 1 us after the slow ramp). After the slow ramp the common mode at ss_cold still reads 10.5 and 10.6 mV in cycles 26 and 27 and 7.4 mV in cycle 29. At tt the counted cycles read 0.10 to 0.13 % of x2 error, against 0.126 % for the x2 bench's +/-100 and +/-200 mV cases in the same run. At ss_cold the first counted cycle of the fast run reads 0.427 %, against 0.11 to 0.13 % in the other counted cycles and 0.131 % in the x2 bench.
+
+On the same run the stage's other rows read as before within rounding: x2_error 0.468 % (ss_hot), settling 37.1 ns (ss_hot), cm_error 14.6 mV (ff_hot), residue_error 2.36 mV (ss_hot), booster_stress and booster_stress_x2 1.921 V (ss_cold), sampling_ron 646 ohm, feedback_ron 443 ohm (both ff_hot) and follower_ron 838 ohm (ss_hot).
+
 ## Checks against hand calculations
 
 Each kind of figure that the benches print was compared once with a hand calculation, on the schematic at tt, by tests/mdac_bench.test, which repeats the comparisons on every `make test`. The figures below are from `tclsh tests/all.tcl -file mdac_bench.test` on 2026-12-25 with the stage as at commit 2e44afa. The OTA's gain (69.56 dB) and pair transconductance (951 uS) come from the ota_ac bench in the same test run.

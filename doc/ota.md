@@ -89,7 +89,7 @@ The generator draws the rest itself, each device as a row of fingers with altern
 | cascode gate diodes Mgn, Mgp, Mgt with their feeds Mgnsrc, Mgpsink, Mgtsink, and the load reference feed Mlsink, Mlsinkc | single diodes; the feeds are further outputs of the two reference branches, but single fingers of 5/2 on the NMOS side and uncascoded on the PMOS side, while the mirror's joint mode draws cascoded units of two fingers |
 | phase inverters Mi1n, Mi1p, Mi2n, Mi2p and the half-size dummy switches Md*n, Md*p | single minimum devices |
 
-The rows, from the bottom, hold bank a; bank b between the halves of Cvr; the bank switches with their dummies and the phase inverters; the followers, the CMFB diodes, the vr diode and resistor, the bias feeds and the start-up nfets; the controlled sinks, the CMFB pairs and tails beside mirror_ota; the pair; Mstartp, the PMOS bias feeds and the CMFB feeds; mirror_load; and the tail beside its cascode. Only the left half of each row is listed for the generator's own devices. The right half is its mirror image about x = 0, with the twin of every p-side device, so the two halves of the differential path, with their summing-node, output and CMFB sense wiring, are drawn alike. The primitive cells sit in the middle of their rows, and each is mirror-symmetric about its own middle with p and n swapped. The layout is 185.3 by 350.2 um (ota.area_um2 = 64887 in the sign-off run named in Figures by corner), against 210.6 by 212.2 um (44681) when the generator drew every part.
+The rows, from the bottom, hold bank a; bank b between the halves of Cvr; the bank switches with their dummies and the phase inverters; the followers, the CMFB diodes, the vr diode and resistor, the bias feeds and the start-up nfets; the controlled sinks, the CMFB pairs and tails beside mirror_ota; the pair; Mstartp, the PMOS bias feeds and the CMFB feeds; mirror_load; and the tail beside its cascode. Only the left half of each row is listed for the generator's own devices. The right half is its mirror image about x = 0, with the twin of every p-side device, so the two halves of the differential path, with their summing-node, output and CMFB sense wiring, are drawn alike. The primitive cells sit in the middle of their rows, and each is mirror-symmetric about its own middle with p and n swapped. The layout is 185.3 by 351.8 um (ota.area_um2 = 65184 in the sign-off run named in Figures by corner), against 210.6 by 212.2 um (44681) when the generator drew every part.
 
 Each terminal rises on a met3 stub to a met4 track of its net in the channel above its row. The stubs of a mirror cell sit at fixed distances from its middle, p and n mirrored, on the tracks that its labels name in the built cell. A net that reaches more than one channel joins its tracks on met3 spines. A twin pair takes a column beside its own terminals and the mirror image of that column, and a shared net takes the free column nearest the axis and its mirror image. A spine that crosses a row of MiM plates keeps 1.4 um clear of the row's cells. In the switch row the short devices sit at the top of the row, so that their stubs stay short, and each switch keeps a supply stub between its a pin and its enables. Every net is labelled on its wire in the top cell, and the 16 ports are labels made ports in the schematic's order.
 
@@ -121,7 +121,7 @@ The Bode plot of the differential gain at tt (magnitude in dB, phase in degrees,
 
 ## Figures by corner
 
-The extracted figures are from `signoff run signoff/mdac.toml` on 2026-12-25 on the sources of commit 64d35da, the OTA drawn from the primitives (577 s wall with 8 jobs; every failing spec item on signoff/pending, and lock, drc, lvs and pex passing). The faults of that run met a folder that an earlier run was still writing, so they were run again on the same sources with `--only faults`. Each fault's own run there failed as its entry asks (Planted faults); that repeat was stopped during its reference run of the clean copy, so it gave no verdict, and the fault step ran whole in the CI run of the closing commit, read from the run logs under build/signoff/mdac/spec. The schematic figures are from `signoff sim signoff/mdac.toml BENCH --schematic` for each of the six benches on the same day and the same sources. Output common modes are signed here (ota_dc prints the levels and the magnitudes). The figures of the design pass, before the primitives, are in Drawn from the primitives.
+The extracted figures are from `signoff run signoff/mdac.toml` on 2026-12-26 on the sources of commit 021bdb4, the OTA with its start-up devices (1184 s wall with 8 jobs; SIGNOFF OPEN, with lock, drc, lvs, pex and the four faults passing and every failing spec item on signoff/pending), read from the run logs under build/signoff/mdac/spec. The schematic figures are from `signoff sim signoff/mdac.toml ota_dc ota_ac noise slew cmfb fsloop --schematic` on the same day and the same sources. Output common modes are signed here (ota_dc prints the levels and the magnitudes). The figures of the design pass, before the primitives, are in Drawn from the primitives.
 
 | figure | view | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|---|---|---|
@@ -130,84 +130,84 @@ The extracted figures are from `signoff run signoff/mdac.toml` on 2026-12-25 on 
 | gain at 1 Hz (dB) | schematic | 70.4 | 70.4 | 69.6 | 71.0 | 70.1 | 69.7 | 69.0 | 55 (dc_gain) |
 |  | extracted | 70.4 | 70.4 | 69.6 | 71.0 | 70.1 | 69.7 | 69.0 |  |
 | unity-gain frequency (MHz) | schematic | 90.8 | 108.5 | 75.6 | 98.4 | 67.6 | 121.3 | 85.0 |  |
-|  | extracted | 69.2 | 83.0 | 57.4 | 77.3 | 52.4 | 90.5 | 63.1 |  |
+|  | extracted | 69.4 | 83.2 | 57.5 | 77.5 | 52.5 | 90.7 | 63.3 |  |
 | phase margin, amplify-phase load (deg) | schematic | 77.8 | 77.1 | 78.3 | 79.1 | 79.6 | 74.9 | 76.8 |  |
 |  | extracted | 77.8 | 77.5 | 78.0 | 79.2 | 79.1 | 75.5 | 76.8 |  |
 | CMRR at 1 kHz (dB) | schematic | 124.0 | 123.2 | 123.5 | 123.6 | 124.1 | 122.6 | 122.7 | 60, stretch |
 |  | extracted | 124.0 | 123.2 | 123.5 | 123.6 | 124.0 | 122.6 | 122.7 |  |
-| PSRR at 1 kHz (dB) | schematic | 122.0 | 120.6 | 123.4 | 121.6 | 129.1 | 119.5 | 121.1 | 60, stretch |
-|  | extracted | 122.0 | 120.6 | 123.4 | 121.6 | 129.1 | 119.5 | 121.2 |  |
+| PSRR at 1 kHz (dB) | schematic | 122.0 | 120.6 | 123.4 | 121.5 | 129.1 | 119.5 | 121.1 | 60, stretch |
+|  | extracted | 122.0 | 120.6 | 123.4 | 121.5 | 129.1 | 119.5 | 121.1 |  |
 | fom1 (MHz pF/mA) | schematic | 235 | 281 | 196 | 255 | 175 | 314 | 220 | 447.11, stretch |
-|  | extracted | 179 | 215 | 149 | 200 | 136 | 234 | 163 |  |
+|  | extracted | 180 | 216 | 149 | 201 | 136 | 235 | 164 |  |
 | input noise at 1 MHz (nV/rtHz) | schematic | 22.2 | 19.2 | 26.2 | 19.3 | 26.4 | 19.1 | 26.1 | 10, stretch |
 |  | extracted | 22.2 | 19.2 | 26.2 | 19.3 | 26.4 | 19.1 | 26.1 |  |
-| falling slew, 20 to 80 % (V/us) | schematic | 70.0 | 74.3 | 64.4 | 66.7 | 58.1 | 83.0 | 71.7 |  |
-|  | extracted | 53.4 | 56.7 | 49.0 | 51.8 | 45.0 | 62.3 | 53.5 |  |
+| falling slew, 20 to 80 % (V/us) | schematic | 70.0 | 74.3 | 64.4 | 66.7 | 58.1 | 83.0 | 71.6 |  |
+|  | extracted | 53.5 | 56.9 | 49.2 | 51.9 | 45.2 | 62.5 | 53.7 |  |
 | fom2 (V/us pF/mA) | schematic | 181 | 192 | 167 | 173 | 150 | 215 | 185 | 164.44, stretch |
-|  | extracted | 138 | 147 | 127 | 134 | 117 | 161 | 138 |  |
-| CM loop margin, phi2 (deg) | schematic | 71.7 | 68.5 | 74.0 | 68.5 | 75.8 | 66.8 | 71.7 | 60 (cmfb_pm) |
-|  | extracted | 71.4 | 69.0 | 73.1 | 68.0 | 74.3 | 68.3 | 71.6 |  |
-| CM loop margin, phi1 (deg) | schematic | 68.5 | 64.5 | 70.1 | 62.7 | 70.0 | 64.2 | 69.4 | 60 (cmfb_pm) |
-|  | extracted | 74.3 | 72.2 | 75.0 | 69.9 | 75.0 | 72.7 | 74.7 |  |
-| CM crossover, phi2 (MHz) | schematic | 13.7 | 16.3 | 11.2 | 14.8 | 10.1 | 17.7 | 12.3 |  |
-|  | extracted | 8.6 | 10.2 | 7.0 | 9.5 | 6.5 | 10.9 | 7.5 |  |
-| CM crossover, phi1 (MHz) | schematic | 10.9 | 12.9 | 8.9 | 12.6 | 8.7 | 13.1 | 9.0 |  |
-|  | extracted | 5.1 | 6.1 | 4.2 | 5.9 | 4.0 | 6.3 | 4.3 |  |
+|  | extracted | 139 | 147 | 127 | 135 | 117 | 162 | 139 |  |
+| CM loop margin, phi2 (deg) | schematic | 71.8 | 68.6 | 74.0 | 68.5 | 75.8 | 66.9 | 71.7 | 60 (cmfb_pm) |
+|  | extracted | 69.8 | 67.1 | 71.5 | 66.4 | 72.9 | 66.3 | 69.8 |  |
+| CM loop margin, phi1 (deg) | schematic | 68.6 | 64.6 | 70.1 | 62.8 | 70.0 | 64.4 | 69.5 | 60 (cmfb_pm) |
+|  | extracted | 70.0 | 67.6 | 70.8 | 65.6 | 71.2 | 67.6 | 70.0 |  |
+| CM crossover, phi2 (MHz) | schematic | 13.7 | 16.2 | 11.1 | 14.7 | 10.1 | 17.7 | 12.2 |  |
+|  | extracted | 8.8 | 10.5 | 7.2 | 9.8 | 6.7 | 11.2 | 7.7 |  |
+| CM crossover, phi1 (MHz) | schematic | 10.8 | 12.8 | 8.8 | 12.6 | 8.7 | 13.0 | 9.0 |  |
+|  | extracted | 5.6 | 6.7 | 4.5 | 6.4 | 4.4 | 6.9 | 4.7 |  |
 | divider fraction, phi2 bank | schematic | 0.289 | 0.290 | 0.288 | 0.293 | 0.292 | 0.285 | 0.283 |  |
-|  | extracted | 0.245 | 0.246 | 0.244 | 0.251 | 0.249 | 0.241 | 0.238 |  |
-| mirror pole (MHz) | schematic | 71.5 | 79.7 | 61.8 | 78.7 | 60.5 | 80.0 | 62.4 |  |
-|  | extracted | 41.4 | 48.4 | 34.8 | 46.4 | 33.2 | 49.9 | 36.1 |  |
-| mirror pole over the CM crossover | schematic | 5.21 | 4.90 | 5.54 | 5.33 | 6.00 | 4.51 | 5.08 | 3 (S2) |
-|  | extracted | 4.83 | 4.76 | 5.00 | 4.88 | 5.13 | 4.59 | 4.83 |  |
+|  | extracted | 0.245 | 0.246 | 0.243 | 0.251 | 0.248 | 0.241 | 0.238 |  |
+| mirror pole (MHz) | schematic | 71.8 | 80.0 | 62.0 | 79.0 | 60.7 | 80.3 | 62.6 |  |
+|  | extracted | 38.4 | 45.7 | 32.0 | 43.0 | 29.7 | 47.8 | 34.0 |  |
+| mirror pole over the CM crossover | schematic | 5.24 | 4.94 | 5.57 | 5.36 | 6.03 | 4.55 | 5.12 | 3 (S2) |
+|  | extracted | 4.35 | 4.36 | 4.45 | 4.40 | 4.45 | 4.27 | 4.41 |  |
 | control slope at +/-0.4 V, of zero signal | schematic | 0.69 | 0.59 | 0.77 | 0.59 | 0.77 | 0.59 | 0.77 | 0.5 (R2) |
 |  | extracted | 0.77 | 0.70 | 0.84 | 0.69 | 0.83 | 0.70 | 0.84 |  |
-| phi1 loop margin (deg) | schematic | 66.5 | 66.3 | 67.0 | 66.7 | 67.9 | 65.3 | 66.0 | 60 (phi1_pm) |
-|  | extracted | 63.8 | 64.0 | 64.4 | 65.0 | 65.3 | 62.7 | 63.4 |  |
+| phi1 loop margin (deg) | schematic | 66.5 | 66.3 | 67.0 | 66.7 | 67.9 | 65.3 | 66.1 | 60 (phi1_pm) |
+|  | extracted | 63.9 | 64.1 | 64.4 | 65.0 | 65.3 | 62.7 | 63.4 |  |
 | phi1 loop crossover (MHz) | schematic | 38.6 | 48.6 | 31.0 | 48.6 | 29.9 | 49.5 | 32.4 |  |
-|  | extracted | 30.6 | 38.0 | 24.7 | 37.9 | 23.7 | 39.0 | 26.0 |  |
-| summing node off its final level after the kick (mV) | schematic | 0.2 | 0.9 | 0.7 | 1.8 | 1.0 | 0.4 | 1.3 |  |
-|  | extracted | 0.9 | 0.3 | 2.1 | 1.1 | 2.5 | 0.3 | 1.6 |  |
+|  | extracted | 30.7 | 38.1 | 24.7 | 38.0 | 23.7 | 39.1 | 26.0 |  |
+| summing node off its final level after the kick (mV) | schematic | 0.1 | 1.0 | 0.6 | 1.9 | 1.0 | 0.5 | 1.2 |  |
+|  | extracted | 1.1 | 0.5 | 2.2 | 1.3 | 2.6 | 0.1 | 1.7 |  |
 | input common mode, clocked (V) | schematic | 0.244 | 0.214 | 0.279 | 0.202 | 0.266 | 0.225 | 0.290 |  |
-|  | extracted | 0.245 | 0.214 | 0.279 | 0.203 | 0.262 | 0.225 | 0.291 |  |
-| output common mode at the end of phi2, off 0.9 V (mV) | schematic | +6.7 | +8.0 | +2.1 | +9.9 | +2.3 | +5.7 | -0.7 |  |
-|  | extracted | -0.7 | -1.3 | -5.8 | +0.3 | -7.6 | -3.3 | -8.0 |  |
-| output common mode at the end of phi1, off 0.9 V (mV) | schematic | +28.2 | +41.5 | +3.2 | +45.0 | +0.1 | +35.7 | +0.4 |  |
-|  | extracted | +28.4 | +40.8 | +4.3 | +43.8 | -1.6 | +36.7 | +4.1 |  |
-| output CM error, worse phase (mV) | schematic | 28.2 | 41.5 | 3.2 | 45.0 | 2.3 | 35.7 | 0.7 | 80 (ota_cm_error) |
-|  | extracted | 28.4 | 40.8 | 5.8 | 43.8 | 7.6 | 36.7 | 8.0 |  |
+|  | extracted | 0.245 | 0.214 | 0.279 | 0.203 | 0.262 | 0.224 | 0.291 |  |
+| output common mode at the end of phi2, off 0.9 V (mV) | schematic | +6.7 | +8.0 | +2.1 | +9.9 | +2.3 | +5.7 | -0.8 |  |
+|  | extracted | +1.2 | +0.8 | -4.1 | +2.0 | -6.0 | -1.0 | -5.9 |  |
+| output common mode at the end of phi1, off 0.9 V (mV) | schematic | +28.2 | +41.5 | +3.1 | +45.0 | +0.0 | +35.6 | +0.2 |  |
+|  | extracted | +25.8 | +37.2 | +2.1 | +41.4 | -3.6 | +32.6 | +1.4 |  |
+| output CM error, worse phase (mV) | schematic | 28.2 | 41.5 | 3.1 | 45.0 | 2.3 | 35.6 | 0.8 | 80 (ota_cm_error) |
+|  | extracted | 25.8 | 37.2 | 4.1 | 41.4 | 6.0 | 32.6 | 5.9 |  |
 | tail margin, steered (mV) | schematic | 82.6 | 66.1 | 104.1 | 61.0 | 97.7 | 71.3 | 110.6 | 50 (tail_headroom, R5) |
-|  | extracted | 82.6 | 66.1 | 104.1 | 61.0 | 97.8 | 71.3 | 110.6 |  |
-| tail cascode margin, steered (mV) | schematic | 185.3 | 151.5 | 252.7 | 149.0 | 250.4 | 154.6 | 257.4 |  |
-|  | extracted | 184.0 | 151.6 | 253.4 | 148.2 | 254.6 | 155.0 | 256.1 |  |
+|  | extracted | 82.6 | 66.2 | 104.1 | 61.0 | 97.8 | 71.3 | 110.6 |  |
+| tail cascode margin, steered (mV) | schematic | 185.4 | 151.5 | 252.7 | 149.0 | 250.4 | 154.6 | 257.5 |  |
+|  | extracted | 184.2 | 152.0 | 253.4 | 148.5 | 254.6 | 155.5 | 256.3 |  |
 | follower level, outputs at 0.9 V (V) | schematic | 0.236 | 0.201 | 0.283 | 0.188 | 0.270 | 0.214 | 0.296 |  |
 |  | extracted | 0.236 | 0.201 | 0.283 | 0.188 | 0.270 | 0.214 | 0.296 |  |
 | tail cascode margin, inputs at the follower level (mV) | schematic | 192.5 | 164.3 | 249.0 | 163.0 | 246.4 | 165.6 | 251.4 |  |
 |  | extracted | 192.5 | 164.3 | 249.1 | 162.8 | 246.7 | 165.5 | 251.5 |  |
 | least cascode current, steered (uA) | schematic | 14.3 | 14.1 | 14.2 | 9.3 | 10.3 | 16.3 | 16.1 | above 0 (R9) |
-|  | extracted | 12.0 | 11.5 | 19.5 | 4.6 | 21.4 | 15.2 | 18.0 |  |
+|  | extracted | 11.9 | 11.4 | 19.6 | 4.5 | 21.5 | 15.1 | 18.1 |  |
 | CMFB tail margin, output 0.4 V (mV) | schematic | 219 | 250 | 179 | 306 | 232 | 194 | 124 | (S3) |
 |  | extracted | 219 | 250 | 181 | 305 | 237 | 194 | 125 |  |
 | CMFB tail margin, output 1.4 V (mV) | schematic | 355 | 386 | 313 | 436 | 363 | 331 | 260 | (S3) |
 |  | extracted | 351 | 382 | 322 | 430 | 381 | 330 | 263 |  |
-| sense device margin, output 1.4 V (mV) | schematic | 167.9 | 214.1 | 108.0 | 194.3 | 98.0 | 241.8 | 129.3 | (S3) |
-|  | extracted | 175.0 | 220.0 | 84.6 | 205.8 | 46.7 | 244.1 | 121.2 |  |
+| sense device margin, output 1.4 V (mV) | schematic | 168.0 | 214.1 | 108.1 | 194.3 | 98.1 | 241.8 | 129.4 | (S3) |
+|  | extracted | 175.2 | 220.2 | 84.4 | 205.9 | 46.4 | 244.2 | 121.1 |  |
 
-The input common mode of ota_ac lies within 0.02 mV of its target, the followers' level, at every corner on both views. The tail current of ota_ac is within 0.1 % of ota_dc's on both. A common-mode input moves the differential output by 2.4e-5 to 3.6e-5 of the input on the extracted netlist (cm_to_dm, under 1e-10 on the schematic), against a differential gain near 3000, so the drawn halves add no offset that a bench here can see.
+The input common mode of ota_ac lies within 0.04 mV of its target, the followers' level, at every corner on both views. The tail current of ota_ac is within 0.1 % of ota_dc's on both. A common-mode input moves the differential output by 2.4e-5 to 3.7e-5 of the input on the extracted netlist (cm_to_dm, under 3e-10 on the schematic), against a differential gain near 3000, so the drawn halves add no offset that a bench here can see.
 
 The binding rows of cell ota (dc_gain at every corner, supply_current at tt, tt_cold and tt_hot) and the project rows (cmfb_pm, phi1_pm, tail_headroom, ota_cm_error) are met on the extracted netlist at every corner where they apply, and on the schematic as well. input_noise, fom1 and fom2 are missed at every corner on the extracted netlist and stand on signoff/pending as unmet stretch rows with their extracted figures (fom2 is met on the schematic at six corners).
 
 ### Moves after extraction
 
-The gain, the supply current, the tail margins, the follower level, the noise, CMRR and PSRR move by under 1 %, the tail cascode and CMFB tail margins by under 5 %. Every figure that moved by more than 10 % is listed here with its cause.
+The gain, the supply current, the tail margins, the follower level, the noise, CMRR and PSRR move by under 1 %, the tail cascode and CMFB tail margins by up to 5 %. Every figure that moved by more than 10 % is listed here with its cause.
 
 - Unity-gain frequency and fom1 (down 21 to 26 %), slew and fom2 (down 22 to 25 %), phi1 loop crossover (down 20 to 22 %). Two loads appear on the extracted netlist that the schematic does not have. Each output carries 300 to 312 fF of wiring capacitance there (the sum of its capacitors in the extracted netlist of the run above), about 23 % of the 1.33 pF load, and each folding node 98 to 106 fF. Most of it is the tracks of the interleaved mirror cells, which reach every output unit along the whole of each row (Drawn from the primitives). And the extracted transistors have drain and source areas (for example 0.9 um2 for a 5 um finger), while the netlists of the primitives and of the kit devices that xschem writes give none, so the schematic's transistors have no junction capacitance. The shares of the two were not separated.
-- CM crossovers (down 36 to 54 %), the phi2 bank's fraction (down 14 to 16 %), the mirror pole (down 38 to 45 %) and its ratio to the CM crossover (down up to 15 %), and the phi1 CM margin (up 7 to 13 %). The phi2 bank's gate end carries 55 fF of wiring, and vcmc runs across the sink row to the 12 controlled-sink fingers (143 fF). The phi2 margins stay within 2.2 % of the schematic's and the phi1 margins rise by 4.9 to 8.5 deg, because the crossovers fall further than the pole. The ratio of pole to crossover stays between 4.6 and 5.1.
+- CM crossovers (down 33 to 49 %), the phi2 bank's fraction (down 14 to 16 %), the mirror pole (down 41 to 51 %) and its ratio to the CM crossover (down 6 to 26 %). The phi2 bank's gate end carries 55 fF of wiring, and vcmc runs across the sink row to the 12 controlled-sink fingers (161 fF). The phi2 margins fall by 0.6 to 2.9 deg and the phi1 margins rise by 0.5 to 3.2 deg. The ratio of pole to crossover stays between 4.27 and 4.45.
 - Control slope at +/-0.4 V (up 8 to 19 %). The slope at zero signal falls more than the slope at the ends on the extracted netlist; which of the wiring capacitances does it was not separated. The slope stays above R2's 0.5 of zero signal on both views.
-- Output common mode at the end of phi2. The extracted common mode sits 7.3 to 9.9 mV lower than the schematic's at every corner, as in the runs before (9.0 to 11.8 mV at the design pass, 9.6 to 13.2 mV at commit 829ab52). The charge that the phase nets couple into the floating gate ends of the banks is the cause (see Layout). The extracted view runs from 8.0 mV low (ff_hot) to 0.3 mV high (ss_cold).
-- Output common mode at the end of phi1 (up to 3.7 mV apart, which is more than 10 % where it is small, at the hot corners), and the worse phase (up to 7.3 mV apart at the hot corners, where phi2 becomes the worse phase on the extracted netlist).
-- Least cascode current, steered (down 51 % to up 108 %). It is the small difference between the sinks (155 uA) and the tail (140 uA). The held operating point takes the sense gates at their clocked level, which differs between the views because of the CM shift above, so the controlled sinks carry a few uA more or less. It stays above 4.5 uA at every corner.
-- Settling error after the kick (up to 2.5 mV extracted, up to 1.5 mV apart at a corner, either way). The phi1 loop is slower on the extracted netlist; why the error falls at some corners was not separated.
-- Sense device margin at 1.4 V at the hot corners (down up to 52 %, 46.7 mV least, at ss_hot). The held operating point takes the sense gates at their clocked level, which is lower on the extracted netlist, for the same reason as the cascode current above.
+- Output common mode at the end of phi2. The extracted common mode sits 5.1 to 8.3 mV lower than the schematic's at every corner, as in the runs before (9.0 to 11.8 mV at the design pass, 9.6 to 13.2 mV at commit 829ab52). The charge that the phase nets couple into the floating gate ends of the banks is the cause (see Layout). The extracted view runs from 6.0 mV low (ss_hot) to 2.0 mV high (ss_cold).
+- Output common mode at the end of phi1 (up to 4.3 mV apart, which is more than 10 % where it is small, at the hot corners), and the worse phase (up to 5.1 mV apart at the hot corners, where phi2 becomes the worse phase on the extracted netlist).
+- Least cascode current, steered (down 52 % to up 109 %). It is the small difference between the sinks (155 uA) and the tail (140 uA). The held operating point takes the sense gates at their clocked level, which differs between the views because of the CM shift above, so the controlled sinks carry a few uA more or less. It stays above 4.5 uA at every corner.
+- Settling error after the kick (up to 2.6 mV extracted, up to 1.6 mV apart at a corner, either way). The phi1 loop is slower on the extracted netlist; why the error falls at some corners was not separated.
+- Sense device margin at 1.4 V at the hot corners (down up to 53 %, 46.4 mV least, at ss_hot). The held operating point takes the sense gates at their clocked level, which is lower on the extracted netlist, for the same reason as the cascode current above.
 
 ## Checks against hand calculations
 
